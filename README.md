@@ -1,0 +1,145 @@
+# udwaveline
+
+udwaveline is a Python kit that models long, coupled top-metal routes driven by sky130_fd_sc_hd cells. The driver half re-extracts kit cells from layout with Magic, characterises the extracted netlists in ngspice, and writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms. The wire half evaluates the travelling-wave waveform approximation for one line and for two coupled lines, driven by a source fitted to those ECSM waveforms. The design is described in udwaveline architecture, and the order in which it is built in its section 11.
+
+The first step is built so far: buf_8 and nor3_1 at tt_027C_1v80, with ECSM playback against the extracted cells. Every other part of the specification stands on the pending list (section 5) with its reason.
+
+## 1. Set-up
+
+Two commands are used on a fresh machine, from the repository root. Both build the Python environment first.
+
+| Command | Purpose |
+|---|---|
+| `make library` | Main job. Extracts all eight cells, characterises and writes Liberty for the cells and corners built so far, and runs `signoff run signoff/library.toml`. |
+| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
+
+The targets below are used on their own while working.
+
+| Target | Purpose |
+|---|---|
+| `make venv` | Creates build/venv with `python3 -m venv` and installs the package with `pip install -e .[test]`. |
+| `make sample` | Extracts, characterises and writes Liberty for the sample cells (buf_8, nor3_1) at tt_027C_1v80. |
+
+The make variables below can be set on the command line (for example `make check JOBS=2`).
+
+| Variable | Default | Meaning |
+|---|---|---|
+| `JOBS` | `nproc` | Parallel jobs passed to extraction and characterisation as `--jobs` |
+| `PYTHON` | `python3` | Interpreter that creates build/venv (3.11 or later) |
+| `EXTRACT_CELLS` | all eight cells | Cells that `make library` extracts |
+| `LIBRARY_CELLS` | `buf_8 nor3_1` | Cells that `make library` characterises |
+| `LIBRARY_CORNERS` | `tt_027C_1v80` | Corners that `make library` characterises |
+
+CI runs `bash .ci/run`. It installs the Debian packages that it uses (make and ca-certificates), fails with the tool's name when any tool of section 2 is missing from PATH, and then calls `make venv` and `make check`. It runs with a new empty HOME and with TMPDIR set to /tmp, because Yosys's abc hangs when TMPDIR is long. `make check` is stopped, and CI fails, when the whole run would pass 60 minutes.
+
+## 2. Tools
+
+The tools below must be on PATH, and the sky130A PDK must be installed under `$PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 or later, with venv and pip | The package itself, with numpy and pytest from PyPI |
+| GNU Make | Build targets |
+| ngspice | Characterisation, ECSM playback and line references |
+| Magic | Extraction of the cells from the kit's GDS |
+| Netgen | Matching each extraction against the kit's netlist |
+| Yosys | Mapping a small design onto each written Liberty |
+| OpenSTA (`sta`) | Reading each written Liberty, SPEF and SDF file |
+| signoff | Sign-off of the written models (section 3) |
+
+signoff is installed on the machine and is not part of the project. The project configures it and writes none of the checks that it makes.
+
+## 3. Sign-off
+
+Two signoff configurations are kept in signoff/, both of kind models for the sky130hd kit.
+
+| Configuration | Cells | Corners | Run by |
+|---|---|---|---|
+| signoff/sample.toml | buf_8, nor3_1 | tt_027C_1v80 | `make check` |
+| signoff/library.toml | all eight | tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80, tt_150C_1v80 | `make library` |
+
+Both configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each built cell to its [[spec]] row, and compare the committed Liberty sample in lib/sample/ with the one just built. A corner that is not built yet has no Liberty file in library.toml and stands on the pending list.
+
+Only a last line of `SIGNOFF PASS` means signed off. `make check` and `make library` fail when signoff exits non-zero, and when its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. An OPEN verdict, in which every failure stands on the pending list, is accepted and printed plainly with the note that it is not signed off. It is accepted because rows for parts not built yet are expected on the list until the last step of the plan. Accuracy figures can never be hidden this way, because `udwaveline pending` fails when an accuracy check stands on the list.
+
+## 4. Pending list
+
+signoff/pending holds one row per unmet figure or part not built yet, as a key and a reason separated by spaces. Lines that start with `#` are comments. The key is `NAME:CHECK` or `NAME:CHECK:ITEM`, with `*` allowed in NAME and ITEM. Every reason has one of the three forms below.
+
+| Reason | Meaning |
+|---|---|
+| starts with `miss:` and gives the measured error in % or ps | A cell, arc, corner or study case that was built and misses its bound |
+| says `not built` | A part that a later step builds, named with that step |
+| starts with `tool:` | A fault in signoff itself, with what was seen |
+
+`udwaveline pending` prints the list and fails on any of the following:
+- a row that names an accuracy check, which is a signoff `arcs`, `reference` or `spec` item, or any [[spec]] row of signoff/*.toml by name;
+- a row whose key or reason does not have the form above;
+- a missing or unreadable build/left_out.json;
+- an item of build/left_out.json that no `miss:` row covers;
+- a `miss:` row for a left-out key that covers no item of build/left_out.json.
+
+`not built` rows stand outside the last two rules. Other `miss:` rows, such as a listed study case, stand outside the last rule.
+
+## 5. Left-out items
+
+The characterisation leaves out of the written Liberty every cell, arc or corner whose model misses its bound, and writes each of them to build/left_out.json (with `udwaveline.pending.write_left_out`). The file is a JSON list of objects with the fields below. A build that leaves nothing out writes an empty list.
+
+| Field | Type | Meaning |
+|---|---|---|
+| `kind` | `"cell"`, `"arc"` or `"corner"` | What was left out |
+| `cell` | string or null | Full cell name (`sky130_fd_sc_hd__nor3_1`), null for a corner |
+| `corner` | string | Corner name (`tt_027C_1v80`) |
+| `arc` | string or null | Arc key without spaces (`A->X`), null unless kind is arc |
+| `error_pct` | number | Worst measured error in percent |
+| `error_ps` | number | Worst measured error in ps |
+| `reason` | string | What missed, in words |
+
+Each kind is matched with the pending key below.
+
+| Kind | Pending key |
+|---|---|
+| cell | `*:liberty:CELL/CORNER/present` |
+| corner | `*:liberty:CORNER/present` |
+| arc | `udwaveline:arc:CELL/CORNER/ARC` |
+
+A row with any configuration name in place of the first `*` matches the cell and corner keys, and a `*` in the row's ITEM matches any text.
+
+## 6. Repository layout
+
+The repository is laid out as below.
+
+| Path | Contents |
+|---|---|
+| udwaveline/kit/ | PDK paths, shipped-header reader, grids, corners |
+| udwaveline/extract/ | Magic and Netgen scripts and their driver |
+| udwaveline/spice/ | ngspice runner, run folders, measurement parsing |
+| udwaveline/characterize/ | Arcs, stimuli, NLDM, ECSM, capacitance, refinement, playback |
+| udwaveline/liberty/ | Liberty writer and reader of its own files |
+| udwaveline/wire/ | Line parameters, modes, travelling-wave model, N-step input, ECSM source |
+| udwaveline/sta/ | SPEF and SDF writers, OpenSTA and Yosys scripts |
+| udwaveline/report/ | Histograms, plots, datasheet |
+| udwaveline/pending.py | Pending-list rules and the left-out file format |
+| udwaveline/cli.py | The `udwaveline` command |
+| templates/ | SPICE deck templates and Tcl |
+| signoff/ | sample.toml, library.toml and pending |
+| lib/sample/ | Committed Liberty sample, held to the fresh build by signoff |
+| tests/ | Unit tests, with cases/ (inputs written here), fixtures/ (files taken from elsewhere) and faults/ (patches) |
+| doc/ | Datasheet-style documents |
+| .ci/run | CI entry point |
+| Makefile | Set-up, build and check targets |
+
+## 7. Built files
+
+Every built file goes to build/, which is not committed.
+
+| Path | Contents |
+|---|---|
+| build/venv/ | Python environment |
+| build/extract/ | Extracted cell netlists, named by full cell name (sky130_fd_sc_hd__buf_8.spice) |
+| build/lib/CORNER/ | Written Liberty of each corner (udwaveline_CORNER.lib) |
+| build/lib/sample/ | Liberty sample that lib/sample/ is compared with |
+| build/left_out.json | Cells, arcs and corners left out, with their errors |
+| build/runs/ | ngspice run folders |
+| build/signoff/NAME/ | signoff's report.json and logs, emptied by each run |
+| build/signoff-NAME.log | Full output of the last `signoff run` from make |

@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# transient.py  arc transients over grid points
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from udwaveline.characterize.model import ECSM_FRACTIONS
+from udwaveline.kit import paths
+from udwaveline.spice import measure, runner
+
+START_NS      = 0.05      # input edge begins
+SETTLE_NS     = 0.5       # least settling window after the input edge
+SETTLE_NS_PF  = 20.0      # settling allowance per pF of load
+RETRIES       = 3         # stop-time doublings for an unsettled output
+STEPS         = 200       # coarse run: stop time / maximum step
+FINE_STEPS    = 40        # fine run: output transition / maximum step
+MIN_STEP_NS   = 1e-4
+
+
+@dataclass
+class ArcUnit:
+    cell:        str               # full name
+    corner:      object            # corners.Corner
+    arc:         str               # arc key
+    related_pin: str
+    pin:         str
+    sense:       str               # "positive" or "negative" for this state
+    state:       dict
+    netlist:     str
+    thresholds:  dict              # rise and fall threshold dicts
+    points:      list = field(default_factory=list)   # (slew ns, load pF)
+    options:     dict = field(default_factory=lambda: dict(runner.OPTIONS))
+    tag:         str = ""
+
+    @property
+    def name(self):
+        state = "".join(f"{key}{value}" for key, value in sorted(self.state.items()))
+        return f"{paths.short_name(self.cell)}_{self.arc.replace('->', '_')}{'_' + state if state else ''}" \
+               f"_{self.corner.name}{self.tag}"
+
+
+def ramp_ns(slew, thresholds):
+    """Full rail-to-rail time of a straight ramp whose threshold-to-threshold
+    time is the index slew."""
+    return slew * thresholds["derate"] / (thresholds["slew_upper"] - thresholds["slew_lower"])
+
+
+def stop_ns(slew, load, thresholds, attempt):
+    settle = max(SETTLE_NS, 2 * ramp_ns(slew, thresholds)) + SETTLE_NS_PF * load
+    return START_NS + ramp_ns(slew, thresholds) + settle * 2 ** attempt
+
+
+def point_key(unit, slew, load, input_rising, netlist_hash, template_text):
+    return runner.content_hash(
+        "arc", unit.cell, unit.corner, unit.arc, sorted(unit.state.items()), unit.sense,
+        f"{slew:.9g}", f"{load:.9g}", input_rising, netlist_hash, template_text,
+        sorted(unit.options.items()), sorted(unit.thresholds["rise"].items()),
+        sorted(unit.thresholds["fall"].items()), paths.device_models(), ECSM_FRACTIONS,
+        START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS)
+
+
+def _ports(unit):
+    ports = []
+    for port in measure_ports(unit.netlist, unit.cell):
+        if port in ("VPWR", "VPB"):
+            ports.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            ports.append("vgnd")
+        elif port == unit.related_pin:
+            ports.append("in")
+        elif port == unit.pin:
+            ports.append("out")
+        elif port in unit.state:
+            ports.append(f"side_{port}")
+        else:
+            raise runner.SpiceError(f"{unit.cell} port {port} has no connection in arc {unit.arc}")
+    return " ".join(ports)
+
+
+def measure_ports(netlist, cell):
+    from udwaveline.characterize.cells import subckt_ports
+    return subckt_ports(netlist, cell)
+
+
+def _deck(unit, jobs):
+    """jobs: list of (tag, slew, load, input_rising, stop ns, max step ns)."""
+    vdd = unit.corner.vdd
+    lines = []
+    for tag, slew, load, input_rising, stop, step in jobs:
+        edge = unit.thresholds["rise" if input_rising else "fall"]
+        start, end = (0.0, vdd) if input_rising else (vdd, 0.0)
+        t_begin = START_NS * 1e-9
+        t_end = (START_NS + ramp_ns(slew, edge)) * 1e-9
+        lines += [
+            f"alter cload = {load * 1e-12:.6e}",
+            f"alter @vin[pwl] = [ 0 {start} {t_begin:.6e} {start} {t_end:.6e} {end} ]",
+            f"tran {step * 1e-9:.4e} {stop * 1e-9:.6e} 0 {step * 1e-9:.4e}",
+            f"wrdata {tag}.txt v(in) v(out)",
+            "destroy all",
+        ]
+    sides = "\n".join(f"Vside_{name} side_{name} 0 {vdd if level else 0}"
+                      for name, level in sorted(unit.state.items()))
+    return runner.render(
+        "char_arc.sp", cell=unit.cell, arc=unit.arc, corner=unit.corner.name,
+        models=paths.device_models(), process=unit.corner.process, netlist=Path(unit.netlist).resolve(),
+        temp=f"{unit.corner.temp:g}", vdd=f"{vdd:g}", side_sources=sides, ports=_ports(unit),
+        options=runner.option_line(unit.options), points="\n".join(lines))
+
+
+def _edge_of(unit, input_rising):
+    output_rising = input_rising == (unit.sense == "positive")
+    return output_rising, "rise" if output_rising else "fall"
+
+
+def _measure(unit, folder, tag, input_rising):
+    output_rising, edge = _edge_of(unit, input_rising)
+    time, (vin, vout) = measure.read_wrdata(folder / f"{tag}.txt", 2)
+    if not measure.settled(vout, output_rising, 0.0, unit.corner.vdd):
+        return None
+    try:
+        figures = measure.measure_edge(time, vin, vout, input_rising, output_rising, 0.0,
+                                       unit.corner.vdd, unit.thresholds[edge], ECSM_FRACTIONS)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{error} in {folder / 'deck.sp'} ({tag})") from None
+    figures["settle"] = measure.settle_time(time, vout, output_rising, 0.0, unit.corner.vdd)
+    return figures
+
+
+def run_unit(unit):
+    """Simulate both input edges at every point of the unit. Returns a list,
+    one dict per point, mapping 'rise'/'fall' (output edge) to its figures.
+
+    A coarse run finds the settling time and the output edge's speed, and a
+    second run with a maximum step of a fortieth of that edge gives the
+    figures. Step control alone at reltol 1e-3 lets the step grow past a fast
+    output edge that follows a slow input ramp, which moved slews by 2 to 4%."""
+    netlist_hash = runner.content_hash(Path(unit.netlist).read_text())
+    template_text = (paths.templates_dir() / "char_arc.sp").read_text()
+    results = [dict() for _ in unit.points]
+    pending = []
+    for index, (slew, load) in enumerate(unit.points):
+        for input_rising in (True, False):
+            key = point_key(unit, slew, load, input_rising, netlist_hash, template_text)
+            cached = runner.cache_get(key)
+            if cached is not None:
+                results[index][cached["edge"]] = cached
+            else:
+                pending.append((index, input_rising, key))
+    if not pending:
+        return results
+
+    # coarse runs, doubling the stop time of unsettled points
+    coarse = {}
+    waiting = pending
+    for attempt in range(RETRIES + 1):
+        jobs = []
+        for index, input_rising, key in waiting:
+            slew, load = unit.points[index]
+            edge = unit.thresholds["rise" if input_rising else "fall"]
+            stop = stop_ns(slew, load, edge, attempt)
+            jobs.append((f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising,
+                         stop, stop / STEPS))
+        folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_coarse{attempt}")
+        unsettled = []
+        for item, job in zip(waiting, jobs):
+            figures = _measure(unit, folder, job[0], item[1])
+            if figures is None:
+                unsettled.append(item)
+            else:
+                coarse[item] = (job[4], figures)
+        waiting = unsettled
+        if not waiting:
+            break
+    if waiting:
+        index, input_rising, key = waiting[0]
+        raise measure.MeasureError(
+            f"{unit.name}: output not settled within 1% after {RETRIES} doublings of the stop time, "
+            f"deck {folder / 'deck.sp'} (point {unit.points[index]})")
+
+    # fine runs
+    jobs = []
+    for item in pending:
+        index, input_rising, key = item
+        slew, load = unit.points[index]
+        stop, figures = coarse[item]
+        transition = abs(figures["transition"]) * 1e9
+        fine_stop = min(stop, figures["settle"] * 1e9 + 3 * transition + SETTLE_NS)
+        step = min(max(transition / FINE_STEPS, MIN_STEP_NS), fine_stop / STEPS)
+        jobs.append((f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising,
+                     fine_stop, step))
+    folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_fine")
+    for item, job in zip(pending, jobs):
+        index, input_rising, key = item
+        figures = _measure(unit, folder, job[0], input_rising)
+        if figures is None:
+            raise measure.MeasureError(f"{unit.name}: output not settled within 1% in "
+                                       f"{folder / 'deck.sp'} ({job[0]})")
+        edge = _edge_of(unit, input_rising)[1]
+        record = {"edge": edge, "delay": figures["delay"] * 1e9,
+                  "transition": figures["transition"] * 1e9,
+                  "ecsm": [value * 1e9 for value in figures["ecsm"]]}
+        runner.cache_put(key, record)
+        results[index][edge] = record
+    return results

@@ -63,7 +63,7 @@ $(VENV)/.installed: pyproject.toml
 # ----------------------------------------------------------------------------
 sample: venv
 	$(call step,sample 1/3: extract the sample cells with $(JOBS) jobs)
-	rm -rf build/extract build/lib/$(SAMPLE_CORNER) build/lib/sample build/left_out.json
+	rm -rf build/extract build/lib/$(SAMPLE_CORNER) build/lib/sample build/left_out build/left_out.json
 	$(UDWAVELINE) extract --cells sample --parasitics rc --jobs $(JOBS)
 	$(call step,sample 2/3: characterize at $(SAMPLE_CORNER) with $(JOBS) jobs)
 	$(UDWAVELINE) characterize --cells sample --corner $(SAMPLE_CORNER) --jobs $(JOBS)
@@ -75,7 +75,7 @@ sample: venv
 # ----------------------------------------------------------------------------
 library: venv
 	$(call step,library: extract $(EXTRACT_CELLS) with $(JOBS) jobs)
-	rm -rf build/extract build/left_out.json $(foreach corner,$(LIBRARY_CORNERS),build/lib/$(corner))
+	rm -rf build/extract build/left_out build/left_out.json $(foreach corner,$(LIBRARY_CORNERS),build/lib/$(corner))
 	$(UDWAVELINE) extract --cells $(call list,$(EXTRACT_CELLS)) --parasitics rc --jobs $(JOBS)
 	@for corner in $(LIBRARY_CORNERS); do \
 	  echo "[$$(date +%H:%M:%S)] library: characterize $(LIBRARY_CELLS) at $$corner with $(JOBS) jobs"; \

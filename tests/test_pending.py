@@ -231,6 +231,8 @@ def test_unreadable_left_out_fails(build, text):
     (0, "cell",      None),
     (0, "cell",      "sky130_fd_sc_hd__"),
     (0, "corner",    "tt_030C_1v80"),
+    (0, "corner",    ["tt_027C_1v80"]),
+    (0, "kind",      ["cell"]),
     (0, "arc",       "A->Y"),
     (0, "error_pct", "7.4"),
     (0, "error_pct", True),

@@ -57,9 +57,9 @@ def _left_out_item(entry, where):
         raise ValueError(f"{where}: missing fields {missing}, unknown fields {extra}")
 
     kind = entry["kind"]
-    if kind not in KINDS:
+    if not isinstance(kind, str) or kind not in KINDS:
         raise ValueError(f"{where}: kind {kind!r} is none of {', '.join(KINDS)}")
-    if entry["corner"] not in CORNERS:
+    if not isinstance(entry["corner"], str) or entry["corner"] not in CORNERS:
         raise ValueError(f"{where}: unknown corner {entry['corner']!r}")
 
     cell, arc = entry["cell"], entry["arc"]

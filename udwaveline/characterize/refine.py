@@ -39,11 +39,14 @@ def figures(record):
 
 def worst_share(probe, low, high, position):
     """Worst error share of a probe record against linear interpolation
-    between its two grid neighbours, position in [0, 1]."""
-    worst = 0.0
+    between its two grid neighbours, position in [0, 1]. Returns the share,
+    the error (ns) and the simulated value (ns) of the worst figure."""
+    worst = (0.0, 0.0, 0.0)
     for simulated, left, right in zip(figures(probe), figures(low), figures(high)):
         interpolated = left + position * (right - left)
-        worst = max(worst, error_share(simulated, interpolated))
+        share = error_share(simulated, interpolated)
+        if share > worst[0]:
+            worst = (share, interpolated - simulated, simulated)
     return worst
 
 
@@ -67,16 +70,17 @@ def axis_probes(slews, loads):
 
 
 def assess(slews, loads, records):
-    """Worst share per interval of each axis, and the worst overall with its
-    probe point. records maps (slew, load) to merged point records."""
+    """Worst share per interval of each axis, and the worst probe overall as
+    (share, error ns, simulated ns, point). records maps (slew, load) to
+    merged point records."""
     shares = {"slew": [0.0] * (len(slews) - 1), "load": [0.0] * (len(loads) - 1)}
-    worst, where = 0.0, None
+    worst = (0.0, 0.0, 0.0, None)
     for point, (axis, index, low, high, position) in axis_probes(slews, loads).items():
-        share = worst_share(records[point], records[low], records[high], position)
+        share, error, simulated = worst_share(records[point], records[low], records[high], position)
         shares[axis][index] = max(shares[axis][index], share)
-        if share > worst:
-            worst, where = share, point
-    return shares, worst, where
+        if share > worst[0]:
+            worst = (share, error, simulated, point)
+    return shares, worst
 
 
 def split(axis, interval_shares):

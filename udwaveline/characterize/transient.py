@@ -13,7 +13,7 @@ SETTLE_NS     = 0.5       # least settling window after the input edge
 SETTLE_NS_PF  = 20.0      # settling allowance per pF of load
 RETRIES       = 3         # stop-time doublings for an unsettled output
 STEPS         = 200       # coarse run: stop time / maximum step
-FINE_STEPS    = 40        # fine run: output transition / maximum step
+FINE_STEPS    = 20        # fine run: output transition / maximum step
 MIN_STEP_NS   = 1e-4
 
 
@@ -31,6 +31,7 @@ class ArcUnit:
     points:      list = field(default_factory=list)   # (slew ns, load pF)
     options:     dict = field(default_factory=lambda: dict(runner.OPTIONS))
     tag:         str = ""
+    hints:       dict = field(default_factory=dict)   # (index, input_rising) -> (transition, settle) ns
 
     @property
     def name(self):
@@ -131,9 +132,11 @@ def run_unit(unit):
     one dict per point, mapping 'rise'/'fall' (output edge) to its figures.
 
     A coarse run finds the settling time and the output edge's speed, and a
-    second run with a maximum step of a fortieth of that edge gives the
+    second run with a maximum step of a twentieth of that edge gives the
     figures. Step control alone at reltol 1e-3 lets the step grow past a fast
-    output edge that follows a slow input ramp, which moved slews by 2 to 4%."""
+    output edge that follows a slow input ramp, which moved slews by 2 to 4%.
+    Points with hints from simulated neighbours skip the coarse run, and fall
+    back to it when their output does not settle."""
     netlist_hash = runner.content_hash(Path(unit.netlist).read_text())
     template_text = (paths.templates_dir() / "char_arc.sp").read_text()
     results = [dict() for _ in unit.points]
@@ -149,8 +152,27 @@ def run_unit(unit):
     if not pending:
         return results
 
-    # coarse runs, doubling the stop time of unsettled points
+    # fine runs straight from neighbour hints, where given
     coarse = {}
+    hinted = [item for item in pending if (item[0], item[1]) in unit.hints]
+    if hinted:
+        jobs = []
+        for index, input_rising, key in hinted:
+            transition, settle = unit.hints[(index, input_rising)]
+            jobs.append(_fine_job(unit, index, input_rising, transition, settle, None))
+        folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_hinted")
+        unhinted = []
+        for item, job in zip(hinted, jobs):
+            figures = _measure(unit, folder, job[0], item[1])
+            if figures is None:
+                unhinted.append(item)
+            else:
+                _store(unit, results, item, figures)
+        pending = [item for item in pending if item not in hinted] + unhinted
+        if not pending:
+            return results
+
+    # coarse runs, doubling the stop time of unsettled points
     waiting = pending
     for attempt in range(RETRIES + 1):
         jobs = []
@@ -181,24 +203,34 @@ def run_unit(unit):
     jobs = []
     for item in pending:
         index, input_rising, key = item
-        slew, load = unit.points[index]
         stop, figures = coarse[item]
-        transition = abs(figures["transition"]) * 1e9
-        fine_stop = min(stop, figures["settle"] * 1e9 + 3 * transition + SETTLE_NS)
-        step = min(max(transition / FINE_STEPS, MIN_STEP_NS), fine_stop / STEPS)
-        jobs.append((f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising,
-                     fine_stop, step))
+        jobs.append(_fine_job(unit, index, input_rising, abs(figures["transition"]) * 1e9,
+                              figures["settle"] * 1e9, stop))
     folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_fine")
     for item, job in zip(pending, jobs):
-        index, input_rising, key = item
-        figures = _measure(unit, folder, job[0], input_rising)
+        figures = _measure(unit, folder, job[0], item[1])
         if figures is None:
             raise measure.MeasureError(f"{unit.name}: output not settled within 1% in "
                                        f"{folder / 'deck.sp'} ({job[0]})")
-        edge = _edge_of(unit, input_rising)[1]
-        record = {"edge": edge, "delay": figures["delay"] * 1e9,
-                  "transition": figures["transition"] * 1e9,
-                  "ecsm": [value * 1e9 for value in figures["ecsm"]]}
-        runner.cache_put(key, record)
-        results[index][edge] = record
+        _store(unit, results, item, figures)
     return results
+
+
+def _fine_job(unit, index, input_rising, transition, settle, stop):
+    slew, load = unit.points[index]
+    fine_stop = settle + 3 * transition + SETTLE_NS
+    if stop is not None:
+        fine_stop = min(stop, fine_stop)
+    step = min(max(transition / FINE_STEPS, MIN_STEP_NS), fine_stop / STEPS)
+    return (f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising, fine_stop, step)
+
+
+def _store(unit, results, item, figures):
+    index, input_rising, key = item
+    edge = _edge_of(unit, input_rising)[1]
+    record = {"edge": edge, "delay": figures["delay"] * 1e9,
+              "transition": figures["transition"] * 1e9,
+              "settle": figures["settle"] * 1e9,
+              "ecsm": [value * 1e9 for value in figures["ecsm"]]}
+    runner.cache_put(key, record)
+    results[index][edge] = record

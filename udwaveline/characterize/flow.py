@@ -1,0 +1,360 @@
+# ----------------------------------------------------------------------------
+# flow.py  cell characterisation and Liberty assembly
+# ----------------------------------------------------------------------------
+import json
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from udwaveline.characterize import arcs as arcs_module
+from udwaveline.characterize import capacitance, refine
+from udwaveline.characterize.cells import cell_area, cell_spec
+from udwaveline.characterize.model import (
+    ECSM_FRACTIONS, Arc, CellModel, EcsmTable, Pin, Table, load_cell, save_cell)
+from udwaveline.characterize.transient import ArcUnit, run_unit
+from udwaveline.kit import paths
+from udwaveline.kit.corners import corner as find_corner
+from udwaveline.spice import runner
+
+POINTS_PER_UNIT = 60        # grid points per ngspice process, at most
+STEP_CHECK_PCT  = 0.5       # reltol 1e-3 against 1e-4
+STEP_CHECK_OPTIONS = dict(runner.OPTIONS, reltol=1e-4)
+
+
+def thresholds_from_header(header):
+    """Threshold shares and slew derate for each output edge."""
+    result = {}
+    for edge in ("rise", "fall"):
+        result[edge] = {
+            "input":      header.value(f"input_threshold_pct_{edge}") / 100.0,
+            "output":     header.value(f"output_threshold_pct_{edge}") / 100.0,
+            "slew_lower": header.value(f"slew_lower_threshold_pct_{edge}") / 100.0,
+            "slew_upper": header.value(f"slew_upper_threshold_pct_{edge}") / 100.0,
+            "derate":     header.value("slew_derate_from_library"),
+        }
+    return result
+
+
+def netlist_path(cell, parasitics):
+    folder = "extract" if parasitics == "rc" else "extract_c"
+    path = paths.build_dir() / folder / f"{paths.full_name(cell)}.spice"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run udwaveline extract --parasitics {parasitics} first")
+    return path
+
+
+def char_dir(parasitics, corner_name):
+    return paths.build_dir() / "char" / parasitics / corner_name
+
+
+# ----------------------------------------------------------------------------
+# Arc state through refinement
+# ----------------------------------------------------------------------------
+@dataclass
+class ArcJob:
+    cell:     str
+    spec:     object             # arcs.ArcSpec
+    netlist:  str
+    slews:    list
+    loads:    list
+    records:  dict = field(default_factory=dict)   # (slew, load) -> merged record
+    worst:    float = 0.0
+    error_ns: float = 0.0
+    value_ns: float = 0.0
+    where:    tuple | None = None
+    rounds:   int = 0
+    done:     bool = False
+
+    @property
+    def name(self):
+        return f"{paths.short_name(self.cell)} {self.spec.key}"
+
+
+def merge_states(per_state):
+    """Slowest side state for each output edge of one point: the state with
+    the largest delay gives delay, transition and ECSM together."""
+    merged = {}
+    for edge in ("rise", "fall"):
+        delays = [record[edge]["delay"] for record in per_state]
+        chosen = arcs_module.slowest_state(delays)
+        merged[edge] = dict(per_state[chosen][edge], state=chosen)
+    return merged
+
+
+def hints(job, points):
+    """Output transition and settling time for probe points, from their
+    simulated grid neighbours: the fastest edge and the latest settling."""
+    probes = refine.axis_probes(job.slews, job.loads)
+    result = {}
+    for index, point in enumerate(points):
+        if point not in probes:
+            continue
+        low, high = probes[point][2], probes[point][3]
+        if low not in job.records or high not in job.records:
+            continue
+        records = [job.records[low][edge] for edge in ("rise", "fall")] + \
+                  [job.records[high][edge] for edge in ("rise", "fall")]
+        if any("settle" not in record for record in records):
+            continue
+        transition = min(abs(record["transition"]) for record in records)
+        settle = max(record["settle"] for record in records)
+        for input_rising in (True, False):
+            result[(index, input_rising)] = (transition, settle)
+    return result
+
+
+def simulate(jobs, points_by_job, corner, thresholds, workers, options=None, tag=""):
+    """Simulate the given points of each job, every side state, in one pool."""
+    units, owners = [], []
+    busy = sum(len(job.spec.states) for job, points in zip(jobs, points_by_job) if points) or 1
+    for job_index, (job, points) in enumerate(zip(jobs, points_by_job)):
+        if not points:
+            continue
+        chunks = max(1, min(math.ceil(len(points) / POINTS_PER_UNIT),
+                            math.ceil(runner.default_jobs(workers) / busy)))
+        size = math.ceil(len(points) / chunks)
+        for state_index, (state, sense) in enumerate(zip(job.spec.states, job.spec.senses)):
+            for chunk in range(chunks):
+                part = points[chunk * size:(chunk + 1) * size]
+                if not part:
+                    continue
+                units.append(ArcUnit(
+                    cell=job.cell, corner=corner, arc=job.spec.key, related_pin=job.spec.related_pin,
+                    pin=job.spec.pin, sense=sense, state=state, netlist=job.netlist,
+                    thresholds=thresholds, points=part,
+                    options=options or dict(runner.OPTIONS), tag=f"{tag}_c{chunk}",
+                    hints=hints(job, part)))
+                owners.append((job_index, state_index, part))
+    results = runner.run_pool(run_unit, units, workers, label="ngspice")
+    collected = {}
+    for (job_index, state_index, part), result in zip(owners, results):
+        for point, record in zip(part, result):
+            collected.setdefault((job_index, point), {})[state_index] = record
+    merged = {}
+    for (job_index, point), states in collected.items():
+        per_state = [states[index] for index in range(len(jobs[job_index].spec.states))]
+        merged[(job_index, point)] = merge_states(per_state)
+    return merged
+
+
+def _missing(job, points):
+    return [point for point in points if point not in job.records]
+
+
+def refine_all(jobs, corner, thresholds, workers):
+    """Kit grid, then up to three rounds of probes and splits per arc."""
+    grid = [_missing(job, [(s, l) for s in job.slews for l in job.loads]) for job in jobs]
+    print(f"characterise {corner.name}: kit grids, {sum(map(len, grid))} points", flush=True)
+    for (job_index, point), record in simulate(jobs, grid, corner, thresholds, workers, tag="_grid").items():
+        jobs[job_index].records[point] = record
+
+    for round_number in range(1, refine.ROUNDS + 2):
+        active = [job for job in jobs if not job.done]
+        if not active:
+            break
+        wanted = []
+        for job in jobs:
+            if job.done:
+                wanted.append([])
+                continue
+            points = list(refine.axis_probes(job.slews, job.loads))
+            grid_points = [(s, l) for s in job.slews for l in job.loads]
+            wanted.append(_missing(job, points + grid_points))
+        total = sum(map(len, wanted))
+        print(f"characterise {corner.name}: round {round_number}, {len(active)} arcs, "
+              f"{total} new points", flush=True)
+        for (job_index, point), record in simulate(jobs, wanted, corner, thresholds, workers,
+                                                   tag=f"_r{round_number}").items():
+            jobs[job_index].records[point] = record
+        for job in active:
+            shares, (job.worst, job.error_ns, job.value_ns, job.where) = \
+                refine.assess(job.slews, job.loads, job.records)
+            job.rounds = round_number
+            if job.worst <= refine.SPLIT_SHARE or round_number > refine.ROUNDS:
+                job.done = True
+                continue
+            job.slews = refine.split(job.slews, shares["slew"])
+            job.loads = refine.split(job.loads, shares["load"])
+        for job in active:
+            print(f"  {job.name}: grid {len(job.slews)}x{len(job.loads)}, worst probe "
+                  f"{job.worst:.2f} of the bound at {job.where}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Step-control check
+# ----------------------------------------------------------------------------
+def step_check(job, corner, thresholds, workers):
+    """Fastest and slowest grid points at reltol 1e-4 against the run."""
+    corners_of_grid = [(job.slews[0], job.loads[0]), (job.slews[-1], job.loads[-1])]
+    fine = simulate([job], [corners_of_grid], corner, thresholds, workers,
+                    options=STEP_CHECK_OPTIONS, tag="_reltol")
+    worst = 0.0
+    rows = []
+    for point in corners_of_grid:
+        for edge in ("rise", "fall"):
+            for figure in ("delay", "transition"):
+                base = job.records[point][edge][figure]
+                tight = fine[(0, point)][edge][figure]
+                share = abs(base - tight) / abs(tight) * 100.0
+                rows.append({"point": point, "edge": edge, "figure": figure,
+                             "reltol_1e-3": base, "reltol_1e-4": tight, "pct": share})
+                worst = max(worst, share)
+    return worst, rows
+
+
+# ----------------------------------------------------------------------------
+# Cell assembly
+# ----------------------------------------------------------------------------
+def _table(job, edge, figure):
+    return Table(index_1=list(job.slews), index_2=list(job.loads),
+                 values=[[job.records[(s, l)][edge][figure] for l in job.loads] for s in job.slews])
+
+
+def _ecsm(job, edge):
+    return EcsmTable(index_1=list(job.slews), index_2=list(job.loads), fractions=list(ECSM_FRACTIONS),
+                     times=[[job.records[(s, l)][edge]["ecsm"] for l in job.loads] for s in job.slews])
+
+
+def arc_model(job):
+    return Arc(related_pin=job.spec.related_pin, pin=job.spec.pin, timing_sense=job.spec.timing_sense,
+               timing_type=job.spec.timing_type,
+               cell_rise=_table(job, "rise", "delay"), cell_fall=_table(job, "fall", "delay"),
+               rise_transition=_table(job, "rise", "transition"),
+               fall_transition=_table(job, "fall", "transition"),
+               ecsm_rise=_ecsm(job, "rise"), ecsm_fall=_ecsm(job, "fall"))
+
+
+def pin_capacitances(cell, spec, arc_specs, netlist, corner, thresholds, slews, loads):
+    pins = []
+    for name in spec.inputs:
+        states = [arc.states[0] for arc in arc_specs if arc.related_pin == name]
+        side = states[0] if states else {other: 0 for other in spec.inputs if other != name}
+        output = next(iter(spec.outputs))
+        rise, fall = capacitance.measure_pin(
+            paths.full_name(cell), corner, netlist, name, side, output, loads[0],
+            slews[len(slews) // 2], thresholds["rise"])
+        pins.append(Pin(name=name, direction="input", capacitance=max(rise, fall),
+                        rise_capacitance=rise, fall_capacitance=fall))
+    return pins
+
+
+# ----------------------------------------------------------------------------
+# Entry points
+# ----------------------------------------------------------------------------
+def characterize(cells, corner_name, parasitics="rc", jobs=0):
+    from udwaveline.kit.header import read_grid, read_header
+    from udwaveline import pending
+
+    started = time.time()
+    corner = find_corner(corner_name)
+    header = read_header()
+    thresholds = thresholds_from_header(header)
+
+    arc_jobs, cell_arcs = [], {}
+    for cell in cells:
+        spec = cell_spec(cell)
+        netlist = str(netlist_path(cell, parasitics))
+        slews, loads = read_grid(paths.full_name(cell))
+        specs = arcs_module.derive_arcs(spec.inputs, spec.outputs, spec.three_state)
+        cell_arcs[cell] = specs
+        for arc_spec in specs:
+            arc_jobs.append(ArcJob(cell=paths.full_name(cell), spec=arc_spec, netlist=netlist,
+                                   slews=list(slews), loads=list(loads)))
+
+    refine_all(arc_jobs, corner, thresholds, jobs)
+
+    left_out = []
+    folder = char_dir(parasitics, corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        spec = cell_spec(cell)
+        netlist = str(netlist_path(cell, parasitics))
+        own = [job for job in arc_jobs if job.cell == paths.full_name(cell)]
+
+        check, rows = step_check(own[0], corner, thresholds, jobs)
+        (folder / f"{paths.full_name(cell)}.step_check.json").write_text(json.dumps(rows, indent=1))
+        print(f"  {cell}: reltol 1e-3 against 1e-4 at the grid's fastest and slowest points, "
+              f"worst {check:.3f}%", flush=True)
+        if check > STEP_CHECK_PCT:
+            raise RuntimeError(f"{cell} at {corner.name}: step control differs by {check:.3f}% from "
+                               f"reltol 1e-4, above {STEP_CHECK_PCT}%; see {folder}")
+
+        kept = []
+        for job in own:
+            if job.worst > 1.0:
+                left_out.append({"kind": "arc", "cell": job.cell, "corner": corner.name,
+                                 "arc": job.spec.key,
+                                 "error_pct": round(abs(job.error_ns / job.value_ns) * 100, 3)
+                                 if job.value_ns else 0.0,
+                                 "error_ps": round(abs(job.error_ns) * 1e3, 3),
+                                 "reason": f"interpolation error {job.worst:.2f} of the 5% or 2 ps bound "
+                                           f"at {job.where} after {refine.ROUNDS} rounds"})
+            else:
+                kept.append(arc_model(job))
+        pins = pin_capacitances(cell, spec, cell_arcs[cell], netlist, corner, thresholds,
+                                own[0].slews, own[0].loads)
+        for pin, function in spec.outputs.items():
+            pins.append(Pin(name=pin, direction="output", function=function,
+                            three_state=spec.three_state.get(pin)))
+        model = CellModel(name=paths.full_name(cell), area=cell_area(cell), pins=pins, arcs=kept)
+        save_cell(model, folder / f"{paths.full_name(cell)}.json")
+        summary = {"cell": model.name, "corner": corner.name, "parasitics": parasitics,
+                   "arcs": {job.spec.key: {"grid": [len(job.slews), len(job.loads)],
+                                           "worst_share": job.worst, "where": job.where,
+                                           "error_ps": job.error_ns * 1e3, "value_ps": job.value_ns * 1e3,
+                                           "rounds": job.rounds} for job in own},
+                   "step_check_pct": check}
+        (folder / f"{model.name}.summary.json").write_text(json.dumps(summary, indent=1))
+
+    if parasitics == "rc":
+        pieces = paths.build_dir() / "left_out" / corner.name
+        pieces.mkdir(parents=True, exist_ok=True)
+        for cell in cells:
+            mine = [item for item in left_out if item["cell"] == paths.full_name(cell)]
+            (pieces / f"{paths.full_name(cell)}.json").write_text(json.dumps(mine, indent=1))
+        gather_left_out()
+    print(f"characterise {corner.name}: {len(cells)} cells in {time.time() - started:.0f} s", flush=True)
+
+
+def gather_left_out():
+    from udwaveline import pending
+    items = []
+    for piece in sorted((paths.build_dir() / "left_out").glob("*/*.json")):
+        items.extend(json.loads(piece.read_text()))
+    pending.write_left_out(items, paths.build_dir() / "left_out.json")
+    return items
+
+
+def write_liberty(cells, corner_name, parasitics="rc"):
+    from udwaveline.kit.header import read_header
+    from udwaveline.liberty.writer import write_library
+
+    corner = find_corner(corner_name)
+    header = read_header()
+    folder = char_dir(parasitics, corner.name)
+    models = []
+    for cell in cells:
+        path = folder / f"{paths.full_name(cell)}.json"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing: run udwaveline characterize first")
+        model = load_cell(path)
+        if model.arcs:
+            models.append(model)
+    library = "lib" if parasitics == "rc" else "lib_c"
+    target = paths.build_dir() / library / corner.name / f"udwaveline_{corner.name}.lib"
+    command = f"udwaveline liberty --cells {','.join(cells)} --corner {corner.name} --parasitics {parasitics}"
+    write_library(models, corner, header, target, generator=command)
+    print(f"liberty: {target} ({len(models)} cells)")
+    if parasitics == "rc" and corner.name == SAMPLE_CORNER:
+        sample = [model for model in models if model.name == paths.full_name(SAMPLE_CELL)]
+        if not sample:
+            raise RuntimeError(f"{SAMPLE_CELL} is not in the written library, so no sample can be written")
+        target = paths.build_dir() / "lib" / "sample" / f"udwaveline_sample_{corner.name}.lib"
+        write_library(sample, corner, header, target, generator=command + " (sample of one cell)",
+                      library_name=f"udwaveline_sample_{corner.name}")
+        print(f"liberty: {target} (sample)")
+
+
+SAMPLE_CELL   = "nor3_1"
+SAMPLE_CORNER = "tt_027C_1v80"

@@ -57,7 +57,7 @@ def point_key(unit, slew, load, input_rising, netlist_hash, template_text):
         f"{slew:.9g}", f"{load:.9g}", input_rising, netlist_hash, template_text,
         sorted(unit.options.items()), sorted(unit.thresholds["rise"].items()),
         sorted(unit.thresholds["fall"].items()), paths.device_models(), ECSM_FRACTIONS,
-        START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS)
+        START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS, measure.VERSION)
 
 
 def _ports(unit):

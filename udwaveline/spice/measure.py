@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 
 
+VERSION = 2
+
+
 class MeasureError(RuntimeError):
     pass
 
@@ -26,9 +29,9 @@ def read_wrdata(path, columns):
     return time, [data[:, 2 * index + 1] for index in range(columns)]
 
 
-def crossing(time, voltage, level, rising, after=None):
-    """First time the waveform crosses level in the given direction, by
-    linear interpolation between simulated points."""
+def crossing(time, voltage, level, rising, after=None, last=False):
+    """First (or last) time the waveform crosses level in the given
+    direction, by linear interpolation between simulated points."""
     time = np.asarray(time)
     voltage = np.asarray(voltage)
     if rising:
@@ -40,7 +43,7 @@ def crossing(time, voltage, level, rising, after=None):
     if hits.size == 0:
         direction = "rising" if rising else "falling"
         raise MeasureError(f"no {direction} crossing of {level:.4g} V")
-    index = hits[0]
+    index = hits[-1] if last else hits[0]
     v0, v1 = voltage[index], voltage[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
@@ -83,9 +86,11 @@ def measure_edge(time, input_voltage, output_voltage, input_rising, output_risin
     input_level = edge_levels(thresholds["input"], input_rising, low, high)
     reference = crossing(time, input_voltage, input_level, input_rising)
 
+    # The last crossing of each level is taken, because the input edge couples
+    # a brief bump of a few percent onto the output before it switches.
     def output_time(fraction):
         level = edge_levels(fraction, output_rising, low, high)
-        return crossing(time, output_voltage, level, output_rising)
+        return crossing(time, output_voltage, level, output_rising, last=True)
 
     delay = output_time(thresholds["output"]) - reference
     lower, upper = thresholds["slew_lower"], thresholds["slew_upper"]

@@ -1,0 +1,3 @@
+* empty model library for decks that hold only ideal elements
+.lib tt
+.endl tt

@@ -356,5 +356,5 @@ def write_liberty(cells, corner_name, parasitics="rc"):
         print(f"liberty: {target} (sample)")
 
 
-SAMPLE_CELL   = "nor3_1"
+SAMPLE_CELL   = "buf_8"
 SAMPLE_CORNER = "tt_027C_1v80"

@@ -276,6 +276,8 @@ def write_library(cells, corner, header, path, generator, library_name=None):
                 handle.write(line + "\n")
             handle.flush()
             os.fsync(handle.fileno())
+        # temporary files are created private, so open the result to readers
+        os.chmod(handle.name, 0o644)
         os.replace(handle.name, path)
     except BaseException:
         Path(handle.name).unlink(missing_ok=True)

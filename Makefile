@@ -17,6 +17,7 @@ SAMPLE_CORNER   = tt_027C_1v80
 EXTRACT_CELLS   = buf_8 clkbuf_4 a21oi_2 mux2i_1 nor3_1 ebufn_2 inv_1 nand2_1
 LIBRARY_CELLS   = buf_8 nor3_1
 LIBRARY_CORNERS = tt_027C_1v80
+STUDY_CELLS     = buf_8 nor3_1
 
 comma := ,
 empty :=
@@ -24,7 +25,7 @@ space := $(empty) $(empty)
 list   = $(subst $(space),$(comma),$(strip $(1)))
 step   = @echo "[$$(date +%H:%M:%S)] $(1)"
 
-.PHONY: venv sample library check
+.PHONY: venv sample library study check
 .NOTPARALLEL:
 
 # ----------------------------------------------------------------------------
@@ -84,6 +85,22 @@ library: venv
 	  $(UDWAVELINE) liberty --cells $(call list,$(LIBRARY_CELLS)) --corner $$corner; \
 	done
 	$(call signoff_run,signoff/library.toml)
+	$(MAKE) --no-print-directory study
+
+# ----------------------------------------------------------------------------
+# C-only extraction study
+# ----------------------------------------------------------------------------
+# Its verdict is printed and never gates, because the study only compares the
+# kit median of C-only and RC extraction. A configuration error still stops.
+study: venv
+	$(call step,study: C-only extraction of $(STUDY_CELLS) at $(SAMPLE_CORNER))
+	rm -rf build/extract_c build/lib_c/$(SAMPLE_CORNER)
+	$(UDWAVELINE) extract --cells $(call list,$(STUDY_CELLS)) --parasitics c --jobs $(JOBS)
+	$(UDWAVELINE) characterize --cells $(call list,$(STUDY_CELLS)) --corner $(SAMPLE_CORNER) --parasitics c --jobs $(JOBS)
+	$(UDWAVELINE) liberty --cells $(call list,$(STUDY_CELLS)) --corner $(SAMPLE_CORNER) --parasitics c
+	@status=0; signoff run signoff/study_c.toml 2>&1 | tee build/signoff-study_c.log || status=$$?; \
+	if [ $$status -ge 2 ]; then echo "signoff study_c could not run" >&2; exit 1; fi; \
+	echo "study_c (not a gate): $$(grep -v '^[[:space:]]*$$' build/signoff-study_c.log | tail -n 1)"
 
 # ----------------------------------------------------------------------------
 # CI check

@@ -36,6 +36,11 @@ def _playback(args):
     return playback.main(args)
 
 
+def _timing(args):
+    from udwaveline.report import timing
+    return timing.main(args)
+
+
 def _pending(args):
     from udwaveline import pending
     return pending.main(args)
@@ -77,6 +82,12 @@ def main(argv=None):
     command.add_argument("--points", type=int, default=8)
     command.add_argument("--seed", type=int, default=20261219)
     command.set_defaults(run=_playback)
+
+    # timing
+    command = commands.add_parser("timing", help="model load and per-point cost of the arc decks")
+    command.add_argument("--cell", default="buf_8")
+    command.add_argument("--corner", default="tt_027C_1v80")
+    command.set_defaults(run=_timing)
 
     # pending
     command = commands.add_parser("pending", help="print and check signoff/pending")

@@ -19,6 +19,18 @@ The targets below are used on their own while working.
 |---|---|
 | `make venv` | Creates build/venv with `python3 -m venv` and installs the package with `pip install -e .[test]`. |
 | `make sample` | Extracts, characterises and writes Liberty for the sample cells (buf_8, nor3_1) at tt_027C_1v80. |
+| `make study` | Characterises buf_8 and nor3_1 from a C-only extraction and runs `signoff run signoff/study_c.toml`, whose kit median is compared with the RC one. Its verdict is printed and gates nothing. `make library` calls it last. |
+
+The `udwaveline` command has the subcommands below, which the targets call.
+
+| Subcommand | Purpose |
+|---|---|
+| `extract` | Magic extraction (`--parasitics rc` or `c`) and netgen match of kit cells |
+| `characterize` | ngspice characterisation of one corner, with grid refinement, into build/char/ |
+| `liberty` | Liberty of one corner from build/char/, and the one-cell sample at tt_027C_1v80 |
+| `playback` | ECSM playback against the extracted cell, printing `name = number` figures |
+| `pending` | Prints signoff/pending and applies the rules of section 4 |
+| `timing` | Model load and the cost of one grid point at the grid's fastest and slowest corners |
 
 The make variables below can be set on the command line (for example `make check JOBS=2`).
 
@@ -57,6 +69,8 @@ Two signoff configurations are kept in signoff/, both of kind models for the sky
 |---|---|---|---|
 | signoff/sample.toml | buf_8, nor3_1 | tt_027C_1v80 | `make check` |
 | signoff/library.toml | all eight | tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80, tt_150C_1v80 | `make library` |
+
+A third configuration, signoff/study_c.toml, holds the C-only study of buf_8 and nor3_1 and is run only by `make study`.
 
 Both configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each built cell to its [[spec]] row, and compare the committed Liberty sample in lib/sample/ with the one just built. A corner that is not built yet has no Liberty file in library.toml and stands on the pending list.
 
@@ -137,9 +151,13 @@ Every built file goes to build/, which is not committed.
 |---|---|
 | build/venv/ | Python environment |
 | build/extract/ | Extracted cell netlists, named by full cell name (sky130_fd_sc_hd__buf_8.spice) |
+| build/extract_c/ | C-only extractions for the study |
+| build/char/rc/CORNER/ | Characterised cells as JSON, with a summary and the step-control check of each |
+| build/cache/ | Results of single grid points, named by a hash of everything that decides them |
 | build/lib/CORNER/ | Written Liberty of each corner (udwaveline_CORNER.lib) |
+| build/lib_c/CORNER/ | Liberty from the C-only study |
 | build/lib/sample/ | Liberty sample that lib/sample/ is compared with |
-| build/left_out.json | Cells, arcs and corners left out, with their errors |
+| build/left_out.json | Cells, arcs and corners left out, with their errors, gathered from build/left_out/CORNER/ |
 | build/runs/ | ngspice run folders |
 | build/signoff/NAME/ | signoff's report.json and logs, emptied by each run |
 | build/signoff-NAME.log | Full output of the last `signoff run` from make |

@@ -203,3 +203,15 @@ def test_output_bump_before_the_edge_is_not_the_crossing():
     vout = 1.8 - np.clip((time - 3.0) / 4.0, 0, 1) * 1.8 - bump
     figures = measure.measure_edge(time, 1.8 - vin, vout, False, False, 0.0, 1.8, THRESHOLDS, [0.02])
     assert figures["ecsm"][0] == pytest.approx(1.08, abs=1e-6)
+
+
+def test_probes_run_along_the_given_lines_only():
+    slews, loads = [0.0, 0.3, 0.6, 0.9], [0.0, 0.5, 1.0]
+    probes = refine.axis_probes(slews, loads, slew_lines=[0.0, 0.9], load_lines=[1.0])
+    slew_probes = [point for point, value in probes.items() if value[0] == "slew"]
+    load_probes = [point for point, value in probes.items() if value[0] == "load"]
+    assert sorted({load for _, load in slew_probes}) == [1.0]
+    assert len(slew_probes) == 3 * 2
+    assert sorted({slew for slew, _ in load_probes}) == [0.0, 0.9]
+    assert len(load_probes) == 2 * 2 * 2
+    assert len(refine.axis_probes(slews, loads)) == 3 * 2 * 3 + 2 * 2 * 4

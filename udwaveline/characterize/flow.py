@@ -59,6 +59,8 @@ class ArcJob:
     slews:    list
     loads:    list
     records:  dict = field(default_factory=dict)   # (slew, load) -> merged record
+    kit_slews: list = field(default_factory=list)
+    kit_loads: list = field(default_factory=list)
     worst:    float = 0.0
     error_ns: float = 0.0
     value_ns: float = 0.0
@@ -69,6 +71,12 @@ class ArcJob:
     @property
     def name(self):
         return f"{paths.short_name(self.cell)} {self.spec.key}"
+
+    def probes(self):
+        """Probe points of the current grid. Intervals are probed along the
+        kit grid's lines of the other axis, which holds the probe count to
+        about 28 per grid line instead of four times the grid."""
+        return refine.axis_probes(self.slews, self.loads, self.kit_slews or None, self.kit_loads or None)
 
 
 def merge_states(per_state):
@@ -85,7 +93,7 @@ def merge_states(per_state):
 def hints(job, points):
     """Output transition and settling time for probe points, from their
     simulated grid neighbours: the fastest edge and the latest settling."""
-    probes = refine.axis_probes(job.slews, job.loads)
+    probes = job.probes()
     result = {}
     for index, point in enumerate(points):
         if point not in probes:
@@ -160,7 +168,7 @@ def refine_all(jobs, corner, thresholds, workers):
             if job.done:
                 wanted.append([])
                 continue
-            points = list(refine.axis_probes(job.slews, job.loads))
+            points = list(job.probes())
             grid_points = [(s, l) for s in job.slews for l in job.loads]
             wanted.append(_missing(job, points + grid_points))
         total = sum(map(len, wanted))
@@ -171,7 +179,8 @@ def refine_all(jobs, corner, thresholds, workers):
             jobs[job_index].records[point] = record
         for job in active:
             shares, (job.worst, job.error_ns, job.value_ns, job.where) = \
-                refine.assess(job.slews, job.loads, job.records)
+                refine.assess(job.slews, job.loads, job.records, job.kit_slews or None,
+                              job.kit_loads or None)
             job.rounds = round_number
             if job.worst <= refine.SPLIT_SHARE or round_number > refine.ROUNDS:
                 job.done = True
@@ -262,7 +271,8 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0):
         cell_arcs[cell] = specs
         for arc_spec in specs:
             arc_jobs.append(ArcJob(cell=paths.full_name(cell), spec=arc_spec, netlist=netlist,
-                                   slews=list(slews), loads=list(loads)))
+                                   slews=list(slews), loads=list(loads),
+                                   kit_slews=list(slews), kit_loads=list(loads)))
 
     refine_all(arc_jobs, corner, thresholds, jobs)
 

@@ -50,32 +50,36 @@ def worst_share(probe, low, high, position):
     return worst
 
 
-def axis_probes(slews, loads):
+def axis_probes(slews, loads, slew_lines=None, load_lines=None):
     """Every probe point of a grid: (slew, load) -> (axis, interval index,
-    neighbour points, position)."""
+    neighbour points, position). Slew intervals are probed along load_lines
+    and load intervals along slew_lines (by default every grid line)."""
+    load_lines = loads if load_lines is None else load_lines
+    slew_lines = slews if slew_lines is None else slew_lines
     probes = {}
     for index, points in probe_points(slews).items():
         low, high = slews[index], slews[index + 1]
         for point in points:
-            for load in loads:
+            for load in load_lines:
                 probes[(point, load)] = ("slew", index, (low, load), (high, load),
                                          (point - low) / (high - low))
     for index, points in probe_points(loads).items():
         low, high = loads[index], loads[index + 1]
         for point in points:
-            for slew in slews:
+            for slew in slew_lines:
                 probes[(slew, point)] = ("load", index, (slew, low), (slew, high),
                                          (point - low) / (high - low))
     return probes
 
 
-def assess(slews, loads, records):
+def assess(slews, loads, records, slew_lines=None, load_lines=None):
     """Worst share per interval of each axis, and the worst probe overall as
     (share, error ns, simulated ns, point). records maps (slew, load) to
     merged point records."""
     shares = {"slew": [0.0] * (len(slews) - 1), "load": [0.0] * (len(loads) - 1)}
     worst = (0.0, 0.0, 0.0, None)
-    for point, (axis, index, low, high, position) in axis_probes(slews, loads).items():
+    for point, (axis, index, low, high, position) in axis_probes(slews, loads, slew_lines,
+                                                                  load_lines).items():
         share, error, simulated = worst_share(records[point], records[low], records[high], position)
         shares[axis][index] = max(shares[axis][index], share)
         if share > worst[0]:

@@ -10,7 +10,7 @@ from udwaveline.spice import measure, runner
 
 START_NS      = 0.05      # input edge begins
 SETTLE_NS     = 0.5       # least settling window after the input edge
-SETTLE_NS_PF  = 20.0      # settling allowance per pF of load
+SETTLE_NS_PF  = 100.0     # settling allowance per pF of load
 RETRIES       = 3         # stop-time doublings for an unsettled output
 STEPS         = 200       # coarse run: stop time / maximum step
 FINE_STEPS    = 20        # fine run: output transition / maximum step

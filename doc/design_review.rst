@@ -92,7 +92,8 @@ The findings and their cover are listed in the table below.
      - ngspice's own step control with one process per cell, corner and arc
        looping over its points. A coarse run finds each point's settling time
        and output edge, and a second run caps the step at a twentieth of that
-       edge. The step control is compared once per cell with reltol 1e-4.
+       edge. Refinement probes run along the kit grid's lines. The step control is compared once per cell
+       with reltol 1e-4.
      - The timed sample run in doc/characterization.rst, and the step-control
        check printed by every characterisation.
    * - 8

@@ -11,10 +11,6 @@ Vvgnd vgnd 0 0
 Vin in 0 pwl(0 0 1n 0)
 ${side_sources}
 
-* breakpoints over the output edge, set per point
-Vbreak brk 0 pwl(0 0 1n 0)
-Rbreak brk 0 1meg
-
 * cell and load
 Xdut ${ports} ${cell}
 Cload out 0 1f

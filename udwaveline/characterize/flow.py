@@ -107,10 +107,8 @@ def hints(job, points):
             continue
         transition = min(abs(record["transition"]) for record in records)
         settle = max(record["settle"] for record in records)
-        first = min(record["ecsm"][0] for record in records)
-        last = max(record["ecsm"][-1] for record in records)
         for input_rising in (True, False):
-            result[(index, input_rising)] = (transition, settle, first, last)
+            result[(index, input_rising)] = (transition, settle)
     return result
 
 

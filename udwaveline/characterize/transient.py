@@ -15,8 +15,6 @@ RETRIES       = 3         # stop-time doublings for an unsettled output
 STEPS         = 200       # coarse run: stop time / maximum step
 FINE_STEPS    = 20        # fine run: output transition / maximum step
 MIN_STEP_NS   = 1e-4
-MAX_BREAKPOINTS = 1500    # past this the fine run caps its step instead
-DECK_VERSION  = 4
 
 
 @dataclass
@@ -59,7 +57,7 @@ def point_key(unit, slew, load, input_rising, netlist_hash, template_text):
         f"{slew:.9g}", f"{load:.9g}", input_rising, netlist_hash, template_text,
         sorted(unit.options.items()), sorted(unit.thresholds["rise"].items()),
         sorted(unit.thresholds["fall"].items()), paths.device_models(), ECSM_FRACTIONS,
-        START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS, MAX_BREAKPOINTS, DECK_VERSION, measure.VERSION)
+        START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS, measure.VERSION)
 
 
 def _ports(unit):
@@ -86,20 +84,17 @@ def measure_ports(netlist, cell):
 
 
 def _deck(unit, jobs):
-    """jobs: list of (tag, slew, load, input_rising, stop ns, max step ns,
-    breakpoints ns)."""
+    """jobs: list of (tag, slew, load, input_rising, stop ns, max step ns)."""
     vdd = unit.corner.vdd
     lines = []
-    for tag, slew, load, input_rising, stop, step, breakpoints in jobs:
+    for tag, slew, load, input_rising, stop, step in jobs:
         edge = unit.thresholds["rise" if input_rising else "fall"]
         start, end = (0.0, vdd) if input_rising else (vdd, 0.0)
         t_begin = START_NS * 1e-9
         t_end = (START_NS + ramp_ns(slew, edge)) * 1e-9
-        marks = " ".join(f"{value * 1e-9:.6e} 0" for value in breakpoints) if breakpoints else f"{stop * 1e-9:.6e} 0"
         lines += [
             f"alter cload = {load * 1e-12:.6e}",
             f"alter @vin[pwl] = [ 0 {start} {t_begin:.6e} {start} {t_end:.6e} {end} ]",
-            f"alter @vbreak[pwl] = [ 0 0 {marks} ]",
             f"tran {step * 1e-9:.4e} {stop * 1e-9:.6e} 0 {step * 1e-9:.4e}",
             f"wrdata {tag}.txt v(in) v(out)",
             "destroy all",
@@ -137,8 +132,8 @@ def run_unit(unit):
     one dict per point, mapping 'rise'/'fall' (output edge) to its figures.
 
     A coarse run finds the settling time and the output edge's speed, and a
-    second run with breakpoints a twentieth of that edge apart over the edge
-    gives the figures. Step control alone at reltol 1e-3 lets the step grow past a fast
+    second run with a maximum step of a twentieth of that edge gives the
+    figures. Step control alone at reltol 1e-3 lets the step grow past a fast
     output edge that follows a slow input ramp, which moved slews by 2 to 4%.
     Points with hints from simulated neighbours skip the coarse run, and fall
     back to it when their output does not settle."""
@@ -163,8 +158,8 @@ def run_unit(unit):
     if hinted:
         jobs = []
         for index, input_rising, key in hinted:
-            transition, settle, first, last = unit.hints[(index, input_rising)]
-            jobs.append(_fine_job(unit, index, input_rising, transition, settle, first, last, None))
+            transition, settle = unit.hints[(index, input_rising)]
+            jobs.append(_fine_job(unit, index, input_rising, transition, settle, None))
         folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_hinted")
         unhinted = []
         for item, job in zip(hinted, jobs):
@@ -186,7 +181,7 @@ def run_unit(unit):
             edge = unit.thresholds["rise" if input_rising else "fall"]
             stop = stop_ns(slew, load, edge, attempt)
             jobs.append((f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising,
-                         stop, stop / STEPS, None))
+                         stop, stop / STEPS))
         folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_coarse{attempt}")
         unsettled = []
         for item, job in zip(waiting, jobs):
@@ -210,8 +205,7 @@ def run_unit(unit):
         index, input_rising, key = item
         stop, figures = coarse[item]
         jobs.append(_fine_job(unit, index, input_rising, abs(figures["transition"]) * 1e9,
-                              figures["settle"] * 1e9, figures["ecsm"][0] * 1e9,
-                              figures["ecsm"][-1] * 1e9, stop))
+                              figures["settle"] * 1e9, stop))
     folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_fine")
     for item, job in zip(pending, jobs):
         figures = _measure(unit, folder, job[0], item[1])
@@ -222,35 +216,13 @@ def run_unit(unit):
     return results
 
 
-def _fine_job(unit, index, input_rising, transition, settle, first, last, stop):
-    """Fine run of one point. Breakpoints a twentieth of the input ramp apart
-    cover the ramp, and breakpoints a twentieth of the output edge apart cover
-    the edge from before its first ECSM crossing to after its last. The step
-    elsewhere is left to step control. first and last are ns after the
-    input's 50% crossing."""
+def _fine_job(unit, index, input_rising, transition, settle, stop):
     slew, load = unit.points[index]
-    edge = unit.thresholds["rise" if input_rising else "fall"]
     fine_stop = settle + 3 * transition + SETTLE_NS
     if stop is not None:
         fine_stop = min(stop, fine_stop)
-    tag = f"p{index:04d}_{'r' if input_rising else 'f'}"
-
-    # input ramp
-    ramp = ramp_ns(slew, edge)
-    marks = [START_NS + ramp * number / FINE_STEPS for number in range(FINE_STEPS + 1)]
-
-    # output edge
-    spacing = max(transition / FINE_STEPS, MIN_STEP_NS)
-    reference = START_NS + edge["input"] * ramp
-    low = max(0.0, reference + first - 2 * transition)
-    high = min(fine_stop, reference + last + 2 * transition)
-    count = int((high - low) / spacing) + 1
-    if count > MAX_BREAKPOINTS or high <= low:
-        step = min(spacing, fine_stop / STEPS)
-        return (tag, slew, load, input_rising, fine_stop, step, None)
-    marks += [low + spacing * number for number in range(count)]
-    marks = sorted(set(round(value, 9) for value in marks if 0 < value < fine_stop))
-    return (tag, slew, load, input_rising, fine_stop, fine_stop / STEPS, marks)
+    step = min(max(transition / FINE_STEPS, MIN_STEP_NS), fine_stop / STEPS)
+    return (f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising, fine_stop, step)
 
 
 def _store(unit, results, item, figures):

@@ -5,7 +5,6 @@ import json
 import math
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from udwaveline.characterize import arcs as arcs_module
 from udwaveline.characterize import capacitance, refine
@@ -253,7 +252,6 @@ def pin_capacitances(cell, spec, arc_specs, netlist, corner, thresholds, slews, 
 # ----------------------------------------------------------------------------
 def characterize(cells, corner_name, parasitics="rc", jobs=0):
     from udwaveline.kit.header import read_grid, read_header
-    from udwaveline import pending
 
     started = time.time()
     corner = find_corner(corner_name)

@@ -4,6 +4,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from udwaveline.characterize.cells import subckt_ports
 from udwaveline.characterize.model import ECSM_FRACTIONS
 from udwaveline.kit import paths
 from udwaveline.spice import measure, runner
@@ -62,7 +63,7 @@ def point_key(unit, slew, load, input_rising, netlist_hash, template_text):
 
 def _ports(unit):
     ports = []
-    for port in measure_ports(unit.netlist, unit.cell):
+    for port in subckt_ports(unit.netlist, unit.cell):
         if port in ("VPWR", "VPB"):
             ports.append("vpwr")
         elif port in ("VGND", "VNB"):
@@ -76,11 +77,6 @@ def _ports(unit):
         else:
             raise runner.SpiceError(f"{unit.cell} port {port} has no connection in arc {unit.arc}")
     return " ".join(ports)
-
-
-def measure_ports(netlist, cell):
-    from udwaveline.characterize.cells import subckt_ports
-    return subckt_ports(netlist, cell)
 
 
 def _deck(unit, jobs):

@@ -94,8 +94,8 @@ The findings and their cover are listed in the table below.
        and output edge, and a second run caps the step at a twentieth of that
        edge. Refinement probes run along the kit grid's lines. The step control is compared once per cell
        with reltol 1e-4.
-     - The timed sample run in doc/characterization.rst, and the step-control
-       check printed by every characterisation.
+     - The timed sample run in udwaveline driver characterisation, section 8,
+       and the step-control check printed by every characterisation.
    * - 8
      - Accuracy rows parked on the pending list before their parts exist would
        let sign-off pass while CI must fail.

@@ -171,3 +171,14 @@ def test_extract_inv_1(monkeypatch, tmp_path):
     lumped = folder / f"{name}.c.spice"
     assert 0.5 < magic.total_capacitance_ff(lumped) < 5.0
     assert magic.total_capacitance_ff(path) == pytest.approx(magic.total_capacitance_ff(lumped), rel=1e-4)
+
+
+def test_canonical_order_does_not_depend_on_the_written_order():
+    from udwaveline.extract.netlist import Element, Subckt, canonical, subckt_text
+    elements = [Element("X0", ["Y", "A", "VGND", "VNB"], model="sky130_fd_pr__nfet_01v8"),
+                Element("C5", ["Y", "A"], value=2e-16), Element("R3", ["A", "A.n0"], value=120.0),
+                Element("C2", ["A", "VGND"], value=1e-16), Element("R9", ["Y", "Y.n0"], value=80.0)]
+    forward = Subckt("cell", ["A", "Y"], elements)
+    backward = Subckt("cell", ["A", "Y"], [elements[0]] + elements[:0:-1])
+    assert subckt_text(canonical(forward), []) == subckt_text(canonical(backward), [])
+    assert [element.name for element in canonical(forward).elements] == ["X0", "R0", "R1", "C0", "C1"]

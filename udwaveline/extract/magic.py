@@ -103,7 +103,7 @@ def _netlist(folder, name, parasitics, log):
     lumped_path = folder / f"{name}.c.spice"
     if not lumped_path.is_file():
         raise ExtractError(f"{name}: magic wrote no netlist, log {log}")
-    lumped = netlist.read_subckt(lumped_path, name)
+    lumped = netlist.canonical(netlist.read_subckt(lumped_path, name))
     if parasitics == "c":
         return lumped
 
@@ -111,9 +111,10 @@ def _netlist(folder, name, parasitics, log):
     res_ext = folder / f"{name}.res.ext"
     if not distributed_path.is_file() or not res_ext.is_file():
         raise ExtractError(f"{name}: extresist wrote no netlist, log {log}")
-    return resistance.repair(netlist.read_subckt(distributed_path, name), lumped,
-                             resistance.substrate_node(folder / f"{name}.ext"),
-                             resistance.rnode_weights(res_ext), resistance.killed_nodes(res_ext))
+    return netlist.canonical(resistance.repair(
+        netlist.read_subckt(distributed_path, name), lumped,
+        resistance.substrate_node(folder / f"{name}.ext"),
+        resistance.rnode_weights(res_ext), resistance.killed_nodes(res_ext)))
 
 
 def extract_cell(cell, parasitics="rc"):

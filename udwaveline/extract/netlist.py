@@ -211,6 +211,20 @@ def resistor_nets(subckt, preferred):
     return groups.names(preferred)
 
 
+def canonical(subckt):
+    """The same subcircuit with resistors and capacitors sorted by nodes and
+    value and numbered afresh. Magic writes them in an order that changes from
+    run to run, and the characterisation caches results under the file's hash."""
+    def ordered(prefix, elements):
+        elements = sorted(elements, key=lambda element: (sorted(element.nodes), element.value))
+        return [Element(f"{prefix}{index}", list(element.nodes), element.model, element.value,
+                        list(element.params)) for index, element in enumerate(elements)]
+
+    devices = [element for element in subckt.elements if element.kind not in "RC"]
+    return Subckt(subckt.name, list(subckt.ports),
+                  devices + ordered("R", subckt.resistors()) + ordered("C", subckt.capacitors()))
+
+
 # ----------------------------------------------------------------------------
 # Writers
 # ----------------------------------------------------------------------------

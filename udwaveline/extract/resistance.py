@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # resistance.py  capacitance repair of Magic extresist netlists
 # ----------------------------------------------------------------------------
+import math
 import shlex
 
 from udwaveline.extract.netlist import Element, NetlistError, Subckt, resistor_nets
@@ -100,7 +101,7 @@ def repair(rc, lumped, substrate, weights, killed):
         if not split:
             capacitors.append(Element(f"C{len(capacitors)}", [anchor.get(net, net), substrate], value=value))
             continue
-        total = sum(split.values())
+        total = math.fsum(split.values())
         for node, weight in split.items():
             capacitors.append(Element(f"C{len(capacitors)}", [node, substrate], value=value * weight / total))
 

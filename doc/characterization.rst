@@ -258,6 +258,9 @@ an eight-core machine, so they are measured rather than estimated.
    * - Whole CI on 2 cores, from a clean clone
      - 13 min 25 s (characterisation 717 s, signoff 22 s, unit tests 31 s)
      - ``CI=true taskset -c 0,1 bash .ci/run``, ended SIGNOFF PASS
+   * - The same after the extraction's element order was made fixed
+     - 12 min 5 s
+     - the same command at commit 05adf0c, ended SIGNOFF PASS
 
 Model loading dominates a single point, so each arc is one process per
 refinement round and points are never run one per process. The plan's budget

@@ -121,9 +121,10 @@ def simulate(jobs, points_by_job, corner, thresholds, workers, options=None, tag
         chunks = max(1, min(math.ceil(len(points) / POINTS_PER_UNIT),
                             math.ceil(runner.default_jobs(workers) / busy)))
         size = math.ceil(len(points) / chunks)
+        parts = [points[chunk * size:(chunk + 1) * size] for chunk in range(chunks)]
+        part_hints = [hints(job, part) for part in parts]
         for state_index, (state, sense) in enumerate(zip(job.spec.states, job.spec.senses)):
-            for chunk in range(chunks):
-                part = points[chunk * size:(chunk + 1) * size]
+            for chunk, part in enumerate(parts):
                 if not part:
                     continue
                 units.append(ArcUnit(
@@ -131,7 +132,7 @@ def simulate(jobs, points_by_job, corner, thresholds, workers, options=None, tag
                     pin=job.spec.pin, sense=sense, state=state, netlist=job.netlist,
                     thresholds=thresholds, points=part,
                     options=options or dict(runner.OPTIONS), tag=f"{tag}_c{chunk}",
-                    hints=hints(job, part)))
+                    hints=part_hints[chunk]))
                 owners.append((job_index, state_index, part))
     results = runner.run_pool(run_unit, units, workers, label="ngspice")
     collected = {}

@@ -176,8 +176,7 @@ def run_unit(unit):
             slew, load = unit.points[index]
             edge = unit.thresholds["rise" if input_rising else "fall"]
             stop = stop_ns(slew, load, edge, attempt)
-            jobs.append((f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising,
-                         stop, stop / STEPS))
+            jobs.append((_tag(index, input_rising), slew, load, input_rising, stop, stop / STEPS))
         folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_coarse{attempt}")
         unsettled = []
         for item, job in zip(waiting, jobs):
@@ -218,7 +217,11 @@ def _fine_job(unit, index, input_rising, transition, settle, stop):
     if stop is not None:
         fine_stop = min(stop, fine_stop)
     step = min(max(transition / FINE_STEPS, MIN_STEP_NS), fine_stop / STEPS)
-    return (f"p{index:04d}_{'r' if input_rising else 'f'}", slew, load, input_rising, fine_stop, step)
+    return (_tag(index, input_rising), slew, load, input_rising, fine_stop, step)
+
+
+def _tag(index, input_rising):
+    return f"p{index:04d}_{'r' if input_rising else 'f'}"
 
 
 def _store(unit, results, item, figures):

@@ -13,16 +13,10 @@ UDWAVELINE = $(VENV)/bin/udwaveline
 # ----------------------------------------------------------------------------
 # Cells and corners
 # ----------------------------------------------------------------------------
-SAMPLE_CORNER   = tt_027C_1v80
-EXTRACT_CELLS   = buf_8 clkbuf_4 a21oi_2 mux2i_1 nor3_1 ebufn_2 inv_1 nand2_1
-LIBRARY_CELLS   = buf_8 nor3_1
-LIBRARY_CORNERS = tt_027C_1v80
-STUDY_CELLS     = buf_8 nor3_1
+# The cell and corner lists live in udwaveline (characterize/cells.py and
+# kit/corners.py) and are read here by name.
+GRIDS = lib/grids
 
-comma := ,
-empty :=
-space := $(empty) $(empty)
-list   = $(subst $(space),$(comma),$(strip $(1)))
 step   = @echo "[$$(date +%H:%M:%S)] $(1)"
 
 .PHONY: venv sample library study check
@@ -64,25 +58,29 @@ $(VENV)/.installed: pyproject.toml
 # ----------------------------------------------------------------------------
 sample: venv
 	$(call step,sample 1/3: extract the sample cells with $(JOBS) jobs)
-	rm -rf build/extract build/lib/$(SAMPLE_CORNER) build/lib/sample build/left_out build/left_out.json
+	rm -rf build/extract build/lib build/left_out build/left_out.json
 	$(UDWAVELINE) extract --cells sample --parasitics rc --jobs $(JOBS)
-	$(call step,sample 2/3: characterize at $(SAMPLE_CORNER) with $(JOBS) jobs)
-	$(UDWAVELINE) characterize --cells sample --corner $(SAMPLE_CORNER) --jobs $(JOBS)
-	$(call step,sample 3/3: write Liberty at $(SAMPLE_CORNER))
-	$(UDWAVELINE) liberty --cells sample --corner $(SAMPLE_CORNER)
+	@for corner in $$($(UDWAVELINE) list corners sample); do \
+	  echo "[$$(date +%H:%M:%S)] sample 2/3: characterize at $$corner on the grids in $(GRIDS) with $(JOBS) jobs"; \
+	  $(UDWAVELINE) characterize --cells sample --corner $$corner --grids $(GRIDS) --jobs $(JOBS); \
+	  echo "[$$(date +%H:%M:%S)] sample 3/3: write Liberty at $$corner"; \
+	  $(UDWAVELINE) liberty --cells sample --corner $$corner; \
+	done
 
 # ----------------------------------------------------------------------------
 # Library
 # ----------------------------------------------------------------------------
+# The final grids of every arc are written to $(GRIDS), which is committed so
+# that the CI sample can rebuild on them without the probe rounds.
 library: venv
-	$(call step,library: extract $(EXTRACT_CELLS) with $(JOBS) jobs)
-	rm -rf build/extract build/left_out build/left_out.json $(foreach corner,$(LIBRARY_CORNERS),build/lib/$(corner))
-	$(UDWAVELINE) extract --cells $(call list,$(EXTRACT_CELLS)) --parasitics rc --jobs $(JOBS)
-	@for corner in $(LIBRARY_CORNERS); do \
-	  echo "[$$(date +%H:%M:%S)] library: characterize $(LIBRARY_CELLS) at $$corner with $(JOBS) jobs"; \
-	  $(UDWAVELINE) characterize --cells $(call list,$(LIBRARY_CELLS)) --corner $$corner --jobs $(JOBS); \
+	$(call step,library: extract every cell with $(JOBS) jobs)
+	rm -rf build/extract build/lib build/left_out build/left_out.json
+	$(UDWAVELINE) extract --cells all --parasitics rc --jobs $(JOBS)
+	@for corner in $$($(UDWAVELINE) list corners library); do \
+	  echo "[$$(date +%H:%M:%S)] library: characterize $$($(UDWAVELINE) list cells library) at $$corner with $(JOBS) jobs"; \
+	  $(UDWAVELINE) characterize --cells library --corner $$corner --write-grids $(GRIDS) --jobs $(JOBS); \
 	  echo "[$$(date +%H:%M:%S)] library: write Liberty at $$corner"; \
-	  $(UDWAVELINE) liberty --cells $(call list,$(LIBRARY_CELLS)) --corner $$corner; \
+	  $(UDWAVELINE) liberty --cells library --corner $$corner; \
 	done
 	$(call signoff_run,signoff/library.toml)
 	$(MAKE) --no-print-directory study
@@ -93,11 +91,13 @@ library: venv
 # Its verdict is printed and never gates, because the study only compares the
 # kit median of C-only and RC extraction. A configuration error still stops.
 study: venv
-	$(call step,study: C-only extraction of $(STUDY_CELLS) at $(SAMPLE_CORNER))
-	rm -rf build/extract_c build/lib_c/$(SAMPLE_CORNER)
-	$(UDWAVELINE) extract --cells $(call list,$(STUDY_CELLS)) --parasitics c --jobs $(JOBS)
-	$(UDWAVELINE) characterize --cells $(call list,$(STUDY_CELLS)) --corner $(SAMPLE_CORNER) --parasitics c --jobs $(JOBS)
-	$(UDWAVELINE) liberty --cells $(call list,$(STUDY_CELLS)) --corner $(SAMPLE_CORNER) --parasitics c
+	$(call step,study: C-only extraction of the study cells)
+	rm -rf build/extract_c build/lib_c
+	$(UDWAVELINE) extract --cells study --parasitics c --jobs $(JOBS)
+	@for corner in $$($(UDWAVELINE) list corners study); do \
+	  $(UDWAVELINE) characterize --cells study --corner $$corner --parasitics c --jobs $(JOBS); \
+	  $(UDWAVELINE) liberty --cells study --corner $$corner --parasitics c; \
+	done
 	@status=0; signoff run signoff/study_c.toml 2>&1 | tee build/signoff-study_c.log || status=$$?; \
 	if [ $$status -ge 2 ]; then echo "signoff study_c could not run" >&2; exit 1; fi; \
 	echo "study_c (not a gate): $$(grep -v '^[[:space:]]*$$' build/signoff-study_c.log | tail -n 1)"

@@ -49,7 +49,20 @@ from each cell's Liberty function, so the side inputs of nor3_1 are held low.
 =============
 
 One ngspice process serves one cell, corner and arc and loops over its grid
-points, because loading the combined models costs several seconds a process.
+points. The decks do not load the kit's combined model library itself, whose
+tt section takes about 8 s a process to parse. They include a reduced model
+file that is written into build/models/ from the corner's process section: its
+``.param`` lines, parameter files and global models, and the subcircuits of the
+devices that the simulated cells instantiate (sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8_hvt), copied unchanged. The file is named by a hash of
+the kit files it was read from, the section and the devices, so a changed kit
+file gives a new file and new cache keys. A cell that names a device missing
+from the section stops the run with the device's name. One grid point of each
+sample cell must give the same delay, slew and ECSM crossings to 1e-6 under
+the full section and the reduced file (tests/test_models.py), and buf_8's whole
+sample table came out identical under both (section 8). The capacitance and
+ECSM playback decks include the same file. signoff's own runs keep the full
+section, so its arcs check compares the two as well.
 Each point runs twice with ngspice's own step control (gear, reltol 1e-3,
 trtol 0.15). The coarse run uses a generous stop time, doubled up to three
 times until the output settles within 1% of its rail, and finds the output
@@ -88,6 +101,19 @@ thirds and no probe is ever the midpoint of a final interval. Three rounds of
 splits are made and a fourth round only probes. An arc whose worst probe still
 exceeds the whole bound is left out of the Liberty and written to
 build/left_out.json.
+
+``make library`` writes each cell's final grids at each corner to
+lib/grids/CORNER/CELL.json, which is committed with the generating command
+named in it. Beside each grid the file holds the refinement's worst probe and,
+for every grid point off the kit grid, the round in which it was simulated and
+the neighbours whose edges set its step cap. The CI sample reads these files
+(``udwaveline characterize --grids lib/grids``) and simulates the kit grid and
+then the added points round by round, each with the same hint as in the whole
+refinement, so every deck and every figure is the same as in ``make library``
+and no probe is run. buf_8's A to X arc is refined whole in the sample, so the
+refinement itself stays in CI. A grid file that is missing, garbled, written
+for another cell, corner, extraction or arc set, or not a refinement of the kit
+grid stops the run with its path.
 
 5. Capacitance
 ==============

@@ -11,13 +11,16 @@ udwaveline design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 and who were given only the requirements, the plan, the sign-off tool's manual
-and a page of measured facts. Each finding below is a failing case that they
+and a page of measured facts. Each finding below is a failing case that was
 worked through. A second reading of the plan against the specification added
-findings 11 and 12, which were taken from the plan and the specification
-without simulation. The table gives each finding's severity, the fix now in the
-design (or the reason for none) and the test or run that covers it. Findings
-whose part is built by a later step of the order of work stand on
-signoff/pending as ``udwaveline:todo`` rows until that step lands.
+findings 11 to 14. A review of the first landing, by one reviewer who had no
+part in it and who was given the specification and the whole plan, added
+findings 15 to 18. That review covered the reduced model file, the held-out
+set, the timed paths and the CI budget. The table gives each finding's
+severity, the fix now in the design (or the reason for none) and the test or
+run that covers it. Findings whose part is built by a later step of the order
+of work stand on signoff/pending as ``udwaveline:todo`` rows until that step
+lands.
 
 2. Findings
 ===========
@@ -146,6 +149,87 @@ The findings and their cover are listed in the table below.
        buf_8 driving and a weak cell holding the victim is to join the cases.
      - Not built yet (step 5). Stands as
        ``udwaveline:todo:overshooting_source``.
+   * - 13
+     - The TWA would be gated on the same study-set points that choose its
+       anchor times, and the study set's sources stop at 200 ohm, while a quiet
+       victim held by a weak cell sees more than 1 kohm. inv_1 held low
+       measured a 1.82 kohm chord at 27 C, and nor3_1 held high about 13 kohm
+       at 27 and 150 C as a 100 mV chord on the kit netlist.
+     - high
+     - A held-out set of line cases is to be written and committed before any
+       TWA figure on it exists. Its lengths, per-cm resistances, sources and
+       loads all differ from those of the study set, and its sources reach the
+       largest holding resistance of the eight cells. Its gate is the share of
+       cases within bound, at least 90%, with the worst error printed beside it
+       and every miss listed (udwaveline architecture, section 6.3).
+     - Not built yet (steps 3 and 4). Stands as
+       ``udwaveline:todo:twa_holdout_set``.
+   * - 14
+     - A timed path run with both the SDF and the SPEF loaded takes its delays
+       from the SDF, so a wrong SPEF is never seen.
+     - medium
+     - Each path is to be timed twice, once with the Liberty and SPEF alone and
+       once with the Liberty and SDF alone, and each timing is held to 10% of
+       the transistor-level run (udwaveline architecture, section 7.2).
+     - Not built yet (step 6). Stands as ``udwaveline:todo:timed_paths``.
+   * - 15
+     - The reduced model file alone does not bring the second step's sample
+       within the CI budget. Simulation took 12.6 of the first step's 16.6 CPU
+       min for four arc units, so twenty units a corner need about 66 CPU min,
+       which is 33 min on two cores at perfect scaling and 46 min at the first
+       step's 72%. One corner then leaves CI at 58 to 71 min, and two corners
+       cannot fit.
+     - high
+     - The CI sample rebuilds on the committed final grids of ``make library``
+       and skips the probe rounds, which were 1,680 of the 2,712 points, except
+       on buf_8 A to X, whose refinement runs whole. A refined point can take
+       its step cap from its neighbours' coarse runs instead of a coarse run of
+       its own (udwaveline architecture, section 8).
+     - The timed projection of the second step's sample in udwaveline driver
+       characterisation, section 8.
+   * - 16
+     - Twenty held-out cases, two of them with 400 ohm sources and 35% fast
+       (the plan's own probe gave 33 to 58% fast at 200 ohm). The share is
+       90%, so the row passes.
+     - high
+     - In part. The model's range is to be stated from the study set and
+       committed before the held-out set is first scored, and is not moved
+       afterwards. The worst error inside the range is printed beside the
+       share, every miss is listed by name with its error, and each named case
+       keeps a row of its own at the full bound. No 100% bar is set, because
+       no bar on cases written by the project is set at 100%.
+     - Not built yet (steps 3 and 4). Stands as
+       ``udwaveline:todo:twa_holdout_set``.
+   * - 17
+     - LTRA stops with "Timestep too small" at 2 ln(DBL_MAX) L / R, about
+       1420 L / R, whatever the source, load or length. The paper's L and C at
+       1000 ohm/cm, 2 cm, behind 2 kohm into 1 pF with a 50 ps rise stop at
+       6.30 ns with the far end at 0.741 V, before the 50% point (7.88 ns on a
+       1000-section ladder). nor3_1 held high gives held-out sources of about
+       13 kohm and RC delays of tens of ns, and met4 at minimum width stops at
+       7.25 ns at 27 C and 5.19 ns at 150 C.
+     - high
+     - The limit is to be computed for each mode of each case when the case is
+       written, and every reference stops before it. Beyond it the reference
+       is LTRA in RC mode (L = 0), which gave 7.877 ns on the case above. The
+       choice follows from the limit alone, and a reference that stops early
+       fails with the case's name and never counts as a TWA miss (udwaveline
+       architecture, section 5.6).
+     - Not built yet (steps 3 and 4). Stands as
+       ``udwaveline:todo:twa_holdout_set``.
+   * - 18
+     - 2 mm of met5 behind a 1 kohm driver into 2.5 fF adds 3.7 ps from near to
+       far end against 181 ps for the stage. Doubling, zeroing or swapping the
+       SDF interconnect entry moves a path of three or four stages by under
+       1%, and doubling the SPEF resistance adds about 5 ps, so both timings
+       pass at 10%.
+     - medium
+     - One SDF interconnect entry and one cell entry are to be compared with
+       the pin crossings of the ngspice deck on a resistive route where the
+       wire is a large part of the stage delay. One SPEF net's total R and C
+       are held to a hand calculation, and the SDF delay of that net to
+       OpenSTA's delay from the SPEF.
+     - Not built yet (step 6). Stands as ``udwaveline:todo:timed_paths``.
 
 3. Checked and not faults
 =========================
@@ -153,4 +237,7 @@ The findings and their cover are listed in the table below.
 The reviewers also worked cases that held: a 0.2 ps step changes delays by
 under 0.02 ps, buf_8's last slew interval converges in three refinement rounds,
 an ``ecsm_waveform_set`` inside a transition group reads in OpenSTA with no
-warning, and Magic's extraction of buf_8 keeps all six ports.
+warning, and Magic's extraction of buf_8 keeps all six ports. In the review of
+the first landing the reduced model file held. The extracted cells use only
+nfet_01v8, pfet_01v8_hvt and capacitors, and inv_1's delay at 150 C was
+61.548 ps under both model files.

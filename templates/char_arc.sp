@@ -1,5 +1,5 @@
 * udwaveline arc deck: ${cell} ${arc} at ${corner}
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .temp ${temp}
 

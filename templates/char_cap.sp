@@ -1,5 +1,5 @@
 * udwaveline pin capacitance deck: ${cell} pin ${pin} at ${corner}
-.lib "${models}" ${process}
+${models}
 .include "${netlist}"
 .temp ${temp}
 

@@ -55,6 +55,38 @@ def test_three_state_enable_is_not_a_data_arc():
     assert found[0].states == [{"TE_B": 0}]
 
 
+def test_enable_arc_takes_the_enabling_edge_only():
+    found = arcs.enable_arcs(("A", "TE_B"), {"Z": "A"}, {"Z": "TE_B"})
+    assert [arc.key for arc in found] == ["TE_B->Z:three_state_enable"]
+    enable = found[0]
+    assert enable.timing_sense == "negative_unate" and enable.input_edges == (False,)
+    # TE_B falls, so A = 1 gives a rising Z and A = 0 a falling one
+    assert list(zip(map(lambda s: s["A"], enable.states), enable.senses)) == [(0, "positive"), (1, "negative")]
+
+
+def test_enable_deck_starts_the_output_at_the_other_rail(build):
+    enable = arcs.enable_arcs(("A", "TE_B"), {"Z": "A"}, {"Z": "TE_B"})[0]
+    for state, sense, start in zip(enable.states, enable.senses, ("1.8", "0")):
+        job = transient.ArcUnit(cell="ebuf", corner=corner("tt_027C_1v80"), arc=enable.key, related_pin="TE_B",
+                                pin="Z", sense=sense, state=state, netlist=str(CASES / "char_ebuf.spice"),
+                                thresholds=EDGES, points=[(0.01, 0.001)], input_edges=enable.input_edges,
+                                enable=True)
+        assert transient._edge_of(job, False)[1] == ("rise" if state["A"] else "fall")
+        assert f".ic v(out)={start}\n" in transient._deck(job, []).replace("\n\n", "\n")
+
+
+def test_merge_takes_each_edge_from_the_states_that_give_it():
+    from udwaveline.characterize.flow import merge_states
+    rise = {"rise": {"delay": 0.2}}
+    falls = [{"fall": {"delay": 0.3}}, {"fall": {"delay": 0.4}}]
+    merged = merge_states([falls[0], rise, falls[1]])
+    assert merged["rise"]["state"] == 1 and merged["fall"]["state"] == 2
+    merged = merge_states([falls[1], rise, falls[0]])
+    assert merged["fall"]["state"] == 0
+    with pytest.raises(ValueError, match="rise"):
+        merge_states(falls)
+
+
 @pytest.mark.parametrize("text", ["A &", "(A | B", "A $ B", "A | Q"])
 def test_garbled_function_fails(text):
     with pytest.raises(arcs.FunctionError):
@@ -215,3 +247,35 @@ def test_probes_run_along_the_given_lines_only():
     assert sorted({slew for slew, _ in load_probes}) == [0.0, 0.9]
     assert len(load_probes) == 2 * 2 * 2
     assert len(refine.axis_probes(slews, loads)) == 3 * 2 * 3 + 2 * 2 * 4
+
+
+# ----------------------------------------------------------------------------
+# Timing groups of split side states
+# ----------------------------------------------------------------------------
+def _record(delay):
+    figures = {"delay": delay, "transition": delay / 2, "ecsm": [delay] * 13}
+    return {"rise": dict(figures), "fall": dict(figures)}
+
+
+def test_split_states_get_when_groups_and_the_default_holds_the_slowest():
+    from udwaveline.characterize import flow
+    spec = arcs.derive_arcs(("A0", "A1", "S"), {"Y": "!((A0&!S)|(A1&S))"})[2]
+    assert spec.key == "S->Y"
+    job = flow.ArcJob(cell="sky130_fd_sc_hd__mux2i_1", spec=spec, netlist="", slews=[0.1, 1.0], loads=[0.01, 0.1])
+    for point in [(0.1, 0.01), (0.1, 0.1), (1.0, 0.01), (1.0, 0.1)]:
+        # the second state is slower at one point only, so the default mixes states
+        per_state = [_record(0.3), _record(0.4 if point == (1.0, 0.1) else 0.2)]
+        job.records[point] = dict(flow.merge_states(per_state), states=per_state)
+    groups = flow.arc_models(job)
+    assert [group.when for group in groups] == [None, "!A0&A1", "A0&!A1"]
+    assert [group.timing_sense for group in groups] == ["non_unate", "negative_unate", "positive_unate"]
+    assert groups[0].cell_rise.values == [[0.3, 0.3], [0.3, 0.4]]
+    assert groups[1].cell_rise.values == [[0.3, 0.3], [0.3, 0.3]]
+    assert groups[2].cell_fall.values == [[0.2, 0.2], [0.2, 0.4]]
+
+
+def test_single_state_and_enable_arcs_keep_one_group():
+    from udwaveline.characterize import flow
+    for spec in (arcs.derive_arcs(("A",), {"Y": "!A"})[0],
+                 arcs.enable_arcs(("A", "TE_B"), {"Z": "A"}, {"Z": "TE_B"})[0]):
+        assert not flow.split_states(spec)

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from udwaveline import cli
-from udwaveline.characterize import playback
+from udwaveline.checks import playback
 from udwaveline.characterize.model import ECSM_FRACTIONS
 from udwaveline.kit import paths
 from udwaveline.spice import measure

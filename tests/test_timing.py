@@ -33,3 +33,24 @@ def test_timing_without_an_extraction_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("UDWAVELINE_BUILD", str(tmp_path))
     with pytest.raises(FileNotFoundError, match="udwaveline extract"):
         timing.measure("buf_8")
+
+
+def test_grid_unit_on_the_ideal_buffer(tmp_path, monkeypatch):
+    monkeypatch.setenv("UDWAVELINE_BUILD", str(tmp_path))
+    monkeypatch.setattr(paths, "device_models", lambda: CASES / "char_models_empty.lib")
+    monkeypatch.setattr(paths, "full_name", lambda name: name)
+    monkeypatch.setattr(timing, "cell_spec", lambda name: CellSpec("rcbuf", ("A",), {"X": "A"}, {}))
+    monkeypatch.setattr(timing, "netlist_path", lambda name, parasitics: CASES / "char_rc_buffer.spice")
+    monkeypatch.setattr(timing, "thresholds_from_header", lambda value: {"rise": THRESHOLDS, "fall": THRESHOLDS})
+    monkeypatch.setattr(header, "read_header", lambda: None)
+    monkeypatch.setattr(header, "read_grid", lambda name: ([0.01, 0.1], [0.001, 0.1]))
+    figures = timing.grid_unit("rcbuf", "A->X", 0)
+    assert figures["unit_points"] == 4 and figures["unit_edges"] == 2
+    assert figures["seconds_per_point"] == pytest.approx(figures["unit_grid_s"] / 4)
+
+
+def test_grid_unit_of_an_unknown_arc_or_state_fails():
+    with pytest.raises(KeyError, match="nokit"):
+        timing.arc_spec("nor3_1", "nokit->Y")
+    with pytest.raises(ValueError, match="side states"):
+        timing.grid_unit("nor3_1", "A->Y", 3)

@@ -6,14 +6,10 @@ import sys
 
 from udwaveline.kit.paths import KitError
 
-SAMPLE_CELLS = ["buf_8", "nor3_1"]
-ALL_CELLS    = ["buf_8", "clkbuf_4", "a21oi_2", "mux2i_1", "nor3_1", "ebufn_2", "inv_1", "nand2_1"]
-
 
 def _cells(text):
-    if text in ("sample", "all"):
-        return SAMPLE_CELLS if text == "sample" else ALL_CELLS
-    return [name for name in text.split(",") if name]
+    from udwaveline.characterize.cells import cell_list
+    return cell_list(text)
 
 
 def _extract(args):
@@ -23,7 +19,8 @@ def _extract(args):
 
 def _characterize(args):
     from udwaveline.characterize import flow
-    flow.characterize(_cells(args.cells), args.corner, parasitics=args.parasitics, jobs=args.jobs)
+    flow.characterize(_cells(args.cells), args.corner, parasitics=args.parasitics, jobs=args.jobs,
+                      grids=args.grids, write_grids=args.write_grids)
 
 
 def _liberty(args):
@@ -32,13 +29,26 @@ def _liberty(args):
 
 
 def _playback(args):
-    from udwaveline.characterize import playback
+    from udwaveline.checks import playback
     return playback.main(args)
 
 
 def _timing(args):
     from udwaveline.report import timing
     return timing.main(args)
+
+
+def _list(args):
+    from udwaveline.kit.corners import corner_list
+    names = _cells(args.name) if args.what == "cells" else corner_list(args.name)
+    print(" ".join(names))
+
+
+def _module_command(module_name):
+    def run(args):
+        import importlib
+        return importlib.import_module(module_name).main(args)
+    return run
 
 
 def _pending(args):
@@ -63,6 +73,9 @@ def main(argv=None):
     command.add_argument("--corner", default="tt_027C_1v80")
     command.add_argument("--parasitics", choices=["rc", "c"], default="rc")
     command.add_argument("--jobs", type=int, default=0)
+    command.add_argument("--grids", default=None,
+                         help="folder of committed final grids: rebuild on them without probe rounds")
+    command.add_argument("--write-grids", default=None, help="folder to write the final grids to")
     command.set_defaults(run=_characterize)
 
     # liberty
@@ -87,7 +100,26 @@ def main(argv=None):
     command = commands.add_parser("timing", help="model load and per-point cost of the arc decks")
     command.add_argument("--cell", default="buf_8")
     command.add_argument("--corner", default="tt_027C_1v80")
+    command.add_argument("--arc", default=None, help="time one unit of this arc over the kit grid")
+    command.add_argument("--state", type=int, default=0, help="side state of --arc, from 0")
     command.set_defaults(run=_timing)
+
+    # checks and tables with their own options
+    for name, module_name, text in (
+            ("hold", "udwaveline.characterize.hold", "held-low and held-high output resistance table"),
+            ("offcap", "udwaveline.checks.offcap", "three-state output capacitance by charge and by AC"),
+            ("disable", "udwaveline.checks.disable", "disable-arc entry against a second simulation"),
+            ("mapping", "udwaveline.checks.mapping", "Yosys and ABC mapping onto written Liberty files")):
+        import importlib
+        command = commands.add_parser(name, help=text)
+        importlib.import_module(module_name).add_arguments(command)
+        command.set_defaults(run=_module_command(module_name))
+
+    # list
+    command = commands.add_parser("list", help="print a named list of cells or corners")
+    command.add_argument("what", choices=["cells", "corners"])
+    command.add_argument("name", help="all, library, sample or study, or names separated by commas")
+    command.set_defaults(run=_list)
 
     # pending
     command = commands.add_parser("pending", help="print and check signoff/pending")

@@ -83,6 +83,7 @@ class ArcSpec:
     timing_type:  str = "combinational"
     states:       list = field(default_factory=list)   # side-input dicts
     senses:       list = field(default_factory=list)   # per state: "positive" or "negative"
+    input_edges:  tuple = (True, False)                # related-pin edges simulated, rising first
 
     @property
     def key(self):
@@ -119,6 +120,37 @@ def derive_arcs(inputs, outputs, three_state=None):
     return arcs
 
 
+def enable_arcs(inputs, outputs, three_state):
+    """three_state_enable arcs: the enabling edge of each pin of the
+    three_state expression, with the output moving to the function's value
+    in each state of the other inputs."""
+    arcs = []
+    for pin, enable in (three_state or {}).items():
+        function = outputs[pin]
+        for related in sorted(_names(enable)):
+            others = [name for name in inputs if name != related]
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                if evaluate(enable, side | {related: 0}) == evaluate(enable, side | {related: 1}):
+                    continue
+                enabling_rise = not evaluate(enable, side | {related: 1})
+                break
+            else:
+                raise FunctionError(f"{related} never switches the three_state {enable!r} of {pin}")
+            states, senses = [], []
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                if evaluate(enable, side | {related: int(enabling_rise)}):
+                    continue
+                output_rise = bool(evaluate(function, side | {related: int(enabling_rise)}))
+                states.append(side)
+                senses.append("positive" if output_rise == enabling_rise else "negative")
+            arcs.append(ArcSpec(related, pin, "positive_unate" if enabling_rise else "negative_unate",
+                                timing_type="three_state_enable", states=states, senses=senses,
+                                input_edges=(enabling_rise,)))
+    return arcs
+
+
 def _names(expression):
     return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression))
 
@@ -134,3 +166,30 @@ def slowest_state(delays):
         if delay > delays[best]:
             best = index
     return best
+
+
+def disable_arcs(inputs, outputs, three_state):
+    """three_state_disable arcs: the disabling edge of each pin of the
+    three_state expression, from each driven output level. The rise table
+    holds the output leaving a low level and the fall table a high one."""
+    arcs = []
+    for enable in enable_arcs(inputs, outputs, three_state):
+        disabling_rise = not enable.input_edges[0]
+        states, senses = [], []
+        for state, sense in zip(enable.states, enable.senses):
+            driven_high = (sense == "positive") == enable.input_edges[0]
+            output_rise = not driven_high
+            states.append(state)
+            senses.append("positive" if output_rise == disabling_rise else "negative")
+        arcs.append(ArcSpec(enable.related_pin, enable.pin,
+                            "positive_unate" if disabling_rise else "negative_unate",
+                            timing_type="three_state_disable", states=states, senses=senses,
+                            input_edges=(disabling_rise,)))
+    return arcs
+
+
+def all_arcs(inputs, outputs, three_state=None):
+    """Every characterised arc of a cell: data arcs, then enable and
+    disable arcs of its three-state outputs."""
+    return derive_arcs(inputs, outputs, three_state) + enable_arcs(inputs, outputs, three_state) + \
+        disable_arcs(inputs, outputs, three_state)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from udwaveline.characterize.cells import subckt_ports
-from udwaveline.kit import paths
+from udwaveline.kit import models, paths
 from udwaveline.spice import measure, runner
 
 START_NS   = 0.05
@@ -41,8 +41,9 @@ def deck(cell, corner, netlist, pin, side, output, load_pf, slew_ns, thresholds)
                       for name, level in sorted(side.items()))
     load = f"Cload out 0 {load_pf * 1e-12:.6e}" if output else ""
     return runner.render(
-        "char_cap.sp", cell=cell, pin=pin, corner=corner.name, models=paths.device_models(),
-        process=corner.process, netlist=Path(netlist).resolve(), temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
+        "char_cap.sp", cell=cell, pin=pin, corner=corner.name,
+        models=models.model_line(corner.process, [netlist], cells=[cell]),
+        netlist=Path(netlist).resolve(), temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
         rise_pwl=f"0 0 {begin:.6e} 0 {end:.6e} {vdd}", fall_pwl=f"0 {vdd} {begin:.6e} {vdd} {end:.6e} 0",
         side_sources=sides, ports=_ports(netlist, cell, pin, output, side), load=load,
         options=runner.option_line(runner.OPTIONS), step=f"{STEP_NS * 1e-9:.4e}", stop=f"{stop:.6e}")

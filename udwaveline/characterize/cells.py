@@ -33,6 +33,33 @@ CELLS = {spec.name: spec for spec in [
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
+# ----------------------------------------------------------------------------
+# Cell lists
+# ----------------------------------------------------------------------------
+# The lists name the cells built so far. The Makefile, the command line and
+# the checks read them from here.
+LISTS = {
+    "all":     tuple(CELLS),
+    "library": ("buf_8", "nor3_1"),
+    "sample":  ("buf_8", "nor3_1"),
+    "study":   ("buf_8", "nor3_1"),
+}
+
+# arcs refined whole when the others are rebuilt on committed grids
+WHOLE_REFINEMENT = {("buf_8", "A->X")}
+
+
+def cell_list(text):
+    """Cells of a named list, or of a comma-separated list of cell names."""
+    if text in LISTS:
+        return list(LISTS[text])
+    names = [name for name in text.split(",") if name]
+    if not names:
+        raise ValueError("no cell named")
+    for name in names:
+        cell_spec(name)
+    return names
+
 
 def cell_spec(name):
     name = paths.short_name(name)

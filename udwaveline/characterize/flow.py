@@ -7,8 +7,8 @@ import time
 from dataclasses import dataclass, field
 
 from udwaveline.characterize import arcs as arcs_module
-from udwaveline.characterize import capacitance, refine
-from udwaveline.characterize.cells import cell_area, cell_spec
+from udwaveline.characterize import capacitance, grids as grid_files, refine
+from udwaveline.characterize.cells import WHOLE_REFINEMENT, cell_area, cell_list, cell_spec
 from udwaveline.characterize.model import (
     ECSM_FRACTIONS, Arc, CellModel, EcsmTable, Pin, Table, load_cell, save_cell)
 from udwaveline.characterize.transient import ArcUnit, run_unit
@@ -16,7 +16,7 @@ from udwaveline.kit import paths
 from udwaveline.kit.corners import corner as find_corner
 from udwaveline.spice import runner
 
-POINTS_PER_UNIT = 60        # grid points per ngspice process, at most
+POINTS_PER_UNIT = 20        # grid points per ngspice process, at most
 STEP_CHECK_PCT  = 0.5       # reltol 1e-3 against 1e-4
 STEP_CHECK_OPTIONS = dict(runner.OPTIONS, reltol=1e-4)
 
@@ -66,6 +66,8 @@ class ArcJob:
     where:    tuple | None = None
     rounds:   int = 0
     done:     bool = False
+    committed: bool = False      # final grid read from the committed grid file
+    made:     dict = field(default_factory=dict)   # point -> (round, hint neighbours) of grid points
 
     @property
     def name(self):
@@ -80,49 +82,66 @@ class ArcJob:
 
 def merge_states(per_state):
     """Slowest side state for each output edge of one point: the state with
-    the largest delay gives delay, transition and ECSM together."""
+    the largest delay gives delay, transition and ECSM together. Only the
+    states that produce an edge take part for it."""
     merged = {}
     for edge in ("rise", "fall"):
-        delays = [record[edge]["delay"] for record in per_state]
-        chosen = arcs_module.slowest_state(delays)
+        having = [index for index, record in enumerate(per_state) if edge in record]
+        if not having:
+            raise ValueError(f"no side state gives an output {edge}")
+        chosen = having[arcs_module.slowest_state([per_state[index][edge]["delay"] for index in having])]
         merged[edge] = dict(per_state[chosen][edge], state=chosen)
     return merged
 
 
+def neighbours(job, point, probes):
+    """Simulated points whose edges set a point's step cap and stop time: a
+    probe's two grid neighbours, or on a committed grid the neighbours that
+    the point took when the grid was refined, so that its deck is the same."""
+    if job.committed:
+        return [tuple(other) for other in job.made.get(point, (0, []))[1]]
+    if point in probes:
+        return [probes[point][2], probes[point][3]]
+    return []
+
+
 def hints(job, points):
     """Output transition and settling time for probe points, from their
-    simulated grid neighbours: the fastest edge and the latest settling."""
-    probes = job.probes()
-    result = {}
+    simulated neighbours: the fastest edge and the latest settling. Returns
+    the hints and the neighbours that each hinted point took."""
+    probes = {} if job.committed else job.probes()
+    result, used = {}, {}
     for index, point in enumerate(points):
-        if point not in probes:
+        around = [other for other in neighbours(job, point, probes) if other != point]
+        if not around or any(other not in job.records for other in around):
             continue
-        low, high = probes[point][2], probes[point][3]
-        if low not in job.records or high not in job.records:
-            continue
-        records = [job.records[low][edge] for edge in ("rise", "fall")] + \
-                  [job.records[high][edge] for edge in ("rise", "fall")]
+        records = [job.records[other][edge] for other in around for edge in ("rise", "fall")]
         if any("settle" not in record for record in records):
             continue
         transition = min(abs(record["transition"]) for record in records)
         settle = max(record["settle"] for record in records)
         for input_rising in (True, False):
             result[(index, input_rising)] = (transition, settle)
-    return result
+        used[point] = around
+    return result, used
 
 
-def simulate(jobs, points_by_job, corner, thresholds, workers, options=None, tag=""):
+def simulate(jobs, points_by_job, corner, thresholds, workers, options=None, tag="", round_number=0):
     """Simulate the given points of each job, every side state, in one pool."""
     units, owners = [], []
-    busy = sum(len(job.spec.states) for job, points in zip(jobs, points_by_job) if points) or 1
     for job_index, (job, points) in enumerate(zip(jobs, points_by_job)):
         if not points:
             continue
-        chunks = max(1, min(math.ceil(len(points) / POINTS_PER_UNIT),
-                            math.ceil(runner.default_jobs(workers) / busy)))
+        chunks = max(1, math.ceil(len(points) / POINTS_PER_UNIT))
         size = math.ceil(len(points) / chunks)
         parts = [points[chunk * size:(chunk + 1) * size] for chunk in range(chunks)]
-        part_hints = [hints(job, part) for part in parts]
+        part_hints = []
+        for part in parts:
+            found, used = hints(job, part)
+            part_hints.append(found)
+            if not job.committed:
+                for point in part:
+                    job.made.setdefault(point, (round_number, used.get(point, [])))
         for state_index, (state, sense) in enumerate(zip(job.spec.states, job.spec.senses)):
             for chunk, part in enumerate(parts):
                 if not part:
@@ -132,7 +151,9 @@ def simulate(jobs, points_by_job, corner, thresholds, workers, options=None, tag
                     pin=job.spec.pin, sense=sense, state=state, netlist=job.netlist,
                     thresholds=thresholds, points=part,
                     options=options or dict(runner.OPTIONS), tag=f"{tag}_c{chunk}",
-                    hints=part_hints[chunk]))
+                    hints=part_hints[chunk], input_edges=job.spec.input_edges,
+                    enable=job.spec.timing_type == "three_state_enable",
+                    disable=job.spec.timing_type == "three_state_disable"))
                 owners.append((job_index, state_index, part))
     results = runner.run_pool(run_unit, units, workers, label="ngspice")
     collected = {}
@@ -142,7 +163,7 @@ def simulate(jobs, points_by_job, corner, thresholds, workers, options=None, tag
     merged = {}
     for (job_index, point), states in collected.items():
         per_state = [states[index] for index in range(len(jobs[job_index].spec.states))]
-        merged[(job_index, point)] = merge_states(per_state)
+        merged[(job_index, point)] = dict(merge_states(per_state), states=per_state)
     return merged
 
 
@@ -152,9 +173,11 @@ def _missing(job, points):
 
 def refine_all(jobs, corner, thresholds, workers):
     """Kit grid, then up to three rounds of probes and splits per arc."""
-    grid = [_missing(job, [(s, l) for s in job.slews for l in job.loads]) for job in jobs]
+    grid = [_missing(job, [(s, l) for s in job.kit_slews or job.slews for l in job.kit_loads or job.loads])
+            for job in jobs]
     print(f"characterise {corner.name}: kit grids, {sum(map(len, grid))} points", flush=True)
-    for (job_index, point), record in simulate(jobs, grid, corner, thresholds, workers, tag="_grid").items():
+    for (job_index, point), record in simulate(jobs, grid, corner, thresholds, workers, tag="_grid",
+                                               round_number=0).items():
         jobs[job_index].records[point] = record
 
     for round_number in range(1, refine.ROUNDS + 2):
@@ -166,6 +189,10 @@ def refine_all(jobs, corner, thresholds, workers):
             if job.done:
                 wanted.append([])
                 continue
+            if job.committed:
+                wanted.append(_missing(job, [point for point, (made, around) in sorted(job.made.items())
+                                             if made == round_number]))
+                continue
             points = list(job.probes())
             grid_points = [(s, l) for s in job.slews for l in job.loads]
             wanted.append(_missing(job, points + grid_points))
@@ -173,12 +200,13 @@ def refine_all(jobs, corner, thresholds, workers):
         print(f"characterise {corner.name}: round {round_number}, {len(active)} arcs, "
               f"{total} new points", flush=True)
         for (job_index, point), record in simulate(jobs, wanted, corner, thresholds, workers,
-                                                   tag=f"_r{round_number}").items():
+                                                   tag=f"_r{round_number}", round_number=round_number).items():
             jobs[job_index].records[point] = record
         for job in active:
-            shares, (job.worst, job.error_ns, job.value_ns, job.where) = \
-                refine.assess(job.slews, job.loads, job.records, job.kit_slews or None,
-                              job.kit_loads or None)
+            if job.committed:
+                job.done = round_number >= max(made for made, around in job.made.values())
+                continue
+            shares, (job.worst, job.error_ns, job.value_ns, job.where) = assess(job)
             job.rounds = round_number
             if job.worst <= refine.SPLIT_SHARE or round_number > refine.ROUNDS:
                 job.done = True
@@ -186,8 +214,38 @@ def refine_all(jobs, corner, thresholds, workers):
             job.slews = refine.split(job.slews, shares["slew"])
             job.loads = refine.split(job.loads, shares["load"])
         for job in active:
+            if job.committed:
+                print(f"  {job.name}: committed grid {len(job.slews)}x{len(job.loads)}, points of round "
+                      f"{round_number}, no probes", flush=True)
+                continue
             print(f"  {job.name}: grid {len(job.slews)}x{len(job.loads)}, worst probe "
                   f"{job.worst:.2f} of the bound at {job.where}", flush=True)
+
+
+def split_states(spec):
+    """Whether each side state gets a timing group of its own under a when
+    condition. An enable arc's states give one output edge each and stay in
+    one group, as do arcs with a single state."""
+    return spec.timing_type == "combinational" and len(spec.states) > 1
+
+
+def assess(job):
+    """Refinement figures of the default group, and of each state's group
+    where the states are split, combined by the worst share."""
+    views = [job.records]
+    if split_states(job.spec):
+        views += [{point: record["states"][index] for point, record in job.records.items()}
+                  for index in range(len(job.spec.states))]
+    result = None
+    for records in views:
+        shares, worst = refine.assess(job.slews, job.loads, records, job.kit_slews or None,
+                                      job.kit_loads or None)
+        if result is None:
+            result = (shares, worst)
+            continue
+        combined = {axis: [max(pair) for pair in zip(result[0][axis], shares[axis])] for axis in shares}
+        result = (combined, worst if worst[0] > result[1][0] else result[1])
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -215,23 +273,43 @@ def step_check(job, corner, thresholds, workers):
 # ----------------------------------------------------------------------------
 # Cell assembly
 # ----------------------------------------------------------------------------
-def _table(job, edge, figure):
+def _table(job, edge, figure, state=None):
+    def record(point):
+        whole = job.records[point]
+        return whole[edge] if state is None else whole["states"][state][edge]
     return Table(index_1=list(job.slews), index_2=list(job.loads),
-                 values=[[job.records[(s, l)][edge][figure] for l in job.loads] for s in job.slews])
+                 values=[[record((s, l))[figure] for l in job.loads] for s in job.slews])
 
 
-def _ecsm(job, edge):
-    return EcsmTable(index_1=list(job.slews), index_2=list(job.loads), fractions=list(ECSM_FRACTIONS),
-                     times=[[job.records[(s, l)][edge]["ecsm"] for l in job.loads] for s in job.slews])
+def _ecsm(job, edge, state=None):
+    table = _table(job, edge, "ecsm", state)
+    return EcsmTable(index_1=table.index_1, index_2=table.index_2, fractions=list(ECSM_FRACTIONS),
+                     times=table.values)
 
 
-def arc_model(job):
-    return Arc(related_pin=job.spec.related_pin, pin=job.spec.pin, timing_sense=job.spec.timing_sense,
-               timing_type=job.spec.timing_type,
-               cell_rise=_table(job, "rise", "delay"), cell_fall=_table(job, "fall", "delay"),
-               rise_transition=_table(job, "rise", "transition"),
-               fall_transition=_table(job, "fall", "transition"),
-               ecsm_rise=_ecsm(job, "rise"), ecsm_fall=_ecsm(job, "fall"))
+def when_text(state):
+    return "&".join(name if level else f"!{name}" for name, level in sorted(state.items()))
+
+
+def arc_models(job):
+    """The default timing group, holding the slowest side state, and one
+    group under a when condition for each state where the states split."""
+    groups = [(None, None, job.spec.timing_sense, {})]
+    if split_states(job.spec):
+        groups += [(index, when_text(state), f"{sense}_unate", state)
+                   for index, (state, sense) in enumerate(zip(job.spec.states, job.spec.senses))]
+    delays_only = job.spec.timing_type == "three_state_disable"
+    arcs = []
+    for state, when, sense, side in groups:
+        arc = Arc(related_pin=job.spec.related_pin, pin=job.spec.pin, timing_sense=sense,
+                  timing_type=job.spec.timing_type, when=when, side_state=dict(side),
+                  cell_rise=_table(job, "rise", "delay", state), cell_fall=_table(job, "fall", "delay", state))
+        if not delays_only:
+            arc.rise_transition = _table(job, "rise", "transition", state)
+            arc.fall_transition = _table(job, "fall", "transition", state)
+            arc.ecsm_rise, arc.ecsm_fall = _ecsm(job, "rise", state), _ecsm(job, "fall", state)
+        arcs.append(arc)
+    return arcs
 
 
 def pin_capacitances(cell, spec, arc_specs, netlist, corner, thresholds, slews, loads):
@@ -248,10 +326,55 @@ def pin_capacitances(cell, spec, arc_specs, netlist, corner, thresholds, slews, 
     return pins
 
 
+def off_state_capacitance(cell, corner, netlist):
+    """capacitance, rise_capacitance and fall_capacitance of a three-state
+    output with the driver off, the larger over the data inputs' levels."""
+    from udwaveline.characterize import offcap
+    from udwaveline.checks.offcap import off_plan
+
+    plan = off_plan(cell)
+    results = offcap.off_capacitance(plan.cell, corner, netlist, plan.pin, plan.enable_pin, plan.off_level,
+                                     plan.data_levels)
+    total, rise, fall = offcap.written(results)
+    print(f"  {cell}: {plan.pin} with the driver off, {total * 1e3:.3f} fF "
+          f"(rise {rise * 1e3:.3f}, fall {fall * 1e3:.3f})", flush=True)
+    return {"capacitance": total, "rise_capacitance": rise, "fall_capacitance": fall}
+
+
 # ----------------------------------------------------------------------------
 # Entry points
 # ----------------------------------------------------------------------------
-def characterize(cells, corner_name, parasitics="rc", jobs=0):
+def use_committed(job, entry):
+    job.slews, job.loads = list(entry["index_1"]), list(entry["index_2"])
+    job.worst, job.where = entry["worst_share"], tuple(entry["where"]) if entry.get("where") else None
+    job.error_ns, job.value_ns = entry["error_ps"] * 1e-3, entry["value_ps"] * 1e-3
+    job.rounds, job.committed = refine.ROUNDS, True
+    job.made = {(slew, load): (0, []) for slew in job.kit_slews for load in job.kit_loads}
+    for slew, load, made, around in entry["made"]:
+        job.made[(slew, load)] = (made, [tuple(other) for other in around])
+
+
+def grid_entry(job):
+    """Final grid of an arc, with the round in which each point off the kit
+    grid was simulated and the neighbours whose edges set its step cap."""
+    kit = {(slew, load) for slew in job.kit_slews for load in job.kit_loads}
+    made = []
+    for point in sorted((slew, load) for slew in job.slews for load in job.loads):
+        if point not in kit:
+            number, around = job.made[point]
+            made.append([point[0], point[1], number, [list(other) for other in around]])
+    return {"index_1": list(job.slews), "index_2": list(job.loads),
+            "worst_share": float(job.worst),
+            "where": [float(value) for value in job.where] if job.where else None,
+            "error_ps": job.error_ns * 1e3, "value_ps": job.value_ns * 1e3,
+            "left_out": bool(job.worst > 1.0), "made": made}
+
+
+def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_grids=None):
+    """Characterise the cells at one corner. With grids, each arc is
+    simulated on its committed final grid without probe rounds, except the
+    arcs of WHOLE_REFINEMENT. With write_grids, the final grids are written
+    there for later such runs."""
     from udwaveline.kit.header import read_grid, read_header
 
     started = time.time()
@@ -264,12 +387,17 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0):
         spec = cell_spec(cell)
         netlist = str(netlist_path(cell, parasitics))
         slews, loads = read_grid(paths.full_name(cell))
-        specs = arcs_module.derive_arcs(spec.inputs, spec.outputs, spec.three_state)
+        specs = arcs_module.all_arcs(spec.inputs, spec.outputs, spec.three_state)
         cell_arcs[cell] = specs
+        committed = grid_files.read_grids(grids, corner.name, cell, parasitics, [arc.key for arc in specs],
+                                          slews, loads) if grids else {}
         for arc_spec in specs:
-            arc_jobs.append(ArcJob(cell=paths.full_name(cell), spec=arc_spec, netlist=netlist,
-                                   slews=list(slews), loads=list(loads),
-                                   kit_slews=list(slews), kit_loads=list(loads)))
+            job = ArcJob(cell=paths.full_name(cell), spec=arc_spec, netlist=netlist,
+                         slews=list(slews), loads=list(loads),
+                         kit_slews=list(slews), kit_loads=list(loads))
+            if committed and (paths.short_name(cell), arc_spec.key) not in WHOLE_REFINEMENT:
+                use_committed(job, committed[arc_spec.key])
+            arc_jobs.append(job)
 
     refine_all(arc_jobs, corner, thresholds, jobs)
 
@@ -292,29 +420,40 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0):
         kept = []
         for job in own:
             if job.worst > 1.0:
+                source = " (refinement of the committed grid's build)" if job.committed else ""
                 left_out.append({"kind": "arc", "cell": job.cell, "corner": corner.name,
                                  "arc": job.spec.key,
                                  "error_pct": round(abs(job.error_ns / job.value_ns) * 100, 3)
                                  if job.value_ns else 0.0,
                                  "error_ps": round(abs(job.error_ns) * 1e3, 3),
                                  "reason": f"interpolation error {job.worst:.2f} of the 5% or 2 ps bound "
-                                           f"at {job.where} after {refine.ROUNDS} rounds"})
+                                           f"at {job.where} after {refine.ROUNDS} rounds{source}"})
             else:
-                kept.append(arc_model(job))
+                kept += arc_models(job)
         pins = pin_capacitances(cell, spec, cell_arcs[cell], netlist, corner, thresholds,
                                 own[0].slews, own[0].loads)
         for pin, function in spec.outputs.items():
+            figures = {}
+            if pin in spec.three_state:
+                figures = off_state_capacitance(cell, corner, netlist)
             pins.append(Pin(name=pin, direction="output", function=function,
-                            three_state=spec.three_state.get(pin)))
+                            three_state=spec.three_state.get(pin), **figures))
         model = CellModel(name=paths.full_name(cell), area=cell_area(cell), pins=pins, arcs=kept)
         save_cell(model, folder / f"{paths.full_name(cell)}.json")
         summary = {"cell": model.name, "corner": corner.name, "parasitics": parasitics,
                    "arcs": {job.spec.key: {"grid": [len(job.slews), len(job.loads)],
                                            "worst_share": job.worst, "where": job.where,
                                            "error_ps": job.error_ns * 1e3, "value_ps": job.value_ns * 1e3,
-                                           "rounds": job.rounds} for job in own},
+                                           "rounds": job.rounds, "committed_grid": job.committed}
+                            for job in own},
                    "step_check_pct": check}
         (folder / f"{model.name}.summary.json").write_text(json.dumps(summary, indent=1))
+        if write_grids:
+            command = (f"udwaveline characterize --cells {','.join(cells)} --corner {corner.name} "
+                       f"--parasitics {parasitics} --write-grids {write_grids}")
+            path = grid_files.write_grids(write_grids, corner.name, cell, parasitics,
+                                          {job.spec.key: grid_entry(job) for job in own}, command)
+            print(f"  {cell}: final grids written to {path}", flush=True)
 
     if parasitics == "rc":
         pieces = paths.build_dir() / "left_out" / corner.name
@@ -356,14 +495,15 @@ def write_liberty(cells, corner_name, parasitics="rc"):
     write_library(models, corner, header, target, generator=command)
     print(f"liberty: {target} ({len(models)} cells)")
     if parasitics == "rc" and corner.name == SAMPLE_CORNER:
-        sample = [model for model in models if model.name == paths.full_name(SAMPLE_CELL)]
-        if not sample:
-            raise RuntimeError(f"{SAMPLE_CELL} is not in the written library, so no sample can be written")
+        wanted = [paths.full_name(cell) for cell in cell_list("sample")]
+        sample = [model for model in models if model.name in wanted]
+        missing = sorted(set(wanted) - {model.name for model in sample})
+        if missing:
+            raise RuntimeError(f"{', '.join(missing)} not in the written library, so no sample can be written")
         target = paths.build_dir() / "lib" / "sample" / f"udwaveline_sample_{corner.name}.lib"
-        write_library(sample, corner, header, target, generator=command + " (sample of one cell)",
+        write_library(sample, corner, header, target, generator=command + " (the sample cells)",
                       library_name=f"udwaveline_sample_{corner.name}")
         print(f"liberty: {target} (sample)")
 
 
-SAMPLE_CELL   = "buf_8"
 SAMPLE_CORNER = "tt_027C_1v80"

@@ -32,8 +32,9 @@ def figures(record):
     values = []
     for edge in ("rise", "fall"):
         values.append(record[edge]["delay"])
-        values.append(record[edge]["transition"])
-        values.extend(record[edge]["ecsm"])
+        if "transition" in record[edge]:
+            values.append(record[edge]["transition"])
+            values.extend(record[edge]["ecsm"])
     return values
 
 

@@ -4,9 +4,11 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from udwaveline.characterize.cells import subckt_ports
 from udwaveline.characterize.model import ECSM_FRACTIONS
-from udwaveline.kit import paths
+from udwaveline.kit import models, paths
 from udwaveline.spice import measure, runner
 
 START_NS      = 0.05      # input edge begins
@@ -16,6 +18,8 @@ RETRIES       = 3         # stop-time doublings for an unsettled output
 STEPS         = 200       # coarse run: stop time / maximum step
 FINE_STEPS    = 20        # fine run: output transition / maximum step
 MIN_STEP_NS   = 1e-4
+PULL_KOHM     = 10.0      # disable arcs: resistor to the rail the output leaves for
+DISABLE_SHARE = 0.1       # disable arcs: delay to this change of the swing
 
 
 @dataclass
@@ -33,6 +37,10 @@ class ArcUnit:
     options:     dict = field(default_factory=lambda: dict(runner.OPTIONS))
     tag:         str = ""
     hints:       dict = field(default_factory=dict)   # (index, input_rising) -> (transition, settle) ns
+    full_models: bool = False                          # the kit's whole section, not the reduced file
+    input_edges: tuple = (True, False)
+    enable:      bool = False                          # three_state_enable: output starts at the other rail
+    disable:     bool = False                          # three_state_disable: output released to a resistor
 
     @property
     def name(self):
@@ -57,8 +65,12 @@ def point_key(unit, slew, load, input_rising, netlist_hash, template_text):
         "arc", unit.cell, unit.corner, unit.arc, sorted(unit.state.items()), unit.sense,
         f"{slew:.9g}", f"{load:.9g}", input_rising, netlist_hash, template_text,
         sorted(unit.options.items()), sorted(unit.thresholds["rise"].items()),
-        sorted(unit.thresholds["fall"].items()), paths.device_models(), ECSM_FRACTIONS,
+        sorted(unit.thresholds["fall"].items()), _models(unit), ECSM_FRACTIONS,
         START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS, measure.VERSION)
+
+
+def _models(unit):
+    return models.model_line(unit.corner.process, [unit.netlist], cells=[unit.cell], full=unit.full_models)
 
 
 def _ports(unit):
@@ -97,9 +109,17 @@ def _deck(unit, jobs):
         ]
     sides = "\n".join(f"Vside_{name} side_{name} 0 {vdd if level else 0}"
                       for name, level in sorted(unit.state.items()))
+    if unit.enable:
+        # the disabled output is held at the rail it leaves by the operating
+        # point, and the load capacitor keeps it there until the enabling edge
+        output_rising = _edge_of(unit, unit.input_edges[0])[0]
+        sides += f"\n.ic v(out)={0 if output_rising else vdd:g}"
+    if unit.disable:
+        output_rising = _edge_of(unit, unit.input_edges[0])[0]
+        sides += f"\nRpull out {'vpwr' if output_rising else 'vgnd'} {PULL_KOHM:g}k"
     return runner.render(
         "char_arc.sp", cell=unit.cell, arc=unit.arc, corner=unit.corner.name,
-        models=paths.device_models(), process=unit.corner.process, netlist=Path(unit.netlist).resolve(),
+        models=_models(unit), netlist=Path(unit.netlist).resolve(),
         temp=f"{unit.corner.temp:g}", vdd=f"{vdd:g}", side_sources=sides, ports=_ports(unit),
         options=runner.option_line(unit.options), points="\n".join(lines))
 
@@ -123,6 +143,74 @@ def _measure(unit, folder, tag, input_rising):
     return figures
 
 
+def disable_key(unit, slew, load, input_rising, netlist_hash, template_text):
+    return runner.content_hash(point_key(unit, slew, load, input_rising, netlist_hash, template_text),
+                               "disable", PULL_KOHM, DISABLE_SHARE)
+
+
+def run_disable(unit):
+    """Disable arcs: the output, driven to a rail, is released when the
+    enable pin turns the driver off and is pulled towards the other rail by
+    a resistor. The delay runs from the input's 50% crossing to a change of
+    a tenth of the swing from the driven level. Only delays are measured, because the edge that
+    follows is the resistor's, not the cell's."""
+    netlist_hash = runner.content_hash(Path(unit.netlist).read_text())
+    template_text = (paths.templates_dir() / "char_arc.sp").read_text()
+    input_rising = unit.input_edges[0]
+    output_rising, edge = _edge_of(unit, input_rising)
+    thresholds = unit.thresholds["rise" if input_rising else "fall"]
+    vdd = unit.corner.vdd
+    results = [dict() for _ in unit.points]
+    waiting = []
+    for index, (slew, load) in enumerate(unit.points):
+        key = disable_key(unit, slew, load, input_rising, netlist_hash, template_text)
+        cached = runner.cache_get(key)
+        if cached is not None:
+            results[index][edge] = cached
+        else:
+            waiting.append((index, key))
+
+    for attempt in range(RETRIES + 1):
+        if not waiting:
+            break
+        jobs = []
+        for index, key in waiting:
+            slew, load = unit.points[index]
+            ramp = ramp_ns(slew, thresholds)
+            time_constant = PULL_KOHM * load
+            stop = START_NS + ramp + (max(SETTLE_NS, 2 * ramp) + 3 * time_constant) * 2 ** attempt
+            step = max(MIN_STEP_NS, min(stop / STEPS, 0.01 * time_constant, ramp / FINE_STEPS))
+            jobs.append((_tag(index, input_rising), slew, load, input_rising, stop, step))
+        folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_disable{attempt}")
+        late = []
+        for (index, key), job in zip(waiting, jobs):
+            time, (vin, vout) = measure.read_wrdata(folder / f"{job[0]}.txt", 2)
+            try:
+                start = measure.crossing(time, vin, thresholds["input"] * vdd, input_rising)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{error} at the input in {folder / 'deck.sp'} ({job[0]})") from None
+            # the change is counted from the driven level, which sits off the
+            # rail where the pull resistor loads a weak driver
+            driven = float(np.interp(START_NS * 1e-9, time, vout))
+            level = driven + (DISABLE_SHARE if output_rising else -DISABLE_SHARE) * vdd
+            # a weak driver lets the output go before the input's 50% point,
+            # so the delay can be negative
+            try:
+                end = measure.crossing(time, vout, level, output_rising, after=START_NS * 1e-9)
+            except measure.MeasureError:
+                late.append((index, key))
+                continue
+            record = {"edge": edge, "delay": (end - start) * 1e9}
+            runner.cache_put(key, record)
+            results[index][edge] = record
+        waiting = late
+    if waiting:
+        raise measure.MeasureError(
+            f"{unit.name}: output did not change by {DISABLE_SHARE:.0%} of the swing after {RETRIES} "
+            f"doublings of the stop time, deck {folder / 'deck.sp'} (point {unit.points[waiting[0][0]]})")
+    return results
+
+
 def run_unit(unit):
     """Simulate both input edges at every point of the unit. Returns a list,
     one dict per point, mapping 'rise'/'fall' (output edge) to its figures.
@@ -133,12 +221,14 @@ def run_unit(unit):
     output edge that follows a slow input ramp, which moved slews by 2 to 4%.
     Points with hints from simulated neighbours skip the coarse run, and fall
     back to it when their output does not settle."""
+    if unit.disable:
+        return run_disable(unit)
     netlist_hash = runner.content_hash(Path(unit.netlist).read_text())
     template_text = (paths.templates_dir() / "char_arc.sp").read_text()
     results = [dict() for _ in unit.points]
     pending = []
     for index, (slew, load) in enumerate(unit.points):
-        for input_rising in (True, False):
+        for input_rising in unit.input_edges:
             key = point_key(unit, slew, load, input_rising, netlist_hash, template_text)
             cached = runner.cache_get(key)
             if cached is not None:

@@ -37,3 +37,23 @@ def corner(name):
         return CORNERS[name]
     except KeyError:
         raise KeyError(f"unknown corner {name!r}, expected one of {', '.join(CORNERS)}") from None
+
+
+# corner lists read by the Makefile and the command line
+LISTS = {
+    "all":     tuple(CORNERS),
+    "library": ("tt_027C_1v80",),
+    "sample":  ("tt_027C_1v80",),
+    "study":   ("tt_027C_1v80",),
+}
+
+
+def corner_list(text):
+    if text in LISTS:
+        return list(LISTS[text])
+    names = [name for name in text.split(",") if name]
+    if not names:
+        raise ValueError("no corner named")
+    for name in names:
+        corner(name)
+    return names

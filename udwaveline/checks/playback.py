@@ -8,14 +8,14 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from udwaveline import cli
 from udwaveline.characterize import arcs as arcs_module
-from udwaveline.characterize.cells import subckt_ports
+from udwaveline.characterize.cells import cell_list, subckt_ports
 from udwaveline.characterize.flow import thresholds_from_header
 from udwaveline.characterize.refine import bound_ns
 from udwaveline.characterize.transient import (
     FINE_STEPS, MIN_STEP_NS, SETTLE_NS, START_NS, STEPS, ramp_ns, stop_ns)
 from udwaveline.kit import corners, paths
+from udwaveline.kit.models import reduce_header
 from udwaveline.liberty.interp import interpolate, interpolate_ecsm
 from udwaveline.liberty.reader import read_library
 from udwaveline.spice import measure, runner
@@ -194,7 +194,7 @@ def playback_pairs(times, fractions, rising, vdd, reference_ns):
 class Setup:
     corner:  str
     vdd:     float
-    models:  str                  # deck lines with models and temperature
+    models:  str                  # deck lines with models and temperature, as given
     netlist: str | None           # one file holding every cell, else the extracted ones
     folder:  Path | None          # parent of the run folders, else the runner's own
 
@@ -228,7 +228,7 @@ def simulation_setup(args, info):
     vdd  = _environment_number("SIGNOFF_VDD")
     temp = _environment_number("SIGNOFF_TEMP")
     if header:
-        models = f'.include "{_existing(header, "SPICE header")}"'
+        models = _existing(header, "SPICE header").read_text()
         if vdd is None:
             vdd = corners.corner(name).vdd
         if temp is None and name in corners.CORNERS:
@@ -412,7 +412,8 @@ def render_deck(plan, setup):
     for job in plan.jobs:
         points += _job_lines(plan, job, setup.vdd)
     return runner.render(
-        TEMPLATE, cell=plan.cell, arc=plan.arc.key, corner=setup.corner, models=setup.models,
+        TEMPLATE, cell=plan.cell, arc=plan.arc.key, corner=setup.corner,
+        models=reduce_header(setup.models, [plan.netlist], cells=[plan.cell]),
         netlist=plan.netlist, vdd=f"{setup.vdd:g}", side_sources=sides,
         ports=" ".join(_port_nodes(plan)), options=runner.option_line(runner.OPTIONS),
         points="\n".join(points))
@@ -482,17 +483,6 @@ def table_lines(results):
             for row in [heading] + rows]
 
 
-def _cell_names(text):
-    if text == "sample":
-        return list(cli.SAMPLE_CELLS)
-    if text == "all":
-        return list(cli.ALL_CELLS)
-    names = [name for name in text.split(",") if name]
-    if not names:
-        raise ValueError("no cell named")
-    return names
-
-
 def main(args):
     info, models = read_library(args.liberty)
     thresholds = thresholds_from_header(info["header"])
@@ -501,7 +491,7 @@ def main(args):
 
     # every cell and arc is checked before the first run
     plans = []
-    for name in _cell_names(args.cells):
+    for name in cell_list(args.cells):
         full = paths.full_name(name)
         if full not in by_name:
             raise ValueError(f"{full} is not in {args.liberty}")
@@ -509,8 +499,14 @@ def main(args):
         if not model.arcs:
             raise ValueError(f"{full} has no timing arc in {args.liberty}")
         netlist = cell_netlist(setup, full)
-        plans += [plan_arc(model, arc, netlist, setup, thresholds, args.points, args.seed)
-                  for arc in model.arcs]
+        for arc in model.arcs:
+            # the enable and disable arcs start from a released output, which
+            # a replayed waveform on a capacitor does not model
+            if arc.timing_type != "combinational":
+                print(f"playback {full} {arc.key}: not played back, only combinational arcs are",
+                      file=sys.stderr, flush=True)
+                continue
+            plans.append(plan_arc(model, arc, netlist, setup, thresholds, args.points, args.seed))
 
     results = []
     for plan in plans:

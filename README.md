@@ -10,27 +10,28 @@ Two commands are used on a fresh machine, from the repository root. Both build t
 
 | Command | Purpose |
 |---|---|
-| `make library` | Main job. Extracts all eight cells, characterises and writes Liberty for the cells and corners built so far, and runs `signoff run signoff/library.toml`. |
-| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
+| `make library` | Main job. Extracts all eight cells, characterises and writes Liberty for the cells and corners built so far with the whole grid refinement, writes each arc's final grid to lib/grids/, and runs `signoff run signoff/library.toml`. |
+| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
 
 The targets below are used on their own while working.
 
 | Target | Purpose |
 |---|---|
 | `make venv` | Creates build/venv with `python3 -m venv` and installs the package with `pip install -e .[test]`. |
-| `make sample` | Extracts, characterises and writes Liberty for the sample cells (buf_8, nor3_1) at tt_027C_1v80. |
-| `make study` | Characterises buf_8 and nor3_1 from a C-only extraction and runs `signoff run signoff/study_c.toml`, whose kit median is compared with the RC one. Its verdict is printed and gates nothing. `make library` calls it last. |
+| `make sample` | Extracts, characterises and writes Liberty for the sample cells at the sample corners, on the committed final grids without the probe rounds. buf_8's A to X arc is refined whole, so the refinement itself stays in CI. |
+| `make study` | Characterises the study cells from a C-only extraction and runs `signoff run signoff/study_c.toml`, whose kit median is compared with the RC one. Its verdict is printed and gates nothing. `make library` calls it last. |
 
 The `udwaveline` command has the subcommands below, which the targets call.
 
 | Subcommand | Purpose |
 |---|---|
 | `extract` | Magic extraction (`--parasitics rc` or `c`) and netgen match of kit cells |
-| `characterize` | ngspice characterisation of one corner, with grid refinement, into build/char/ |
-| `liberty` | Liberty of one corner from build/char/, and the one-cell sample at tt_027C_1v80 |
+| `characterize` | ngspice characterisation of one corner into build/char/, with grid refinement, or on committed grids with `--grids`; `--write-grids` writes the final grids |
+| `liberty` | Liberty of one corner from build/char/, and the sample Liberty of the sample cells at tt_027C_1v80 |
 | `playback` | ECSM playback against the extracted cell, printing `name = number` figures |
 | `pending` | Prints signoff/pending and applies the rules of section 4 |
-| `timing` | Model load and the cost of one grid point at the grid's fastest and slowest corners |
+| `timing` | Model load and the cost of one grid point at the grid's fastest and slowest corners, or with `--arc` the cost of one arc unit over the kit grid |
+| `list` | Prints a named list of cells or corners (`all`, `library`, `sample`, `study`) |
 
 The make variables below can be set on the command line (for example `make check JOBS=2`).
 
@@ -38,9 +39,9 @@ The make variables below can be set on the command line (for example `make check
 |---|---|---|
 | `JOBS` | `nproc` | Parallel jobs passed to extraction and characterisation as `--jobs` |
 | `PYTHON` | `python3` | Interpreter that creates build/venv (3.11 or later) |
-| `EXTRACT_CELLS` | all eight cells | Cells that `make library` extracts |
-| `LIBRARY_CELLS` | `buf_8 nor3_1` | Cells that `make library` characterises |
-| `LIBRARY_CORNERS` | `tt_027C_1v80` | Corners that `make library` characterises |
+| `GRIDS` | `lib/grids` | Folder of the committed final grids |
+
+The cell and corner lists are kept in one place, udwaveline/characterize/cells.py and udwaveline/kit/corners.py, and the Makefile reads them by name through `udwaveline list`.
 
 CI runs `bash .ci/run`. It installs the Debian packages that it uses (make and ca-certificates), fails with the tool's name when any tool of section 2 is missing from PATH, and then calls `make venv` and `make check`. It runs with a new empty HOME and with TMPDIR set to /tmp, because Yosys's abc hangs when TMPDIR is long. `make check` is stopped, and CI fails, when the whole run would pass 60 minutes.
 
@@ -72,7 +73,7 @@ Two signoff configurations are kept in signoff/, both of kind models for the sky
 
 A third configuration, signoff/study_c.toml, holds the C-only study of buf_8 and nor3_1 and is run only by `make study`.
 
-Both configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each built cell to its [[spec]] row, and compare the committed Liberty sample in lib/sample/ with the one just built. A corner that is not built yet has no Liberty file in library.toml and stands on the pending list.
+Both configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each built cell to its [[spec]] row, and compare the committed Liberty sample in lib/sample/ with the one just built. The committed sample is written by `make library` with the whole refinement, so in CI the [[rebuilt]] entry also holds the cells rebuilt on the committed grids to it. A corner that is not built yet has no Liberty file in library.toml and stands on the pending list.
 
 Only a last line of `SIGNOFF PASS` means signed off. `make check` and `make library` fail when signoff exits non-zero, and when its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. An OPEN verdict, in which every failure stands on the pending list, is accepted and printed plainly with the note that it is not signed off. It is accepted because rows for parts not built yet are expected on the list until the last step of the plan. Accuracy figures can never be hidden this way, because `udwaveline pending` fails when an accuracy check stands on the list.
 
@@ -128,7 +129,8 @@ The repository is laid out as below.
 | udwaveline/kit/ | PDK paths, shipped-header reader, grids, corners |
 | udwaveline/extract/ | Magic and Netgen scripts and their driver |
 | udwaveline/spice/ | ngspice runner, run folders, measurement parsing |
-| udwaveline/characterize/ | Arcs, stimuli, NLDM, ECSM, capacitance, refinement, playback |
+| udwaveline/characterize/ | Arcs, stimuli, NLDM, ECSM, capacitance, refinement |
+| udwaveline/checks/ | The project's own checks: ECSM playback, and later off capacitance, disable arc, mapping and wire benches |
 | udwaveline/liberty/ | Liberty writer and reader of its own files |
 | udwaveline/wire/ | Line parameters, modes, travelling-wave model, N-step input, ECSM source |
 | udwaveline/sta/ | SPEF and SDF writers, OpenSTA and Yosys scripts |

@@ -82,6 +82,10 @@ library: venv
 	  echo "[$$(date +%H:%M:%S)] library: write Liberty at $$corner"; \
 	  $(UDWAVELINE) liberty --cells library --corner $$corner; \
 	done
+	$(call step,library: holding resistance table)
+	$(UDWAVELINE) hold --cells library --corners library --output lib/holding_resistance.csv --jobs $(JOBS)
+	$(call step,library: Yosys mapping onto every written Liberty)
+	$(UDWAVELINE) mapping --liberty build/lib/*/udwaveline_*.lib
 	$(call signoff_run,signoff/library.toml)
 	$(MAKE) --no-print-directory study
 
@@ -106,11 +110,13 @@ study: venv
 # CI check
 # ----------------------------------------------------------------------------
 check: venv
-	$(call step,check 1/4: unit tests)
+	$(call step,check 1/5: unit tests)
 	$(VENV)/bin/python -m pytest -q tests
-	$(call step,check 2/4: sample build)
+	$(call step,check 2/5: sample build)
 	$(MAKE) --no-print-directory sample
-	$(call step,check 3/4: sign-off of the sample)
+	$(call step,check 3/5: Yosys mapping onto the sample's Liberty files)
+	$(UDWAVELINE) mapping --liberty build/lib/*/udwaveline_*.lib
+	$(call step,check 4/5: sign-off of the sample)
 	$(call signoff_run,signoff/sample.toml)
-	$(call step,check 4/4: pending list)
+	$(call step,check 5/5: pending list)
 	$(UDWAVELINE) pending

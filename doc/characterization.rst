@@ -26,8 +26,9 @@ total_output_net_capacitance. Nothing else is read from the shipped Liberty.
 2. Cells and arcs
 =================
 
-The first step builds the two cells below at tt_027C_1v80. Arcs are derived
-from each cell's Liberty function, so the side inputs of nor3_1 are held low.
+The library holds the eight cells below at four corners (tt_n40C_1v80,
+tt_027C_1v80, tt_125C_1v80 and tt_150C_1v80). Arcs are derived from each cell's
+Liberty function and three_state expression, never typed per cell.
 
 .. list-table::
    :header-rows: 1
@@ -35,15 +36,64 @@ from each cell's Liberty function, so the side inputs of nor3_1 are held low.
    * - Cell
      - Function
      - Arcs
-     - Side state
+     - Side states
    * - sky130_fd_sc_hd__buf_8
      - X = A
      - A to X, positive unate
      - none
+   * - sky130_fd_sc_hd__clkbuf_4
+     - X = A
+     - A to X, positive unate
+     - none
+   * - sky130_fd_sc_hd__a21oi_2
+     - Y = !((A1 & A2) | B1)
+     - A1, A2 and B1 to Y, negative unate
+     - B1 to Y has three states of A1 and A2
+   * - sky130_fd_sc_hd__mux2i_1
+     - Y = !(S ? A1 : A0)
+     - A0 and A1 to Y, negative unate; S to Y, non-unate
+     - two states on every arc
    * - sky130_fd_sc_hd__nor3_1
      - Y = !(A | B | C)
      - A, B and C to Y, negative unate
      - the other two inputs low
+   * - sky130_fd_sc_hd__ebufn_2
+     - Z = A, high impedance while TE_B is high
+     - A to Z, positive unate; TE_B to Z, three_state_enable and
+       three_state_disable
+     - A high and A low on the TE_B arcs
+   * - sky130_fd_sc_hd__inv_1
+     - Y = !A
+     - A to Y, negative unate
+     - none
+   * - sky130_fd_sc_hd__nand2_1
+     - Y = !(A & B)
+     - A and B to Y, negative unate
+     - the other input high
+
+Where an arc has several side states, each state gets a timing group of its
+own under a ``when`` condition, and the group without ``when`` holds the
+slowest state for each output edge. A non-unate arc's state groups carry the
+sense of their state (mux2i_1's S to Y is negative unate under ``!A0&A1`` and
+positive unate under ``A0&!A1``). Refinement judges every group, so an
+interval splits where any of them misses.
+
+The three_state_enable arc of ebufn_2 starts with Z held at the rail that it
+leaves, by an initial condition and the load capacitor, and TE_B falls. Its
+rise tables come from A high and its fall tables from A low, in one group.
+The three_state_disable arc starts with Z driven, with a 10 kohm resistor to
+the other rail, and TE_B rises. Its delay runs from TE_B's 50% point to a
+change of a tenth of the swing from the driven level, and only ``cell_rise``
+(Z leaving a low level) and ``cell_fall`` are written, because the edge that
+follows is the resistor's. The driven level sits well off the rail where the
+driver is weak against 10 kohm (ebufn_2 held high measures 5.8 kohm at
+27 C), so the change can come before TE_B's 50% point and the delay can be
+negative, as in the kit's own tables. signoff does not simulate disable arcs,
+so the middle entry of each disable table is compared at every corner with a
+second simulation (a separate deck with a fixed 1 ps step, the kit's whole
+model section and ngspice's own measurements), held by a [[spec]] row. Both
+the characterisation and the second simulation agree within 1% with a hand
+calculation on an ideal three-state cell (tests/test_disable.py).
 
 3. Simulation
 =============
@@ -255,52 +305,123 @@ netlist.
 8. Timed sample run
 ===================
 
-The sample (buf_8 and nor3_1 at tt_027C_1v80, 2,712 grid and probe points, two
-input edges each) was timed on the runs below, all at commit 6b6ae5f. The
-two-core figures come from runs pinned to two cores with ``taskset -c 0,1`` on
-an eight-core machine, so they are measured rather than estimated.
+The first step's sample (buf_8 and nor3_1 at tt_027C_1v80) was timed again
+after the reduced model file and the committed grids were added. Every run
+below started with an empty result cache on 2026-12-20, and the two-core runs
+were pinned with ``taskset -c 0,1`` on an eight-core machine. Other
+characterisation runs occupied the other cores during the runs marked
+"loaded", which raises their CPU time a little.
+
+The model load and the cost of one grid point are compared below
+(``udwaveline timing --cell CELL``, one run at a time, on the code of commit
+b93561c for the full section and of the reduced-file working tree that became
+commit c9a300a).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Full tt section
+     - Reduced file
+   * - Model load per ngspice process, buf_8 deck
+     - 8.06 s
+     - 0.27 s
+   * - Model load per ngspice process, nor3_1 deck
+     - 8.95 s
+     - 0.12 s
+   * - One grid point of buf_8, both edges, coarse and fine run
+     - 18.4 s (fastest), 18.5 s (slowest)
+     - 1.58 s, 1.21 s
+   * - One grid point of nor3_1, both edges, coarse and fine run
+     - 14.1 s, 16.5 s
+     - 0.44 s, 0.42 s
+
+The sample's characterisation on two cores is listed below, with each
+variant's wall time and user CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Wall
+     - CPU
      - Run
-   * - Model load per ngspice process
-     - 6.4 to 8.8 s
-     - ``udwaveline timing``, three runs at once, each on a core of its own
-   * - One grid point, both edges, coarse and fine run (two model loads)
-     - 14.1 to 19.1 s at the fastest point, 12.7 to 16.7 s at the slowest
-     - ``udwaveline timing``, the same three runs
-   * - Simulation per grid point, model loads left out
-     - about 0.28 CPU s
-     - derived from the two-core characterisation below (about 30 processes)
-   * - Sample characterisation on 6 cores
-     - 390 s (17.6 CPU min)
-     - ``udwaveline characterize --cells sample --jobs 6``
-   * - Sample characterisation on 2 cores
-     - 697 s (16.6 CPU min)
-     - ``udwaveline characterize --cells sample --jobs 2``
-   * - Whole CI on 2 cores, from a clean clone
-     - 13 min 25 s (characterisation 717 s, signoff 22 s, unit tests 31 s)
-     - ``CI=true taskset -c 0,1 bash .ci/run``, ended SIGNOFF PASS
-   * - The same after the extraction's element order was made fixed
-     - 12 min 5 s
-     - the same command at commit 05adf0c, ended SIGNOFF PASS
+   * - Full section, whole refinement, units of up to 60 points
+     - 697 s
+     - 996 s
+     - commit 6b6ae5f, 2026-12-19 (the first step's run)
+   * - Reduced file, whole refinement, units of up to 60 points
+     - 618 s
+     - 841 s
+     - reduced-file working tree, loaded
+   * - Reduced file, committed grids replayed, units of up to 60 points
+     - 673 s
+     - 744 s
+     - the same with ``--grids lib/grids``, loaded
+   * - Reduced file, whole refinement, units of up to 20 points
+     - 514 s
+     - 953 s
+     - commit c9a300a, loaded
+   * - Reduced file, committed grids replayed, units of up to 20 points
+     - 426 s
+     - 785 s
+     - commit c9a300a with ``--grids lib/grids``, loaded
 
-Model loading dominates a single point, so each arc is one process per
-refinement round and points are never run one per process. The plan's budget
-of 15 minutes for sample extraction and characterisation on two cores is met
-(12 minutes), and the whole CI run takes under a quarter of its 60 minutes.
+The reduced file cut the model load from about 8 s to under 0.3 s a process
+and the sample's CPU time by about a sixth, because simulation, not loading,
+was most of it. Replaying the committed grids removes the probe rounds of
+nor3_1, but buf_8's A to X refinement still runs whole and is most of the
+remaining time (its points cost 0.95 s each against 0.14 s for nor3_1). With
+units of up to 60 points the pool left one core idle while buf_8's large
+units ran, so units are now cut at 20 points, which costs a few more model
+loads and balances the two cores. The replayed build wrote the same Liberty
+as the whole refinement in every one of its 30,960 table entries.
 
-Two variants were measured and dropped while this budget was set. Probing
-every interval along every grid line of the other axis, as a first version
-did, took 850 s on 8 cores (44 CPU min) for grids of the same size, because
-the probes grew as four times the grid. Breakpoints a twentieth of the output
-edge apart, in place of a capped step, ran no faster overall and moved early
-ECSM crossings by up to 3.5 ps, because ngspice drops to first-order
-integration at every breakpoint. Both runs were made on 2026-12-19, the first
-at commit bf42a2d and the second at commit d1796a6.
+One variant of the replay was measured and dropped. Giving every added grid
+point the step cap of the kit grid points around it, in place of the hint or
+coarse run that it had in the refinement, ran in 389 s (644 s CPU) but moved
+the 2% ECSM crossing of nor3_1 by up to 1.33 of the [[rebuilt]] tolerance of
+1% or 0.5 ps (36 of 30,960 entries, at slow inputs), while delays and slews
+stayed within 0.23 of it. The 2% crossing of a slow output edge is the figure
+most sensitive to the step cap. The grid files therefore record each added
+point's round and step-cap neighbours, and the replay repeats them.
+
+The cost of one unit of each arc kind of the second step was timed on one
+core over the kit grid (49 points, coarse and fine runs, ``udwaveline timing
+--cell CELL --arc ARC --state N``, loaded). The figures below are seconds per
+grid point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc and side state
+     - s per point
+   * - buf_8 A to X
+     - 0.945
+   * - nor3_1 A to Y
+     - 0.142
+   * - inv_1 A to Y
+     - 0.069
+   * - nand2_1 A to Y
+     - 0.084
+   * - mux2i_1 A0 to Y, A1 low
+     - 0.207
+   * - mux2i_1 S to Y, A0 low and A1 high
+     - 0.208
+   * - mux2i_1 S to Y, A0 high and A1 low
+     - 0.284
+   * - ebufn_2 A to Z
+     - 0.216
+   * - ebufn_2 TE_B to Z enable, A low (one edge)
+     - 0.135
+   * - ebufn_2 TE_B to Z enable, A high (one edge)
+     - 0.142
+   * - ebufn_2 TE_B to Z disable, A low (one edge)
+     - 1.420
+   * - ebufn_2 TE_B to Z disable, A high (one edge)
+     - 0.505
+
+PROJECTION_PLACEHOLDER
 
 9. Not run
 ==========

@@ -279,3 +279,45 @@ def test_single_state_and_enable_arcs_keep_one_group():
     for spec in (arcs.derive_arcs(("A",), {"Y": "!A"})[0],
                  arcs.enable_arcs(("A", "TE_B"), {"Z": "A"}, {"Z": "TE_B"})[0]):
         assert not flow.split_states(spec)
+
+
+def test_a_preferred_state_is_kept_for_its_edge_only():
+    from udwaveline.characterize import flow
+    states = [_record(0.600), {"rise": _record(0.610)["rise"]}]
+    assert flow.merge_states(states)["rise"]["state"] == 1
+    merged = flow.merge_states(states, prefer={"rise": 0})
+    assert merged["rise"]["state"] == 0 and merged["fall"]["state"] == 0
+    # a preferred state that gives no such edge is passed over
+    assert flow.merge_states(states, prefer={"fall": 1})["fall"]["state"] == 0
+
+
+def _mux_job(slower, delay):
+    from udwaveline.characterize import flow
+    spec = arcs.derive_arcs(("A0", "A1", "S"), {"Y": "!((A0&!S)|(A1&S))"})[2]
+    job = flow.ArcJob(cell="sky130_fd_sc_hd__mux2i_1", spec=spec, netlist="", slews=[0.1, 1.0], loads=[0.01, 0.1])
+    for point in [(0.1, 0.01), (0.1, 0.1), (1.0, 0.01), (1.0, 0.1)]:
+        per_state = [_record(0.3), _record(0.3)]
+        # the other state is slower at one point only
+        per_state[slower if point != (1.0, 0.1) else 1 - slower] = _record(delay)
+        job.records[point] = dict(flow.merge_states(per_state), states=per_state)
+    return job
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_dominant_state_holds_the_default_group_within_half_the_bound(slower):
+    from udwaveline.characterize import flow
+    # 7.6 ps above 300 ps is just inside half of the 15.4 ps bound, 7.8 ps just past it
+    job = _mux_job(slower, 0.3076)
+    dominant, gap = flow.dominant_states(job)["rise"]
+    assert dominant == slower and gap < 0.5
+    flow.remerge(job)
+    assert all(record["rise"]["state"] == slower for record in job.records.values())
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_states_apart_by_more_keep_the_slowest_at_each_point(slower):
+    from udwaveline.characterize import flow
+    job = _mux_job(slower, 0.3078)
+    assert flow.dominant_states(job)["rise"][1] > 0.5
+    flow.remerge(job)
+    assert job.records[(1.0, 0.1)]["rise"]["state"] == 1 - slower

@@ -35,7 +35,7 @@ def entry(slews=None, loads=None, **changes):
     loads = loads or list(KIT_LOADS)
     value = {"index_1": slews, "index_2": loads,
              "worst_share": 0.42, "where": [0.5, 0.01], "error_ps": 1.5, "value_ps": 80.0,
-             "left_out": False, "made": made_list(slews, loads)}
+             "left_out": False, "groups": [[0.42, 1.5, 80.0, [0.5, 0.01]]], "made": made_list(slews, loads)}
     value.update(changes)
     return value
 
@@ -77,6 +77,8 @@ def test_garbled_grid_file_fails_with_its_path(tmp_path):
     ({"left_out": "no"}, "left_out"),
     ({"worst_share": None}, "refinement figures"),
     ({"made": []}, "has no made entry"),
+    ({"groups": []}, "no groups"),
+    ({"groups": [[0.4, "x", 80.0, None]]}, "garbled"),
     ({"made": [[0.04, 0.001, 1, [[0.01, 0.001], [0.1, 0.001]]], [0.07, 0.001, "x", []]]}, "garbled"),
 ])
 def test_garbled_arc_entries_fail(tmp_path, changes, message):
@@ -132,7 +134,8 @@ def test_committed_point_takes_the_neighbours_it_took_when_refined():
 def test_hint_is_the_fastest_edge_and_latest_settling():
     job = committed_job()
     for point, transition, settle in (((0.01, 0.01), 0.05, 1.0), ((0.1, 0.01), 0.03, 2.0)):
-        job.records[point] = {edge: {"transition": transition, "settle": settle} for edge in ("rise", "fall")}
+        edges = {edge: {"transition": transition, "settle": settle} for edge in ("rise", "fall")}
+        job.records[point] = dict(edges, states=[edges])
     found, used = flow.hints(job, [(0.07, 0.01), (0.04, 0.004), (0.04, 0.001)])
     assert found[(0, True)] == (0.03, 2.0) and found[(0, False)] == (0.03, 2.0)
     assert used[(0.07, 0.01)] == [(0.01, 0.01), (0.1, 0.01)]
@@ -143,7 +146,8 @@ def test_hint_is_the_fastest_edge_and_latest_settling():
 def test_written_grid_replays_the_refinement_order():
     job = flow.ArcJob(cell="sky130_fd_sc_hd__nor3_1", spec=ArcSpec("A", "Y", "negative_unate"), netlist="",
                       slews=[0.01, 0.04, 0.07, 0.1, 1.0], loads=list(KIT_LOADS), kit_slews=list(KIT_SLEWS),
-                      kit_loads=list(KIT_LOADS), worst=0.3, where=(0.04, 0.01))
+                      kit_loads=list(KIT_LOADS), worst=0.3, where=(0.04, 0.01),
+                      groups=[(0.3, 0.001, 0.08, (0.04, 0.01))])
     for point in [(slew, load) for slew in job.slews for load in job.loads]:
         job.made[point] = (0, [])
     job.made[(0.04, 0.01)] = (1, [(0.01, 0.01), (0.1, 0.01)])

@@ -40,8 +40,8 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 # the checks read them from here.
 LISTS = {
     "all":     tuple(CELLS),
-    "library": ("buf_8", "nor3_1"),
-    "sample":  ("buf_8", "nor3_1"),
+    "library": tuple(CELLS),
+    "sample":  ("buf_8", "nor3_1", "mux2i_1", "ebufn_2", "inv_1", "nand2_1"),
     "study":   ("buf_8", "nor3_1"),
 }
 

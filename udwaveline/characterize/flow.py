@@ -68,6 +68,7 @@ class ArcJob:
     done:     bool = False
     committed: bool = False      # final grid read from the committed grid file
     made:     dict = field(default_factory=dict)   # point -> (round, hint neighbours) of grid points
+    groups:   list = field(default_factory=list)   # worst probe of each timing group
 
     @property
     def name(self):
@@ -80,18 +81,62 @@ class ArcJob:
         return refine.axis_probes(self.slews, self.loads, self.kit_slews or None, self.kit_loads or None)
 
 
-def merge_states(per_state):
+def merge_states(per_state, prefer=None):
     """Slowest side state for each output edge of one point: the state with
     the largest delay gives delay, transition and ECSM together. Only the
-    states that produce an edge take part for it."""
+    states that produce an edge take part for it. An edge given in prefer
+    takes that state instead."""
     merged = {}
     for edge in ("rise", "fall"):
         having = [index for index, record in enumerate(per_state) if edge in record]
         if not having:
             raise ValueError(f"no side state gives an output {edge}")
         chosen = having[arcs_module.slowest_state([per_state[index][edge]["delay"] for index in having])]
+        if (prefer or {}).get(edge) in having:
+            chosen = prefer[edge]
         merged[edge] = dict(per_state[chosen][edge], state=chosen)
     return merged
+
+
+def dominant_states(job):
+    """For each output edge, the side state that is slowest at the most
+    points of the current grid (the lower index on a tie), and the largest
+    delay by which another state exceeds it, as a share of the bound."""
+    counts = {"rise": {}, "fall": {}}
+    points = [(slew, load) for slew in job.slews for load in job.loads]
+    for point in points:
+        states = job.records[point]["states"]
+        for edge in counts:
+            having = [index for index, record in enumerate(states) if edge in record]
+            chosen = having[arcs_module.slowest_state([states[index][edge]["delay"] for index in having])]
+            counts[edge][chosen] = counts[edge].get(chosen, 0) + 1
+    result = {}
+    for edge, found in counts.items():
+        dominant = min(found, key=lambda index: (-found[index], index))
+        gap = 0.0
+        for point in points:
+            states = job.records[point]["states"]
+            delays = [state[edge]["delay"] for state in states if edge in state]
+            gap = max(gap, (max(delays) - states[dominant][edge]["delay"]) / refine.bound_ns(max(delays)))
+        result[edge] = (dominant, gap)
+    return result
+
+
+def remerge(job):
+    """The default group of an arc with several side states holds, for each
+    output edge, one state over the whole table: the one slowest at most
+    points, where no other state is slower anywhere by more than half the
+    bound. Taking the slowest state point by point would mix states that are
+    close in delay but far apart in slew and waveform (mux2i_1's S to Y: 1%
+    in delay, 6% in slew and 23 ps at the 2% crossing), which no grid can
+    interpolate. An edge whose states part by more keeps the slowest state
+    at each point."""
+    if len(job.spec.states) < 2:
+        return
+    prefer = {edge: dominant for edge, (dominant, gap) in dominant_states(job).items()
+              if gap <= refine.SPLIT_SHARE}
+    for point, record in job.records.items():
+        job.records[point] = dict(merge_states(record["states"], prefer), states=record["states"])
 
 
 def neighbours(job, point, probes):
@@ -115,7 +160,9 @@ def hints(job, points):
         around = [other for other in neighbours(job, point, probes) if other != point]
         if not around or any(other not in job.records for other in around):
             continue
-        records = [job.records[other][edge] for other in around for edge in ("rise", "fall")]
+        # every state's edges, so that the hint does not depend on the merge
+        records = [state[edge] for other in around for state in job.records[other]["states"]
+                   for edge in ("rise", "fall") if edge in state]
         if any("settle" not in record for record in records):
             continue
         transition = min(abs(record["transition"]) for record in records)
@@ -206,6 +253,7 @@ def refine_all(jobs, corner, thresholds, workers):
             if job.committed:
                 job.done = round_number >= max(made for made, around in job.made.values())
                 continue
+            remerge(job)
             shares, (job.worst, job.error_ns, job.value_ns, job.where) = assess(job)
             job.rounds = round_number
             if job.worst <= refine.SPLIT_SHARE or round_number > refine.ROUNDS:
@@ -229,17 +277,25 @@ def split_states(spec):
     return spec.timing_type == "combinational" and len(spec.states) > 1
 
 
-def assess(job):
-    """Refinement figures of the default group, and of each state's group
-    where the states are split, combined by the worst share."""
+def group_views(job):
+    """Records of each timing group: the default group, then each state's
+    group where the states are split."""
     views = [job.records]
     if split_states(job.spec):
         views += [{point: record["states"][index] for point, record in job.records.items()}
                   for index in range(len(job.spec.states))]
+    return views
+
+
+def assess(job):
+    """Refinement figures of every timing group, combined by the worst share
+    per interval. The worst probe of each group is kept in job.groups."""
     result = None
-    for records in views:
+    job.groups = []
+    for records in group_views(job):
         shares, worst = refine.assess(job.slews, job.loads, records, job.kit_slews or None,
                                       job.kit_loads or None)
+        job.groups.append(worst)
         if result is None:
             result = (shares, worst)
             continue
@@ -349,6 +405,8 @@ def use_committed(job, entry):
     job.worst, job.where = entry["worst_share"], tuple(entry["where"]) if entry.get("where") else None
     job.error_ns, job.value_ns = entry["error_ps"] * 1e-3, entry["value_ps"] * 1e-3
     job.rounds, job.committed = refine.ROUNDS, True
+    job.groups = [(share, error * 1e-3, value * 1e-3, tuple(where) if where else None)
+                  for share, error, value, where in entry["groups"]]
     job.made = {(slew, load): (0, []) for slew in job.kit_slews for load in job.kit_loads}
     for slew, load, made, around in entry["made"]:
         job.made[(slew, load)] = (made, [tuple(other) for other in around])
@@ -363,11 +421,13 @@ def grid_entry(job):
         if point not in kit:
             number, around = job.made[point]
             made.append([point[0], point[1], number, [list(other) for other in around]])
+    groups = [[float(share), error * 1e3, value * 1e3, [float(item) for item in where] if where else None]
+              for share, error, value, where in job.groups]
     return {"index_1": list(job.slews), "index_2": list(job.loads),
             "worst_share": float(job.worst),
             "where": [float(value) for value in job.where] if job.where else None,
             "error_ps": job.error_ns * 1e3, "value_ps": job.value_ns * 1e3,
-            "left_out": bool(job.worst > 1.0), "made": made}
+            "left_out": bool(job.worst > 1.0), "groups": groups, "made": made}
 
 
 def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_grids=None):
@@ -400,6 +460,8 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_
             arc_jobs.append(job)
 
     refine_all(arc_jobs, corner, thresholds, jobs)
+    for job in arc_jobs:
+        remerge(job)
 
     left_out = []
     folder = char_dir(parasitics, corner.name)
@@ -419,17 +481,18 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_
 
         kept = []
         for job in own:
-            if job.worst > 1.0:
-                source = " (refinement of the committed grid's build)" if job.committed else ""
+            source = " (refinement of the committed grid's build)" if job.committed else ""
+            groups = job.groups or [(job.worst, job.error_ns, job.value_ns, job.where)]
+            for arc, (share, error, value, where) in zip(arc_models(job), groups):
+                if share <= 1.0:
+                    kept.append(arc)
+                    continue
                 left_out.append({"kind": "arc", "cell": job.cell, "corner": corner.name,
-                                 "arc": job.spec.key,
-                                 "error_pct": round(abs(job.error_ns / job.value_ns) * 100, 3)
-                                 if job.value_ns else 0.0,
-                                 "error_ps": round(abs(job.error_ns) * 1e3, 3),
-                                 "reason": f"interpolation error {job.worst:.2f} of the 5% or 2 ps bound "
-                                           f"at {job.where} after {refine.ROUNDS} rounds{source}"})
-            else:
-                kept += arc_models(job)
+                                 "arc": arc.key,
+                                 "error_pct": round(abs(error / value) * 100, 3) if value else 0.0,
+                                 "error_ps": round(abs(error) * 1e3, 3),
+                                 "reason": f"interpolation error {share:.2f} of the 5% or 2 ps bound "
+                                           f"at {where} after {refine.ROUNDS} rounds{source}"})
         pins = pin_capacitances(cell, spec, cell_arcs[cell], netlist, corner, thresholds,
                                 own[0].slews, own[0].loads)
         for pin, function in spec.outputs.items():

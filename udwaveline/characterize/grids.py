@@ -142,6 +142,18 @@ def read_grids(folder, corner_name, cell, parasitics, keys, kit_slews, kit_loads
         where = entry.get("where")
         if where is not None and (not isinstance(where, list) or len(where) != 2):
             raise GridError(f"{path}: arc {key} where is not a (slew, load) point")
+        groups = entry.get("groups")
+        if not isinstance(groups, list) or not groups:
+            raise GridError(f"{path}: arc {key} has no groups list")
+        for group in groups:
+            try:
+                share, error, value, spot = group
+                numbers = [float(share), float(error), float(value)]
+            except (TypeError, ValueError):
+                raise GridError(f"{path}: arc {key} group {group!r} is garbled") from None
+            if not all(math.isfinite(number) for number in numbers) or \
+                    (spot is not None and (not isinstance(spot, list) or len(spot) != 2)):
+                raise GridError(f"{path}: arc {key} group {group!r} is garbled")
         result[key] = dict(figures, left_out=left_out, where=where, index_1=index_1, index_2=index_2,
-                           made=made)
+                           made=made, groups=groups)
     return result

@@ -18,6 +18,8 @@ RETRIES       = 3         # stop-time doublings for an unsettled output
 STEPS         = 200       # coarse run: stop time / maximum step
 FINE_STEPS    = 20        # fine run: output transition / maximum step
 MIN_STEP_NS   = 1e-4
+ONSET_STEPS   = 40        # onset run: input start to 2% crossing / maximum step
+ONSET_LAST    = 6         # onset run: ECSM fractions up to this index (0.5)
 PULL_KOHM     = 10.0      # disable arcs: resistor to the rail the output leaves for
 DISABLE_SHARE = 0.1       # disable arcs: delay to this change of the swing
 
@@ -66,7 +68,8 @@ def point_key(unit, slew, load, input_rising, netlist_hash, template_text):
         f"{slew:.9g}", f"{load:.9g}", input_rising, netlist_hash, template_text,
         sorted(unit.options.items()), sorted(unit.thresholds["rise"].items()),
         sorted(unit.thresholds["fall"].items()), _models(unit), ECSM_FRACTIONS,
-        START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS, measure.VERSION)
+        START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS, ONSET_STEPS, ONSET_LAST,
+        measure.VERSION)
 
 
 def _models(unit):
@@ -178,8 +181,8 @@ def run_disable(unit):
             slew, load = unit.points[index]
             ramp = ramp_ns(slew, thresholds)
             time_constant = PULL_KOHM * load
-            stop = START_NS + ramp + (max(SETTLE_NS, 2 * ramp) + 3 * time_constant) * 2 ** attempt
-            step = max(MIN_STEP_NS, min(stop / STEPS, 0.01 * time_constant, ramp / FINE_STEPS))
+            stop = START_NS + ramp + (SETTLE_NS + time_constant) * 2 ** attempt
+            step = max(MIN_STEP_NS, min(stop / STEPS, 0.02 * time_constant, ramp / FINE_STEPS))
             jobs.append((_tag(index, input_rising), slew, load, input_rising, stop, step))
         folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_disable{attempt}")
         late = []
@@ -239,6 +242,7 @@ def run_unit(unit):
         return results
 
     # fine runs straight from neighbour hints, where given
+    done = []
     coarse = {}
     hinted = [item for item in pending if (item[0], item[1]) in unit.hints]
     if hinted:
@@ -253,10 +257,10 @@ def run_unit(unit):
             if figures is None:
                 unhinted.append(item)
             else:
-                _store(unit, results, item, figures)
+                done.append((item, figures))
         pending = [item for item in pending if item not in hinted] + unhinted
         if not pending:
-            return results
+            return _finish(unit, results, done)
 
     # coarse runs, doubling the stop time of unsettled points
     waiting = pending
@@ -297,7 +301,45 @@ def run_unit(unit):
         if figures is None:
             raise measure.MeasureError(f"{unit.name}: output not settled within 1% in "
                                        f"{folder / 'deck.sp'} ({job[0]})")
-        _store(unit, results, item, figures)
+        done.append((item, figures))
+    return _finish(unit, results, done)
+
+
+def _finish(unit, results, done):
+    """Onset runs for the measured points, then the results are stored.
+
+    The fine run's step cap, a twentieth of the output edge, is too coarse
+    for the first percent of a slow edge: the 2% crossing of inv_1's falling
+    output at 150 C and 0.14 pF moved by 4.5 ps between runs whose caps
+    differed slightly. A second short run therefore ends just after the
+    output's 60% point, with the step capped at a fortieth of the time from
+    the input's start to the 2% crossing, and gives the delay and the ECSM
+    times up to 50%. The transition and the later ECSM times stay with the
+    fine run."""
+    if not done:
+        return results
+    jobs = []
+    for (index, input_rising, key), figures in done:
+        slew, load = unit.points[index]
+        edge = unit.thresholds["rise" if input_rising else "fall"]
+        ramp = ramp_ns(slew, edge)
+        reference = START_NS + edge["input"] * ramp
+        first = reference + figures["ecsm"][0] * 1e9
+        stop = reference + figures["ecsm"][ONSET_LAST + 1] * 1e9 + 0.1 * abs(figures["transition"]) * 1e9
+        step = max(MIN_STEP_NS, min((first - START_NS) / ONSET_STEPS, stop / STEPS))
+        jobs.append((_tag(index, input_rising), slew, load, input_rising, max(stop, START_NS + ramp), step))
+    folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_onset")
+    for ((index, input_rising, key), figures), job in zip(done, jobs):
+        output_rising, edge_name = _edge_of(unit, input_rising)
+        time, (vin, vout) = measure.read_wrdata(folder / f"{job[0]}.txt", 2)
+        try:
+            onset = measure.measure_onset(time, vin, vout, input_rising, output_rising, 0.0, unit.corner.vdd,
+                                          unit.thresholds[edge_name], ECSM_FRACTIONS[:ONSET_LAST + 1])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{error} in {folder / 'deck.sp'} ({job[0]})") from None
+        figures = dict(figures, delay=onset["delay"],
+                       ecsm=list(onset["ecsm"]) + list(figures["ecsm"][ONSET_LAST + 1:]))
+        _store(unit, results, (index, input_rising, key), figures)
     return results
 
 

@@ -42,7 +42,7 @@ def corner(name):
 # corner lists read by the Makefile and the command line
 LISTS = {
     "all":     tuple(CORNERS),
-    "library": ("tt_027C_1v80",),
+    "library": tuple(CORNERS),
     "sample":  ("tt_027C_1v80",),
     "study":   ("tt_027C_1v80",),
 }

@@ -97,3 +97,23 @@ def measure_edge(time, input_voltage, output_voltage, input_rising, output_risin
     transition = (output_time(upper) - output_time(lower)) / thresholds["derate"]
     ecsm = [output_time(fraction) - reference for fraction in fractions]
     return {"delay": delay, "transition": transition, "ecsm": ecsm}
+
+
+def measure_onset(time, input_voltage, output_voltage, input_rising, output_rising, low, high, thresholds,
+                  fractions):
+    """Delay and the ECSM crossing times of the given fractions from a run
+    that ends early in the output edge. The output must start within 1% of
+    its rail and pass the last fraction."""
+    swing = high - low
+    source = low if output_rising else high
+    if abs(output_voltage[0] - source) > 0.01 * swing:
+        raise MeasureError(f"output starts at {output_voltage[0]:.4g} V, not within 1% of {source:.4g} V")
+    reference = crossing(time, input_voltage, edge_levels(thresholds["input"], input_rising, low, high),
+                         input_rising)
+
+    def output_time(fraction):
+        level = edge_levels(fraction, output_rising, low, high)
+        return crossing(time, output_voltage, level, output_rising, last=True)
+
+    return {"delay": output_time(thresholds["output"]) - reference,
+            "ecsm": [output_time(fraction) - reference for fraction in fractions]}

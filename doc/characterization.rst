@@ -110,7 +110,7 @@ file gives a new file and new cache keys. A cell that names a device missing
 from the section stops the run with the device's name. One grid point of each
 sample cell must give the same delay, slew and ECSM crossings to 1e-6 under
 the full section and the reduced file (tests/test_models.py), and buf_8's whole
-sample table came out identical under both (section 8). The capacitance and
+sample table came out identical under both (section 9). The capacitance and
 ECSM playback decks include the same file. signoff's own runs keep the full
 section, so its arcs check compares the two as well.
 Each point runs twice with ngspice's own step control (gear, reltol 1e-3,
@@ -174,7 +174,37 @@ at their side state, the smallest grid load on the output and the grid's
 middle slew. The larger of the two is written as ``capacitance``. The bench
 gives 10.00 fF on a plain 10 fF capacitor (tests/test_characterize.py).
 
-6. Results at tt_027C_1v80
+ebufn_2's output Z is measured the same way with TE_B high, so the driver is
+off, by a ramp source on Z, for A low and A high. The larger figure over the
+two levels is written for each edge (``rise_capacitance`` and
+``fall_capacitance``), and the larger of those as ``capacitance``. The second
+measurement is the small-signal capacitance at 1 MHz, averaged over 20 DC bias
+points of Z at the centres of equal slices of the swing, at the same level of
+A. For each level the larger edge's charge figure must lie within 5% of the
+AC figure. ``udwaveline offcap`` prints both as ``name = number`` figures and
+a [[spec]] row holds the worst difference at every corner. Both measurements
+give 3 fF within 1% on a plain capacitor, and pick the larger level in either
+order on a capacitor that A switches in (tests/test_offcap.py). The smaller
+edge of a level can sit further from the AC figure, because an inner node
+keeps charging through a subthreshold channel after the ramp (at 27 C the A
+high fall edge is 7.3% below the AC figure), so the comparison is made on the
+figure that is written.
+
+6. Holding resistance
+=====================
+
+The wire half terminates a quiet line in the resistance of the cell that
+holds it. For each cell, corner and held level, ``udwaveline hold`` forces the
+output with a DC source from the held rail over 100 mV towards the other rail
+and takes the chord, 0.1 V over the current at the sweep's end. Every input
+state that gives the level is simulated, three-state outputs only while
+enabled, and the weakest state (the largest resistance) is kept with its
+inputs. The table is written to lib/holding_resistance.csv by ``make
+library`` and names its generator in its first line. It is not written into
+the Liberty. The chord is 2 kohm and 3 kohm within 0.1% on ideal resistor
+cells (tests/test_hold.py).
+
+7. Results at tt_027C_1v80
 ==========================
 
 The figures in this section come from ``make sample`` at commit 6b6ae5f on
@@ -264,7 +294,7 @@ The kit median sits just under the 10% bar, as the plan expected. nor3_1 is
 furthest from the kit's tables. It is measured and reported here, and nothing
 was tuned towards it.
 
-7. C-only extraction study
+8. C-only extraction study
 ==========================
 
 The same two cells were characterised from a C-only Magic extraction (no
@@ -302,7 +332,7 @@ signoff's arcs check against its own netlists (36 of 36 items), so its tables
 agree with the netlist they came from and the gap to the kit lies in that
 netlist.
 
-8. Timed sample run
+9. Timed sample run
 ===================
 
 The first step's sample (buf_8 and nor3_1 at tt_027C_1v80) was timed again
@@ -423,8 +453,8 @@ grid point.
 
 PROJECTION_PLACEHOLDER
 
-9. Not run
-==========
+10. Not run
+===========
 
 Only tt_027C_1v80 and only buf_8 and nor3_1 are characterised in this step.
 The other six cells, the other three corners, the three-state arcs, the

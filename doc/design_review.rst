@@ -97,7 +97,7 @@ The findings and their cover are listed in the table below.
        and output edge, and a second run caps the step at a twentieth of that
        edge. Refinement probes run along the kit grid's lines. The step control is compared once per cell
        with reltol 1e-4.
-     - The timed sample run in udwaveline driver characterisation, section 8,
+     - The timed sample run in udwaveline driver characterisation, section 9,
        and the step-control check printed by every characterisation.
    * - 8
      - Accuracy rows parked on the pending list before their parts exist would
@@ -182,11 +182,13 @@ The findings and their cover are listed in the table below.
      - high
      - The CI sample rebuilds on the committed final grids of ``make library``
        and skips the probe rounds, which were 1,680 of the 2,712 points, except
-       on buf_8 A to X, whose refinement runs whole. A refined point can take
-       its step cap from its neighbours' coarse runs instead of a coarse run of
-       its own (udwaveline architecture, section 8).
+       on buf_8 A to X, whose refinement runs whole (udwaveline architecture,
+       section 8). Each added point is replayed with the step cap that it had
+       in the refinement. Taking the cap from the kit grid points around it
+       instead was measured and dropped, because it moved the 2% ECSM
+       crossing by up to 1.33 of the [[rebuilt]] tolerance.
      - The timed projection of the second step's sample in udwaveline driver
-       characterisation, section 8.
+       characterisation, section 9.
    * - 16
      - Twenty held-out cases, two of them with 400 ohm sources and 35% fast
        (the plan's own probe gave 33 to 58% fast at 200 ohm). The share is

@@ -44,6 +44,7 @@ def test_lists_name_known_cells_and_corners_only():
     for names in corners.LISTS.values():
         assert set(names) <= set(corners.CORNERS)
     assert set(cells.LISTS["sample"]) <= set(cells.LISTS["library"])
+    assert set(cells.LISTS["committed"]) <= set(cells.LISTS["sample"])
     assert {cell for cell, arc in cells.WHOLE_REFINEMENT} <= set(cells.LISTS["sample"])
 
 

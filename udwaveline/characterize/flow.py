@@ -558,13 +558,13 @@ def write_liberty(cells, corner_name, parasitics="rc"):
     write_library(models, corner, header, target, generator=command)
     print(f"liberty: {target} ({len(models)} cells)")
     if parasitics == "rc" and corner.name == SAMPLE_CORNER:
-        wanted = [paths.full_name(cell) for cell in cell_list("sample")]
+        wanted = [paths.full_name(cell) for cell in cell_list("committed")]
         sample = [model for model in models if model.name in wanted]
         missing = sorted(set(wanted) - {model.name for model in sample})
         if missing:
             raise RuntimeError(f"{', '.join(missing)} not in the written library, so no sample can be written")
         target = paths.build_dir() / "lib" / "sample" / f"udwaveline_sample_{corner.name}.lib"
-        write_library(sample, corner, header, target, generator=command + " (the sample cells)",
+        write_library(sample, corner, header, target, generator=command + " (the committed sample cells)",
                       library_name=f"udwaveline_sample_{corner.name}")
         print(f"liberty: {target} (sample)")
 

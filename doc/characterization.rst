@@ -122,6 +122,15 @@ alone lets the step grow past a fast output edge that follows a slow input
 ramp, which moved slews by 2 to 4% on buf_8. A refinement probe takes its edge
 and settling time from its two grid neighbours and skips the coarse run.
 
+A third, short run resolves the onset of the edge. It ends just after the
+output's 60% point, with the step capped at a fortieth of the time from the
+input's start to the output's 2% crossing and never above the fine run's
+cap, and gives the 50% delay and the ECSM times up to 50%. The transition and
+the later ECSM times come from the fine run. Without it the 2% crossing of a
+slow edge moved by up to 4.5 ps between runs whose caps differed slightly
+(inv_1's falling output at 150 C, 0.1225 ns and 0.14 pF, against a bound of
+about 3 ps there), which kept refinement from converging.
+
 The step control is compared once per cell with a run at reltol 1e-4, at the
 grid's fastest and slowest points, and must agree within 0.5% on every delay
 and slew. A run that fails, a missing crossing or an output that does not
@@ -451,7 +460,19 @@ grid point.
    * - ebufn_2 TE_B to Z disable, A high (one edge)
      - 0.505
 
-PROJECTION_PLACEHOLDER
+The second step's CI sample (buf_8, nor3_1, mux2i_1, ebufn_2, inv_1 and
+nand2_1) was projected from these costs and the final grids that ``make
+library`` wrote at tt_027C_1v80 (commit 9271056). The replayed arcs hold
+about 4,700 pairs of grid point and side state, which at the costs above come
+to about 1,070 CPU s. buf_8's whole refinement took about 800 CPU s in the
+first step's sample, and the onset runs add about a sixth. One corner
+therefore needs about 2,150 CPU s, about 21 minutes on two cores at the 85%
+that the replay reached, which is already past the 15 minutes that
+udwaveline architecture, section 8, budgets for the sample's extraction and
+characterisation, and a second corner would take the whole CI run to about
+50 minutes. The sample is therefore narrowed to tt_027C_1v80. tt_150C_1v80
+and the other corners are built and signed off by ``make library``. The grid
+was not coarsened. CI_RUN_PLACEHOLDER
 
 10. Not run
 ===========

@@ -16,7 +16,10 @@ worked through. A second reading of the plan against the specification added
 findings 11 to 14. A review of the first landing, by one reviewer who had no
 part in it and who was given the specification and the whole plan, added
 findings 15 to 18. That review covered the reduced model file, the held-out
-set, the timed paths and the CI budget. The table gives each finding's
+set, the timed paths and the CI budget. A review of the second step's method
+changes (the default timing group, the onset run, groups left out and the
+replay of committed grids), again by one reviewer who had no part in them and
+who ran probes of their own, added findings 19 to 25. The table gives each finding's
 severity, the fix now in the design (or the reason for none) and the test or
 run that covers it. Findings whose part is built by a later step of the order
 of work stand on signoff/pending as ``udwaveline:todo`` rows until that step
@@ -232,6 +235,75 @@ The findings and their cover are listed in the table below.
        are held to a hand calculation, and the SDF delay of that net to
        OpenSTA's delay from the SPEF.
      - Not built yet (step 6). Stands as ``udwaveline:todo:timed_paths``.
+   * - 19
+     - mux2i_1 S to Y at 27 C: the default group took the slowest side state
+       point by point, and the two states, whose delays cross, are up to
+       23 ps apart at the 2% ECSM crossing and 6% apart in slew, so the
+       default group missed by 4.9 times the bound after three rounds (about
+       60 times at 150 C). A first fix held one state only where no other was
+       slower by more than half the bound, which never held on this arc.
+     - high
+     - The default group of an arc whose states have when groups holds, for
+       each output edge, the state that is slowest at the most grid points.
+       signoff does not hold such a default group to the slowest state, only
+       to the range of the states, and the when groups carry every state.
+     - tests/test_characterize.py (dominant state in both orders, a state
+       slower elsewhere by 2.35 times the bound) and the tt_027C_1v80 build.
+   * - 20
+     - buf_8 at 5 ns and 0.5 fF: the onset run's step cap (21.6 ps, from its
+       stop time) was coarser than the fine run's (4.86 ps), and the 5% ECSM
+       crossing came out at -17.15 ps against -15.19 ps from a run at
+       reltol 1e-4 with a 0.2 ps cap, so a probe read 1.08 of the bound where
+       the reference gives 0.43 and buf_8's slew axis grew from 17 to 23
+       points.
+     - high
+     - The onset run's cap is never coarser than the fine run's. Adding the
+       grid's slowest-slew, lightest-load point with its ECSM times to the
+       step-control check was proposed and is not done yet.
+     - The tt_027C_1v80 build (buf_8's final grid). No unit test.
+   * - 21
+     - OpenSTA printed "Warning 1210 ... missing rise_transition /
+       fall_transition" on every Liberty with ebufn_2, at its
+       three_state_disable groups, which held delays only, and signoff's
+       liberty check fails on any warning.
+     - high
+     - Disable groups carry transition tables, the 20% to 80% time of the
+       output's move from its driven level to the far rail through the
+       10 kohm resistor.
+     - tests/test_disable.py (the time constant times ln 4 on an ideal
+       three-state cell) and signoff's liberty check in both configurations.
+   * - 22
+     - Leaving out mux2i_1 A0 to Y's default group and one when group while
+       writing the other gave OpenSTA a delay 7.3% short with no warning,
+       and no path at all under the missing group's case analysis.
+     - medium
+     - An arc is written with every timing group or left out whole, and its
+       left-out entry names the worst group.
+     - tests/test_characterize.py (a when group and the default group past
+       the bound, and one group figure short).
+   * - 23
+     - A committed grid file with one group figure for a21oi_2 B1 to Y, which
+       has four timing groups, was read without complaint, and three when
+       groups were neither written nor listed.
+     - medium
+     - The count of group figures must equal the arc's timing groups, and
+       the grid file's version is raised to 2.
+     - tests/test_characterize.py (one figure for four groups).
+   * - 24
+     - ECSM playback compared a default group with the slowest state at each
+       unseen point, which is not the state that the default group holds
+       (a21oi_2 B1 to Y: 171 ps apart at the 98% crossing).
+     - low
+     - A default group beside when groups must hold exactly the tables of
+       one of them for each edge, and is played back under those groups.
+     - tests/test_playback.py.
+   * - 25
+     - The result cache key left out the step-cap hint, so a warm cache could
+       give make library figures that a fresh replay would not reproduce.
+     - low
+     - The key holds the hint, or the word coarse.
+     - tests/test_characterize.py (three keys for no hint and two hints).
+
 
 3. Checked and not faults
 =========================

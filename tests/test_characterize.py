@@ -304,20 +304,43 @@ def _mux_job(slower, delay):
 
 
 @pytest.mark.parametrize("slower", [0, 1])
-def test_dominant_state_holds_the_default_group_within_half_the_bound(slower):
+def test_dominant_state_holds_the_default_group(slower):
     from udwaveline.characterize import flow
-    # 7.6 ps above 300 ps is just inside half of the 15.4 ps bound, 7.8 ps just past it
-    job = _mux_job(slower, 0.3076)
+    # the other state is slower at one point, here by 2.35 times the bound
+    job = _mux_job(slower, 0.34)
     dominant, gap = flow.dominant_states(job)["rise"]
-    assert dominant == slower and gap < 0.5
+    assert dominant == slower and gap > 2.3
     flow.remerge(job)
     assert all(record["rise"]["state"] == slower for record in job.records.values())
 
 
-@pytest.mark.parametrize("slower", [0, 1])
-def test_states_apart_by_more_keep_the_slowest_at_each_point(slower):
+def test_an_arc_is_written_whole_or_left_out_whole():
     from udwaveline.characterize import flow
-    job = _mux_job(slower, 0.3078)
-    assert flow.dominant_states(job)["rise"][1] > 0.5
-    flow.remerge(job)
-    assert job.records[(1.0, 0.1)]["rise"]["state"] == 1 - slower
+    job = _mux_job(0, 0.3)
+    models = flow.arc_models(job)
+    assert len(models) == 3
+    for shares, written in (((0.4, 0.9, 0.3), 3), ((0.4, 1.1, 0.3), 0), ((1.2, 0.4, 0.3), 0)):
+        job.groups = [(share, 0.001 * share, 0.1, (0.1, 0.01)) for share in shares]
+        kept, item = flow.arc_outcome(job, models, "tt_027C_1v80")
+        assert len(kept) == written
+        if not written:
+            assert item["arc"] == "S->Y" and f"{max(shares):.2f}" in item["reason"]
+            assert models[shares.index(max(shares))].key in item["reason"]
+    job.groups = job.groups[:2]
+    with pytest.raises(RuntimeError, match="2 group figures for 3"):
+        flow.arc_outcome(job, models, "tt_027C_1v80")
+
+
+def test_committed_group_count_must_match_the_timing_groups():
+    from udwaveline.characterize import flow, grids
+    spec = arcs.derive_arcs(("A1", "A2", "B1"), {"Y": "!((A1&A2)|B1)"})[2]
+    flow.check_groups("nokit.json", spec, {"groups": [[0.1, 0, 1, None]] * 4})
+    with pytest.raises(grids.GridError, match="nokit.json: arc B1->Y has 1 group figures, expected 4"):
+        flow.check_groups("nokit.json", spec, {"groups": [[0.1, 0, 1, None]]})
+
+
+def test_cache_key_holds_the_step_cap_hint():
+    job = unit("rcbuf", "char_rc_buffer.spice", [(0.01, 0.001)])
+    keys = {transient.point_key(job, 0.01, 0.001, True, "n", "t", hint)
+            for hint in (None, (0.1, 2.0), (0.1, 2.1))}
+    assert len(keys) == 3

@@ -56,7 +56,10 @@ def test_characterised_disable_delay_against_hand_calculation(build, state_index
                              points=[(0.01, LOAD_PF)], input_edges=found.input_edges, disable=True)
     record = transient.run_unit(unit)[0][edge]
     assert record["delay"] * 1e3 == pytest.approx(hand_delay_ps(), rel=0.01)
-    assert set(record) == {"edge", "delay"}
+    # 20% to 80% of an exponential move takes its time constant times ln 4
+    tau_ns = transient.PULL_KOHM * 1e3 * LOAD_PF * 1e-12 * 1e9
+    assert record["transition"] == pytest.approx(tau_ns * math.log(4), rel=0.01)
+    assert set(record) == {"edge", "delay", "transition"}
 
 
 @pytest.mark.parametrize("state_index", [0, 1])

@@ -185,3 +185,30 @@ def test_made_up_tables_run_end_to_end(quiet_environment, capsys):
     assert figures["ecsm_points"] == "8"
     assert float(figures["ecsm_worst_ratio"]) > 1.0
     assert figures["ecsm_worst_ratio_A_Y"] == figures["ecsm_worst_ratio"]
+
+
+# ----------------------------------------------------------------------------
+# Default group beside when groups
+# ----------------------------------------------------------------------------
+def _group(when, rise, fall):
+    from udwaveline.characterize.model import Arc, EcsmTable, Table
+
+    def table(value):
+        return Table(index_1=[0.1, 1.0], index_2=[0.01, 0.1], values=[[value, value], [value, value]])
+
+    def ecsm(value):
+        return EcsmTable(index_1=[0.1, 1.0], index_2=[0.01, 0.1], fractions=[0.5],
+                         times=[[[value], [value]], [[value], [value]]])
+    return Arc(related_pin="S", pin="Y", timing_sense="non_unate", when=when,
+               cell_rise=table(rise), cell_fall=table(fall), rise_transition=table(rise),
+               fall_transition=table(fall), ecsm_rise=ecsm(rise), ecsm_fall=ecsm(fall))
+
+
+def test_default_group_is_checked_against_its_when_groups():
+    from udwaveline.characterize.model import CellModel
+    first, second = _group("!A0&A1", 0.3, 0.2), _group("A0&!A1", 0.25, 0.4)
+    model = CellModel(name="sky130_fd_sc_hd__mux2i_1", area=1.0, pins=[], arcs=[first, second])
+    assert playback.default_copies(model, _group(None, 0.3, 0.4)) == "rise !A0&A1, fall A0&!A1"
+    assert playback.default_copies(model, first) == ""
+    with pytest.raises(ValueError, match="fall tables"):
+        playback.default_copies(model, _group(None, 0.3, 0.41))

@@ -123,18 +123,17 @@ def dominant_states(job):
 
 
 def remerge(job):
-    """The default group of an arc with several side states holds, for each
-    output edge, one state over the whole table: the one slowest at most
-    points, where no other state is slower anywhere by more than half the
-    bound. Taking the slowest state point by point would mix states that are
-    close in delay but far apart in slew and waveform (mux2i_1's S to Y: 1%
-    in delay, 6% in slew and 23 ps at the 2% crossing), which no grid can
-    interpolate. An edge whose states part by more keeps the slowest state
-    at each point."""
-    if len(job.spec.states) < 2:
+    """The default group of an arc whose side states have when groups of
+    their own holds, for each output edge, one state over the whole table:
+    the one slowest at the most points. Taking the slowest state point by
+    point would mix states whose delays cross but whose slews and waveforms
+    differ (mux2i_1's S to Y: 23 ps apart at the 2% crossing where the delays
+    meet), which no grid can interpolate. The when groups carry every state,
+    and an arc is only written with all of them, so a reader that takes the
+    worst over the when groups loses nothing."""
+    if not split_states(job.spec):
         return
-    prefer = {edge: dominant for edge, (dominant, gap) in dominant_states(job).items()
-              if gap <= refine.SPLIT_SHARE}
+    prefer = {edge: dominant for edge, (dominant, gap) in dominant_states(job).items()}
     for point, record in job.records.items():
         job.records[point] = dict(merge_states(record["states"], prefer), states=record["states"])
 
@@ -360,9 +359,9 @@ def arc_models(job):
         arc = Arc(related_pin=job.spec.related_pin, pin=job.spec.pin, timing_sense=sense,
                   timing_type=job.spec.timing_type, when=when, side_state=dict(side),
                   cell_rise=_table(job, "rise", "delay", state), cell_fall=_table(job, "fall", "delay", state))
+        arc.rise_transition = _table(job, "rise", "transition", state)
+        arc.fall_transition = _table(job, "fall", "transition", state)
         if not delays_only:
-            arc.rise_transition = _table(job, "rise", "transition", state)
-            arc.fall_transition = _table(job, "fall", "transition", state)
             arc.ecsm_rise, arc.ecsm_fall = _ecsm(job, "rise", state), _ecsm(job, "fall", state)
         arcs.append(arc)
     return arcs
@@ -400,6 +399,32 @@ def off_state_capacitance(cell, corner, netlist):
 # ----------------------------------------------------------------------------
 # Entry points
 # ----------------------------------------------------------------------------
+def check_groups(path, spec, entry):
+    """A committed arc must carry one group figure for each timing group."""
+    expected = 1 + (len(spec.states) if split_states(spec) else 0)
+    found = len(entry["groups"])
+    if found != expected:
+        raise grid_files.GridError(f"{path}: arc {spec.key} has {found} group figures, expected {expected}")
+
+
+def arc_outcome(job, models, corner_name, source=""):
+    """The arc's timing groups to write, or none and its left-out entry. An
+    arc goes out whole, because a when group left out would drop its state
+    from every reader while the others stay."""
+    groups = job.groups or [(job.worst, job.error_ns, job.value_ns, job.where)]
+    if len(groups) != len(models):
+        raise RuntimeError(f"{job.name}: {len(groups)} group figures for {len(models)} timing groups")
+    worst = max(range(len(groups)), key=lambda index: groups[index][0])
+    share, error, value, where = groups[worst]
+    if share <= 1.0:
+        return models, None
+    return [], {"kind": "arc", "cell": job.cell, "corner": corner_name, "arc": job.spec.key,
+                "error_pct": round(abs(error / value) * 100, 3) if value else 0.0,
+                "error_ps": round(abs(error) * 1e3, 3),
+                "reason": f"interpolation error {share:.2f} of the 5% or 2 ps bound in timing group "
+                          f"{models[worst].key} at {where} after {refine.ROUNDS} rounds{source}"}
+
+
 def use_committed(job, entry):
     job.slews, job.loads = list(entry["index_1"]), list(entry["index_2"])
     job.worst, job.where = entry["worst_share"], tuple(entry["where"]) if entry.get("where") else None
@@ -456,6 +481,7 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_
                          slews=list(slews), loads=list(loads),
                          kit_slews=list(slews), kit_loads=list(loads))
             if committed and (paths.short_name(cell), arc_spec.key) not in WHOLE_REFINEMENT:
+                check_groups(grid_files.grid_path(grids, corner.name, cell), arc_spec, committed[arc_spec.key])
                 use_committed(job, committed[arc_spec.key])
             arc_jobs.append(job)
 
@@ -482,17 +508,10 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_
         kept = []
         for job in own:
             source = " (refinement of the committed grid's build)" if job.committed else ""
-            groups = job.groups or [(job.worst, job.error_ns, job.value_ns, job.where)]
-            for arc, (share, error, value, where) in zip(arc_models(job), groups):
-                if share <= 1.0:
-                    kept.append(arc)
-                    continue
-                left_out.append({"kind": "arc", "cell": job.cell, "corner": corner.name,
-                                 "arc": arc.key,
-                                 "error_pct": round(abs(error / value) * 100, 3) if value else 0.0,
-                                 "error_ps": round(abs(error) * 1e3, 3),
-                                 "reason": f"interpolation error {share:.2f} of the 5% or 2 ps bound "
-                                           f"at {where} after {refine.ROUNDS} rounds{source}"})
+            written, item = arc_outcome(job, arc_models(job), corner.name, source)
+            kept += written
+            if item:
+                left_out.append(item)
         pins = pin_capacitances(cell, spec, cell_arcs[cell], netlist, corner, thresholds,
                                 own[0].slews, own[0].loads)
         for pin, function in spec.outputs.items():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from udwaveline.kit import paths
 
-VERSION = 1
+VERSION = 2
 
 
 class GridError(ValueError):

@@ -34,6 +34,7 @@ def figures(record):
         values.append(record[edge]["delay"])
         if "transition" in record[edge]:
             values.append(record[edge]["transition"])
+        if "ecsm" in record[edge]:
             values.extend(record[edge]["ecsm"])
     return values
 

@@ -62,9 +62,10 @@ def stop_ns(slew, load, thresholds, attempt):
     return START_NS + ramp_ns(slew, thresholds) + settle * 2 ** attempt
 
 
-def point_key(unit, slew, load, input_rising, netlist_hash, template_text):
+def point_key(unit, slew, load, input_rising, netlist_hash, template_text, hint=None):
+    hint_text = "coarse" if hint is None else f"{hint[0]:.9g} {hint[1]:.9g}"
     return runner.content_hash(
-        "arc", unit.cell, unit.corner, unit.arc, sorted(unit.state.items()), unit.sense,
+        "arc", unit.cell, unit.corner, unit.arc, sorted(unit.state.items()), unit.sense, hint_text,
         f"{slew:.9g}", f"{load:.9g}", input_rising, netlist_hash, template_text,
         sorted(unit.options.items()), sorted(unit.thresholds["rise"].items()),
         sorted(unit.thresholds["fall"].items()), _models(unit), ECSM_FRACTIONS,
@@ -155,8 +156,9 @@ def run_disable(unit):
     """Disable arcs: the output, driven to a rail, is released when the
     enable pin turns the driver off and is pulled towards the other rail by
     a resistor. The delay runs from the input's 50% crossing to a change of
-    a tenth of the swing from the driven level. Only delays are measured, because the edge that
-    follows is the resistor's, not the cell's."""
+    a tenth of the swing from the driven level. The transition is the 20% to
+    80% time of the output's move from the driven level to the far rail,
+    which the pull resistor and the load set more than the cell does."""
     netlist_hash = runner.content_hash(Path(unit.netlist).read_text())
     template_text = (paths.templates_dir() / "char_arc.sp").read_text()
     input_rising = unit.input_edges[0]
@@ -181,7 +183,7 @@ def run_disable(unit):
             slew, load = unit.points[index]
             ramp = ramp_ns(slew, thresholds)
             time_constant = PULL_KOHM * load
-            stop = START_NS + ramp + (SETTLE_NS + time_constant) * 2 ** attempt
+            stop = START_NS + ramp + (SETTLE_NS + 2.5 * time_constant) * 2 ** attempt
             step = max(MIN_STEP_NS, min(stop / STEPS, 0.02 * time_constant, ramp / FINE_STEPS))
             jobs.append((_tag(index, input_rising), slew, load, input_rising, stop, step))
         folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_disable{attempt}")
@@ -198,18 +200,24 @@ def run_disable(unit):
             level = driven + (DISABLE_SHARE if output_rising else -DISABLE_SHARE) * vdd
             # a weak driver lets the output go before the input's 50% point,
             # so the delay can be negative
+            far = vdd if output_rising else 0.0
+            lower, upper = (driven + share * (far - driven) for share in
+                            (thresholds["slew_lower"], thresholds["slew_upper"]))
             try:
                 end = measure.crossing(time, vout, level, output_rising, after=START_NS * 1e-9)
+                moved = [measure.crossing(time, vout, value, output_rising, after=START_NS * 1e-9)
+                         for value in (lower, upper)]
             except measure.MeasureError:
                 late.append((index, key))
                 continue
-            record = {"edge": edge, "delay": (end - start) * 1e9}
+            record = {"edge": edge, "delay": (end - start) * 1e9,
+                      "transition": (moved[1] - moved[0]) * 1e9 / thresholds["derate"]}
             runner.cache_put(key, record)
             results[index][edge] = record
         waiting = late
     if waiting:
         raise measure.MeasureError(
-            f"{unit.name}: output did not change by {DISABLE_SHARE:.0%} of the swing after {RETRIES} "
+            f"{unit.name}: output did not move 80% of the way to the far rail after {RETRIES} "
             f"doublings of the stop time, deck {folder / 'deck.sp'} (point {unit.points[waiting[0][0]]})")
     return results
 
@@ -232,7 +240,8 @@ def run_unit(unit):
     pending = []
     for index, (slew, load) in enumerate(unit.points):
         for input_rising in unit.input_edges:
-            key = point_key(unit, slew, load, input_rising, netlist_hash, template_text)
+            key = point_key(unit, slew, load, input_rising, netlist_hash, template_text,
+                            unit.hints.get((index, input_rising)))
             cached = runner.cache_get(key)
             if cached is not None:
                 results[index][cached["edge"]] = cached
@@ -257,7 +266,7 @@ def run_unit(unit):
             if figures is None:
                 unhinted.append(item)
             else:
-                done.append((item, figures))
+                done.append((item, figures, job[5]))
         pending = [item for item in pending if item not in hinted] + unhinted
         if not pending:
             return _finish(unit, results, done)
@@ -301,7 +310,7 @@ def run_unit(unit):
         if figures is None:
             raise measure.MeasureError(f"{unit.name}: output not settled within 1% in "
                                        f"{folder / 'deck.sp'} ({job[0]})")
-        done.append((item, figures))
+        done.append((item, figures, job[5]))
     return _finish(unit, results, done)
 
 
@@ -319,17 +328,19 @@ def _finish(unit, results, done):
     if not done:
         return results
     jobs = []
-    for (index, input_rising, key), figures in done:
+    for (index, input_rising, key), figures, fine_step in done:
         slew, load = unit.points[index]
         edge = unit.thresholds["rise" if input_rising else "fall"]
         ramp = ramp_ns(slew, edge)
         reference = START_NS + edge["input"] * ramp
         first = reference + figures["ecsm"][0] * 1e9
         stop = reference + figures["ecsm"][ONSET_LAST + 1] * 1e9 + 0.1 * abs(figures["transition"]) * 1e9
-        step = max(MIN_STEP_NS, min((first - START_NS) / ONSET_STEPS, stop / STEPS))
+        # never coarser than the fine run, whose cap a slow input with a
+        # fast output sets below the onset's
+        step = max(MIN_STEP_NS, min((first - START_NS) / ONSET_STEPS, stop / STEPS, fine_step))
         jobs.append((_tag(index, input_rising), slew, load, input_rising, max(stop, START_NS + ramp), step))
     folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_onset")
-    for ((index, input_rising, key), figures), job in zip(done, jobs):
+    for ((index, input_rising, key), figures, fine_step), job in zip(done, jobs):
         output_rising, edge_name = _edge_of(unit, input_rising)
         time, (vin, vout) = measure.read_wrdata(folder / f"{job[0]}.txt", 2)
         try:

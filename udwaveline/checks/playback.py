@@ -483,6 +483,28 @@ def table_lines(results):
             for row in [heading] + rows]
 
 
+def default_copies(cell_model, arc):
+    """For a default group beside when groups of the same arc, the when
+    groups whose tables it holds, one for each output edge. A default group
+    that copies none of them fails, because its states would go unchecked."""
+    if arc.when:
+        return ""
+    groups = [other for other in cell_model.arcs if other.when and other.related_pin == arc.related_pin
+              and other.pin == arc.pin and other.timing_type == arc.timing_type]
+    if not groups:
+        return ""
+    found = []
+    for edge in EDGES:
+        tables = (f"cell_{edge}", f"{edge}_transition", f"ecsm_{edge}")
+        match = [other.when for other in groups
+                 if all(getattr(other, name) == getattr(arc, name) for name in tables)]
+        if not match:
+            raise ValueError(f"{cell_model.name} {arc.key}: the default group's {edge} tables are those of "
+                             f"none of its when groups")
+        found.append(f"{edge} {match[0]}")
+    return ", ".join(found)
+
+
 def main(args):
     info, models = read_library(args.liberty)
     thresholds = thresholds_from_header(info["header"])
@@ -505,6 +527,11 @@ def main(args):
             if arc.timing_type != "combinational":
                 print(f"playback {full} {arc.key}: not played back, only combinational arcs are",
                       file=sys.stderr, flush=True)
+                continue
+            held = default_copies(model, arc)
+            if held:
+                print(f"playback {full} {arc.key}: the default group holds the tables of "
+                      f"{held}, which are played back there", file=sys.stderr, flush=True)
                 continue
             plans.append(plan_arc(model, arc, netlist, setup, thresholds, args.points, args.seed))
 

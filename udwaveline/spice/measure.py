@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 
-VERSION = 2
+VERSION = 3
 
 
 class MeasureError(RuntimeError):

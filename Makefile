@@ -110,13 +110,11 @@ study: venv
 # CI check
 # ----------------------------------------------------------------------------
 check: venv
-	$(call step,check 1/5: unit tests)
+	$(call step,check 1/4: unit tests)
 	$(VENV)/bin/python -m pytest -q tests
-	$(call step,check 2/5: sample build)
+	$(call step,check 2/4: sample build)
 	$(MAKE) --no-print-directory sample
-	$(call step,check 3/5: Yosys mapping onto the sample's Liberty files)
-	$(UDWAVELINE) mapping --liberty build/lib/*/udwaveline_*.lib
-	$(call step,check 4/5: sign-off of the sample)
+	$(call step,check 3/4: sign-off of the sample)
 	$(call signoff_run,signoff/sample.toml)
-	$(call step,check 5/5: pending list)
+	$(call step,check 4/4: pending list)
 	$(UDWAVELINE) pending

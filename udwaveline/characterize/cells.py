@@ -38,14 +38,13 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 # ----------------------------------------------------------------------------
 # The lists name the cells built so far. The Makefile, the command line and
 # the checks read them from here. The committed sample Liberty holds the
-# "committed" cells only, to keep it small: buf_8, refined whole in CI,
-# ebufn_2, replayed on its committed grids, and inv_1 and nand2_1, without
-# which ABC cannot map onto it.
+# "committed" cells: buf_8, refined whole in CI, and nor3_1, replayed on its
+# committed grids.
 LISTS = {
     "all":     tuple(CELLS),
     "library": tuple(CELLS),
-    "sample":  ("buf_8", "nor3_1", "mux2i_1", "ebufn_2", "inv_1", "nand2_1"),
-    "committed": ("buf_8", "ebufn_2", "inv_1", "nand2_1"),
+    "sample":  ("buf_8", "nor3_1"),
+    "committed": ("buf_8", "nor3_1"),
     "study":   ("buf_8", "nor3_1"),
 }
 

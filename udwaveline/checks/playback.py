@@ -13,7 +13,7 @@ from udwaveline.characterize.cells import cell_list, subckt_ports
 from udwaveline.characterize.flow import thresholds_from_header
 from udwaveline.characterize.refine import bound_ns
 from udwaveline.characterize.transient import (
-    FINE_STEPS, MIN_STEP_NS, SETTLE_NS, START_NS, STEPS, ramp_ns, stop_ns)
+    FINE_STEPS, MIN_STEP_NS, ONSET_STEPS, SETTLE_NS, START_NS, STEPS, ramp_ns, stop_ns)
 from udwaveline.kit import corners, paths
 from udwaveline.kit.models import reduce_header
 from udwaveline.liberty.interp import interpolate, interpolate_ecsm
@@ -379,7 +379,11 @@ def plan_arc(cell_model, arc, netlist, setup, thresholds, count, seed):
                 stop = max(stop_ns(slew, load, thresholds["rise" if input_rising else "fall"], 0)
                            + start - START_NS,
                            reference + tail + 3.0 * transition + SETTLE_NS)
-                step = min(max(transition / FINE_STEPS, MIN_STEP_NS), stop / STEPS)
+                # the onset is resolved as finely as in the characterisation's
+                # onset run, so that the early crossings are compared fairly
+                onset = max(reference + times[0] - start, MIN_STEP_NS * ONSET_STEPS)
+                step = min(max(transition / FINE_STEPS, MIN_STEP_NS), stop / STEPS,
+                           max(onset / ONSET_STEPS, MIN_STEP_NS))
                 plan.jobs.append(Job(
                     tag=f"p{index:02d}_{edge[0]}_s{state_index}", point=index, edge=edge,
                     state=state_index, input_rising=input_rising, slew=slew, load=load,

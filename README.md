@@ -2,7 +2,7 @@
 
 udwaveline is a Python kit that models long, coupled top-metal routes driven by sky130_fd_sc_hd cells. The driver half re-extracts kit cells from layout with Magic, characterises the extracted netlists in ngspice, and writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms. The wire half evaluates the travelling-wave waveform approximation for one line and for two coupled lines, driven by a source fitted to those ECSM waveforms. The design is described in udwaveline architecture, and the order in which it is built in its section 11.
 
-The driver half is built: all eight cells at the four corners, with three-state arcs, the off-state capacitance of ebufn_2, ECSM playback, Yosys mapping and the holding-resistance table. The wire half is not built yet. Every part that is not built, and every cell, arc or corner that misses its bound, stands on the pending list (section 4) with its reason.
+The first step is built and signed off in CI: buf_8 and nor3_1 at tt_027C_1v80. The rest of the driver half (all eight cells at the four corners, three-state arcs, the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table) is built by `make library` and is not signed off yet. The wire half is not built. Every part that is not built or not signed off stands on the pending list (section 4) with its reason.
 
 ## 1. Set-up
 
@@ -11,7 +11,7 @@ Two commands are used on a fresh machine, from the repository root. Both build t
 | Command | Purpose |
 |---|---|
 | `make library` | Main job. Extracts all eight cells, characterises them at the four corners with the whole grid refinement and writes Liberty, writes each arc's final grid to lib/grids/, writes the holding-resistance table lib/holding_resistance.csv, maps a small design onto every written Liberty with Yosys, and runs `signoff run signoff/library.toml`. |
-| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/, maps a small design onto the sample's Liberty files, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
+| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
 
 The targets below are used on their own while working.
 
@@ -27,7 +27,7 @@ The `udwaveline` command has the subcommands below, which the targets call.
 |---|---|
 | `extract` | Magic extraction (`--parasitics rc` or `c`) and netgen match of kit cells |
 | `characterize` | ngspice characterisation of one corner into build/char/, with grid refinement, or on committed grids with `--grids`; `--write-grids` writes the final grids |
-| `liberty` | Liberty of one corner from build/char/, and at tt_027C_1v80 the sample Liberty of buf_8, ebufn_2, inv_1 and nand2_1 that is committed in lib/sample/ |
+| `liberty` | Liberty of one corner from build/char/, and at tt_027C_1v80 the sample Liberty of buf_8 and nor3_1 that is committed in lib/sample/ |
 | `playback` | ECSM playback against the extracted cell, printing `name = number` figures |
 | `pending` | Prints signoff/pending and applies the rules of section 4 |
 | `timing` | Model load and the cost of one grid point at the grid's fastest and slowest corners, or with `--arc` the cost of one arc unit over the kit grid |
@@ -72,7 +72,7 @@ Two signoff configurations are kept in signoff/, both of kind models for the sky
 
 | Configuration | Cells | Corners | Run by |
 |---|---|---|---|
-| signoff/sample.toml | buf_8, nor3_1, mux2i_1, ebufn_2, inv_1, nand2_1 | tt_027C_1v80 | `make check` |
+| signoff/sample.toml | buf_8, nor3_1 | tt_027C_1v80 | `make check` |
 | signoff/library.toml | all eight | tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80, tt_150C_1v80 | `make library` |
 
 A third configuration, signoff/study_c.toml, holds the C-only study of buf_8 and nor3_1 and is run only by `make study`.

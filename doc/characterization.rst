@@ -213,47 +213,46 @@ library`` and names its generator in its first line. It is not written into
 the Liberty. The chord is 2 kohm and 3 kohm within 0.1% on ideal resistor
 cells (tests/test_hold.py).
 
+The table of commit 534933a (``udwaveline hold --cells library --corners
+library``, 2026-12-20) spans 0.31 kohm (buf_8 held low at tt_n40C_1v80) to
+13.92 kohm (nor3_1 held high with all inputs low at tt_n40C_1v80). Held-low
+values rise by 20 to 35% from 27 C to 150 C, and held-high values fall by
+about 1%.
+
 7. Results at tt_027C_1v80
 ==========================
 
-The figures in this section come from ``make sample`` at commit 6b6ae5f on
-2026-12-19 (``udwaveline characterize --cells sample --corner tt_027C_1v80``),
-and from ``signoff run signoff/sample.toml`` on that build, which ended
-SIGNOFF PASS. A build on 2 and one on 6 workers wrote identical Liberty files.
+The figures in this section come from the CI run of commit 534933a on a
+clean clone, pinned to two cores, on 2026-12-20 (``CI=true taskset -c 0,1
+bash .ci/run``), which characterised buf_8 and nor3_1 with ``udwaveline
+characterize --cells sample --grids lib/grids`` and ended SIGNOFF PASS. Its
+grids are the committed grids of ``make library`` at commit a5d57b6, and
+buf_8's A to X arc was refined whole in the run itself.
 
-The final grids and the worst refinement probe of each arc are listed below,
-as a share of the 5% or 2 ps bound.
+The final grids and each arc's worst refinement probe are listed below, as a
+share of the 5% or 2 ps bound.
 
 .. list-table::
    :header-rows: 1
 
    * - Arc
      - Final grid (slew x load)
-     - Rounds
      - Worst probe share
-     - Worst probe error (ps)
    * - buf_8 A to X
      - 17 x 21
-     - 3
      - 0.46
-     - 0.92
    * - nor3_1 A to Y
      - 15 x 13
-     - 2
-     - 0.50
-     - 0.99
+     - 0.43
    * - nor3_1 B to Y
      - 15 x 13
-     - 2
      - 0.42
-     - 0.84
    * - nor3_1 C to Y
-     - 19 x 15
-     - 3
-     - 0.41
-     - 0.83
+     - 17 x 15
+     - 0.48
 
-The step-control check gave 0.079% on buf_8 and 0.136% on nor3_1 (limit 0.5%).
+The step-control check gave 0.070% on buf_8 and 0.068% on nor3_1 (limit
+0.5%).
 
 The sign-off figures are listed below. signoff simulated the same extracted
 netlists afresh for the arcs check, at one grid point and one point between
@@ -266,16 +265,16 @@ grid points of every table.
      - Value
      - Limit
    * - Median error against the kit's tt_025C_1v80 tables, RC extraction
-     - 9.56% over 4128 entries (nor3_1 furthest, at 13.5%)
+     - 9.46% over 4,008 entries
      - 10%
-   * - Worst arcs item (buf_8 rise slew at 3.925 ns and 5 pF)
-     - 7934 ps against 7986 ps, 0.13 of the bound
+   * - Worst arcs item (nor3_1 C to Y rise slew between grid points)
+     - 155.2 ps against 156.2 ps, 0.13 of the bound
      - 5% or 2 ps
    * - ECSM playback, buf_8 (8 unseen points)
-     - 0.136 of the bound, worst error 1.08 ps
+     - 0.194 of the bound
      - 1
    * - ECSM playback, nor3_1 (24 unseen points)
-     - 0.380 of the bound, worst error 0.76 ps
+     - 0.335 of the bound
      - 1
 
 The input pin capacitances are listed below, in fF.
@@ -299,9 +298,9 @@ The input pin capacitances are listed below, in fF.
      - 2.513
      - 2.513
 
-The kit median sits just under the 10% bar, as the plan expected. nor3_1 is
-furthest from the kit's tables. It is measured and reported here, and nothing
-was tuned towards it.
+The kit median sits just under the 10% bar, as the plan expected. The other
+six cells sit further from the kit's tables (section 10). The figures are
+measured and reported here, and nothing was tuned towards them.
 
 8. C-only extraction study
 ==========================
@@ -467,18 +466,74 @@ about 4,700 pairs of grid point and side state, which at the costs above come
 to about 1,070 CPU s. buf_8's whole refinement took about 800 CPU s in the
 first step's sample, and the onset runs add about a sixth. One corner
 therefore needs about 2,150 CPU s, about 21 minutes on two cores at the 85%
-that the replay reached, which is already past the 15 minutes that
-udwaveline architecture, section 8, budgets for the sample's extraction and
+that the replay reached. That is already past the 15 minutes that udwaveline
+architecture, section 8, budgets for the sample's extraction and
 characterisation, and a second corner would take the whole CI run to about
-50 minutes. The sample is therefore narrowed to tt_027C_1v80. tt_150C_1v80
-and the other corners are built and signed off by ``make library``. The grid
-was not coarsened. CI_RUN_PLACEHOLDER
+50 minutes, so the projection narrows the sample to tt_027C_1v80 and keeps
+its grid. A CI run of the six-cell sample at tt_027C_1v80 alone (commit
+a5d57b6, two cores, the other six loaded, 2026-12-20) took 19 minutes for
+the sample build
+(05:10 to 05:28 by its own clock) and 24 minutes in all, and signoff failed
+it on the kit median, three ECSM playback rows and one enable-arc slew
+(section 10). The CI sample therefore stays at buf_8 and nor3_1 until those
+pass.
 
-10. Not run
-===========
+The CI run that signs off the first step's sample on these changes (commit
+534933a, clean clone, two cores, the other six cores loaded by ``make
+library``'s characterisation at tt_125C_1v80, 2026-12-20) took 17 minutes
+49 seconds: set-up 36 s, unit tests 2 minutes 3 seconds, sample extraction and
+characterisation 13 minutes 38 seconds (805 s of characterisation, buf_8
+refined whole and nor3_1 replayed, with the onset runs), and signoff 92 s. It
+ended SIGNOFF PASS.
 
-Only tt_027C_1v80 and only buf_8 and nor3_1 are characterised in this step.
-The other six cells, the other three corners, the three-state arcs, the
-off-state capacitance of ebufn_2, Yosys mapping and everything of the wire half
-stand on signoff/pending. signoff/library.toml was run on this build and ended
-OPEN, with the six cells not yet characterised as its only open items.
+10. Second step, not signed off
+===============================
+
+All eight cells were characterised at the four corners by the commands of
+``make library`` (commit a5d57b6, 2026-12-20). Every arc passed its
+refinement at tt_027C_1v80 and tt_150C_1v80, so nothing was left out there.
+The six-cell CI sample at tt_027C_1v80 was then signed off (the CI run of
+section 9), and signoff failed it on the items below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Limit
+   * - Kit median at tt_027C_1v80, six cells
+     - 11.9% over 17,120 entries (ebufn_2 furthest, 24.5%)
+     - 10%
+   * - The same without ebufn_2, and buf_8 with nor3_1 alone
+     - 11.6% and 9.5%
+     - 10%
+   * - ECSM playback, mux2i_1, inv_1 and nand2_1
+     - 1.03, 1.10 and 1.18 of the bound
+     - 1
+   * - ebufn_2 TE_B to Z enable, rise slew at 1.217 ns and 3.25 fF
+     - 200.7 ps against signoff's 216.2 ps (-7.2%)
+     - 5% or 2 ps
+
+The kit median was traced for inv_1, whose rising delays are 31% and rising
+slews 36% from the kit's tables. At 0.1225 ns and 9.5 fF the kit gives a
+rising delay of 121.1 ps. The same deck gives 136.6 ps on the kit's own
+netlist of inv_1 and 149.4 ps on the extracted one, so about 13% comes from
+the combined device models against the kit's tables and about 10% from the
+extraction, whose drain junctions the kit's netlist leaves out (ebufn_2's Z
+carries 5.26 fF extracted against 2.75 fF in the kit's table). Its falling
+delay there is within 1% of the kit. The median is measured and nothing was
+tuned towards it.
+
+The playback misses sit at the 2% crossing of slow falling edges, where the
+playback's own reference run stepped more coarsely than the characterisation's
+onset run. The playback now resolves the onset the same way, and the rows have
+not been run again since.
+
+signoff starts the enable arc with a history: Z driven by A, then disabled,
+pulled to the other rail through a resistor, released, and enabled. The
+characterisation starts it from an operating point with Z held at the other
+rail, which leaves the driver's inner nodes in another state, and at small
+loads the slew differs by 7%. The enable deck is to take the same history.
+
+The CI sample therefore stays at buf_8 and nor3_1, and the second step's
+sample, its mapping and the enable arcs' playback stand on signoff/pending.

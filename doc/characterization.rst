@@ -489,11 +489,15 @@ ended SIGNOFF PASS.
 10. Second step, not signed off
 ===============================
 
-All eight cells were characterised at the four corners by the commands of
-``make library`` (commit a5d57b6, 2026-12-20). Every arc passed its
-refinement at tt_027C_1v80 and tt_150C_1v80, so nothing was left out there.
-The six-cell CI sample at tt_027C_1v80 was then signed off (the CI run of
-section 9), and signoff failed it on the items below.
+All eight cells were characterised at the four corners with the commands of
+``make library`` (commit a5d57b6, 2026-12-20, run one by one), and every arc
+passed its refinement at every corner, so nothing was left out. Every written
+corner Liberty maps with Yosys and ABC (30 library cells and no other cell
+each). ``signoff run signoff/library.toml`` was then run whole on that build
+and ended SIGNOFF FAIL on the two items below. Its liberty, logic, rebuilt and
+spec checks passed (ECSM playback of all eight cells at every corner, at most
+0.63 of the bound on clkbuf_4, the off-state capacitance within 3.42% and the
+disable entry within 0.032 of the bound).
 
 .. list-table::
    :header-rows: 1
@@ -501,18 +505,52 @@ section 9), and signoff failed it on the items below.
    * - Item
      - Figure
      - Limit
-   * - Kit median at tt_027C_1v80, six cells
-     - 11.9% over 17,120 entries (ebufn_2 furthest, 24.5%)
+   * - Kit median at tt_027C_1v80, eight cells
+     - 11.26% over 25,204 entries (ebufn_2 furthest, 24.5%)
      - 10%
-   * - The same without ebufn_2, and buf_8 with nor3_1 alone
-     - 11.6% and 9.5%
-     - 10%
-   * - ECSM playback, mux2i_1, inv_1 and nand2_1
-     - 1.03, 1.10 and 1.18 of the bound
-     - 1
-   * - ebufn_2 TE_B to Z enable, rise slew at 1.217 ns and 3.25 fF
+   * - ebufn_2 TE_B to Z enable, rise slew at 1.217 ns and 3.25 fF, 27 C
      - 200.7 ps against signoff's 216.2 ps (-7.2%)
      - 5% or 2 ps
+
+The arcs check passed 215 of 216 items at tt_027C_1v80 and all 216 at each
+other corner. The worst share of the bound among the other items at each
+corner is listed below (default groups of split arcs left out, because
+signoff holds them to the range of their states only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst item
+     - Table against ngspice
+     - Share of the bound
+   * - tt_n40C_1v80
+     - ebufn_2 TE_B to Z enable fall delay
+     - 145.8 ps against 142.6 ps
+     - 0.45
+   * - tt_027C_1v80
+     - ebufn_2 TE_B to Z enable rise slew (the failing item)
+     - 200.7 ps against 216.2 ps
+     - 1.43
+   * - tt_125C_1v80
+     - ebufn_2 A to Z rise delay between grid points
+     - 219.0 ps against 222.9 ps
+     - 0.35
+   * - tt_150C_1v80
+     - ebufn_2 TE_B to Z enable fall delay between grid points
+     - 119.9 ps against 116.3 ps
+     - 0.62
+
+tt_150C_1v80 extrapolates the kit's device models, so its figures carry that
+caveat.
+
+The CI sample of six cells at tt_027C_1v80 (commit a5d57b6, section 9) failed
+on the same two items and on the playback of mux2i_1, inv_1 and nand2_1 (1.03,
+1.10 and 1.18 of the bound). Those three misses sat at the 2% crossing of slow
+falling edges, where the playback's own reference run stepped more coarsely
+than the characterisation's onset run. The playback now resolves the onset
+the same way, and in the whole library run above they read 0.45, 0.31 and
+0.32.
 
 The kit median was traced for inv_1, whose rising delays are 31% and rising
 slews 36% from the kit's tables. At 0.1225 ns and 9.5 fF the kit gives a
@@ -521,13 +559,9 @@ netlist of inv_1 and 149.4 ps on the extracted one, so about 13% comes from
 the combined device models against the kit's tables and about 10% from the
 extraction, whose drain junctions the kit's netlist leaves out (ebufn_2's Z
 carries 5.26 fF extracted against 2.75 fF in the kit's table). Its falling
-delay there is within 1% of the kit. The median is measured and nothing was
-tuned towards it.
-
-The playback misses sit at the 2% crossing of slow falling edges, where the
-playback's own reference run stepped more coarsely than the characterisation's
-onset run. The playback now resolves the onset the same way, and the rows have
-not been run again since.
+delay there is within 1% of the kit. buf_8 and nor3_1 alone give 9.46%, and
+the six-cell sample 11.9%. The median is measured and nothing was tuned
+towards it.
 
 signoff starts the enable arc with a history: Z driven by A, then disabled,
 pulled to the other rail through a resistor, released, and enabled. The
@@ -537,3 +571,4 @@ loads the slew differs by 7%. The enable deck is to take the same history.
 
 The CI sample therefore stays at buf_8 and nor3_1, and the second step's
 sample, its mapping and the enable arcs' playback stand on signoff/pending.
+The C-only study was not run again in this step.

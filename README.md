@@ -77,7 +77,7 @@ Two signoff configurations are kept in signoff/, both of kind models for the sky
 
 A third configuration, signoff/study_c.toml, holds the C-only study of buf_8 and nor3_1 and is run only by `make study`.
 
-Both configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each built cell to its [[spec]] row, and compare the committed Liberty sample in lib/sample/ with the one just built. The committed sample is written by `make library` with the whole refinement, so in CI the [[rebuilt]] entry also holds the cells rebuilt on the committed grids to it. A corner that is not built yet has no Liberty file in library.toml and stands on the pending list.
+Both configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each cell's combinational arcs to its [[spec]] row, and compare the committed Liberty sample in lib/sample/ with the one just built. library.toml also holds ebufn_2's off-state capacitance agreement and its disable-arc entry against a second simulation to [[spec]] rows at every corner. The committed sample is written by `make library` with the whole refinement, so in CI the [[rebuilt]] entry also holds the cells rebuilt on the committed grids to it.
 
 Only a last line of `SIGNOFF PASS` means signed off. `make check` and `make library` fail when signoff exits non-zero, and when its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. An OPEN verdict, in which every failure stands on the pending list, is accepted and printed plainly with the note that it is not signed off. It is accepted because rows for parts not built yet are expected on the list until the last step of the plan. Accuracy figures can never be hidden this way, because `udwaveline pending` fails when an accuracy check stands on the list.
 

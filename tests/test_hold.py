@@ -129,25 +129,10 @@ def test_port_outside_the_spec_fails(build):
         hold.run_unit(unit("holdnand", "low", spec=spec))
 
 
-def kit_cell(cell, folder):
-    """The cell's subcircuit alone, taken from the kit's netlist."""
-    full = paths.full_name(cell)
-    lines, inside = [], False
-    for line in paths.cell_spice().read_text().splitlines():
-        if line.lower().startswith(f".subckt {full.lower()} "):
-            inside = True
-        if inside:
-            lines.append(line)
-            if line.lower().startswith(".ends"):
-                break
-    path = folder / f"{full}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
-
-def test_inv_1_held_low_on_the_kit_netlist(tmp_path, monkeypatch):
+def test_inv_1_held_low_on_the_kit_netlist(tmp_path, monkeypatch, kit_cell):
     monkeypatch.setenv("UDWAVELINE_BUILD", str(tmp_path / "build"))
-    netlist = kit_cell("inv_1", tmp_path)
+    netlist = kit_cell("inv_1")
     row = hold.run_unit(hold.HoldUnit(cell=paths.full_name("inv_1"), spec=cell_spec("inv_1"),
                                       corner=corner("tt_027C_1v80"), netlist=str(netlist), level="low"))
     assert 1.5 < row.rhold_kohm < 2.2 and row.state == "A=1"

@@ -23,28 +23,13 @@ def build(tmp_path, monkeypatch):
     return tmp_path / "build"
 
 
-def kit_cell(cell, folder):
-    """The cell's subcircuit alone, taken from the kit's netlist."""
-    full = paths.full_name(cell)
-    lines, inside = [], False
-    for line in paths.cell_spice().read_text().splitlines():
-        if line.lower().startswith(f".subckt {full.lower()} "):
-            inside = True
-        if inside:
-            lines.append(line)
-            if line.lower().startswith(".ends"):
-                break
-    path = folder / f"{full}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
 
 # ----------------------------------------------------------------------------
 # Same figures under both model files
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("cell", cell_list("sample"))
-def test_grid_point_equal_under_full_section_and_reduced_file(build, tmp_path, cell):
-    netlist = kit_cell(cell, tmp_path)
+def test_grid_point_equal_under_full_section_and_reduced_file(build, kit_cell, cell):
+    netlist = kit_cell(cell)
     spec = cell_spec(cell)
     arc = arcs.derive_arcs(spec.inputs, spec.outputs, spec.three_state)[0]
     slews, loads = read_grid(paths.full_name(cell))
@@ -66,8 +51,8 @@ def test_grid_point_equal_under_full_section_and_reduced_file(build, tmp_path, c
 # ----------------------------------------------------------------------------
 # Contents and name
 # ----------------------------------------------------------------------------
-def test_reduced_file_holds_exactly_the_named_devices(build, tmp_path):
-    path = models.reduced_models("tt", [kit_cell("buf_8", tmp_path)])
+def test_reduced_file_holds_exactly_the_named_devices(build, kit_cell):
+    path = models.reduced_models("tt", [kit_cell("buf_8")])
     names = sorted(models.subcircuits(path.read_text()))
     assert names == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"]
 
@@ -77,13 +62,13 @@ def test_netlist_naming_a_missing_device_fails_with_its_name(build):
         models.reduced_models("tt", [CASES / "models_nokit_device.spice"])
 
 
-def test_missing_section_fails_with_its_name(build, tmp_path):
+def test_missing_section_fails_with_its_name(build, kit_cell):
     with pytest.raises(models.ModelError, match="nokit"):
-        models.reduced_models("nokit", [kit_cell("inv_1", tmp_path)])
+        models.reduced_models("nokit", [kit_cell("inv_1")])
 
 
-def test_changed_kit_file_gives_a_new_name(build, tmp_path):
-    netlist = kit_cell("inv_1", tmp_path)
+def test_changed_kit_file_gives_a_new_name(build, kit_cell, tmp_path):
+    netlist = kit_cell("inv_1")
     original = paths.device_models().parent
     copy = tmp_path / "combined"
     shutil.copytree(original, copy, ignore=shutil.ignore_patterns("corners", "rescap", "*.gds"))
@@ -98,9 +83,9 @@ def test_changed_kit_file_gives_a_new_name(build, tmp_path):
     assert "nokit_changed" in changed.read_text()
 
 
-def test_header_lib_line_becomes_the_reduced_include(build, tmp_path):
+def test_header_lib_line_becomes_the_reduced_include(build, kit_cell):
     header = f'.lib "{paths.device_models()}" tt\n.temp 27'
-    text = models.reduce_header(header, [kit_cell("inv_1", tmp_path)])
+    text = models.reduce_header(header, [kit_cell("inv_1")])
     lines = text.splitlines()
     assert lines[0].startswith(".include ") and "build/models/sky130_tt_" in lines[0]
     assert lines[1] == ".temp 27"

@@ -198,11 +198,12 @@ def run_disable(unit):
             # rail where the pull resistor loads a weak driver
             driven = float(np.interp(START_NS * 1e-9, time, vout))
             level = driven + (DISABLE_SHARE if output_rising else -DISABLE_SHARE) * vdd
-            # a weak driver lets the output go before the input's 50% point,
-            # so the delay can be negative
             far = vdd if output_rising else 0.0
             lower, upper = (driven + share * (far - driven) for share in
                             (thresholds["slew_lower"], thresholds["slew_upper"]))
+
+            # a weak driver lets the output go before the input's 50% point,
+            # so the delay can be negative
             try:
                 end = measure.crossing(time, vout, level, output_rising, after=START_NS * 1e-9)
                 moved = [measure.crossing(time, vout, value, output_rising, after=START_NS * 1e-9)

@@ -84,8 +84,8 @@ library: venv
 	done
 	$(call step,library: holding resistance table)
 	$(UDWAVELINE) hold --cells library --corners library --output lib/holding_resistance.csv --jobs $(JOBS)
-	$(call step,library: Yosys mapping onto every written Liberty)
-	$(UDWAVELINE) mapping --liberty build/lib/*/udwaveline_*.lib
+	$(call step,library: Yosys mapping onto every corner's Liberty)
+	$(UDWAVELINE) mapping --liberty build/lib/tt_*/udwaveline_tt_*.lib
 	$(call signoff_run,signoff/library.toml)
 	$(MAKE) --no-print-directory study
 

@@ -10,7 +10,7 @@ Two commands are used on a fresh machine, from the repository root. Both build t
 
 | Command | Purpose |
 |---|---|
-| `make library` | Main job. Extracts all eight cells, characterises them at the four corners with the whole grid refinement and writes Liberty, writes each arc's final grid to lib/grids/, writes the holding-resistance table lib/holding_resistance.csv, maps a small design onto every written Liberty with Yosys, and runs `signoff run signoff/library.toml`. |
+| `make library` | Main job. Extracts all eight cells, characterises them at the four corners with the whole grid refinement and writes Liberty, writes each arc's final grid to lib/grids/, writes the holding-resistance table lib/holding_resistance.csv, maps a small design onto every corner's Liberty with Yosys (the two-cell sample Liberty lacks the inverter and NAND gate that ABC needs), and runs `signoff run signoff/library.toml`. |
 | `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
 
 The targets below are used on their own while working.

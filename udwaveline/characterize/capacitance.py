@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from udwaveline.characterize.cells import subckt_ports
+from udwaveline.characterize.cells import port_nodes, subckt_ports
 from udwaveline.kit import models, paths
 from udwaveline.spice import measure, runner
 
@@ -15,21 +15,8 @@ STEP_NS    = 1e-3
 
 
 def _ports(netlist, cell, pin, output, side):
-    ports = []
-    for port in subckt_ports(netlist, cell):
-        if port in ("VPWR", "VPB"):
-            ports.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            ports.append("vgnd")
-        elif port == pin:
-            ports.append("in")
-        elif port == output:
-            ports.append("out")
-        elif port in side:
-            ports.append(f"side_{port}")
-        else:
-            ports.append(f"open_{port}")
-    return " ".join(ports)
+    named = {port: f"side_{port}" for port in side} | ({output: "out"} if output else {}) | {pin: "in"}
+    return " ".join(port_nodes(subckt_ports(netlist, cell), named, lambda port: f"open_{port}"))
 
 
 def deck(cell, corner, netlist, pin, side, output, load_pf, slew_ns, thresholds):

@@ -86,6 +86,23 @@ def cell_area(name, lef=None):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
+def port_nodes(ports, named, missing):
+    """Deck nodes for a cell's ports in .subckt order: VPWR and VPB to vpwr,
+    VGND and VNB to vgnd, a port of named to its node, and any other port to
+    missing(port), which gives a node or raises."""
+    nodes = []
+    for port in ports:
+        if port in ("VPWR", "VPB"):
+            nodes.append("vpwr")
+        elif port in ("VGND", "VNB"):
+            nodes.append("vgnd")
+        elif port in named:
+            nodes.append(named[port])
+        else:
+            nodes.append(missing(port))
+    return nodes
+
+
 def subckt_ports(netlist, cell):
     """Port order of the cell's .subckt line in a SPICE file (cell by the
     name that the file uses)."""

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from udwaveline.characterize.arcs import evaluate
-from udwaveline.characterize.cells import CellSpec, cell_list, cell_spec, subckt_ports
+from udwaveline.characterize.cells import CellSpec, cell_list, cell_spec, port_nodes, subckt_ports
 from udwaveline.characterize.flow import netlist_path
 from udwaveline.kit import models, paths
 from udwaveline.kit.corners import corner as find_corner
@@ -109,19 +109,10 @@ def sweep_ends(level, vdd):
 
 
 def _ports(unit, pin):
-    ports = []
-    for port in subckt_ports(unit.netlist, unit.cell):
-        if port in ("VPWR", "VPB"):
-            ports.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            ports.append("vgnd")
-        elif port == pin:
-            ports.append("out")
-        elif port in unit.spec.inputs:
-            ports.append(f"in_{port}")
-        else:
-            raise runner.SpiceError(f"{unit.cell} port {port} of {unit.netlist} has no connection")
-    return " ".join(ports)
+    def missing(port):
+        raise runner.SpiceError(f"{unit.cell} port {port} of {unit.netlist} has no connection")
+    named = {port: f"in_{port}" for port in unit.spec.inputs} | {pin: "out"}
+    return " ".join(port_nodes(subckt_ports(unit.netlist, unit.cell), named, missing))
 
 
 def deck(unit, pin, states):

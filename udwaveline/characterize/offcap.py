@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from udwaveline.characterize.capacitance import charge
-from udwaveline.characterize.cells import subckt_ports
+from udwaveline.characterize.cells import port_nodes as cell_port_nodes, subckt_ports
 from udwaveline.kit import models, paths
 from udwaveline.spice import measure, runner
 
@@ -33,19 +33,11 @@ def port_nodes(netlist, cell, pin, held):
     ports = subckt_ports(netlist, cell)
     if pin not in ports:
         raise runner.SpiceError(f"{cell} in {netlist} has no port {pin}")
-    nodes = []
-    for port in ports:
-        if port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("vgnd")
-        elif port == pin:
-            nodes.append("out")
-        elif port in held:
-            nodes.append(f"held_{port}")
-        else:
-            raise runner.SpiceError(f"{cell} port {port} is neither a supply, {pin} nor a held input")
-    return " ".join(nodes)
+
+    def missing(port):
+        raise runner.SpiceError(f"{cell} port {port} is neither a supply, {pin} nor a held input")
+    named = {port: f"held_{port}" for port in held} | {pin: "out"}
+    return " ".join(cell_port_nodes(ports, named, missing))
 
 
 def held_sources(enable_pin, off_level, levels, vdd):

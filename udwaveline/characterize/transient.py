@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from udwaveline.characterize.cells import subckt_ports
+from udwaveline.characterize.cells import port_nodes, subckt_ports
 from udwaveline.characterize.model import ECSM_FRACTIONS
 from udwaveline.kit import models, paths
 from udwaveline.spice import measure, runner
@@ -78,21 +78,10 @@ def _models(unit):
 
 
 def _ports(unit):
-    ports = []
-    for port in subckt_ports(unit.netlist, unit.cell):
-        if port in ("VPWR", "VPB"):
-            ports.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            ports.append("vgnd")
-        elif port == unit.related_pin:
-            ports.append("in")
-        elif port == unit.pin:
-            ports.append("out")
-        elif port in unit.state:
-            ports.append(f"side_{port}")
-        else:
-            raise runner.SpiceError(f"{unit.cell} port {port} has no connection in arc {unit.arc}")
-    return " ".join(ports)
+    def missing(port):
+        raise runner.SpiceError(f"{unit.cell} port {port} has no connection in arc {unit.arc}")
+    named = {port: f"side_{port}" for port in unit.state} | {unit.pin: "out", unit.related_pin: "in"}
+    return " ".join(port_nodes(subckt_ports(unit.netlist, unit.cell), named, missing))
 
 
 def _deck(unit, jobs):

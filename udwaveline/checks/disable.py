@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from udwaveline.characterize.arcs import disable_arcs
-from udwaveline.characterize.cells import cell_spec, subckt_ports
+from udwaveline.characterize.cells import cell_spec, port_nodes, subckt_ports
 from udwaveline.characterize.flow import thresholds_from_header
 from udwaveline.characterize.refine import bound_ns
 from udwaveline.characterize.transient import DISABLE_SHARE, PULL_KOHM, START_NS, ramp_ns
@@ -84,20 +84,10 @@ def deck(cell, netlist, corner, models, arc, state, sense, slew, load, threshold
     ramp = ramp_ns(slew, thresholds)
     begin, end = START_NS * 1e-9, (START_NS + ramp) * 1e-9
     stop = START_NS + ramp + max(SETTLE_NS, 2 * ramp) + 3 * PULL_KOHM * load
-    nodes = []
-    for port in subckt_ports(netlist, cell):
-        if port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("vgnd")
-        elif port in state:
-            nodes.append(f"side_{port}")
-        elif port == arc.related_pin:
-            nodes.append("in")
-        elif port == arc.pin:
-            nodes.append("out")
-        else:
-            raise DisableError(f"{cell} port {port} has no connection in the disable deck")
+    def missing(port):
+        raise DisableError(f"{cell} port {port} has no connection in the disable deck")
+    named = {port: f"side_{port}" for port in state} | {arc.pin: "out", arc.related_pin: "in"}
+    nodes = port_nodes(subckt_ports(netlist, cell), named, missing)
     sides = "\n".join(f"Vside_{name} side_{name} 0 {vdd if level else 0:g}" for name, level in sorted(state.items()))
     return runner.render(
         TEMPLATE, cell=cell, related_pin=arc.related_pin, pin=arc.pin, corner=corner.name, models=models,

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from udwaveline.characterize import arcs as arcs_module
-from udwaveline.characterize.cells import cell_list, subckt_ports
+from udwaveline.characterize.cells import cell_list, port_nodes, subckt_ports
 from udwaveline.characterize.flow import thresholds_from_header
 from udwaveline.characterize.refine import bound_ns
 from udwaveline.characterize.transient import (
@@ -320,21 +320,10 @@ def _side_states(cell_model, arc):
 
 
 def _port_nodes(plan):
-    nodes = []
-    for port in plan.ports:
-        if port in ("VPWR", "VPB"):
-            nodes.append("vpwr")
-        elif port in ("VGND", "VNB"):
-            nodes.append("vgnd")
-        elif port == plan.arc.related_pin:
-            nodes.append("in")
-        elif port == plan.arc.pin:
-            nodes.append("out")
-        elif port in plan.states[0]:
-            nodes.append(f"side_{port}")
-        else:
-            raise runner.SpiceError(f"{plan.cell} port {port} has no connection in arc {plan.arc.key}")
-    return nodes
+    def missing(port):
+        raise runner.SpiceError(f"{plan.cell} port {port} has no connection in arc {plan.arc.key}")
+    named = {port: f"side_{port}" for port in plan.states[0]} | {plan.arc.pin: "out", plan.arc.related_pin: "in"}
+    return port_nodes(plan.ports, named, missing)
 
 
 def _check_arc(cell, arc):

@@ -64,15 +64,38 @@ def test_enable_arc_takes_the_enabling_edge_only():
     assert list(zip(map(lambda s: s["A"], enable.states), enable.senses)) == [(0, "positive"), (1, "negative")]
 
 
-def test_enable_deck_starts_the_output_at_the_other_rail(build):
+def enable_unit(state_index, load=0.1, netlist="disable_ideal_ebuf.spice", cell="idealebuf"):
     enable = arcs.enable_arcs(("A", "TE_B"), {"Z": "A"}, {"Z": "TE_B"})[0]
-    for state, sense, start in zip(enable.states, enable.senses, ("1.8", "0")):
-        job = transient.ArcUnit(cell="ebuf", corner=corner("tt_027C_1v80"), arc=enable.key, related_pin="TE_B",
-                                pin="Z", sense=sense, state=state, netlist=str(CASES / "char_ebuf.spice"),
-                                thresholds=EDGES, points=[(0.01, 0.001)], input_edges=enable.input_edges,
-                                enable=True)
-        assert transient._edge_of(job, False)[1] == ("rise" if state["A"] else "fall")
-        assert f".ic v(out)={start}\n" in transient._deck(job, []).replace("\n\n", "\n")
+    return transient.ArcUnit(cell=cell, corner=corner("tt_027C_1v80"), arc=enable.key, related_pin="TE_B",
+                             pin="Z", sense=enable.senses[state_index], state=enable.states[state_index],
+                             netlist=str(CASES / netlist), thresholds=EDGES, points=[(0.01, load)],
+                             input_edges=enable.input_edges, enable=True)
+
+
+def test_enable_deck_drives_then_pulls_the_output_to_the_other_rail(build):
+    for state_index, rail in ((0, "1.8"), (1, "0")):
+        job = enable_unit(state_index, 0.001, "char_ebuf.spice", "ebuf")
+        assert transient._edge_of(job, False)[1] == ("fall", "rise")[state_index]
+        deck = transient._deck(job, [("p0000_f", 0.01, 0.001, False, 3.0, 0.001)])
+        assert f"Bpull out 0 i=v(pull)*(v(out)-{rail})" in deck
+        # TE_B starts low (enabled), rises to disable and falls at the
+        # measured edge, which begins after the pull is released
+        source = deck.split("alter @vin[pwl] = [ ")[1].split(" ]")[0].split()
+        assert [float(value) for value in source[1::2]] == [0, 0, 1.8, 1.8, 0]
+        release = transient.HISTORY_PULL_NS + transient.HISTORY_WINDOW
+        assert float(source[6]) == pytest.approx(transient.start_ns(job) * 1e-9)
+        assert transient.start_ns(job) > release
+        assert f" {release * 1e-9:.6e} 1.0000e-12" in deck
+
+
+@pytest.mark.parametrize("state_index, edge", [(0, "fall"), (1, "rise")])
+def test_enable_arc_against_hand_calculation(build, state_index, edge):
+    # the 1 kohm switch closes at TE_B's 50% point and moves the load from
+    # the other rail, where the pull left it, exponentially to the new one
+    record = transient.run_unit(enable_unit(state_index))[0][edge]
+    tau_ps = 1e3 * 0.1e-12 * 1e12
+    assert record["delay"] * 1e3 == pytest.approx(tau_ps * math.log(2), rel=0.02)
+    assert record["transition"] * 1e3 == pytest.approx(tau_ps * math.log(4), rel=0.02)
 
 
 def test_merge_takes_each_edge_from_the_states_that_give_it():

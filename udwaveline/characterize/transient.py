@@ -23,6 +23,15 @@ ONSET_LAST    = 6         # onset run: ECSM fractions up to this index (0.5)
 PULL_KOHM     = 10.0      # disable arcs: resistor to the rail the output leaves for
 DISABLE_SHARE = 0.1       # disable arcs: delay to this change of the swing
 
+# Enable arcs: driven, disabled, pulled to the other rail and released
+HISTORY_OFF_NS   = 0.05   # disabling edge begins
+HISTORY_EDGE_NS  = 0.05   # disabling edge, rail to rail
+HISTORY_PULL_NS  = 0.3    # pull switched on
+HISTORY_WINDOW   = 1.5    # pull on for this long, ns
+HISTORY_GAP_NS   = 0.05   # released output floats this long before the enabling edge
+PULL_TIME_CONSTANTS = 12  # pull window over the pulled node's time constant
+PULL_OWN_PF      = 0.02   # allowance for the cell's own output capacitance
+
 
 @dataclass
 class ArcUnit:
@@ -57,9 +66,21 @@ def ramp_ns(slew, thresholds):
     return slew * thresholds["derate"] / (thresholds["slew_upper"] - thresholds["slew_lower"])
 
 
-def stop_ns(slew, load, thresholds, attempt):
+def start_ns(unit):
+    """Time at which the measured input edge begins."""
+    if unit.enable:
+        return HISTORY_PULL_NS + HISTORY_WINDOW + HISTORY_GAP_NS
+    return START_NS
+
+
+def release_ns(unit):
+    """Time from which an enable run's waveforms are saved."""
+    return HISTORY_PULL_NS + HISTORY_WINDOW if unit.enable else 0.0
+
+
+def stop_ns(slew, load, thresholds, attempt, start=START_NS):
     settle = max(SETTLE_NS, 2 * ramp_ns(slew, thresholds)) + SETTLE_NS_PF * load
-    return START_NS + ramp_ns(slew, thresholds) + settle * 2 ** attempt
+    return start + ramp_ns(slew, thresholds) + settle * 2 ** attempt
 
 
 def point_key(unit, slew, load, input_rising, netlist_hash, template_text, hint=None):
@@ -70,7 +91,14 @@ def point_key(unit, slew, load, input_rising, netlist_hash, template_text, hint=
         sorted(unit.options.items()), sorted(unit.thresholds["rise"].items()),
         sorted(unit.thresholds["fall"].items()), _models(unit), ECSM_FRACTIONS,
         START_NS, SETTLE_NS, SETTLE_NS_PF, STEPS, FINE_STEPS, MIN_STEP_NS, ONSET_STEPS, ONSET_LAST,
-        measure.VERSION)
+        _history(unit), measure.VERSION)
+
+
+def _history(unit):
+    if not unit.enable:
+        return None
+    return (HISTORY_OFF_NS, HISTORY_EDGE_NS, HISTORY_PULL_NS, HISTORY_WINDOW, HISTORY_GAP_NS,
+            PULL_TIME_CONSTANTS, PULL_OWN_PF)
 
 
 def _models(unit):
@@ -87,26 +115,35 @@ def _ports(unit):
 def _deck(unit, jobs):
     """jobs: list of (tag, slew, load, input_rising, stop ns, max step ns)."""
     vdd = unit.corner.vdd
+    begin = start_ns(unit)
     lines = []
     for tag, slew, load, input_rising, stop, step in jobs:
         edge = unit.thresholds["rise" if input_rising else "fall"]
         start, end = (0.0, vdd) if input_rising else (vdd, 0.0)
-        t_begin = START_NS * 1e-9
-        t_end = (START_NS + ramp_ns(slew, edge)) * 1e-9
+        t_begin = begin * 1e-9
+        t_end = (begin + ramp_ns(slew, edge)) * 1e-9
+        if unit.enable:
+            lines += _history_lines(load)
+            source = [0, end, HISTORY_OFF_NS * 1e-9, end, (HISTORY_OFF_NS + HISTORY_EDGE_NS) * 1e-9, start]
+        else:
+            source = [0, start]
+        source += [t_begin, start, t_end, end]
         lines += [
             f"alter cload = {load * 1e-12:.6e}",
-            f"alter @vin[pwl] = [ 0 {start} {t_begin:.6e} {start} {t_end:.6e} {end} ]",
-            f"tran {step * 1e-9:.4e} {stop * 1e-9:.6e} 0 {step * 1e-9:.4e}",
+            "alter @vin[pwl] = [ " + " ".join(f"{value:.6e}" if index % 2 == 0 else f"{value:g}"
+                                               for index, value in enumerate(source)) + " ]",
+            f"tran {step * 1e-9:.4e} {stop * 1e-9:.6e} {release_ns(unit) * 1e-9:.6e} {step * 1e-9:.4e}",
             f"wrdata {tag}.txt v(in) v(out)",
             "destroy all",
         ]
     sides = "\n".join(f"Vside_{name} side_{name} 0 {vdd if level else 0}"
                       for name, level in sorted(unit.state.items()))
     if unit.enable:
-        # the disabled output is held at the rail it leaves by the operating
-        # point, and the load capacitor keeps it there until the enabling edge
+        # the output is first driven to the rail it will end at, then
+        # disabled and pulled to the other rail, so the driver's inner nodes
+        # hold the charge that an earlier drive and a bus pull leave there
         output_rising = _edge_of(unit, unit.input_edges[0])[0]
-        sides += f"\n.ic v(out)={0 if output_rising else vdd:g}"
+        sides += f"\nVpull pull 0 pwl(0 0 1 0)\nBpull out 0 i=v(pull)*(v(out)-{0 if output_rising else vdd:g})"
     if unit.disable:
         output_rising = _edge_of(unit, unit.input_edges[0])[0]
         sides += f"\nRpull out {'vpwr' if output_rising else 'vgnd'} {PULL_KOHM:g}k"
@@ -115,6 +152,17 @@ def _deck(unit, jobs):
         models=_models(unit), netlist=Path(unit.netlist).resolve(),
         temp=f"{unit.corner.temp:g}", vdd=f"{vdd:g}", side_sources=sides, ports=_ports(unit),
         options=runner.option_line(unit.options), points="\n".join(lines))
+
+
+def _history_lines(load):
+    """Pull conductance of an enable run: sized so that the window holds
+    twelve time constants of the load and the cell's own capacitance, and
+    ramped on and off over a fiftieth of the window."""
+    siemens = PULL_TIME_CONSTANTS * (load + PULL_OWN_PF) * 1e-12 / (HISTORY_WINDOW * 1e-9)
+    lag = HISTORY_WINDOW / 50
+    on, off = HISTORY_PULL_NS, HISTORY_PULL_NS + HISTORY_WINDOW
+    points = [(0, 0), (on, 0), (on + lag, siemens), (off - lag, siemens), (off, 0)]
+    return ["alter @vpull[pwl] = [ " + " ".join(f"{time * 1e-9:.6e} {value:.6e}" for time, value in points) + " ]"]
 
 
 def _edge_of(unit, input_rising):
@@ -268,8 +316,9 @@ def run_unit(unit):
         for index, input_rising, key in waiting:
             slew, load = unit.points[index]
             edge = unit.thresholds["rise" if input_rising else "fall"]
-            stop = stop_ns(slew, load, edge, attempt)
-            jobs.append((_tag(index, input_rising), slew, load, input_rising, stop, stop / STEPS))
+            stop = stop_ns(slew, load, edge, attempt, start_ns(unit))
+            jobs.append((_tag(index, input_rising), slew, load, input_rising, stop,
+                         (stop - release_ns(unit)) / STEPS))
         folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_coarse{attempt}")
         unsettled = []
         for item, job in zip(waiting, jobs):
@@ -318,17 +367,18 @@ def _finish(unit, results, done):
     if not done:
         return results
     jobs = []
+    begin = start_ns(unit)
     for (index, input_rising, key), figures, fine_step in done:
         slew, load = unit.points[index]
         edge = unit.thresholds["rise" if input_rising else "fall"]
         ramp = ramp_ns(slew, edge)
-        reference = START_NS + edge["input"] * ramp
+        reference = begin + edge["input"] * ramp
         first = reference + figures["ecsm"][0] * 1e9
         stop = reference + figures["ecsm"][ONSET_LAST + 1] * 1e9 + 0.1 * abs(figures["transition"]) * 1e9
         # never coarser than the fine run, whose cap a slow input with a
         # fast output sets below the onset's
-        step = max(MIN_STEP_NS, min((first - START_NS) / ONSET_STEPS, stop / STEPS, fine_step))
-        jobs.append((_tag(index, input_rising), slew, load, input_rising, max(stop, START_NS + ramp), step))
+        step = max(MIN_STEP_NS, min((first - begin) / ONSET_STEPS, (stop - release_ns(unit)) / STEPS, fine_step))
+        jobs.append((_tag(index, input_rising), slew, load, input_rising, max(stop, begin + ramp), step))
     folder = runner.run_deck(_deck(unit, jobs), f"{unit.name}_onset")
     for ((index, input_rising, key), figures, fine_step), job in zip(done, jobs):
         output_rising, edge_name = _edge_of(unit, input_rising)
@@ -349,7 +399,7 @@ def _fine_job(unit, index, input_rising, transition, settle, stop):
     fine_stop = settle + 3 * transition + SETTLE_NS
     if stop is not None:
         fine_stop = min(stop, fine_stop)
-    step = min(max(transition / FINE_STEPS, MIN_STEP_NS), fine_stop / STEPS)
+    step = min(max(transition / FINE_STEPS, MIN_STEP_NS), (fine_stop - release_ns(unit)) / STEPS)
     return (_tag(index, input_rising), slew, load, input_rising, fine_stop, step)
 
 

@@ -15,7 +15,8 @@ UDWAVELINE = $(VENV)/bin/udwaveline
 # ----------------------------------------------------------------------------
 # The cell and corner lists live in udwaveline (characterize/cells.py and
 # kit/corners.py) and are read here by name.
-GRIDS = lib/grids
+GRIDS   = lib/grids
+MEDIANS = lib/kit_median.csv
 
 step   = @echo "[$$(date +%H:%M:%S)] $(1)"
 
@@ -61,8 +62,9 @@ sample: venv
 	rm -rf build/extract build/lib build/left_out build/left_out.json
 	$(UDWAVELINE) extract --cells sample --parasitics rc --jobs $(JOBS)
 	@for corner in $$($(UDWAVELINE) list corners sample); do \
-	  echo "[$$(date +%H:%M:%S)] sample 2/3: characterize at $$corner on the grids in $(GRIDS) with $(JOBS) jobs"; \
-	  $(UDWAVELINE) characterize --cells sample --corner $$corner --grids $(GRIDS) --jobs $(JOBS); \
+	  cells=$$($(UDWAVELINE) list cells sample --corner $$corner | tr ' ' ,); \
+	  echo "[$$(date +%H:%M:%S)] sample 2/3: characterize $$cells at $$corner on the grids in $(GRIDS) with $(JOBS) jobs"; \
+	  $(UDWAVELINE) characterize --cells $$cells --corner $$corner --grids $(GRIDS) --jobs $(JOBS); \
 	  echo "[$$(date +%H:%M:%S)] sample 3/3: write Liberty at $$corner"; \
 	  $(UDWAVELINE) liberty --cells sample --corner $$corner; \
 	done
@@ -71,22 +73,38 @@ sample: venv
 # Library
 # ----------------------------------------------------------------------------
 # The final grids of every arc are written to $(GRIDS), which is committed so
-# that the CI sample can rebuild on them without the probe rounds.
+# that the CI sample can rebuild on them without the probe rounds. At each
+# corner with a kit table, every cell is first written to build/lib_whole and
+# signoff's reference check measures each cell's median against the kit
+# there. Its verdict is not a gate: the medians go to $(MEDIANS), which leaves
+# out each cell that misses, and library.toml then judges what is written.
 library: venv
 	$(call step,library: extract every cell with $(JOBS) jobs)
-	rm -rf build/extract build/lib build/left_out build/left_out.json
+	rm -rf build/extract build/lib build/lib_whole build/left_out build/left_out.json
 	$(UDWAVELINE) extract --cells all --parasitics rc --jobs $(JOBS)
 	@for corner in $$($(UDWAVELINE) list corners library); do \
 	  echo "[$$(date +%H:%M:%S)] library: characterize $$($(UDWAVELINE) list cells library) at $$corner with $(JOBS) jobs"; \
 	  $(UDWAVELINE) characterize --cells library --corner $$corner --write-grids $(GRIDS) --jobs $(JOBS); \
+	done
+	@for corner in $$($(UDWAVELINE) list corners reference); do \
+	  echo "[$$(date +%H:%M:%S)] library: kit medians at $$corner"; \
+	  $(UDWAVELINE) liberty --cells library --corner $$corner --whole; \
+	  status=0; signoff run signoff/kit_median.toml --only reference 2>&1 | tee build/signoff-kit_median.log || status=$$?; \
+	  if [ $$status -ge 2 ]; then echo "signoff kit_median could not run" >&2; exit 1; fi; \
+	  $(UDWAVELINE) kit-median --report build/signoff/kit_median/models/reference.$$corner.csv --corner $$corner \
+	    --output $(MEDIANS) --source "signoff's reference check on build/lib_whole, make library of $$(git describe --always --dirty)"; \
+	done
+	@for corner in $$($(UDWAVELINE) list corners library); do \
 	  echo "[$$(date +%H:%M:%S)] library: write Liberty at $$corner"; \
 	  $(UDWAVELINE) liberty --cells library --corner $$corner; \
 	done
 	$(call step,library: holding resistance table)
 	$(UDWAVELINE) hold --cells library --corners library --output lib/holding_resistance.csv --jobs $(JOBS)
 	$(call step,library: Yosys mapping onto every corner's Liberty)
-	$(UDWAVELINE) mapping --liberty build/lib/tt_*/udwaveline_tt_*.lib
+	$(UDWAVELINE) mapping --liberty build/lib/tt_*/udwaveline_tt_*.lib --pending signoff/pending
 	$(call signoff_run,signoff/library.toml)
+	$(call step,library: pending list)
+	$(UDWAVELINE) pending
 	$(MAKE) --no-print-directory study
 
 # ----------------------------------------------------------------------------
@@ -110,11 +128,14 @@ study: venv
 # CI check
 # ----------------------------------------------------------------------------
 check: venv
-	$(call step,check 1/4: unit tests)
+	$(call step,check 1/5: unit tests)
 	$(VENV)/bin/python -m pytest -q tests
-	$(call step,check 2/4: sample build)
+	$(call step,check 2/5: sample build)
 	$(MAKE) --no-print-directory sample
-	$(call step,check 3/4: sign-off of the sample)
+	$(call step,check 3/5: Yosys mapping onto the sample's Liberty files)
+	$(UDWAVELINE) mapping --pending signoff/pending --liberty \
+	  $$(for corner in $$($(UDWAVELINE) list corners sample); do echo build/lib/$$corner/udwaveline_$$corner.lib; done)
+	$(call step,check 4/5: sign-off of the sample)
 	$(call signoff_run,signoff/sample.toml)
-	$(call step,check 4/4: pending list)
+	$(call step,check 5/5: pending list)
 	$(UDWAVELINE) pending

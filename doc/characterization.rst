@@ -78,9 +78,19 @@ sense of their state (mux2i_1's S to Y is negative unate under ``!A0&A1`` and
 positive unate under ``A0&!A1``). Refinement judges every group, so an
 interval splits where any of them misses.
 
-The three_state_enable arc of ebufn_2 starts with Z held at the rail that it
-leaves, by an initial condition and the load capacitor, and TE_B falls. Its
-rise tables come from A high and its fall tables from A low, in one group.
+The three_state_enable arc of ebufn_2 starts from a history that a bus
+leaves behind. At the operating point TE_B is low and A drives Z to the rail
+where the edge will end. TE_B then rises in 50 ps, and a switched conductance
+pulls Z to the other rail for 1.5 ns, sized to twelve time constants of the
+load plus 20 fF, and is released. TE_B falls 50 ps later with the index slew,
+and only the waveform from the release on is kept and measured. The driver's
+inner nodes thus hold the charge that the earlier drive and the pull leave
+there. An earlier version started from an operating point with Z held at the
+other rail by an initial condition, which left those nodes in another state,
+and its rise slew at 1.217 ns and 3.25 fF was 200.7 ps against signoff's
+216.2 ps (section 10). The history gives 215.8 ps there (a one-off run of the
+characterisation's own code, 2026-12-20). Its rise tables come from A high
+and its fall tables from A low, in one group.
 The three_state_disable arc starts with Z driven, with a 10 kohm resistor to
 the other rail, and TE_B rises. Its delay runs from TE_B's 50% point to a
 change of a tenth of the swing from the driven level, and only ``cell_rise``
@@ -169,8 +179,9 @@ the neighbours whose edges set its step cap. The CI sample reads these files
 (``udwaveline characterize --grids lib/grids``) and simulates the kit grid and
 then the added points round by round, each with the same hint as in the whole
 refinement, so every deck and every figure is the same as in ``make library``
-and no probe is run. buf_8's A to X arc is refined whole in the sample, so the
-refinement itself stays in CI. A grid file that is missing, garbled, written
+and no probe is run. buf_8's A to X arc is refined whole in the sample at
+tt_027C_1v80, so the refinement itself stays in CI, and is replayed at the
+sample's other corner. A grid file that is missing, garbled, written
 for another cell, corner, extraction or arc set, or not a refinement of the kit
 grid stops the run with its path.
 

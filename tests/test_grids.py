@@ -155,3 +155,50 @@ def test_written_grid_replays_the_refinement_order():
     written = flow.grid_entry(job)
     assert [0.04, 0.01, 1, [[0.01, 0.01], [0.1, 0.01]]] in written["made"]
     assert [0.07, 0.01, 2, [[0.04, 0.01], [0.1, 0.01]]] in written["made"]
+
+
+# ----------------------------------------------------------------------------
+# Left-out arcs of the committed grids
+# ----------------------------------------------------------------------------
+def _left_out_grid(folder, corner, cell, left_out=True):
+    import json
+    path = folder / corner / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    groups = [[0.4, 1.0, 80.0, [0.1, 0.01]], [1.6, -3.2, 64.0, [0.5, 0.02]]]
+    path.write_text(json.dumps({"arcs": {"A->Y": {"left_out": left_out, "groups": groups}}}))
+    return path
+
+
+def test_committed_left_out_arcs_are_listed_from_the_worst_group(tmp_path):
+    from udwaveline.characterize import flow
+    _left_out_grid(tmp_path, "tt_n40C_1v80", "sky130_fd_sc_hd__inv_1")
+    _left_out_grid(tmp_path, "tt_150C_1v80", "sky130_fd_sc_hd__nand2_1", left_out=False)
+    items = flow.committed_arc_items(tmp_path)
+    assert [(item["cell"], item["corner"], item["arc"], item["error_pct"], item["error_ps"]) for item in items] == \
+        [("sky130_fd_sc_hd__inv_1", "tt_n40C_1v80", "A->Y", 5.0, 3.2)]
+
+
+def test_built_arc_is_not_listed_twice(tmp_path, monkeypatch):
+    import json
+    from udwaveline.characterize import flow
+    monkeypatch.setenv("UDWAVELINE_BUILD", str(tmp_path / "build"))
+    grids = tmp_path / "grids"
+    _left_out_grid(grids, "tt_n40C_1v80", "sky130_fd_sc_hd__inv_1")
+    piece = tmp_path / "build" / "left_out" / "tt_n40C_1v80" / "sky130_fd_sc_hd__inv_1.json"
+    piece.parent.mkdir(parents=True)
+    piece.write_text(json.dumps([flow.arc_item("sky130_fd_sc_hd__inv_1", "tt_n40C_1v80", "A->Y",
+                                               1.7, -0.0033, 0.064, [0.5, 0.02], "default")]))
+    items = flow.gather_left_out(grids)
+    assert len(items) == 1 and items[0]["error_ps"] == 3.3
+
+
+@pytest.mark.parametrize("text", ['{"arcs": {"A->Y": {"left_out": "yes", "groups": []}}}',
+                                  '{"arcs": {"A->Y": {"left_out": true, "groups": []}}}',
+                                  '{"cell": "inv_1"}', "{"])
+def test_garbled_left_out_record_fails(tmp_path, text):
+    from udwaveline.characterize import flow, grids as grid_files
+    path = tmp_path / "tt_n40C_1v80" / "sky130_fd_sc_hd__inv_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(grid_files.GridError, match="unreadable left-out record"):
+        flow.committed_arc_items(tmp_path)

@@ -27,10 +27,17 @@ def no_yosys(monkeypatch):
     monkeypatch.setattr(mapping, "run_yosys", refuse)
 
 
-def run(*liberty):
+def run(*liberty, pending=None):
     parser = argparse.ArgumentParser()
     mapping.add_arguments(parser)
-    return mapping.main(parser.parse_args(["--liberty", *map(str, liberty)]))
+    extra = ["--pending", str(pending)] if pending else []
+    return mapping.main(parser.parse_args(["--liberty", *map(str, liberty), *extra]))
+
+
+def pending_list(tmp_path, library):
+    path = tmp_path / "pending"
+    path.write_text(f"udwaveline:mapping:{library}  miss: inv_1 left out at this corner (11.5%)\n")
+    return path
 
 
 def figures(text):
@@ -50,6 +57,69 @@ def test_missing_cell_fails_before_yosys(case, cell, build, no_yosys, capsys):
     assert "FAIL" in output.out
     assert not figures(output.out)
     assert not (build / "mapping").exists()
+
+
+def corner_copy(tmp_path, case, library):
+    path = tmp_path / f"{library}.lib"
+    path.write_text((CASES / f"mapping_{case}.lib").read_text()
+                    .replace(f'library ("mapping_{case}")', f'library ("{library}")'))
+    return path
+
+
+def left_out(tmp_path, cells, corner="tt_027C_1v80"):
+    from udwaveline.pending import write_left_out
+    return write_left_out([{"kind": "cell", "cell": f"sky130_fd_sc_hd__{cell}", "corner": corner, "arc": None,
+                            "error_pct": 11.5, "error_ps": 0.0, "reason": "kit median"} for cell in cells],
+                          tmp_path / "left_out.json")
+
+
+def run_listed(tmp_path, *liberty, library="udwaveline_tt_027C_1v80"):
+    parser = argparse.ArgumentParser()
+    mapping.add_arguments(parser)
+    return mapping.main(parser.parse_args(["--liberty", *map(str, liberty), "--pending",
+                                           str(pending_list(tmp_path, library)),
+                                           "--left-out", str(tmp_path / "left_out.json")]))
+
+
+def test_library_lacking_a_left_out_inverter_is_a_listed_miss(tmp_path, build, monkeypatch, capsys):
+    monkeypatch.setattr(mapping, "check_liberty", lambda liberty, name, cells: None)
+    left_out(tmp_path, ["inv_1"])
+    listed = corner_copy(tmp_path, "no_inv", "udwaveline_tt_027C_1v80")
+    assert run_listed(tmp_path, listed, CASES / "mapping_good.lib") == 0
+    output = capsys.readouterr().out
+    assert "listed miss" in output and "1 of 2 Liberty files map" in output
+
+
+def test_listed_miss_needs_the_missing_cell_left_out_at_that_corner(tmp_path, build, no_yosys, capsys):
+    left_out(tmp_path, ["inv_1"], corner="tt_150C_1v80")
+    assert run_listed(tmp_path, corner_copy(tmp_path, "no_inv", "udwaveline_tt_027C_1v80")) == 1
+    assert "not left out at tt_027C_1v80" in capsys.readouterr().err
+
+
+def test_listed_miss_does_not_excuse_another_missing_cell(tmp_path, build, no_yosys, capsys):
+    left_out(tmp_path, ["inv_1", "nand2_1"])
+    assert run_listed(tmp_path, corner_copy(tmp_path, "no_buffer", "udwaveline_tt_027C_1v80")) == 1
+    assert "sky130_fd_sc_hd__buf_8 or sky130_fd_sc_hd__clkbuf_4 not left out" in capsys.readouterr().err
+
+
+def test_listed_row_of_another_library_does_not_cover_a_miss(tmp_path, build, no_yosys, capsys):
+    left_out(tmp_path, ["inv_1"])
+    listed = corner_copy(tmp_path, "no_inv", "udwaveline_tt_027C_1v80")
+    assert run_listed(tmp_path, listed, library="udwaveline_tt_150C_1v80") == 1
+    error = capsys.readouterr().err
+    assert "sky130_fd_sc_hd__inv_1" in error and "was not mapped here" in error
+
+
+def test_listed_library_that_has_its_cells_fails(tmp_path, build, no_yosys, capsys):
+    left_out(tmp_path, ["inv_1"])
+    assert run_listed(tmp_path, CASES / "mapping_good.lib", library="mapping_good") == 1
+    assert "lists it as a miss" in capsys.readouterr().err
+
+
+def test_only_listed_misses_fail(tmp_path, build, no_yosys, capsys):
+    left_out(tmp_path, ["inv_1"])
+    assert run_listed(tmp_path, corner_copy(tmp_path, "no_inv", "udwaveline_tt_027C_1v80")) == 1
+    assert "no Liberty file was mapped" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("path, message", [(CASES / "mapping_garbled.lib", "not closed"),

@@ -185,7 +185,7 @@ def test_garbled_row_fails(build, row, capsys):
     assert f"pending:{line}: " in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("reason", ["miss: 6%", "miss: 6.25 %", "miss: 2.4 ps", "miss: 2ps on the fall slew"])
+@pytest.mark.parametrize("reason", ["miss: 5.6%", "miss: 5.60 %", "miss: 2.2 ps", "miss: 2ps on the fall slew"])
 def test_miss_error_forms_pass(build, reason):
     remove_rows(build, "udwaveline:arc:")
     add_row(build, f"udwaveline:arc:sky130_fd_sc_hd__buf_8/*/A->X   {reason}")
@@ -273,7 +273,20 @@ def test_left_out_item_twice_fails(build, capsys):
 
 def test_zero_error_passes(build):
     edit_left_out(build, lambda entries: entries[2].update(error_pct=0, error_ps=0.0))
+    remove_rows(build, "udwaveline:arc:")
+    add_row(build, "udwaveline:arc:sky130_fd_sc_hd__buf_8/*/A->X   miss: 0% after rounding")
     assert run(build) == 0
+
+
+@pytest.mark.parametrize("stated, passes", [("13.5%", False), ("12.1%", True), ("12.14%", False),
+                                            ("12%", True), ("12.1 ps", False)])
+def test_miss_row_must_state_the_measured_error(build, capsys, stated, passes):
+    edit_left_out(build, lambda entries: entries[2].update(error_pct=12.104, error_ps=3.0))
+    remove_rows(build, "udwaveline:arc:")
+    add_row(build, f"udwaveline:arc:sky130_fd_sc_hd__buf_8/*/A->X   miss: {stated} on the rise slew")
+    assert run(build) == (0 if passes else 1)
+    if not passes:
+        assert "does not state the measured 12.104%" in capsys.readouterr().err
 
 
 def test_write_and_read_agree(tmp_path):

@@ -25,7 +25,7 @@ def _characterize(args):
 
 def _liberty(args):
     from udwaveline.characterize import flow
-    flow.write_liberty(_cells(args.cells), args.corner, parasitics=args.parasitics)
+    flow.write_liberty(_cells(args.cells), args.corner, parasitics=args.parasitics, whole=args.whole)
 
 
 def _playback(args):
@@ -40,7 +40,13 @@ def _timing(args):
 
 def _list(args):
     from udwaveline.kit.corners import corner_list
-    names = _cells(args.name) if args.what == "cells" else corner_list(args.name)
+    if args.what == "corners":
+        names = corner_list(args.name)
+    elif args.corner:
+        from udwaveline.characterize.flow import kept_cells
+        names = kept_cells(_cells(args.name), args.corner)
+    else:
+        names = _cells(args.name)
     print(" ".join(names))
 
 
@@ -83,6 +89,8 @@ def main(argv=None):
     command.add_argument("--cells", default="sample")
     command.add_argument("--corner", default="tt_027C_1v80")
     command.add_argument("--parasitics", choices=["rc", "c"], default="rc")
+    command.add_argument("--whole", action="store_true",
+                         help="write every cell to build/lib_whole, for measuring the kit medians")
     command.set_defaults(run=_liberty)
 
     # playback
@@ -109,7 +117,8 @@ def main(argv=None):
             ("hold", "udwaveline.characterize.hold", "held-low and held-high output resistance table"),
             ("offcap", "udwaveline.checks.offcap", "three-state output capacitance by charge and by AC"),
             ("disable", "udwaveline.checks.disable", "disable-arc entry against a second simulation"),
-            ("mapping", "udwaveline.checks.mapping", "Yosys and ABC mapping onto written Liberty files")):
+            ("mapping", "udwaveline.checks.mapping", "Yosys and ABC mapping onto written Liberty files"),
+            ("kit-median", "udwaveline.characterize.kit_median", "per-cell median against the kit's tables")):
         import importlib
         command = commands.add_parser(name, help=text)
         importlib.import_module(module_name).add_arguments(command)
@@ -119,6 +128,7 @@ def main(argv=None):
     command = commands.add_parser("list", help="print a named list of cells or corners")
     command.add_argument("what", choices=["cells", "corners"])
     command.add_argument("name", help="all, library, sample or study, or names separated by commas")
+    command.add_argument("--corner", default=None, help="cells only: drop those left out there by their kit median")
     command.set_defaults(run=_list)
 
     # pending

@@ -24,6 +24,7 @@ NOT_BUILT = "not built"
 NAME_FORM  = re.compile(r"[A-Za-z0-9_.*-]+")
 CHECK_FORM = re.compile(r"[a-z][a-z0-9_]*")
 ERROR_FORM = re.compile(r"\d+(?:\.\d+)?\s*(?:%|ps\b)")
+FIGURE_FORM = re.compile(r"(\d+(?:\.\d+)?)\s*(%|ps\b)")
 
 
 # ----------------------------------------------------------------------------
@@ -251,14 +252,31 @@ def accuracy_problems(rows, spec_names):
     return problems
 
 
+def states_error(reason, item):
+    """Whether the reason gives the item's error in % or ps, to the digits
+    that it writes."""
+    for match in FIGURE_FORM.finditer(reason):
+        text, unit = match.group(1), match.group(2)
+        digits = len(text.split(".")[1]) if "." in text else 0
+        measured = item.error_pct if unit == "%" else item.error_ps
+        if abs(float(text) - measured) <= 0.5 * 10 ** -digits + 1e-9:
+            return True
+    return False
+
+
 def agreement_problems(rows, items, left_out_path):
     problems = []
     misses   = [row for row in rows if row.status == "miss"]
 
     for item in items:
-        if not any(covers(row, item) for row in misses):
+        covering = [row for row in misses if covers(row, item)]
+        if not covering:
             problems.append(f"{left_out_path}: {item.key} is left out "
                             f"({item.error_pct:g}%, {item.error_ps:g} ps) and has no miss row")
+        for row in covering:
+            if not states_error(row.reason, item):
+                problems.append(f"line {row.line}: {row.key} covers {item.key}, but its reason does not state "
+                                f"the measured {item.error_pct:g}% or {item.error_ps:g} ps")
 
     for row in misses:
         if row.left_out_form and not any(covers(row, item) for item in items):

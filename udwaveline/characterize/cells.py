@@ -36,20 +36,21 @@ SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 # ----------------------------------------------------------------------------
 # Cell lists
 # ----------------------------------------------------------------------------
-# The lists name the cells built so far. The Makefile, the command line and
-# the checks read them from here. The committed sample Liberty holds the
-# "committed" cells: buf_8, refined whole in CI, and nor3_1, replayed on its
-# committed grids.
+# The Makefile, the command line and the checks read the lists from here.
+# The committed sample Liberty of each sample corner holds the "committed"
+# cells that the corner does not leave out.
 LISTS = {
-    "all":     tuple(CELLS),
-    "library": tuple(CELLS),
-    "sample":  ("buf_8", "nor3_1"),
-    "committed": ("buf_8", "nor3_1"),
-    "study":   ("buf_8", "nor3_1"),
+    "all":       tuple(CELLS),
+    "library":   tuple(CELLS),
+    "sample":    ("buf_8", "nor3_1", "mux2i_1", "ebufn_2", "inv_1", "nand2_1"),
+    "committed": ("buf_8", "nor3_1", "ebufn_2"),
+    "study":     ("buf_8", "nor3_1"),
 }
 
-# arcs refined whole when the others are rebuilt on committed grids
-WHOLE_REFINEMENT = {("buf_8", "A->X")}
+# Arcs refined whole, at one corner, when the others are rebuilt on
+# committed grids. One corner keeps the method in CI, and buf_8's
+# refinement is the largest part of a corner's sample time.
+WHOLE_REFINEMENT = {("buf_8", "A->X", "tt_027C_1v80")}
 
 
 def cell_list(text):

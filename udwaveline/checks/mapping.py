@@ -51,11 +51,15 @@ def identifier(library_name):
     return name
 
 
+def missing_groups(cells):
+    """The needed groups of cells of which the library holds none."""
+    groups = [[paths.full_name(name)] for name in REQUIRED] + [[paths.full_name(name) for name in BUFFERS]]
+    return [group for group in groups if not any(name in cells for name in group)]
+
+
 def missing_cells(cells):
-    missing = [paths.full_name(name) for name in REQUIRED if paths.full_name(name) not in cells]
-    if not any(paths.full_name(name) in cells for name in BUFFERS):
-        missing.append("a buffer (" + " or ".join(paths.full_name(name) for name in BUFFERS) + ")")
-    return missing
+    return [group[0] if len(group) == 1 else "a buffer (" + " or ".join(group) + ")"
+            for group in missing_groups(cells)]
 
 
 def library_cells(liberty):
@@ -177,21 +181,84 @@ def check_liberty(liberty, name, library):
                            f"library ({listed}), netlist {folder / NETLIST}")
 
 
+def library_corner(library_name):
+    from udwaveline.kit.corners import CORNERS
+    found = [name for name in CORNERS if library_name.endswith(name)]
+    if len(found) != 1:
+        raise MappingError(f"library {library_name} names no single corner")
+    return found[0]
+
+
+def excused(library_name, liberty, left_out_path):
+    """Whether every missing group of cells was left out at the library's
+    corner, by build/left_out.json. Returns the reason when not."""
+    from udwaveline.pending import read_left_out
+    corner = library_corner(library_name)
+    dropped = {item.cell for item in read_left_out(left_out_path) if item.kind == "cell" and item.corner == corner}
+    cells = {model.name for model in read_library(liberty)[1]}
+    unexplained = [group for group in missing_groups(cells) if not set(group) <= dropped]
+    if unexplained:
+        return f"{' and '.join(' or '.join(group) for group in unexplained)} not left out at {corner} by {left_out_path}"
+    return None
+
+
+def listed_misses(pending_path):
+    """{library name: row text} of the miss rows udwaveline:mapping:LIBRARY."""
+    from udwaveline.pending import read_pending
+    rows, problems = read_pending(pending_path)
+    if problems:
+        raise MappingError(f"{pending_path}: {problems[0]}")
+    return {row.item: row.reason for row in rows
+            if (row.name, row.check, row.status) == ("udwaveline", "mapping", "miss") and row.item}
+
+
 def add_arguments(parser):
     parser.add_argument("--liberty", nargs="+", required=True, help="written Liberty files")
+    parser.add_argument("--pending", default=None,
+                        help="unmet-figure list whose udwaveline:mapping:LIBRARY miss rows name "
+                             "libraries that are known not to map")
+    parser.add_argument("--left-out", default=None,
+                        help="left-out list that must name the cells a listed library lacks "
+                             "(default build/left_out.json)")
 
 
 def main(args):
     failed = []
+    listed = listed_misses(args.pending) if args.pending else {}
+    left_out = Path(args.left_out) if args.left_out else paths.build_dir() / "left_out.json"
 
     # every library is read before the first run
-    libraries = {}
+    libraries, missed, seen = {}, [], set()
     for liberty in args.liberty:
         try:
-            library_name, cells = library_cells(liberty)
+            library_name = read_library(liberty)[0]["library"]
             name = identifier(library_name)
+        except (KitError, KeyError, ValueError) as error:
+            print(f"mapping: error: {liberty}: {error}", file=sys.stderr, flush=True)
+            failed.append(liberty)
+            continue
+        seen.add(library_name)
+        try:
+            library_name, cells = library_cells(liberty)
         except KitError as error:
-            print(f"mapping: error: {error}", file=sys.stderr, flush=True)
+            reason = "not listed"
+            if library_name in listed:
+                try:
+                    reason = excused(library_name, liberty, left_out)
+                except (KitError, FileNotFoundError, ValueError) as problem:
+                    reason = str(problem)
+            if reason is None:
+                print(f"mapping: listed miss: {error} (udwaveline:mapping:{library_name} "
+                      f"{listed[library_name]})", flush=True)
+                missed.append(library_name)
+            else:
+                print(f"mapping: error: {error}" + (f" ({reason})" if library_name in listed else ""),
+                      file=sys.stderr, flush=True)
+                failed.append(liberty)
+            continue
+        if library_name in listed:
+            print(f"mapping: error: {liberty} holds every cell that ABC needs, but "
+                  f"udwaveline:mapping:{library_name} lists it as a miss", file=sys.stderr, flush=True)
             failed.append(liberty)
             continue
         if name in libraries:
@@ -209,9 +276,20 @@ def main(args):
             print(f"mapping: error: {error}", file=sys.stderr, flush=True)
             failed.append(liberty)
 
+    for name in sorted(listed):
+        if name not in seen:
+            print(f"mapping: error: udwaveline:mapping:{name} lists a library that was not mapped here",
+                  file=sys.stderr, flush=True)
+            failed.append(name)
+
     total = len(args.liberty)
+    if not failed and len(missed) == total:
+        print("mapping: error: no Liberty file was mapped", file=sys.stderr, flush=True)
+        failed.append("none mapped")
     if failed:
         print(f"mapping: FAIL, {len(failed)} of {total} Liberty files", flush=True)
         return 1
-    print(f"mapping: pass, {total} of {total} Liberty files map onto their own cells", flush=True)
+    mapped = total - len(missed)
+    print(f"mapping: pass, {mapped} of {total} Liberty files map onto their own cells"
+          + (f", {len(missed)} listed as misses on the pending list" if missed else ""), flush=True)
     return 0

@@ -41,10 +41,11 @@ def corner(name):
 
 # corner lists read by the Makefile and the command line
 LISTS = {
-    "all":     tuple(CORNERS),
-    "library": tuple(CORNERS),
-    "sample":  ("tt_027C_1v80",),
-    "study":   ("tt_027C_1v80",),
+    "all":       tuple(CORNERS),
+    "library":   tuple(CORNERS),
+    "sample":    ("tt_027C_1v80", "tt_150C_1v80"),
+    "study":     ("tt_027C_1v80",),
+    "reference": tuple(name for name, corner in CORNERS.items() if corner.kit_table),
 }
 
 

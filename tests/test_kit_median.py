@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# test_kit_median.py  per-cell kit medians and the cells they leave out
+# ----------------------------------------------------------------------------
+import argparse
+from pathlib import Path
+
+import pytest
+
+from udwaveline.characterize import kit_median
+
+CASES     = Path(__file__).parent / "cases"
+REFERENCE = CASES / "kit_median_reference.csv"
+
+
+def table(tmp_path, rows):
+    path = tmp_path / "kit_median.csv"
+    path.write_text("# test table\ncell,corner,entries,median_pct\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Medians from signoff's reference table
+# ----------------------------------------------------------------------------
+def test_cell_medians_against_hand_calculation():
+    medians = kit_median.cell_medians(REFERENCE)
+    # inv_1 errors 30, 5 and 12%: median 12; buf_8 errors 4, 20, 1 and 10%: median 7
+    assert medians["sky130_fd_sc_hd__inv_1"] == (3, pytest.approx(12.0))
+    assert medians["sky130_fd_sc_hd__buf_8"] == (4, pytest.approx(7.0))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell,table,own_ps\nsky130_fd_sc_hd__inv_1,cell_rise,1\n", "kit_ps"),
+    ("cell,table,own_ps,kit_ps\nsky130_fd_sc_hd__inv_1,cell_rise,1.2.3,100\n", "not a number"),
+    ("cell,table,own_ps,kit_ps\nsky130_fd_sc_hd__inv_1,cell_rise,100,0\n", "cannot give an error"),
+    ("cell,table,own_ps,kit_ps\n", "no entries")])
+def test_garbled_reference_fails(tmp_path, text, message):
+    path = tmp_path / "reference.csv"
+    path.write_text(text)
+    with pytest.raises(kit_median.MedianError, match=message):
+        kit_median.cell_medians(path)
+
+
+def test_missing_reference_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        kit_median.cell_medians(tmp_path / "nokit.csv")
+
+
+# ----------------------------------------------------------------------------
+# Cells left out
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("first, second", [(10.0, 10.001), (10.001, 10.0)])
+def test_limit_in_both_orders(tmp_path, first, second):
+    path = table(tmp_path, [f"inv_1,tt_027C_1v80,10,{first}", f"nand2_1,tt_027C_1v80,10,{second}"])
+    dropped = kit_median.misses(path, ["inv_1", "nand2_1"], "tt_027C_1v80")
+    assert list(dropped) == (["nand2_1"] if second > first else ["inv_1"])
+
+
+def test_corner_without_kit_table_leaves_nothing_out(tmp_path):
+    path = table(tmp_path, ["inv_1,tt_027C_1v80,10,31.0"])
+    assert kit_median.misses(path, ["inv_1"], "tt_150C_1v80") == {}
+
+
+def test_unmeasured_cell_fails(tmp_path):
+    path = table(tmp_path, ["inv_1,tt_027C_1v80,10,3.0"])
+    with pytest.raises(kit_median.MedianError, match="nand2_1"):
+        kit_median.misses(path, ["inv_1", "nand2_1"], "tt_027C_1v80")
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["inv_1,tt_027C_1v80,10"], "3 fields"),
+    (["inv_1,tt_027C_1v80,ten,3.0"], "row 2"),
+    (["inv_1,nokit_corner,10,3.0"], "nokit_corner"),
+    (["inv_1,tt_027C_1v80,10,-1"], "median -1"),
+    (["inv_1,tt_027C_1v80,10,3.0", "inv_1,tt_027C_1v80,10,4.0"], "twice")])
+def test_garbled_table_fails(tmp_path, rows, message):
+    with pytest.raises((kit_median.MedianError, KeyError), match=message):
+        kit_median.read_table(table(tmp_path, rows))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make library"):
+        kit_median.misses(tmp_path / "kit_median.csv", ["inv_1"], "tt_027C_1v80")
+
+
+def test_left_out_items_name_each_missing_cell(tmp_path):
+    path = table(tmp_path, ["buf_8,tt_027C_1v80,10,6.2", "inv_1,tt_027C_1v80,10,11.52"])
+    items = kit_median.left_out_items(path, "tt_027C_1v80")
+    assert [(item["kind"], item["cell"], item["error_pct"]) for item in items] == \
+        [("cell", "sky130_fd_sc_hd__inv_1", 11.52)]
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+def test_command_writes_the_corner_and_keeps_the_others(tmp_path, capsys):
+    path = table(tmp_path, ["inv_1,tt_n40C_1v80,10,3.0", "inv_1,tt_027C_1v80,10,50.0"])
+    parser = argparse.ArgumentParser()
+    kit_median.add_arguments(parser)
+    args = parser.parse_args(["--report", str(REFERENCE), "--corner", "tt_027C_1v80", "--output", str(path)])
+    assert kit_median.main(args) == 0
+    rows = {(row["cell"], row["corner"]): row for row in kit_median.read_table(path)}
+    assert rows[("inv_1", "tt_n40C_1v80")]["median_pct"] == 3.0
+    assert rows[("inv_1", "tt_027C_1v80")]["median_pct"] == pytest.approx(12.0)
+    assert rows[("buf_8", "tt_027C_1v80")]["entries"] == 4
+    output = capsys.readouterr().out
+    assert "left out" in output and "kept" in output
+    assert path.read_text().startswith("# generated by udwaveline kit-median")

@@ -19,7 +19,11 @@ findings 15 to 18. That review covered the reduced model file, the held-out
 set, the timed paths and the CI budget. A review of the second step's method
 changes (the default timing group, the onset run, groups left out and the
 replay of committed grids), again by one reviewer who had no part in them and
-who ran probes of their own, added findings 19 to 25. The table gives each finding's
+who ran probes of their own, added findings 19 to 25. A review of the changes
+that complete the second step (the enable arcs' history, the per-cell kit
+median, the two-corner CI sample and mapping with listed misses), by one
+reviewer who had no part in them and who ran probes of their own, added
+findings 26 to 35. The table gives each finding's
 severity, the fix now in the design (or the reason for none) and the test or
 run that covers it. Findings whose part is built by a later step of the order
 of work stand on signoff/pending as ``udwaveline:todo`` rows until that step
@@ -304,6 +308,99 @@ The findings and their cover are listed in the table below.
      - The key holds the hint, or the word coarse.
      - tests/test_characterize.py (three keys for no hint and two hints).
 
+   * - 26
+     - The committed table of per-cell kit medians can go stale after a
+       method change, and nothing ties it to the code that made it. The
+       enable history moved 73 of ebufn_2's 196 enable entries at 27 C by
+       more than 2%, and the medians first quoted for the change predated it.
+     - medium
+     - make library rewrites the table, the grids and the committed sample
+       Liberty together, and names its commit (with a dirty mark) in the
+       table. A miss row on signoff/pending must state the error of the item
+       that it covers. No fingerprint of the method is stored. A method change
+       that moves the written tables fails signoff's [[rebuilt]] entries in CI
+       (buf_8 at 27 C, buf_8, nor3_1 and ebufn_2 at 150 C) until make library
+       has been run again.
+     - tests/test_pending.py (a row stating 13.5% for a 12.104% item fails).
+   * - 27
+     - make check could not run on the working tree under review: the median
+       table, the 150 C sample Liberty and the pending rows for the left-out
+       cells were missing, and three todo rows named parts that it builds.
+     - medium
+     - Everything lands in one commit with the outputs of one make library
+       run.
+     - The CI run on a clean clone named in the characterisation datasheet.
+   * - 28
+     - With the per-cell rule the CI sample at 27 C keeps buf_8 alone, so the
+       reference corner exercises only a positive-unate arc in CI, mapping
+       there is a listed miss, and the rule drops nor3_1, which together with
+       buf_8 gave a passing median of 9.46%. A corner that keeps no cell would
+       have run on with nothing for the reference check.
+     - medium
+     - The rule stays per cell, because a cell whose own median misses is a
+       cell whose model misses. The narrowing is written down in the
+       datasheet and on signoff/pending, the other arc kinds, mapping and the
+       three-state checks run at 150 C, and a corner that would keep no cell
+       stops the build.
+     - tests/test_liberty.py (a cell at 10.0004% left out, a corner keeping no
+       cell stops).
+   * - 29
+     - The history costs 2.2 times the old enable run per point at 27 C and
+       3.8 times at 150 C, and the two-corner sample projects to about
+       26 minutes of characterisation on two cores against the 15 minutes
+       budgeted.
+     - medium
+     - CI_BUDGET_FIX
+     - CI_BUDGET_RUN
+   * - 30
+     - An arc left out at a corner or for a cell that CI does not build would
+       need a pending row that the CI's own list contradicts, and make
+       library ran no check of the pending list.
+     - medium
+     - Every build lists the left-out arcs that the committed grids record,
+       for every cell and corner, beside its own, and make library checks the
+       pending list.
+     - tests/test_grids.py (a committed left-out arc listed from its worst
+       group, a built arc not listed twice, garbled records).
+   * - 31
+     - A cell median of 10.0004% was written as 10.000 and kept.
+     - low
+     - The table holds six decimals and the decision reads them.
+     - tests/test_liberty.py.
+   * - 32
+     - A mapping miss row excused a Liberty that lacked a buffer although only
+       inv_1 and nand2_1 were left out, a row naming a library that was not
+       mapped was never checked, and a run in which nothing mapped passed.
+     - low
+     - A listed miss needs every missing cell left out at that Liberty's
+       corner by build/left_out.json, a row must name a library that was
+       given, and at least one Liberty must map.
+     - tests/test_mapping.py.
+   * - 33
+     - Pending rows named ``*:liberty:...`` also applied to the C-only study's
+       configuration, whose Liberty keeps every cell, so the study always
+       failed on rows with nothing under them.
+     - low
+     - The rows are named for the sample and library configurations.
+     - make study.
+   * - 34
+     - The enable arc's 2% ECSM crossing depends on how long Z floats after
+       the pull is released: charge sharing moves Z by 10 to 25 mV over 2 ns,
+       and the 2% crossing at 1.217 ns and 3.25 fF moved from 116.5 ps to
+       107.2 ps between a 50 ps and a signoff-like 1 ns float. Delay and slew
+       moved by at most 0.13%.
+     - low
+     - None to the deck. The float time of 50 ps is stated in the datasheet as
+       a condition of the enable tables, and the playback uses the same
+       history.
+     - None.
+   * - 35
+     - No test covered what the Liberty writer leaves out, the left-out list
+       it writes or the committed sample it filters.
+     - low
+     - Added.
+     - tests/test_liberty.py.
+
 
 3. Checked and not faults
 =========================
@@ -314,4 +411,9 @@ an ``ecsm_waveform_set`` inside a transition group reads in OpenSTA with no
 warning, and Magic's extraction of buf_8 keeps all six ports. In the review of
 the first landing the reduced model file held. The extracted cells use only
 nfet_01v8, pfet_01v8_hvt and capacitors, and inv_1's delay at 150 C was
-61.548 ps under both model files.
+61.548 ps under both model files. In the review of the second step's
+completion the enable history held: the pull leaves Z within 0.1% of its rail
+at release at 27 and 150 C for both levels of A, the drift after release is
+the same at both temperatures (charge sharing, not leakage), the cache keys
+hold the history, and the history follows the first of the ways to the
+starting state that signoff's arcs check tries.

@@ -4,6 +4,7 @@
 import math
 import os
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,8 +12,10 @@ import pytest
 
 from udwaveline import cli
 from udwaveline.checks import playback
+from udwaveline.characterize import arcs, transient
 from udwaveline.characterize.model import ECSM_FRACTIONS
 from udwaveline.kit import paths
+from udwaveline.liberty.reader import read_library
 from udwaveline.spice import measure
 
 CASES      = Path(__file__).parent / "cases"
@@ -212,3 +215,173 @@ def test_default_group_is_checked_against_its_when_groups():
     assert playback.default_copies(model, first) == ""
     with pytest.raises(ValueError, match="fall tables"):
         playback.default_copies(model, _group(None, 0.3, 0.41))
+
+
+# ----------------------------------------------------------------------------
+# Enable arcs
+# ----------------------------------------------------------------------------
+# playback_ebufn_2.lib holds the tables of an ideal three-state buffer whose
+# 1 kohm switch closes at TE_B's 50% point, so Z crosses fraction f at
+# -tau ln(1 - f) after it, with tau = 1 kohm x load.
+EBUF        = "sky130_fd_sc_hd__ebufn_2"
+ENABLE      = "TE_B->Z:three_state_enable"
+ENABLE_GRID = ([0.01, 0.1], [0.05, 0.2])
+
+
+def _ideal_netlist(tmp_path, name="disable_ideal_ebuf.spice"):
+    path = tmp_path / f"ideal_{EBUF}.spice"
+    path.write_text((CASES / name).read_text().replace("idealebuf", EBUF))
+    return path
+
+
+def _empty_header(tmp_path):
+    path = tmp_path / "header.sp"
+    path.write_text(f'.lib "{CASES / "char_models_empty.lib"}" tt\n.temp 27\n')
+    return path
+
+
+def _enable_case(liberty="playback_ebufn_2.lib"):
+    _, models = read_library(CASES / liberty)
+    model = models[0]
+    return model, next(arc for arc in model.arcs if arc.key == ENABLE)
+
+
+def _setup(tmp_path, netlist):
+    return playback.Setup(corner="tt_027C_1v80", vdd=VDD,
+                          models=f'.lib "{CASES / "char_models_empty.lib"}" tt\n.temp 27',
+                          netlist=str(netlist), folder=tmp_path / "runs")
+
+
+def _pwl_pairs(line):
+    values = [float(value) for value in line.split("[ ")[1].split(" ]")[0].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_enable_plan_has_history_and_an_edge_per_state(quiet_environment, tmp_path):
+    model, arc = _enable_case()
+    setup = _setup(tmp_path, _ideal_netlist(tmp_path))
+    thresholds = {"rise": THRESHOLDS, "fall": THRESHOLDS}
+    plan = playback.plan_arc(model, arc, setup.netlist, setup, thresholds, 4, 1)
+
+    # TE_B falls to enable, and A = 1 gives the rising Z, A = 0 the falling one
+    assert plan.edges == ["rise", "fall"]
+    assert len(plan.jobs) == 8
+    release = transient.HISTORY_PULL_NS + transient.HISTORY_WINDOW
+    for job in plan.jobs:
+        assert not job.input_rising
+        assert plan.states[job.state] == {"A": 1 if job.edge == "rise" else 0}
+        assert job.start_ns == pytest.approx(release + transient.HISTORY_GAP_NS)
+        assert job.pwl[1][0] > release
+
+    deck = playback.render_deck(plan, setup)
+    assert "Bpull out 0 i=v(pull)*(v(out)-v(rail))" in deck
+    blocks = deck.split("destroy all")[:-1]
+    assert len(blocks) == len(plan.jobs)
+    for job, block in zip(plan.jobs, blocks):
+        lines = {line.split(" = ")[0]: line for line in block.strip().splitlines()}
+        assert lines["alter @vrail[dc]"].endswith(" 0" if job.edge == "rise" else " 1.8")
+        assert lines["alter @vpull[pwl]"] == transient.history_lines(job.load)[0]
+
+        # enabled at the operating point, disabled, then the measured edge
+        source = _pwl_pairs(lines["alter @vin[pwl]"])
+        assert [volts for _, volts in source] == [0, 0, 1.8, 1.8, 0]
+        assert source[1][0] == pytest.approx(transient.HISTORY_OFF_NS * 1e-9)
+        assert source[3][0] == pytest.approx(job.start_ns * 1e-9)
+        tran = next(line for line in block.splitlines() if line.startswith("tran "))
+        assert float(tran.split()[3]) == pytest.approx(release * 1e-9)
+
+
+def test_enable_when_group_plays_only_its_own_edge(quiet_environment, tmp_path):
+    model, arc = _enable_case()
+    falling = replace(arc, when="!A", cell_rise=None, rise_transition=None, ecsm_rise=None)
+    setup = _setup(tmp_path, _ideal_netlist(tmp_path))
+    plan = playback.plan_arc(model, falling, setup.netlist, setup, {"rise": THRESHOLDS, "fall": THRESHOLDS}, 4, 1)
+    assert plan.edges == ["fall"]
+    assert {job.edge for job in plan.jobs} == {"fall"}
+    assert all(plan.states[job.state] == {"A": 0} for job in plan.jobs)
+
+
+@pytest.mark.parametrize("liberty, message", [
+    ("playback_ebufn_2_missing.lib", f"no timing group for {ENABLE}"),
+    ("playback_ebufn_2_garbled.lib", "no side state under it gives a rise output"),
+    ("playback_ebufn_2_no_ecsm.lib", "no ECSM waveform set for the fall output"),
+])
+def test_bad_enable_group_fails(quiet_environment, tmp_path, capsys, liberty, message):
+    status = run_cli("--liberty", str(CASES / liberty), "--cells", "ebufn_2",
+                     "--netlist", str(_ideal_netlist(tmp_path)), "--header", str(_empty_header(tmp_path)))
+    assert status != 0
+    captured = capsys.readouterr()
+    assert "ecsm_" not in captured.out
+    assert message in captured.err
+
+
+@pytest.mark.parametrize("delays, expected", [((0.3, 0.5, 0.4), 1), ((0.5, 0.3, 0.4), 0)])
+def test_slowest_state_per_edge_in_both_orders(delays, expected):
+    from udwaveline.characterize.model import Arc
+    # with Z = A & B, three states give the falling Z and one the rising Z
+    spec = arcs.enable_arcs(("A", "B", "TE_B"), {"Z": "A&B"}, {"Z": "TE_B"})[0]
+    plan = playback.ArcPlan(cell=EBUF, arc=Arc(related_pin="TE_B", pin="Z", timing_sense="negative_unate",
+                                               timing_type="three_state_enable"),
+                            netlist="", ports=[], states=spec.states, senses=spec.senses,
+                            points=[(0.05, 0.1)], input_edges=spec.input_edges)
+    falls = [index for index, _ in plan.state_edges("fall")]
+    assert len(falls) == 3 and len(plan.state_edges("rise")) == 1
+    for edge in plan.edges:
+        for index, input_rising in plan.state_edges(edge):
+            plan.jobs.append(playback.Job(tag=f"{edge}{index}", point=0, edge=edge, state=index,
+                                          input_rising=input_rising, slew=0.05, load=0.1, start_ns=0.0,
+                                          ramp_ns=0.0, pwl=[], stop_ns=0.0, step_ns=0.0))
+    delays_by_tag = {f"fall{index}": delay for index, delay in zip(falls, delays)} | {"rise3": 0.2}
+    chosen = playback.slowest_jobs(plan, delays_by_tag)
+    assert [(job.edge, job.state) for job in chosen] == [("rise", 3), ("fall", falls[expected])]
+
+
+def test_ideal_enable_run_against_hand_waveform(quiet_environment, tmp_path, capsys):
+    status = run_cli("--liberty", str(CASES / "playback_ebufn_2.lib"), "--cells", "ebufn_2",
+                     "--netlist", str(_ideal_netlist(tmp_path)), "--header", str(_empty_header(tmp_path)))
+    assert status == 0
+    captured = capsys.readouterr()
+    figures = dict(FIGURE.match(line).groups() for line in captured.out.splitlines())
+    assert set(figures) == {"ecsm_worst_ratio", "ecsm_worst_error_ps", "ecsm_points",
+                            "ecsm_worst_ratio_TE_B_Z_three_state_enable"}
+    assert figures["ecsm_points"] == "8"
+    # the cell crossings fall within a fifth of a picosecond of the hand times
+    assert float(figures["ecsm_worst_ratio"]) < 0.1
+    assert float(figures["ecsm_worst_error_ps"]) < 0.2
+    assert "TE_B->Z:three_state_disable: not played back" in captured.err
+    rows = [line.split() for line in captured.err.splitlines() if line.startswith("ebufn_2 ")]
+    assert len(rows) == 16
+    assert all(row[6] == ("A=1" if row[5] == "rise" else "A=0") for row in rows)
+
+
+def _rc_tables(kohm):
+    from udwaveline.characterize.model import EcsmTable, Table
+    slews, loads = ENABLE_GRID
+
+    def table(share):
+        return Table(index_1=slews, index_2=loads, values=[[kohm * load * share for load in loads] for _ in slews])
+    ecsm = EcsmTable(index_1=slews, index_2=loads, fractions=list(ECSM_FRACTIONS),
+                     times=[[[-kohm * load * math.log(1.0 - fraction) for fraction in ECSM_FRACTIONS]
+                             for load in loads] for _ in slews])
+    return table(math.log(2.0)), table(math.log(4.0)), ecsm
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_swapped_enable_waveforms_fail(quiet_environment, tmp_path, swapped):
+    # Z rises through 1 kohm and falls through 3 kohm, so a swap is seen
+    model, arc = _enable_case()
+    rise, fall = _rc_tables(1.0), _rc_tables(3.0)
+    if swapped:
+        rise, fall = fall, rise
+    arc = replace(arc, cell_rise=rise[0], rise_transition=rise[1], ecsm_rise=rise[2],
+                  cell_fall=fall[0], fall_transition=fall[1], ecsm_fall=fall[2])
+    setup = _setup(tmp_path, CASES / "playback_ideal_ebufn_2_slow_fall.spice")
+    thresholds = {"rise": THRESHOLDS, "fall": THRESHOLDS}
+    plan = playback.plan_arc(model, arc, setup.netlist, setup, thresholds, 4, 3)
+    result = playback.play_arc(plan, setup, thresholds)
+    # the switch closes on the first time step past TE_B's 50% point, which
+    # puts the slower falling edge up to about half a picosecond late
+    for edge in result.edges:
+        assert (edge.ratio > 1.0) == swapped
+    if not swapped:
+        assert result.ratio < 0.25

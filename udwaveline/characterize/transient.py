@@ -123,7 +123,7 @@ def _deck(unit, jobs):
         t_begin = begin * 1e-9
         t_end = (begin + ramp_ns(slew, edge)) * 1e-9
         if unit.enable:
-            lines += _history_lines(load)
+            lines += history_lines(load)
             source = [0, end, HISTORY_OFF_NS * 1e-9, end, (HISTORY_OFF_NS + HISTORY_EDGE_NS) * 1e-9, start]
         else:
             source = [0, start]
@@ -154,7 +154,7 @@ def _deck(unit, jobs):
         options=runner.option_line(unit.options), points="\n".join(lines))
 
 
-def _history_lines(load):
+def history_lines(load):
     """Pull conductance of an enable run: sized so that the window holds
     twelve time constants of the load and the cell's own capacitance, and
     ramped on and off over a fiftieth of the window."""

@@ -13,7 +13,8 @@ from udwaveline.characterize.cells import cell_list, port_nodes, subckt_ports
 from udwaveline.characterize.flow import thresholds_from_header
 from udwaveline.characterize.refine import bound_ns
 from udwaveline.characterize.transient import (
-    FINE_STEPS, MIN_STEP_NS, ONSET_STEPS, SETTLE_NS, START_NS, STEPS, ramp_ns, stop_ns)
+    FINE_STEPS, HISTORY_EDGE_NS, HISTORY_OFF_NS, MIN_STEP_NS, ONSET_STEPS, SETTLE_NS, STEPS,
+    history_lines, ramp_ns, release_ns, start_ns, stop_ns)
 from udwaveline.kit import corners, paths
 from udwaveline.kit.models import reduce_header
 from udwaveline.liberty.interp import interpolate, interpolate_ecsm
@@ -24,6 +25,7 @@ from udwaveline.spice import measure, runner
 # interval thirds, because the refinement has already simulated those.
 MARGIN                = 0.02
 EDGES                 = ("rise", "fall")
+PLAYED                = ("combinational", "three_state_enable")
 TEMPLATE              = "playback.sp"
 VOLTAGE_TOLERANCE     = 1e-6
 TEMPERATURE_TOLERANCE = 1e-6
@@ -169,13 +171,15 @@ def waveform_ends(times, fractions):
     return lead, tail
 
 
-def playback_pairs(times, fractions, rising, vdd, reference_ns):
+def playback_pairs(times, fractions, rising, vdd, reference_ns, saved_ns=0.0):
     """(ns, V) corners of the PWL source: the starting rail, the ECSM points
-    placed after the input's threshold crossing, and the final rail."""
+    placed after the input's threshold crossing, and the final rail. The
+    waveform must leave its rail after saved_ns, where the saved run begins."""
     lead, tail = waveform_ends(times, fractions)
     source, target = (0.0, vdd) if rising else (vdd, 0.0)
-    if reference_ns + lead <= 0.0:
-        raise ValueError(f"replayed waveform would start at {reference_ns + lead:.4g} ns, before the run")
+    if reference_ns + lead <= saved_ns:
+        where = "the run" if saved_ns == 0.0 else f"the output is released at {saved_ns:g} ns"
+        raise ValueError(f"replayed waveform would start at {reference_ns + lead:.4g} ns, before {where}")
 
     pairs = [(0.0, source)]
     if fractions[0] > 0.0:
@@ -284,39 +288,90 @@ class Job:
 
 @dataclass
 class ArcPlan:
-    cell:      str
-    arc:       object             # model.Arc
-    netlist:   str
-    ports:     list
-    states:    list
-    senses:    list
-    points:    list
-    jobs:      list = field(default_factory=list)
+    cell:        str
+    arc:         object           # model.Arc
+    netlist:     str
+    ports:       list
+    states:      list
+    senses:      list
+    points:      list
+    input_edges: tuple = (True, False)
+    jobs:        list = field(default_factory=list)
 
     @property
     def name(self):
         return f"playback_{paths.short_name(self.cell)}_{identifier(self.arc.key)}"
+
+    # read by transient.start_ns and release_ns, as on an ArcUnit
+    @property
+    def enable(self):
+        return self.arc.timing_type == "three_state_enable"
+
+    @property
+    def edges(self):
+        return given_edges(self.senses, self.input_edges)
+
+    def state_edges(self, edge):
+        return state_edges(self.senses, self.input_edges, edge)
+
+
+def state_edges(senses, input_edges, edge):
+    """(state index, input rising) of each side state that gives the output
+    edge from one of the simulated input edges."""
+    output_rising = edge == "rise"
+    found = []
+    for index, sense in enumerate(senses):
+        input_rising = output_rising == (sense == "positive")
+        if input_rising in input_edges:
+            found.append((index, input_rising))
+    return found
+
+
+def given_edges(senses, input_edges):
+    return [edge for edge in EDGES if state_edges(senses, input_edges, edge)]
 
 
 def identifier(key):
     return re.sub(r"_+", "_", re.sub(r"\W", "_", key.replace("->", "_"))).strip("_")
 
 
-def _side_states(cell_model, arc):
+def _functions(cell_model):
     inputs  = [pin.name for pin in cell_model.pins if pin.direction == "input"]
     outputs = {pin.name: pin.function for pin in cell_model.pins
                if pin.direction == "output" and pin.function}
     three_state = {pin.name: pin.three_state for pin in cell_model.pins if pin.three_state}
-    for spec in arcs_module.derive_arcs(inputs, outputs, three_state):
+    return inputs, outputs, three_state
+
+
+def _side_states(cell_model, arc):
+    """Side states, senses and simulated input edges of the arc, from the
+    Liberty functions, as the characterisation derives them."""
+    inputs, outputs, three_state = _functions(cell_model)
+    if arc.timing_type == "three_state_enable":
+        specs = arcs_module.enable_arcs(inputs, outputs, three_state)
+    else:
+        specs = arcs_module.derive_arcs(inputs, outputs, three_state)
+    for spec in specs:
         if spec.related_pin == arc.related_pin and spec.pin == arc.pin:
             pairs = list(zip(spec.states, spec.senses))
             if arc.when:
                 pairs = [(state, sense) for state, sense in pairs
                          if arcs_module.evaluate(arc.when, state)]
             if pairs:
-                return [state for state, _ in pairs], [sense for _, sense in pairs]
+                return [state for state, _ in pairs], [sense for _, sense in pairs], spec.input_edges
     raise ValueError(f"{cell_model.name} {arc.key}: no side state lets {arc.related_pin} "
                      f"switch {arc.pin} by the Liberty function")
+
+
+def missing_enable_groups(cell_model):
+    """Keys of the three_state_enable arcs that the pin functions call for
+    and that have no timing group in the Liberty."""
+    inputs, outputs, three_state = _functions(cell_model)
+    if not three_state:
+        return []
+    written = {(arc.related_pin, arc.pin) for arc in cell_model.arcs if arc.timing_type == "three_state_enable"}
+    return [spec.key for spec in arcs_module.enable_arcs(inputs, outputs, three_state)
+            if (spec.related_pin, spec.pin) not in written]
 
 
 def _port_nodes(plan):
@@ -326,58 +381,76 @@ def _port_nodes(plan):
     return port_nodes(plan.ports, named, missing)
 
 
-def _check_arc(cell, arc):
-    where = f"{cell} {arc.key}"
-    if arc.timing_type != "combinational":
-        raise ValueError(f"{where}: only combinational arcs can be played back")
-    for edge in EDGES:
+def _check_arc(cell_model, arc):
+    """The output edges that the group holds. A combinational group holds
+    both. An enable group holds the edges that its side states give, and
+    tables of any other edge are an error."""
+    where = f"{cell_model.name} {arc.key}"
+    if arc.timing_type not in PLAYED:
+        raise ValueError(f"{where}: only {' and '.join(PLAYED)} arcs can be played back")
+    edges = list(EDGES)
+    if arc.timing_type == "three_state_enable":
+        _, senses, input_edges = _side_states(cell_model, arc)
+        given = given_edges(senses, input_edges)
+        for edge in EDGES:
+            held = [name for name in (f"cell_{edge}", f"{edge}_transition", f"ecsm_{edge}")
+                    if getattr(arc, name) is not None]
+            if edge not in given and held:
+                raise ValueError(f"{where}: holds {', '.join(held)}, but no side state under it "
+                                 f"gives a {edge} output")
+        edges = given
+    for edge in edges:
         if getattr(arc, f"ecsm_{edge}") is None:
             raise ValueError(f"{where}: no ECSM waveform set for the {edge} output")
         if getattr(arc, f"{edge}_transition") is None:
             raise ValueError(f"{where}: no {edge}_transition table")
-    rise, fall = arc.ecsm_rise, arc.ecsm_fall
-    if rise.index_1 != fall.index_1 or rise.index_2 != fall.index_2:
-        raise ValueError(f"{where}: rise and fall ECSM sets use different grids")
+    if len(edges) == 2:
+        rise, fall = arc.ecsm_rise, arc.ecsm_fall
+        if rise.index_1 != fall.index_1 or rise.index_2 != fall.index_2:
+            raise ValueError(f"{where}: rise and fall ECSM sets use different grids")
+    return edges
 
 
 def plan_arc(cell_model, arc, netlist, setup, thresholds, count, seed):
-    _check_arc(cell_model.name, arc)
-    states, senses = _side_states(cell_model, arc)
-    grid = arc.ecsm_rise
+    edges = _check_arc(cell_model, arc)
+    states, senses, input_edges = _side_states(cell_model, arc)
+    grid = getattr(arc, f"ecsm_{edges[0]}")
     plan = ArcPlan(cell=cell_model.name, arc=arc, netlist=netlist,
                    ports=subckt_ports(netlist, cell_model.name), states=states, senses=senses,
-                   points=choose_points(grid.index_1, grid.index_2, count, seed))
+                   points=choose_points(grid.index_1, grid.index_2, count, seed), input_edges=input_edges)
     _port_nodes(plan)
 
+    begin, release = start_ns(plan), release_ns(plan)
     for index, (slew, load) in enumerate(plan.points):
-        for edge in EDGES:
+        for edge in plan.edges:
             output_rising = edge == "rise"
             table = getattr(arc, f"ecsm_{edge}")
             times = interpolate_ecsm(table, slew, load)
             lead, tail = waveform_ends(times, table.fractions)
             transition = abs(interpolate(getattr(arc, f"{edge}_transition"), slew, load))
             share = thresholds[edge]["input"]
-            for state_index, sense in enumerate(senses):
-                input_rising = output_rising == (sense == "positive")
+            for state_index, input_rising in plan.state_edges(edge):
                 ramp = ramp_ns(slew, thresholds["rise" if input_rising else "fall"])
 
                 # A waveform that leads the input's threshold crossing by more
-                # than the quiet time moves the whole stimulus later.
-                start = max(START_NS, START_NS - share * ramp - lead)
+                # than the quiet time moves a combinational stimulus later. An
+                # enable run keeps the characterisation's times, and such a
+                # waveform fails in playback_pairs instead.
+                start = begin if plan.enable else max(begin, begin - share * ramp - lead)
                 reference = start + share * ramp
-                stop = max(stop_ns(slew, load, thresholds["rise" if input_rising else "fall"], 0)
-                           + start - START_NS,
+                stop = max(stop_ns(slew, load, thresholds["rise" if input_rising else "fall"], 0, begin)
+                           + start - begin,
                            reference + tail + 3.0 * transition + SETTLE_NS)
                 # the onset is resolved as finely as in the characterisation's
                 # onset run, so that the early crossings are compared fairly
                 onset = max(reference + times[0] - start, MIN_STEP_NS * ONSET_STEPS)
-                step = min(max(transition / FINE_STEPS, MIN_STEP_NS), stop / STEPS,
+                step = min(max(transition / FINE_STEPS, MIN_STEP_NS), (stop - release) / STEPS,
                            max(onset / ONSET_STEPS, MIN_STEP_NS))
                 plan.jobs.append(Job(
                     tag=f"p{index:02d}_{edge[0]}_s{state_index}", point=index, edge=edge,
                     state=state_index, input_rising=input_rising, slew=slew, load=load,
                     start_ns=start, ramp_ns=ramp,
-                    pwl=playback_pairs(times, table.fractions, output_rising, setup.vdd, reference),
+                    pwl=playback_pairs(times, table.fractions, output_rising, setup.vdd, reference, release),
                     stop_ns=stop, step_ns=step))
     return plan
 
@@ -387,12 +460,24 @@ def _job_lines(plan, job, vdd):
     begin = job.start_ns * 1e-9
     finish = (job.start_ns + job.ramp_ns) * 1e-9
     pwl = " ".join(f"{time * 1e-9:.9e} {volts:.9g}" for time, volts in job.pwl)
+    if plan.enable:
+        # enabled at the operating point, then disabled for the history
+        off, disabled = HISTORY_OFF_NS * 1e-9, (HISTORY_OFF_NS + HISTORY_EDGE_NS) * 1e-9
+        source = f"0 {end:g} {off:.9e} {end:g} {disabled:.9e} {start:g} " \
+                 f"{begin:.9e} {start:g} {finish:.9e} {end:g}"
+        saved = f"{release_ns(plan) * 1e-9:.6e}"
+    else:
+        source = f"0 {start:g} {begin:.9e} {start:g} {finish:.9e} {end:g}"
+        saved = "0"
     lines = [f"alter cload = {job.load * 1e-12:.6e}",
-             f"alter @vin[pwl] = [ 0 {start:g} {begin:.9e} {start:g} {finish:.9e} {end:g} ]",
+             f"alter @vin[pwl] = [ {source} ]",
              f"alter @vpwl[pwl] = [ {pwl} ]"]
     lines += [f"alter @vside_{name.lower()}[dc] = {vdd if level else 0:g}"
               for name, level in sorted(plan.states[job.state].items())]
-    lines += [f"tran {job.step_ns * 1e-9:.4e} {job.stop_ns * 1e-9:.6e} 0 {job.step_ns * 1e-9:.4e}",
+    if plan.enable:
+        lines += history_lines(job.load)
+        lines.append(f"alter @vrail[dc] = {vdd if job.edge == 'fall' else 0:g}")
+    lines += [f"tran {job.step_ns * 1e-9:.4e} {job.stop_ns * 1e-9:.6e} {saved} {job.step_ns * 1e-9:.4e}",
               f"wrdata {job.tag}.txt v(in) v(out) v(pwl)",
               "destroy all"]
     return lines
@@ -401,6 +486,10 @@ def _job_lines(plan, job, vdd):
 def render_deck(plan, setup):
     sides = "\n".join(f"Vside_{name} side_{name} 0 {setup.vdd if level else 0:g}"
                       for name, level in sorted(plan.states[0].items()))
+    if plan.enable:
+        # The pull rail is a source of its own, so that one deck holds the
+        # rising edges, pulled low first, and the falling ones, pulled high.
+        sides += "\nVpull pull 0 pwl(0 0 1 0)\nVrail rail 0 0\nBpull out 0 i=v(pull)*(v(out)-v(rail))"
     points = []
     for job in plan.jobs:
         points += _job_lines(plan, job, setup.vdd)
@@ -432,16 +521,25 @@ def play_arc(plan, setup, thresholds):
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{error} in {folder / 'deck.sp'} ({job.tag})") from None
 
-    # compare against the slowest side state, which the tables hold
     result = ArcResult(cell=plan.cell, key=plan.arc.key, points=plan.points)
-    for index, (slew, load) in enumerate(plan.points):
-        for edge in EDGES:
-            jobs = [job for job in plan.jobs if job.point == index and job.edge == edge]
-            chosen = jobs[arcs_module.slowest_state([measured[job.tag][0] for job in jobs])]
-            result.edges.append(EdgeResult(point=index, slew=slew, load=load, edge=edge,
-                                           state=plan.states[chosen.state],
-                                           crossings=measured[chosen.tag][1]))
+    for job in slowest_jobs(plan, {tag: delay for tag, (delay, _) in measured.items()}):
+        result.edges.append(EdgeResult(point=job.point, slew=job.slew, load=job.load, edge=job.edge,
+                                       state=plan.states[job.state], crossings=measured[job.tag][1]))
     return result
+
+
+def slowest_jobs(plan, delays):
+    """For each point and output edge, the run of the slowest side state
+    that gives the edge, which is the state the tables hold. delays maps
+    run tags to cell delays."""
+    chosen = []
+    for index in range(len(plan.points)):
+        for edge in plan.edges:
+            jobs = [job for job in plan.jobs if job.point == index and job.edge == edge]
+            if not jobs:
+                raise ValueError(f"{plan.cell} {plan.arc.key}: no run gives the {edge} output at point {index}")
+            chosen.append(jobs[arcs_module.slowest_state([delays[job.tag] for job in jobs])])
+    return chosen
 
 
 def figure_lines(results):
@@ -514,12 +612,15 @@ def main(args):
         if not model.arcs:
             raise ValueError(f"{full} has no timing arc in {args.liberty}")
         netlist = cell_netlist(setup, full)
+        missing = missing_enable_groups(model)
+        if missing:
+            raise ValueError(f"{full} has no timing group for {', '.join(missing)} in {args.liberty}")
         for arc in model.arcs:
-            # the enable and disable arcs start from a released output, which
-            # a replayed waveform on a capacitor does not model
-            if arc.timing_type != "combinational":
-                print(f"playback {full} {arc.key}: not played back, only combinational arcs are",
-                      file=sys.stderr, flush=True)
+            # A disable arc ends on a released output, which a replayed
+            # waveform on a capacitor does not model.
+            if arc.timing_type not in PLAYED:
+                print(f"playback {full} {arc.key}: not played back, only combinational and "
+                      f"three_state_enable arcs are", file=sys.stderr, flush=True)
                 continue
             held = default_copies(model, arc)
             if held:

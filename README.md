@@ -2,7 +2,7 @@
 
 udwaveline is a Python kit that models long, coupled top-metal routes driven by sky130_fd_sc_hd cells. The driver half re-extracts kit cells from layout with Magic, characterises the extracted netlists in ngspice, and writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms. The wire half evaluates the travelling-wave waveform approximation for one line and for two coupled lines, driven by a source fitted to those ECSM waveforms. The design is described in udwaveline architecture, and the order in which it is built in its section 11.
 
-The first step is built and signed off in CI: buf_8 and nor3_1 at tt_027C_1v80. The rest of the driver half (all eight cells at the four corners, three-state arcs, the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table) is built by `make library` and is not signed off yet. The wire half is not built. Every part that is not built or not signed off stands on the pending list (section 4) with its reason.
+The driver half is built: all eight cells at the four corners, the three-state arcs and the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table. `make library` builds and signs it off, and CI signs off a sample of six cells at tt_027C_1v80 and tt_150C_1v80. At tt_027C_1v80, the one corner with a kit table, six cells are left out because their median against the kit's tables misses the 10% bar, so that corner's Liberty holds buf_8 and clkbuf_4 and cannot be mapped. The wire half is not built. Every part that is not built, left out or unmet stands on the pending list (section 4) with its reason or its measured error.
 
 ## 1. Set-up
 
@@ -10,15 +10,15 @@ Two commands are used on a fresh machine, from the repository root. Both build t
 
 | Command | Purpose |
 |---|---|
-| `make library` | Main job. Extracts all eight cells, characterises them at the four corners with the whole grid refinement and writes Liberty, writes each arc's final grid to lib/grids/, writes the holding-resistance table lib/holding_resistance.csv, maps a small design onto every corner's Liberty with Yosys (the two-cell sample Liberty lacks the inverter and NAND gate that ABC needs), and runs `signoff run signoff/library.toml`. |
-| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
+| `make library` | Main job. Extracts all eight cells, characterises them at the four corners with the whole grid refinement, and writes each arc's final grid to lib/grids/. Measures each cell's median against the kit's tables at tt_027C_1v80 with signoff's reference check on a Liberty of every cell (signoff/kit_median.toml) and writes lib/kit_median.csv. Then writes each corner's Liberty without the cells whose median misses, writes the holding-resistance table lib/holding_resistance.csv, maps a small design onto every corner's Liberty with Yosys, runs `signoff run signoff/library.toml`, and checks the pending list. |
+| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/ and the committed medians of lib/kit_median.csv, maps a small design onto the sample's Liberty files, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
 
 The targets below are used on their own while working.
 
 | Target | Purpose |
 |---|---|
 | `make venv` | Creates build/venv with `python3 -m venv` and installs the package with `pip install -e .[test]`. |
-| `make sample` | Extracts, characterises and writes Liberty for the sample cells at the sample corners, on the committed final grids without the probe rounds. buf_8's A to X arc is refined whole, so the refinement itself stays in CI. |
+| `make sample` | Extracts, characterises and writes Liberty for the sample cells at the sample corners, on the committed final grids without the probe rounds, leaving out the cells that lib/kit_median.csv leaves out at a corner. buf_8's A to X arc is refined whole at tt_027C_1v80, so the refinement itself stays in CI. |
 | `make study` | Characterises the study cells from a C-only extraction and runs `signoff run signoff/study_c.toml`, whose kit median is compared with the RC one. Its verdict is printed and gates nothing. `make library` calls it last. |
 
 The `udwaveline` command has the subcommands below, which the targets call.
@@ -27,15 +27,16 @@ The `udwaveline` command has the subcommands below, which the targets call.
 |---|---|
 | `extract` | Magic extraction (`--parasitics rc` or `c`) and netgen match of kit cells |
 | `characterize` | ngspice characterisation of one corner into build/char/, with grid refinement, or on committed grids with `--grids`; `--write-grids` writes the final grids |
-| `liberty` | Liberty of one corner from build/char/, and at tt_027C_1v80 the sample Liberty of buf_8 and nor3_1 that is committed in lib/sample/ |
+| `liberty` | Liberty of one corner from build/char/ without the cells that lib/kit_median.csv leaves out there, and at each sample corner the sample Liberty of the committed cells (buf_8, nor3_1 and ebufn_2, where kept) that lib/sample/ holds; `--whole` writes every cell to build/lib_whole/ |
+| `kit-median` | Per-cell median against the kit's tables, read from signoff's reference table of one corner, into lib/kit_median.csv |
 | `playback` | ECSM playback against the extracted cell, printing `name = number` figures |
 | `pending` | Prints signoff/pending and applies the rules of section 4 |
 | `timing` | Model load and the cost of one grid point at the grid's fastest and slowest corners, or with `--arc` the cost of one arc unit over the kit grid |
-| `list` | Prints a named list of cells or corners (`all`, `library`, `sample`, `study`) |
+| `list` | Prints a named list of cells or corners (`all`, `library`, `sample`, `study`, and for corners `reference`); with `--corner`, only the cells that the corner keeps |
 | `hold` | Held-low and held-high output resistance of each cell and corner, as a chord over 100 mV of a DC sweep, into a CSV table |
 | `offcap` | ebufn_2's output capacitance with the driver off, by charge over the swing and by AC averaged over a DC sweep |
 | `disable` | One three_state_disable entry of a written Liberty against a second simulation |
-| `mapping` | Yosys and ABC mapping of a small design onto written Liberty files, with only library cells allowed in the result |
+| `mapping` | Yosys and ABC mapping of a small design onto written Liberty files, with only library cells allowed in the result; with `--pending`, a Liberty that lacks cells left out at its corner is a listed miss where a `udwaveline:mapping:LIBRARY` row names it |
 
 The make variables below can be set on the command line (for example `make check JOBS=2`).
 
@@ -44,6 +45,7 @@ The make variables below can be set on the command line (for example `make check
 | `JOBS` | `nproc` | Parallel jobs passed to extraction and characterisation as `--jobs` |
 | `PYTHON` | `python3` | Interpreter that creates build/venv (3.11 or later) |
 | `GRIDS` | `lib/grids` | Folder of the committed final grids |
+| `MEDIANS` | `lib/kit_median.csv` | Committed per-cell medians against the kit's tables |
 
 The cell and corner lists are kept in one place, udwaveline/characterize/cells.py and udwaveline/kit/corners.py, and the Makefile reads them by name through `udwaveline list`.
 
@@ -72,12 +74,12 @@ Two signoff configurations are kept in signoff/, both of kind models for the sky
 
 | Configuration | Cells | Corners | Run by |
 |---|---|---|---|
-| signoff/sample.toml | buf_8, nor3_1 | tt_027C_1v80 | `make check` |
+| signoff/sample.toml | buf_8, nor3_1, mux2i_1, ebufn_2, inv_1, nand2_1 | tt_027C_1v80, tt_150C_1v80 | `make check` |
 | signoff/library.toml | all eight | tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80, tt_150C_1v80 | `make library` |
 
-A third configuration, signoff/study_c.toml, holds the C-only study of buf_8 and nor3_1 and is run only by `make study`.
+Two more configurations are run only by `make library`. signoff/kit_median.toml holds every cell at tt_027C_1v80 in build/lib_whole/ and is run with `--only reference` to measure the per-cell medians. signoff/study_c.toml holds the C-only study of buf_8 and nor3_1 and is run by `make study`. Neither verdict is a sign-off.
 
-Both configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each cell's combinational arcs to its [[spec]] row, and compare the committed Liberty sample in lib/sample/ with the one just built. library.toml also holds ebufn_2's off-state capacitance agreement and its disable-arc entry against a second simulation to [[spec]] rows at every corner. The committed sample is written by `make library` with the whole refinement, so in CI the [[rebuilt]] entry also holds the cells rebuilt on the committed grids to it.
+Both sign-off configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each cell's combinational and enable arcs, ebufn_2's off-state capacitance agreement and its disable-arc entry against a second simulation to [[spec]] rows, and compare the committed Liberty samples in lib/sample/ with the ones just built. A row whose bench reads the Liberty holds at every corner where its cell is written, and names the corner where it is left out in its reason. The committed samples are written by `make library` with the whole refinement, so in CI the [[rebuilt]] entries also hold the cells rebuilt on the committed grids to them.
 
 Only a last line of `SIGNOFF PASS` means signed off. `make check` and `make library` fail when signoff exits non-zero, and when its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. An OPEN verdict, in which every failure stands on the pending list, is accepted and printed plainly with the note that it is not signed off. It is accepted because rows for parts not built yet are expected on the list until the last step of the plan. Accuracy figures can never be hidden this way, because `udwaveline pending` fails when an accuracy check stands on the list.
 
@@ -134,7 +136,7 @@ The repository is laid out as below.
 | udwaveline/extract/ | Magic and Netgen scripts and their driver |
 | udwaveline/spice/ | ngspice runner, run folders, measurement parsing |
 | udwaveline/characterize/ | Arcs, stimuli, NLDM, ECSM, capacitance, refinement |
-| udwaveline/checks/ | The project's own checks: ECSM playback, and later off capacitance, disable arc, mapping and wire benches |
+| udwaveline/checks/ | The project's own checks: ECSM playback, off capacitance, disable arc and mapping, and later the wire benches |
 | udwaveline/liberty/ | Liberty writer and reader of its own files |
 | udwaveline/wire/ | Line parameters, modes, travelling-wave model, N-step input, ECSM source |
 | udwaveline/sta/ | SPEF and SDF writers, OpenSTA and Yosys scripts |
@@ -142,8 +144,11 @@ The repository is laid out as below.
 | udwaveline/pending.py | Pending-list rules and the left-out file format |
 | udwaveline/cli.py | The `udwaveline` command |
 | templates/ | SPICE deck templates and Tcl |
-| signoff/ | sample.toml, library.toml and pending |
-| lib/sample/ | Committed Liberty sample, held to the fresh build by signoff |
+| signoff/ | sample.toml, library.toml, kit_median.toml, study_c.toml and pending |
+| lib/sample/ | Committed Liberty samples, one for each sample corner, held to the fresh build by signoff |
+| lib/grids/ | Committed final grids of every cell and corner |
+| lib/kit_median.csv | Committed per-cell medians against the kit's tables |
+| lib/holding_resistance.csv | Committed held-low and held-high output resistances |
 | tests/ | Unit tests, with cases/ (inputs written here), fixtures/ (files taken from elsewhere) and faults/ (patches) |
 | doc/ | Datasheet-style documents |
 | .ci/run | CI entry point |
@@ -161,6 +166,7 @@ Every built file goes to build/, which is not committed.
 | build/char/rc/CORNER/ | Characterised cells as JSON, with a summary and the step-control check of each |
 | build/cache/ | Results of single grid points, named by a hash of everything that decides them |
 | build/lib/CORNER/ | Written Liberty of each corner (udwaveline_CORNER.lib) |
+| build/lib_whole/CORNER/ | Liberty of every cell at a corner with a kit table, for measuring the medians |
 | build/lib_c/CORNER/ | Liberty from the C-only study |
 | build/lib/sample/ | Liberty sample that lib/sample/ is compared with |
 | build/left_out.json | Cells, arcs and corners left out, with their errors, gathered from build/left_out/CORNER/ |

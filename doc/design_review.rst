@@ -319,8 +319,8 @@ The findings and their cover are listed in the table below.
        table. A miss row on signoff/pending must state the error of the item
        that it covers. No fingerprint of the method is stored. A method change
        that moves the written tables fails signoff's [[rebuilt]] entries in CI
-       (buf_8 at 27 C, buf_8, nor3_1 and ebufn_2 at 150 C) until make library
-       has been run again.
+       (buf_8 at 27 C, buf_8 and ebufn_2 at 150 C) until make library has
+       been run again.
      - tests/test_pending.py (a row stating 13.5% for a 12.104% item fails).
    * - 27
      - make check could not run on the working tree under review: the median

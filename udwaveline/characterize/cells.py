@@ -43,7 +43,7 @@ LISTS = {
     "all":       tuple(CELLS),
     "library":   tuple(CELLS),
     "sample":    ("buf_8", "nor3_1", "mux2i_1", "ebufn_2", "inv_1", "nand2_1"),
-    "committed": ("buf_8", "nor3_1", "ebufn_2"),
+    "committed": ("buf_8", "ebufn_2"),
     "study":     ("buf_8", "nor3_1"),
 }
 

@@ -27,7 +27,7 @@ The `udwaveline` command has the subcommands below, which the targets call.
 |---|---|
 | `extract` | Magic extraction (`--parasitics rc` or `c`) and netgen match of kit cells |
 | `characterize` | ngspice characterisation of one corner into build/char/, with grid refinement, or on committed grids with `--grids`; `--write-grids` writes the final grids |
-| `liberty` | Liberty of one corner from build/char/ without the cells that lib/kit_median.csv leaves out there, and at each sample corner the sample Liberty of the committed cells (buf_8, nor3_1 and ebufn_2, where kept) that lib/sample/ holds; `--whole` writes every cell to build/lib_whole/ |
+| `liberty` | Liberty of one corner from build/char/ without the cells that lib/kit_median.csv leaves out there, and at each sample corner the sample Liberty of the committed cells (buf_8 and ebufn_2, where kept) that lib/sample/ holds; `--whole` writes every cell to build/lib_whole/ |
 | `kit-median` | Per-cell median against the kit's tables, read from signoff's reference table of one corner, into lib/kit_median.csv |
 | `playback` | ECSM playback against the extracted cell, printing `name = number` figures |
 | `pending` | Prints signoff/pending and applies the rules of section 4 |

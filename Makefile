@@ -17,6 +17,7 @@ UDWAVELINE = $(VENV)/bin/udwaveline
 # kit/corners.py) and are read here by name.
 GRIDS   = lib/grids
 MEDIANS = lib/kit_median.csv
+SAMPLES = lib/sample
 
 step   = @echo "[$$(date +%H:%M:%S)] $(1)"
 
@@ -72,12 +73,14 @@ sample: venv
 # ----------------------------------------------------------------------------
 # Library
 # ----------------------------------------------------------------------------
-# The final grids of every arc are written to $(GRIDS), which is committed so
-# that the CI sample can rebuild on them without the probe rounds. At each
-# corner with a kit table, every cell is first written to build/lib_whole and
-# signoff's reference check measures each cell's median against the kit
-# there. Its verdict is not a gate: the medians go to $(MEDIANS), which leaves
-# out each cell that misses, and library.toml then judges what is written.
+# The final grids of every arc are written to $(GRIDS), and the sample
+# Liberty of each sample corner to $(SAMPLES). Both are committed, so that the
+# CI sample can rebuild on the grids without the probe rounds and signoff can
+# hold the rebuilt sample to the committed one. At each corner with a kit
+# table, every cell is first written to build/lib_whole and signoff's
+# reference check measures each cell's median against the kit there. Its
+# verdict is not a gate: the medians go to $(MEDIANS), which leaves out each
+# cell that misses, and library.toml then judges what is written.
 library: venv
 	$(call step,library: extract every cell with $(JOBS) jobs)
 	rm -rf build/extract build/lib build/lib_whole build/left_out build/left_out.json
@@ -92,12 +95,15 @@ library: venv
 	  status=0; signoff run signoff/kit_median.toml --only reference 2>&1 | tee build/signoff-kit_median.log || status=$$?; \
 	  if [ $$status -ge 2 ]; then echo "signoff kit_median could not run" >&2; exit 1; fi; \
 	  $(UDWAVELINE) kit-median --report build/signoff/kit_median/models/reference.$$corner.csv --corner $$corner \
-	    --output $(MEDIANS) --source "signoff's reference check on build/lib_whole, make library of $$(git describe --always --dirty)"; \
+	    --output $(MEDIANS) --source "signoff's reference check on build/lib_whole, make library of $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- udwaveline templates signoff Makefile || echo ' with uncommitted changes')"; \
 	done
 	@for corner in $$($(UDWAVELINE) list corners library); do \
 	  echo "[$$(date +%H:%M:%S)] library: write Liberty at $$corner"; \
 	  $(UDWAVELINE) liberty --cells library --corner $$corner; \
 	done
+	$(call step,library: committed sample Liberty in $(SAMPLES))
+	rm -f $(SAMPLES)/*.lib
+	cp build/lib/sample/*.lib $(SAMPLES)/
 	$(call step,library: holding resistance table)
 	$(UDWAVELINE) hold --cells library --corners library --output lib/holding_resistance.csv --jobs $(JOBS)
 	$(call step,library: Yosys mapping onto every corner's Liberty)

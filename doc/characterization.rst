@@ -175,7 +175,9 @@ the 5% or 2 ps bound, both probe points join the grid, so the interval splits in
 thirds and no probe is ever the midpoint of a final interval. Three rounds of
 splits are made and a fourth round only probes. An arc whose worst probe still
 exceeds the whole bound is left out of the Liberty and written to
-build/left_out.json.
+build/left_out.json. Every build also lists there the arcs that the committed
+grids record as left out, for every cell and corner, so that a build of a few
+cells lists the same arcs as ``make library``.
 
 ``make library`` writes each cell's final grids at each corner to
 lib/grids/CORNER/CELL.json, which is committed with the generating command

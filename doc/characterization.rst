@@ -27,8 +27,10 @@ total_output_net_capacitance. Nothing else is read from the shipped Liberty.
 =================
 
 The library holds the eight cells below at four corners (tt_n40C_1v80,
-tt_027C_1v80, tt_125C_1v80 and tt_150C_1v80). Arcs are derived from each cell's
-Liberty function and three_state expression, never typed per cell.
+tt_027C_1v80, tt_125C_1v80 and tt_150C_1v80), except that six of them are left
+out at tt_027C_1v80 by their median against the kit's tables (section 7).
+Arcs are derived from each cell's Liberty function and three_state
+expression, never typed per cell.
 
 .. list-table::
    :header-rows: 1
@@ -232,11 +234,13 @@ library`` and names its generator in its first line. It is not written into
 the Liberty. The chord is 2 kohm and 3 kohm within 0.1% on ideal resistor
 cells (tests/test_hold.py).
 
-The table of commit 534933a (``udwaveline hold --cells library --corners
-library``, 2026-12-20) spans 0.31 kohm (buf_8 held low at tt_n40C_1v80) to
+The table that ``make library`` wrote at commit bbfe513 on 2026-12-20 is
+identical to that of commit 534933a (``udwaveline hold --cells library
+--corners library``). It spans 0.31 kohm (buf_8 held low at tt_n40C_1v80) to
 13.92 kohm (nor3_1 held high with all inputs low at tt_n40C_1v80). Held-low
 values rise by 20 to 35% from 27 C to 150 C, and held-high values fall by
-about 1%.
+about 1%. The 150 C rows extrapolate the kit's device models, and the table
+says so beside each of them.
 
 7. Medians against the kit's tables
 ===================================
@@ -363,40 +367,62 @@ other arc kinds, the three-state checks and mapping run at tt_150C_1v80,
 whose figures carry the caveat that 150 C extrapolates the kit's device
 models.
 
-8. Results at tt_027C_1v80
-==========================
+8. CI sample results
+====================
 
-The figures in this section come from the CI run of commit 534933a on a
-clean clone, pinned to two cores, on 2026-12-20 (``CI=true taskset -c 0,1
-bash .ci/run``), which characterised buf_8 and nor3_1 with ``udwaveline
-characterize --cells sample --grids lib/grids`` and ended SIGNOFF PASS. Its
-grids are the committed grids of ``make library`` at commit a5d57b6, and
-buf_8's A to X arc was refined whole in the run itself.
+The figures in this section come from the CI run of commit 33fe664 on a clean
+clone, pinned to two cores with nothing else running on the machine, on
+2026-12-20 (``CI=true taskset -c 0,1 bash .ci/run``). It characterised buf_8
+at tt_027C_1v80, the one sample cell that the corner keeps, with its A to X
+arc refined whole, and the six sample cells at tt_150C_1v80 on the committed
+grids of ``make library`` at commit bbfe513. It exited 0, and
+``signoff run signoff/sample.toml`` ended SIGNOFF OPEN, whose only open items
+are the five sample cells left out at tt_027C_1v80 (section 7).
+tt_150C_1v80 extrapolates the kit's device models, so every figure below at
+that corner carries that caveat.
 
 The final grids and each arc's worst refinement probe are listed below, as a
-share of the 5% or 2 ps bound.
+share of the 5% or 2 ps bound. Replayed arcs give the probe figure of
+``make library``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Arc
+   * - Corner
+     - Arc
      - Final grid (slew x load)
      - Worst probe share
-   * - buf_8 A to X
+   * - tt_027C_1v80
+     - buf_8 A to X (refined in the run)
      - 17 x 21
      - 0.46
-   * - nor3_1 A to Y
-     - 15 x 13
-     - 0.43
-   * - nor3_1 B to Y
-     - 15 x 13
-     - 0.42
-   * - nor3_1 C to Y
-     - 17 x 15
-     - 0.48
+   * - tt_150C_1v80
+     - buf_8 A to X
+     - 15 x 15
+     - 0.50
+   * - tt_150C_1v80
+     - nor3_1 A, B and C to Y
+     - 15 x 13, 17 x 13, 19 x 15
+     - 0.45, 0.46, 0.41
+   * - tt_150C_1v80
+     - mux2i_1 A0, A1 and S to Y
+     - 17 x 17, 21 x 17, 17 x 13
+     - 0.49, 0.47, 0.45
+   * - tt_150C_1v80
+     - ebufn_2 A to Z, TE_B to Z enable and disable
+     - 9 x 7, 19 x 19, 13 x 15
+     - 0.44, 0.46, 0.46
+   * - tt_150C_1v80
+     - inv_1 A to Y
+     - 15 x 23
+     - 0.47
+   * - tt_150C_1v80
+     - nand2_1 A and B to Y
+     - 17 x 21, 15 x 19
+     - 0.49, 0.47
 
-The step-control check gave 0.070% on buf_8 and 0.068% on nor3_1 (limit
-0.5%).
+The step-control check gave at most 0.070% on buf_8 at tt_027C_1v80 and
+0.088% on nor3_1 at tt_150C_1v80 (limit 0.5%).
 
 The sign-off figures are listed below. signoff simulated the same extracted
 netlists afresh for the arcs check, at one grid point and one point between
@@ -408,20 +434,43 @@ grid points of every table.
    * - Figure
      - Value
      - Limit
-   * - Median error against the kit's tt_025C_1v80 tables, RC extraction
-     - 9.46% over 4,008 entries
+   * - Median error against the kit's tt_025C_1v80 tables (buf_8)
+     - 6.23% over 1,428 entries
      - 10%
-   * - Worst arcs item (nor3_1 C to Y rise slew between grid points)
-     - 155.2 ps against 156.2 ps, 0.13 of the bound
+   * - arcs items
+     - 165 of 165 passed
      - 5% or 2 ps
-   * - ECSM playback, buf_8 (8 unseen points)
-     - 0.194 of the bound
+   * - Worst arcs item, tt_027C_1v80 (buf_8 A to X rise slew at 3.925 ns and
+       5 pF)
+     - 7934 ps against 7986 ps, 0.13 of the bound
      - 1
-   * - ECSM playback, nor3_1 (24 unseen points)
-     - 0.335 of the bound
+   * - Worst arcs item, tt_150C_1v80 (nand2_1 B to Y fall delay between grid
+       points)
+     - 106.6 ps against 107.8 ps, 0.21 of the bound
      - 1
+   * - ECSM playback, worst cell (ebufn_2 at tt_150C_1v80, enable arc
+       included)
+     - 0.42 of the bound
+     - 1
+   * - ECSM playback, buf_8, nor3_1, mux2i_1, inv_1, nand2_1
+     - 0.22, 0.35, 0.22, 0.31, 0.20 of the bound
+     - 1
+   * - Off-state capacitance of ebufn_2, charge against AC
+     - 3.42% (tt_027C_1v80), 1.30% (tt_150C_1v80)
+     - 5%
+   * - Disable entry against a second simulation (tt_150C_1v80)
+     - 0.018 of the bound
+     - 1
+   * - Yosys mapping, tt_150C_1v80
+     - 33 library cells, no other cell
+     - no other cell
+   * - Yosys mapping, tt_027C_1v80
+     - listed miss (no inverter, no two-input gate)
+     - none
 
-The input pin capacitances are listed below, in fF.
+The input pin capacitances and ebufn_2's output capacitance with the driver
+off are listed below, in fF, at tt_150C_1v80 and, for buf_8, also at
+tt_027C_1v80.
 
 .. list-table::
    :header-rows: 1
@@ -429,22 +478,30 @@ The input pin capacitances are listed below, in fF.
    * - Pin
      - Rise
      - Fall
-   * - buf_8 A
+   * - buf_8 A, tt_027C_1v80
      - 7.349
      - 7.348
-   * - nor3_1 A
-     - 2.591
-     - 2.604
-   * - nor3_1 B
-     - 2.720
-     - 2.733
-   * - nor3_1 C
-     - 2.513
-     - 2.513
-
-The kit median sits just under the 10% bar, as the plan expected. The other
-six cells sit further from the kit's tables (section 10). The figures are
-measured and reported here, and nothing was tuned towards them.
+   * - buf_8 A
+     - 7.669
+     - 7.667
+   * - nor3_1 A, B, C
+     - 2.707, 2.837, 2.620
+     - 2.717, 2.847, 2.620
+   * - mux2i_1 A0, A1, S
+     - 2.551, 2.797, 5.191
+     - 2.550, 2.808, 5.181
+   * - ebufn_2 A, TE_B
+     - 2.072, 4.419
+     - 2.072, 4.433
+   * - ebufn_2 Z, driver off
+     - 5.791
+     - 5.391
+   * - inv_1 A
+     - 2.531
+     - 2.531
+   * - nand2_1 A, B
+     - 2.592, 2.541
+     - 2.592, 2.522
 
 9. C-only extraction study
 ==========================
@@ -482,7 +539,8 @@ resistance on a sky130 gate) and this study put the C-only median above the
 bar, so resistance extraction stays the default. The C-only Liberty passed
 signoff's arcs check against its own netlists (36 of 36 items), so its tables
 agree with the netlist they came from and the gap to the kit lies in that
-netlist.
+netlist. ``make library`` at commit bbfe513 ran the study again and gave
+10.23% over 4,176 entries (buf_8 furthest, at 10.8%).
 
 10. Timed sample run
 ====================
@@ -619,8 +677,7 @@ a5d57b6, two cores, the other six loaded, 2026-12-20) took 19 minutes for
 the sample build
 (05:10 to 05:28 by its own clock) and 24 minutes in all, and signoff failed
 it on the kit median, three ECSM playback rows and one enable-arc slew
-(section 10). The CI sample therefore stays at buf_8 and nor3_1 until those
-pass.
+(section 11 gives their causes and what became of them).
 
 The CI run that signs off the first step's sample on these changes (commit
 534933a, clean clone, two cores, the other six cores loaded by ``make
@@ -630,36 +687,94 @@ characterisation 13 minutes 38 seconds (805 s of characterisation, buf_8
 refined whole and nor3_1 replayed, with the onset runs), and signoff 92 s. It
 ended SIGNOFF PASS.
 
-11. Second step, not signed off
-===============================
-
-All eight cells were characterised at the four corners with the commands of
-``make library`` (commit a5d57b6, 2026-12-20, run one by one), and every arc
-passed its refinement at every corner, so nothing was left out. Every written
-corner Liberty maps with Yosys and ABC (30 library cells and no other cell
-each). ``signoff run signoff/library.toml`` was then run whole on that build
-and ended SIGNOFF FAIL on the two items below. Its liberty, logic, rebuilt and
-spec checks passed (ECSM playback of all eight cells at every corner, at most
-0.63 of the bound on clkbuf_4, the off-state capacitance within 3.42% and the
-disable entry within 0.032 of the bound).
+The CI sample that completes the second step has two corners, because the
+per-cell medians of section 7 leave every sample cell but buf_8 out at
+tt_027C_1v80. That corner then needs buf_8 alone, refined whole, and
+tt_150C_1v80 takes all six cells, replayed on the committed grids, so every
+arc kind, the three-state checks and mapping stay in CI. One corner alone
+would either drop the kit median from CI (tt_150C_1v80) or leave it with
+buf_8 only (tt_027C_1v80). The CI run of section 8 (commit 33fe664, clean
+clone, two cores, nothing else running, 2026-12-20) gave the times below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Item
-     - Figure
-     - Limit
-   * - Kit median at tt_027C_1v80, eight cells
-     - 11.26% over 25,204 entries (ebufn_2 furthest, 24.5%)
-     - 10%
-   * - ebufn_2 TE_B to Z enable, rise slew at 1.217 ns and 3.25 fF, 27 C
-     - 200.7 ps against signoff's 216.2 ps (-7.2%)
-     - 5% or 2 ps
+   * - Step
+     - Time
+     - Budget
+   * - Set-up (apt, virtual environment, pip)
+     - 37 s
+     - 5 min
+   * - Unit tests (348)
+     - 3 min 47 s
+     - 5 min
+   * - Sample extraction and characterisation
+     - 22 min 14 s
+     - 15 min
+   * - Of which buf_8 at tt_027C_1v80, refined whole
+     - 538 s
+     -
+   * - Of which six cells at tt_150C_1v80, replayed
+     - 772 s
+     -
+   * - Mapping, signoff of the sample, pending list
+     - 1 min 58 s
+     - 15 min
+   * - Whole run (08:59:55 to 09:28:32 by its own clock)
+     - 28 min 37 s
+     - 60 min
 
-The arcs check passed 215 of 216 items at tt_027C_1v80 and all 216 at each
-other corner. The worst share of the bound among the other items at each
-corner is listed below (default groups of split arcs left out, because
-signoff holds them to the range of their states only).
+The sample step is 7 minutes over its 15-minute budget, and the whole run
+stays within the 40 minutes that the four step budgets add up to and within
+the 60-minute limit. The unit tests grew from 1 minute 34 seconds to 3 minutes
+47 seconds, mostly because the test that holds one grid point equal under the
+full model section and the reduced file now runs each of the six sample
+cells, at about 8 s of model load per full-section run. The enable arcs'
+history costs 2.2 times the earlier start per point at 27 C and 3.8 times at
+150 C (a probe of the second-step review, one core), which at those costs
+comes to an estimated 300 CPU s of the 150 C build. Restarting each history from saved node voltages, which
+would remove most of that, was not built.
+
+11. Library sign-off
+====================
+
+``make library`` was run whole at commit bbfe513 on 2026-12-20 with eight
+jobs on an eight-core machine (``make library JOBS=8``). It took 32 minutes
+51 seconds (218 minutes of user CPU time) and exited 0. Six cells came from the result
+cache of an earlier characterisation with the same code (commit 2254927, the
+four corners in 13 to 15 minutes each on seven cores). a21oi_2 and mux2i_1
+were simulated again, because their fresh extraction differed from the
+earlier one in the sixth digit of a few capacitances, which changes the cache
+key. Every arc passed its refinement at every corner, so no arc was left out.
+The per-cell medians of section 7 come from this run, which left six cells
+out at tt_027C_1v80.
+
+``signoff run signoff/library.toml`` ended SIGNOFF OPEN. Its checks are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - liberty
+     - 94 of 100 items. The six failing items are the cells left out at
+       tt_027C_1v80, each listed on signoff/pending with its median.
+   * - reference
+     - 6.50% over 1,680 entries at tt_027C_1v80 (buf_8 and clkbuf_4), limit
+       10%. The other corners have no kit table.
+   * - arcs
+     - 666 of 666 items
+   * - logic
+     - 26 of 26 items
+   * - spec
+     - 10 of 10 rows (below)
+   * - rebuilt
+     - 2 of 2 items (``make library`` writes the committed samples itself)
+
+The worst arcs item at each corner is listed below. The share is the
+distance of the table from the range of signoff's ngspice values, as a share
+of the 5% or 2 ps bound, read from the run's report.json.
 
 .. list-table::
    :header-rows: 1
@@ -669,50 +784,90 @@ signoff holds them to the range of their states only).
      - Table against ngspice
      - Share of the bound
    * - tt_n40C_1v80
-     - ebufn_2 TE_B to Z enable fall delay
-     - 145.8 ps against 142.6 ps
-     - 0.45
+     - ebufn_2 TE_B to Z enable rise slew between grid points
+     - 637.6 ps against 630.7 ps
+     - 0.22
    * - tt_027C_1v80
-     - ebufn_2 TE_B to Z enable rise slew (the failing item)
-     - 200.7 ps against 216.2 ps
-     - 1.43
+     - clkbuf_4 A to X rise delay between grid points
+     - 252.7 ps against 259.2 ps
+     - 0.50
    * - tt_125C_1v80
      - ebufn_2 A to Z rise delay between grid points
      - 219.0 ps against 222.9 ps
      - 0.35
    * - tt_150C_1v80
-     - ebufn_2 TE_B to Z enable fall delay between grid points
-     - 119.9 ps against 116.3 ps
-     - 0.62
+     - nand2_1 B to Y fall delay between grid points
+     - 106.6 ps against 107.8 ps
+     - 0.21
 
-tt_150C_1v80 extrapolates the kit's device models, so its figures carry that
-caveat.
+The enable arcs, which started from an operating point in the first build of
+this step and missed at 27 C, now come within 0.22, 0.06 and 0.05 of the bound
+at -40, 125 and 150 C. signoff does not judge them at 27 C, where ebufn_2 is
+left out. tt_150C_1v80 extrapolates the kit's device models, so its figures
+carry that caveat.
 
-The CI sample of six cells at tt_027C_1v80 (commit a5d57b6, section 9) failed
-on the same two items and on the playback of mux2i_1, inv_1 and nand2_1 (1.03,
-1.10 and 1.18 of the bound). Those three misses sat at the 2% crossing of slow
-falling edges, where the playback's own reference run stepped more coarsely
-than the characterisation's onset run. The playback now resolves the onset
-the same way, and in the whole library run above they read 0.45, 0.31 and
-0.32.
+The [[spec]] rows are listed below, each with its worst corner.
 
-The kit median was traced for inv_1, whose rising delays are 31% and rising
-slews 36% from the kit's tables. At 0.1225 ns and 9.5 fF the kit gives a
-rising delay of 121.1 ps. The same deck gives 136.6 ps on the kit's own
-netlist of inv_1 and 149.4 ps on the extracted one, so about 13% comes from
-the combined device models against the kit's tables and about 10% from the
-extraction, whose drain junctions the kit's netlist leaves out (ebufn_2's Z
-carries 5.26 fF extracted against 2.75 fF in the kit's table). Its falling
-delay there is within 1% of the kit. buf_8 and nor3_1 alone give 9.46%, and
-the six-cell sample 11.9%. The median is measured and nothing was tuned
-towards it.
+.. list-table::
+   :header-rows: 1
 
-signoff starts the enable arc with a history: Z driven by A, then disabled,
-pulled to the other rail through a resistor, released, and enabled. The
-characterisation starts it from an operating point with Z held at the other
-rail, which leaves the driver's inner nodes in another state, and at small
-loads the slew differs by 7%. The enable deck is to take the same history.
+   * - Row
+     - Worst figure
+     - Limit
+   * - ECSM playback, buf_8, clkbuf_4, a21oi_2, mux2i_1
+     - 0.27, 0.63, 0.42, 0.40 of the bound
+     - 1
+   * - ECSM playback, nor3_1, ebufn_2, inv_1, nand2_1
+     - 0.35, 0.43, 0.31, 0.32 of the bound
+     - 1
+   * - Off-state capacitance of ebufn_2, charge against AC
+     - 3.42% (tt_027C_1v80, A low)
+     - 5%
+   * - Disable entry against a second simulation
+     - 0.032 of the bound
+     - 1
 
-The CI sample therefore stays at buf_8 and nor3_1, and the second step's
-sample, its mapping and the enable arcs' playback stand on signoff/pending.
-The C-only study was not run again in this step.
+The off-state capacitance of ebufn_2 by both methods is listed below in fF.
+The written figure is the larger charge figure over the two levels of A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A low, charge
+     - A low, AC
+     - A high, charge
+     - A high, AC
+     - Written
+   * - tt_n40C_1v80
+     - 4.508
+     - 4.386
+     - 4.829
+     - 4.717
+     - 4.829
+   * - tt_027C_1v80
+     - 4.692
+     - 4.537
+     - 5.260
+     - 5.130
+     - not written (cell left out)
+   * - tt_125C_1v80
+     - 4.847
+     - 4.738
+     - 5.732
+     - 5.662
+     - 5.732
+   * - tt_150C_1v80
+     - 4.847
+     - 4.785
+     - 5.791
+     - 5.772
+     - 5.791
+
+Yosys and ABC mapped the small design onto the Liberty files of tt_n40C_1v80,
+tt_125C_1v80 and tt_150C_1v80 with 30 library cells and no other cell each.
+The tt_027C_1v80 file lacks inv_1 and nand2_1 and is a listed miss. The
+holding-resistance table came out identical to the committed one, and
+``udwaveline pending`` found the list and the six left-out cells in
+agreement. The C-only study that ``make library`` runs last gave 10.23% over
+4,176 entries (buf_8 furthest, at 10.8%), a study verdict that gates nothing.

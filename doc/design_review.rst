@@ -350,8 +350,14 @@ The findings and their cover are listed in the table below.
        26 minutes of characterisation on two cores against the 15 minutes
        budgeted.
      - medium
-     - CI_BUDGET_FIX
-     - CI_BUDGET_RUN
+     - None to the method. The sample keeps two corners, because one corner
+       would drop the kit median from CI or leave it with buf_8 alone, and
+       buf_8 is refined whole at tt_027C_1v80 only. The timed CI run took
+       22 minutes 14 seconds for the sample step, 7 minutes over its budget,
+       and 28 minutes 37 seconds in all, within the 40 minutes of the four
+       step budgets and the 60-minute limit. A restart of the history from
+       saved node voltages was not built.
+     - The timed CI run in udwaveline driver characterisation, section 10.
    * - 30
      - An arc left out at a corner or for a cell that CI does not build would
        need a pending row that the CI's own list contradicts, and make

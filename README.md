@@ -98,13 +98,14 @@ signoff/pending holds one row per unmet figure or part not built yet, as a key a
 - a row whose key or reason does not have the form above;
 - a missing or unreadable build/left_out.json;
 - an item of build/left_out.json that no `miss:` row covers;
+- a `miss:` row that covers an item but does not state its measured error, to the digits that the row writes;
 - a `miss:` row for a left-out key that covers no item of build/left_out.json.
 
 `not built` rows stand outside the last two rules. Other `miss:` rows, such as a listed study case, stand outside the last rule.
 
 ## 5. Left-out items
 
-The characterisation leaves out of the written Liberty every cell, arc or corner whose model misses its bound, and writes each of them to build/left_out.json (with `udwaveline.pending.write_left_out`). The file is a JSON list of objects with the fields below. A build that leaves nothing out writes an empty list.
+The characterisation leaves out of the written Liberty every cell, arc or corner whose model misses its bound, and writes each of them to build/left_out.json (with `udwaveline.pending.write_left_out`). Every build lists there the cells that lib/kit_median.csv leaves out at the corners it writes and the arcs that the committed grids of lib/grids/ record as left out, built or not, so that a build of a few cells lists the same items as `make library`. The file is a JSON list of objects with the fields below. A build that leaves nothing out writes an empty list.
 
 | Field | Type | Meaning |
 |---|---|---|

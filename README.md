@@ -2,7 +2,7 @@
 
 udwaveline is a Python kit that models long, coupled top-metal routes driven by sky130_fd_sc_hd cells. The driver half re-extracts kit cells from layout with Magic, characterises the extracted netlists in ngspice, and writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms. The wire half evaluates the travelling-wave waveform approximation for one line and for two coupled lines, driven by a source fitted to those ECSM waveforms. The design is described in udwaveline architecture, and the order in which it is built in its section 11.
 
-The driver half is built: all eight cells at the four corners, the three-state arcs and the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table. `make library` builds and signs it off, and CI signs off a sample of six cells at tt_027C_1v80 and tt_150C_1v80. At tt_027C_1v80, the one corner with a kit table, six cells are left out because their median against the kit's tables misses the 10% bar, so that corner's Liberty holds buf_8 and clkbuf_4 and cannot be mapped. The wire half is not built. Every part that is not built, left out or unmet stands on the pending list (section 4) with its reason or its measured error.
+The driver half is built: all eight cells at the four corners, the three-state arcs and the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table. `make library` builds it and runs its sign-off, and CI runs the sign-off of a sample of six cells at tt_027C_1v80 and tt_150C_1v80. At tt_027C_1v80, the one corner with a kit table, six cells are left out because their median against the kit's tables misses the 10% bar, so that corner's Liberty holds buf_8 and clkbuf_4 and cannot be mapped. Both sign-offs therefore end SIGNOFF OPEN, not PASS: every other check passes, and the left-out cells stand on the pending list. The wire half is not built. Every part that is not built, left out or unmet stands on the pending list (section 4) with its reason or its measured error.
 
 ## 1. Set-up
 
@@ -81,7 +81,7 @@ Two more configurations are run only by `make library`. signoff/kit_median.toml 
 
 Both sign-off configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each cell's combinational and enable arcs, ebufn_2's off-state capacitance agreement and its disable-arc entry against a second simulation to [[spec]] rows, and compare the committed Liberty samples in lib/sample/ with the ones just built. A row whose bench reads the Liberty holds at every corner where its cell is written, and names the corner where it is left out in its reason. The committed samples are written by `make library` with the whole refinement, so in CI the [[rebuilt]] entries also hold the cells rebuilt on the committed grids to them.
 
-Only a last line of `SIGNOFF PASS` means signed off. `make check` and `make library` fail when signoff exits non-zero, and when its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. An OPEN verdict, in which every failure stands on the pending list, is accepted and printed plainly with the note that it is not signed off. It is accepted because rows for parts not built yet are expected on the list until the last step of the plan. Accuracy figures can never be hidden this way, because `udwaveline pending` fails when an accuracy check stands on the list.
+Only a last line of `SIGNOFF PASS` means signed off. `make check` and `make library` fail when signoff exits non-zero, and when its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. An OPEN verdict, in which every failure stands on the pending list, is accepted and printed plainly with the note that it is not signed off. It is accepted because rows for parts not built yet, and for cells left out with their measured error, are expected on the list until they are built or pass. Accuracy figures can never be hidden this way, because `udwaveline pending` fails when an accuracy check stands on the list.
 
 ## 4. Pending list
 

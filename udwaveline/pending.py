@@ -23,8 +23,7 @@ NOT_BUILT = "not built"
 
 NAME_FORM  = re.compile(r"[A-Za-z0-9_.*-]+")
 CHECK_FORM = re.compile(r"[a-z][a-z0-9_]*")
-ERROR_FORM = re.compile(r"\d+(?:\.\d+)?\s*(?:%|ps\b)")
-FIGURE_FORM = re.compile(r"(\d+(?:\.\d+)?)\s*(%|ps\b)")
+ERROR_FORM = re.compile(r"(\d+(?:\.\d+)?)\s*(%|ps\b)")
 
 
 # ----------------------------------------------------------------------------
@@ -255,7 +254,7 @@ def accuracy_problems(rows, spec_names):
 def states_error(reason, item):
     """Whether the reason gives the item's error in % or ps, to the digits
     that it writes."""
-    for match in FIGURE_FORM.finditer(reason):
+    for match in ERROR_FORM.finditer(reason):
         text, unit = match.group(1), match.group(2)
         digits = len(text.split(".")[1]) if "." in text else 0
         measured = item.error_pct if unit == "%" else item.error_ps

@@ -20,6 +20,10 @@ class MedianError(ValueError):
     pass
 
 
+def misses_limit(median):
+    return median > LIMIT_PCT
+
+
 # ----------------------------------------------------------------------------
 # signoff's reference table
 # ----------------------------------------------------------------------------
@@ -115,7 +119,7 @@ def misses(path, cells, corner_name):
     if unmeasured:
         raise MedianError(f"{path}: no kit median for {', '.join(unmeasured)} at {corner_name}: "
                           "make library measures it")
-    return {cell: rows[cell] for cell in wanted if rows[cell] > LIMIT_PCT}
+    return {cell: rows[cell] for cell in wanted if misses_limit(rows[cell])}
 
 
 def left_out_items(path, corner_name):
@@ -129,7 +133,7 @@ def left_out_items(path, corner_name):
              "error_pct": round(row["median_pct"], 6), "error_ps": 0.0,
              "reason": f"median {row['median_pct']:.2f}% against the kit's {find_corner(corner_name).kit_table} "
                        f"tables over {row['entries']} entries, above {LIMIT_PCT:g}% ({path})"}
-            for row in rows if row["median_pct"] > LIMIT_PCT]
+            for row in rows if misses_limit(row["median_pct"])]
 
 
 # ----------------------------------------------------------------------------
@@ -146,7 +150,7 @@ def main(args):
     medians = cell_medians(args.report)
     path = write_table(medians, args.corner, args.output, args.source or args.report)
     for cell, (entries, median) in medians.items():
-        verdict = "left out" if median > LIMIT_PCT else "kept"
+        verdict = "left out" if misses_limit(median) else "kept"
         print(f"{paths.short_name(cell):<10} {args.corner}  {entries:>6} entries  median {median:6.2f}%  {verdict}")
     print(f"kit-median: {path}")
     return 0

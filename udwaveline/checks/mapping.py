@@ -64,12 +64,14 @@ def missing_cells(cells):
 
 def library_cells(liberty):
     info, models = read_library(liberty)
-    cells = {model.name for model in models}
+    return info["library"], {model.name for model in models}
+
+
+def require_cells(liberty, cells):
     missing = missing_cells(cells)
     if missing:
         listed = missing[-1] if len(missing) == 1 else ", ".join(missing[:-1]) + " and " + missing[-1]
         raise MappingError(f"{liberty} lacks {listed}, without which ABC cannot map")
-    return info["library"], cells
 
 
 # ----------------------------------------------------------------------------
@@ -189,13 +191,12 @@ def library_corner(library_name):
     return found[0]
 
 
-def excused(library_name, liberty, left_out_path):
+def excused(library_name, cells, left_out_path):
     """Whether every missing group of cells was left out at the library's
     corner, by build/left_out.json. Returns the reason when not."""
     from udwaveline.pending import read_left_out
     corner = library_corner(library_name)
     dropped = {item.cell for item in read_left_out(left_out_path) if item.kind == "cell" and item.corner == corner}
-    cells = {model.name for model in read_library(liberty)[1]}
     unexplained = [group for group in missing_groups(cells) if not set(group) <= dropped]
     if unexplained:
         return f"{' and '.join(' or '.join(group) for group in unexplained)} not left out at {corner} by {left_out_path}"
@@ -231,7 +232,7 @@ def main(args):
     libraries, missed, seen = {}, [], set()
     for liberty in args.liberty:
         try:
-            library_name = read_library(liberty)[0]["library"]
+            library_name, cells = library_cells(liberty)
             name = identifier(library_name)
         except (KitError, KeyError, ValueError) as error:
             print(f"mapping: error: {liberty}: {error}", file=sys.stderr, flush=True)
@@ -239,12 +240,12 @@ def main(args):
             continue
         seen.add(library_name)
         try:
-            library_name, cells = library_cells(liberty)
+            require_cells(liberty, cells)
         except KitError as error:
             reason = "not listed"
             if library_name in listed:
                 try:
-                    reason = excused(library_name, liberty, left_out)
+                    reason = excused(library_name, cells, left_out)
                 except (KitError, FileNotFoundError, ValueError) as problem:
                     reason = str(problem)
             if reason is None:

@@ -1,0 +1,295 @@
+# ----------------------------------------------------------------------------
+# lines.py  line parameters, Table II reader and case files
+# ----------------------------------------------------------------------------
+import math
+import re
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from udwaveline.kit import paths
+
+PAPER_COPY = "tests/fixtures/signal_transient_and_crosstalk_of_frequency_variant_rlc_lines.txt"
+PAPER_KEY  = "paper"
+TABLE_ROWS = ("R_{11}", "R_{12}", "L_{11}", "L_{12}", "C_{11}", "C_{12}")
+
+# ratio of the LTRA stop time to L / R, 2 ln(DBL_MAX)
+LTRA_LIMIT_FACTOR = 2.0 * math.log(1.7976931348623157e308)
+
+
+class CaseError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Line and pair
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Line:
+    name:         str
+    length_cm:    float
+    r_ohm_per_cm: float
+    l_nh_per_cm:  float
+    c_pf_per_cm:  float
+    source_ohm:   float
+    load_pf:      float
+    ramp_ps:      float
+    g_s_per_cm:   float = 0.0
+
+    # per metre and farad, the units of the pole search and the LTRA model
+    @property
+    def r(self):
+        return self.r_ohm_per_cm * 100.0
+
+    @property
+    def l(self):
+        return self.l_nh_per_cm * 1e-9 * 100.0
+
+    @property
+    def c(self):
+        return self.c_pf_per_cm * 1e-12 * 100.0
+
+    @property
+    def g(self):
+        return self.g_s_per_cm * 100.0
+
+    @property
+    def length(self):
+        return self.length_cm / 100.0
+
+    @property
+    def load(self):
+        return self.load_pf * 1e-12
+
+    @property
+    def ramp(self):
+        return self.ramp_ps * 1e-12
+
+    @property
+    def z0(self):
+        return math.sqrt(self.l / self.c)
+
+    @property
+    def total_r(self):
+        return self.r * self.length
+
+    @property
+    def total_c(self):
+        return self.c * self.length
+
+    @property
+    def flight(self):
+        return self.length * math.sqrt(self.l * self.c)
+
+    @property
+    def ltra_limit(self):
+        """Time after which LTRA stops on an overflow in its RLC kernel, in s."""
+        if self.r <= 0.0:
+            return math.inf
+        return LTRA_LIMIT_FACTOR * self.l / self.r
+
+    @property
+    def elmore(self):
+        return self.source_ohm * (self.total_c + self.load) + self.total_r * (self.total_c / 2.0 + self.load)
+
+
+@dataclass(frozen=True)
+class Pair:
+    name:         str
+    length_cm:    float
+    r11_ohm_per_cm: float
+    r12_ohm_per_cm: float
+    l11_nh_per_cm:  float
+    l12_nh_per_cm:  float
+    c11_pf_per_cm:  float
+    c12_pf_per_cm:  float
+    source_ohm:   float
+    load_pf:      float
+    ramp_ps:      float
+
+    def mode(self, which):
+        if which == "even":
+            r, l, c = (self.r11_ohm_per_cm + self.r12_ohm_per_cm, self.l11_nh_per_cm + self.l12_nh_per_cm,
+                       self.c11_pf_per_cm)
+        elif which == "odd":
+            r, l, c = (self.r11_ohm_per_cm - self.r12_ohm_per_cm, self.l11_nh_per_cm - self.l12_nh_per_cm,
+                       self.c11_pf_per_cm + 2.0 * self.c12_pf_per_cm)
+        else:
+            raise CaseError(f"{self.name}: mode {which!r} is neither even nor odd")
+        return Line(f"{self.name}.{which}", self.length_cm, r, l, c, self.source_ohm, self.load_pf, self.ramp_ps)
+
+
+# ----------------------------------------------------------------------------
+# Table II of the first reference paper, measured column
+# ----------------------------------------------------------------------------
+def paper_copy():
+    return paths.project_root() / PAPER_COPY
+
+
+def table_ii(path=None):
+    """R11 and R12 in ohm/cm, L11 and L12 in nH/cm, C11 and C12 in pF/cm,
+    from the 'Measured @ 100MHz' column."""
+    path = Path(path) if path else paper_copy()
+    if not path.is_file():
+        raise CaseError(f"copy of the first reference paper not found: {path}")
+    text = path.read_text(errors="replace")
+
+    start = text.find("TABLE II")
+    if start < 0:
+        raise CaseError(f"{path}: no TABLE II")
+    end  = text.find("</table>", start)
+    body = text[start:end if end > 0 else len(text)]
+    rows = [[cell.strip() for cell in re.findall(r"<t[dh]>(.*?)</t[dh]>", row, flags=re.S)]
+            for row in re.findall(r"<tr>(.*?)</tr>", body, flags=re.S)]
+    heading = rows[0] if rows else []
+    columns = [index for index, cell in enumerate(heading) if cell.startswith("Measured")]
+    if len(columns) != 1:
+        raise CaseError(f"{path}: TABLE II has no single measured column")
+    column = columns[0]
+
+    values = {}
+    for cells in rows[1:]:
+        if len(cells) == len(heading) and cells[0] in TABLE_ROWS:
+            try:
+                values[cells[0]] = float(cells[column])
+            except ValueError:
+                raise CaseError(f"{path}: TABLE II {cells[0]} measured value {cells[column]!r} "
+                                "does not parse") from None
+    missing = [name for name in TABLE_ROWS if name not in values]
+    if missing:
+        raise CaseError(f"{path}: TABLE II lacks {', '.join(missing)}")
+
+    return {"r11": values["R_{11}"], "r12": values["R_{12}"], "l11": values["L_{11}"],
+            "l12": values["L_{12}"], "c11": values["C_{11}"], "c12": values["C_{12}"]}
+
+
+# ----------------------------------------------------------------------------
+# Case files
+# ----------------------------------------------------------------------------
+SINGLE_FIELDS  = ("name", "length_cm", "r_ohm_per_cm", "source_ohm", "load_ff", "ramp_ps")
+COUPLED_FIELDS = SINGLE_FIELDS
+
+
+def _number(entry, field, where, positive=True, paper=None):
+    if field not in entry:
+        raise CaseError(f"{where}: missing field {field}")
+    value = entry[field]
+    if value == PAPER_KEY and paper is not None:
+        return paper
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CaseError(f"{where}: field {field} = {value!r} does not parse as a number")
+    if value < 0 or (positive and value == 0):
+        raise CaseError(f"{where}: field {field} = {value!r} is out of range")
+    return float(value)
+
+
+def _entries(path, kind):
+    path = Path(path)
+    if not path.is_file():
+        raise CaseError(f"case file not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CaseError(f"{path}: not TOML ({error})") from None
+    if data.get("kind") != kind:
+        raise CaseError(f"{path}: kind is {data.get('kind')!r}, expected {kind!r}")
+    if data.get("parameters") != PAPER_KEY:
+        raise CaseError(f"{path}: parameters is {data.get('parameters')!r}, expected {PAPER_KEY!r}")
+    entries = data.get("case")
+    if not isinstance(entries, list) or not entries:
+        raise CaseError(f"{path}: no [[case]] entries")
+
+    fields = SINGLE_FIELDS if kind == "single" else COUPLED_FIELDS
+    names  = set()
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} case {number}"
+        if not isinstance(entry, dict):
+            raise CaseError(f"{where}: not a table")
+        unknown = sorted(set(entry) - set(fields))
+        if unknown:
+            raise CaseError(f"{where}: unknown field {', '.join(unknown)}")
+        name = entry.get("name")
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", name):
+            raise CaseError(f"{where}: field name = {name!r} is missing or not a plain name")
+        if name in names:
+            raise CaseError(f"{where}: case {name} is listed twice")
+        names.add(name)
+    return entries
+
+
+def load_single(path, table=None):
+    """The single-line cases of a case file, in the file's order. A line uses
+    the paper's L11 and C11 + C12, and R11 where r_ohm_per_cm is "paper"."""
+    entries = _entries(path, "single")
+    table   = table or table_ii()
+    lines   = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} case {number} ({entry['name']})"
+        lines.append(Line(
+            name         = entry["name"],
+            length_cm    = _number(entry, "length_cm", where),
+            r_ohm_per_cm = _number(entry, "r_ohm_per_cm", where, positive=False, paper=table["r11"]),
+            l_nh_per_cm  = table["l11"],
+            c_pf_per_cm  = table["c11"] + table["c12"],
+            source_ohm   = _number(entry, "source_ohm", where),
+            load_pf      = _number(entry, "load_ff", where) * 1e-3,
+            ramp_ps      = _number(entry, "ramp_ps", where)))
+    return lines
+
+
+def load_coupled(path, table=None):
+    """The coupled pairs of a case file, in the file's order, with the
+    paper's L11, L12, C11, C12 and R12, and R11 where r_ohm_per_cm is
+    "paper"."""
+    entries = _entries(path, "coupled")
+    table   = table or table_ii()
+    pairs   = []
+    for number, entry in enumerate(entries, 1):
+        where = f"{path} case {number} ({entry['name']})"
+        pairs.append(Pair(
+            name           = entry["name"],
+            length_cm      = _number(entry, "length_cm", where),
+            r11_ohm_per_cm = _number(entry, "r_ohm_per_cm", where, positive=False, paper=table["r11"]),
+            r12_ohm_per_cm = table["r12"],
+            l11_nh_per_cm  = table["l11"],
+            l12_nh_per_cm  = table["l12"],
+            c11_pf_per_cm  = table["c11"],
+            c12_pf_per_cm  = table["c12"],
+            source_ohm     = _number(entry, "source_ohm", where),
+            load_pf        = _number(entry, "load_ff", where) * 1e-3,
+            ramp_ps        = _number(entry, "ramp_ps", where)))
+    return pairs
+
+
+def axis_values(path):
+    """Length, per-cm resistance, source and load values that a case file
+    uses, as written ('paper' stays a word)."""
+    entries = _entries(path, _kind_of(path))
+    return {field: {entry[field] for entry in entries}
+            for field in ("length_cm", "r_ohm_per_cm", "source_ohm", "load_ff")}
+
+
+def _kind_of(path):
+    try:
+        return tomllib.loads(Path(path).read_text()).get("kind")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CaseError(f"{path}: not readable ({error})") from None
+
+
+def with_ramp(line, ramp_ps):
+    return replace(line, ramp_ps=ramp_ps)
+
+
+def shared_values(study_path, heldout_path):
+    """Values of length, resistance, source and load that the held-out file
+    shares with the study file, as (field, value) pairs. The paper's R11
+    counts as its number."""
+    table = table_ii()
+    def numbers(path):
+        found = axis_values(path)
+        found["r_ohm_per_cm"] = {table["r11"] if value == PAPER_KEY else value
+                                 for value in found["r_ohm_per_cm"]}
+        return found
+    study, heldout = numbers(study_path), numbers(heldout_path)
+    return sorted((field, value) for field in study for value in heldout[field]
+                  if any(math.isclose(value, other, rel_tol=1e-9) for other in study[field]))

@@ -18,10 +18,11 @@ UDWAVELINE = $(VENV)/bin/udwaveline
 GRIDS   = lib/grids
 MEDIANS = lib/kit_median.csv
 SAMPLES = lib/sample
+LINE_MISSES = build/line_misses
 
 step   = @echo "[$$(date +%H:%M:%S)] $(1)"
 
-.PHONY: venv sample library study check
+.PHONY: venv sample library study lines check
 .NOTPARALLEL:
 
 # ----------------------------------------------------------------------------
@@ -108,10 +109,14 @@ library: venv
 	$(UDWAVELINE) hold --cells library --corners library --output lib/holding_resistance.csv --jobs $(JOBS)
 	$(call step,library: Yosys mapping onto every corner's Liberty)
 	$(UDWAVELINE) mapping --liberty build/lib/tt_*/udwaveline_tt_*.lib --pending signoff/pending
+	rm -rf $(LINE_MISSES)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_single.toml --every 6 --name study_single_sample \
+	  --misses $(LINE_MISSES)/study_single_sample.json --jobs $(JOBS)
 	$(call signoff_run,signoff/library.toml)
 	$(call step,library: pending list)
-	$(UDWAVELINE) pending
+	$(UDWAVELINE) pending --line-misses $(LINE_MISSES)/*.json
 	$(MAKE) --no-print-directory study
+	$(MAKE) --no-print-directory lines
 
 # ----------------------------------------------------------------------------
 # C-only extraction study
@@ -131,17 +136,31 @@ study: venv
 	echo "study_c (not a gate): $$(grep -v '^[[:space:]]*$$' build/signoff-study_c.log | tail -n 1)"
 
 # ----------------------------------------------------------------------------
+# Single-line study set
+# ----------------------------------------------------------------------------
+# Every case of the study set against LTRA, the N-step study and the anchor
+# variants, for the tables of doc/twa.rst. It prints the misses and gates
+# nothing; the CI sample of the set is run by check.
+lines: venv
+	$(call step,lines: single-line study set with N-step study and anchor variants on $(JOBS) jobs)
+	$(UDWAVELINE) line-study --cases tests/cases/lines_study_single.toml --table build/lines/study_single.csv --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
 # CI check
 # ----------------------------------------------------------------------------
 check: venv
-	$(call step,check 1/5: unit tests)
+	$(call step,check 1/6: unit tests)
 	$(VENV)/bin/python -m pytest -q tests
-	$(call step,check 2/5: sample build)
+	$(call step,check 2/6: sample build)
 	$(MAKE) --no-print-directory sample
-	$(call step,check 3/5: Yosys mapping onto the sample's Liberty files)
+	$(call step,check 3/6: Yosys mapping onto the sample's Liberty files)
 	$(UDWAVELINE) mapping --pending signoff/pending --liberty \
 	  $$(for corner in $$($(UDWAVELINE) list corners sample); do echo build/lib/$$corner/udwaveline_$$corner.lib; done)
-	$(call step,check 4/5: sign-off of the sample)
+	$(call step,check 4/6: TWA against LTRA on every sixth case of the single-line study set)
+	rm -rf $(LINE_MISSES)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_single.toml --every 6 --name study_single_sample \
+	  --misses $(LINE_MISSES)/study_single_sample.json --jobs $(JOBS)
+	$(call step,check 5/6: sign-off of the sample)
 	$(call signoff_run,signoff/sample.toml)
-	$(call step,check 5/5: pending list)
-	$(UDWAVELINE) pending
+	$(call step,check 6/6: pending list)
+	$(UDWAVELINE) pending --line-misses $(LINE_MISSES)/*.json

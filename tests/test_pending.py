@@ -153,8 +153,62 @@ def test_not_built_row_without_item_passes(build):
 
 
 def test_miss_row_outside_left_out_forms_passes(build):
-    add_row(build, "udwaveline:n_step:paper_coupled/N5   miss: 40% on the victim peak, listed study case")
+    add_row(build, "udwaveline:victim_peak:paper_coupled   miss: 40% on the victim peak, listed study case")
     assert run(build) == 0
+
+
+# ----------------------------------------------------------------------------
+# Line cases that miss
+# ----------------------------------------------------------------------------
+LINE_RUN = {"set": "made_up", "cases": ["case_a", "case_b"],
+            "misses": [{"check": "line", "case": "case_a", "error_pct": 6.25, "error_ps": 3.12,
+                        "reason": "made_up: TWA 53.12 ps against LTRA 50.00 ps"}]}
+
+
+def run_lines(build, data):
+    path = build / "build" / "line_misses.json"
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return cli.main(["pending", "--pending", str(build / "signoff" / "pending"),
+                     "--left-out", str(build / "build" / "left_out.json"), "--line-misses", str(path)])
+
+
+def test_line_miss_with_its_row_passes(build):
+    add_row(build, "udwaveline:line:case_a   miss: 6.25% (3.12 ps) slow against LTRA")
+    assert run_lines(build, LINE_RUN) == 0
+
+
+def test_line_miss_without_a_row_fails(build):
+    assert run_lines(build, LINE_RUN) == 1
+
+
+def test_line_row_without_its_error_fails(build):
+    add_row(build, "udwaveline:line:case_a   miss: 7.5% slow against LTRA")
+    assert run_lines(build, LINE_RUN) == 1
+
+
+def test_line_row_for_a_case_that_no_longer_misses_fails(build):
+    add_row(build, "udwaveline:line:case_a   miss: 6.25% (3.12 ps) slow against LTRA")
+    add_row(build, "udwaveline:line:case_b   miss: 5.5% slow against LTRA")
+    assert run_lines(build, LINE_RUN) == 1
+
+
+def test_line_row_for_a_case_not_run_fails(build):
+    add_row(build, "udwaveline:line:case_a   miss: 6.25% (3.12 ps) slow against LTRA")
+    add_row(build, "udwaveline:n_step:case_c   miss: 4.1% at N = 5")
+    assert run_lines(build, LINE_RUN) == 1
+
+
+@pytest.mark.parametrize("data", ["{not json", json.dumps({"cases": ["case_a"]}),
+                                  json.dumps({"cases": ["case_a"], "misses": [{"check": "line", "case": "case_z",
+                                              "error_pct": 1.0, "error_ps": 1.0, "reason": "r"}]})])
+def test_garbled_line_file_fails(build, data):
+    assert run_lines(build, data) == 1
+
+
+def test_missing_line_file_fails(build):
+    assert cli.main(["pending", "--pending", str(build / "signoff" / "pending"),
+                     "--left-out", str(build / "build" / "left_out.json"),
+                     "--line-misses", str(build / "build" / "absent.json")]) == 1
 
 
 def test_empty_build_with_no_miss_rows_passes(build):

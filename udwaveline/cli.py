@@ -118,7 +118,9 @@ def main(argv=None):
             ("offcap", "udwaveline.checks.offcap", "three-state output capacitance by charge and by AC"),
             ("disable", "udwaveline.checks.disable", "disable-arc entry against a second simulation"),
             ("mapping", "udwaveline.checks.mapping", "Yosys and ABC mapping onto written Liberty files"),
-            ("kit-median", "udwaveline.characterize.kit_median", "per-cell median against the kit's tables")):
+            ("kit-median", "udwaveline.characterize.kit_median", "per-cell median against the kit's tables"),
+            ("line-bench", "udwaveline.wire.bench", "TWA delay against LTRA over a line case file"),
+            ("line-study", "udwaveline.wire.study", "line study set, N-step study and anchor variants")):
         import importlib
         command = commands.add_parser(name, help=text)
         importlib.import_module(module_name).add_arguments(command)
@@ -135,6 +137,8 @@ def main(argv=None):
     command = commands.add_parser("pending", help="print and check signoff/pending")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--left-out", default="build/left_out.json")
+    command.add_argument("--line-misses", nargs="*", default=[],
+                         help="files of line cases run and missed, written by line-bench")
     command.set_defaults(run=_pending)
 
     args = parser.parse_args(argv)

@@ -127,6 +127,81 @@ def write_left_out(items, path):
 
 
 # ----------------------------------------------------------------------------
+# Line cases that miss
+# ----------------------------------------------------------------------------
+LINE_CHECKS = ("line", "n_step")
+
+
+@dataclass(frozen=True)
+class LineMiss:
+    check:     str
+    case:      str
+    error_pct: float
+    error_ps:  float
+    reason:    str
+
+    @property
+    def key(self):
+        return f"udwaveline:{self.check}:{self.case}"
+
+
+def read_line_misses(path):
+    """The cases that a line bench ran and the ones that missed."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found, so nothing says which line cases missed")
+    try:
+        data = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("cases"), list) \
+            or not isinstance(data.get("misses"), list):
+        raise ValueError(f"{path}: expected an object with lists 'cases' and 'misses'")
+    cases = data["cases"]
+    if not all(isinstance(case, str) and NAME_FORM.fullmatch(case) for case in cases):
+        raise ValueError(f"{path}: a case name is not a plain name")
+
+    misses = []
+    for number, entry in enumerate(data["misses"], 1):
+        where = f"{path} miss {number}"
+        if not isinstance(entry, dict) or set(entry) != {"check", "case", "error_pct", "error_ps", "reason"}:
+            raise ValueError(f"{where}: expected fields check, case, error_pct, error_ps and reason")
+        if entry["check"] not in LINE_CHECKS or entry["case"] not in cases:
+            raise ValueError(f"{where}: check {entry['check']!r} or case {entry['case']!r} is unknown")
+        for name in ("error_pct", "error_ps"):
+            value = entry[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value < 0:
+                raise ValueError(f"{where}: {name} {value!r} is not a finite number of at least 0")
+        misses.append(LineMiss(entry["check"], entry["case"], float(entry["error_pct"]),
+                               float(entry["error_ps"]), str(entry["reason"])))
+    return set(cases), misses
+
+
+def line_problems(rows, ran, misses, where):
+    problems = []
+    for miss in misses:
+        covering = [row for row in rows if row.status == "miss" and covers(row, miss)]
+        if not covering:
+            problems.append(f"{where}: {miss.key} misses ({miss.error_pct:g}%, {miss.error_ps:g} ps) "
+                            "and has no miss row")
+        for row in covering:
+            if not states_error(row.reason, miss):
+                problems.append(f"line {row.line}: {row.key} covers {miss.key}, but its reason does not state "
+                                f"the measured {miss.error_pct:g}% or {miss.error_ps:g} ps")
+
+    keys = {miss.key for miss in misses}
+    for row in rows:
+        if row.name != "udwaveline" or row.check not in LINE_CHECKS or row.status != "miss":
+            continue
+        if row.item not in ran:
+            problems.append(f"line {row.line}: {row.key} names a case that no line bench ran")
+        elif row.key not in keys:
+            problems.append(f"line {row.line}: {row.key} records a miss, but the case no longer misses")
+    return problems
+
+
+# ----------------------------------------------------------------------------
 # Pending rows
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
@@ -311,6 +386,21 @@ def main(args):
         for item in items:
             print(f"  {item.key}  {item.error_pct:g}%  {item.error_ps:g} ps  {item.reason}")
         problems += agreement_problems(rows, items, left_out_path)
+
+    ran, misses, sources = set(), [], []
+    for path in args.line_misses:
+        try:
+            cases, found = read_line_misses(path)
+        except (FileNotFoundError, ValueError) as error:
+            problems.append(str(error))
+            continue
+        ran |= cases
+        misses += found
+        sources.append(str(path))
+        print(f"{path}: {len(cases)} line cases run, {len(found)} misses")
+        for miss in found:
+            print(f"  {miss.key}  {miss.error_pct:g}%  {miss.error_ps:g} ps  {miss.reason}")
+    problems += line_problems(rows, ran, misses, ", ".join(sources) or "line benches")
 
     if problems:
         for problem in problems:

@@ -1,0 +1,306 @@
+# ----------------------------------------------------------------------------
+# twa.py  travelling-wave waveform approximation of one line
+# ----------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from udwaveline.wire import poles
+
+N_STUDY      = (1, 2, 3, 5, 10, 20, 40, 80, 160)
+N_SMALLEST   = 5
+N_REFERENCE  = 160
+BOUND_SHARE  = 0.05
+BOUND_FLOOR  = 2e-12
+CONVERGED    = 0.2
+
+# lattice weight of the window's end level, exp(-Cl / (LOAD_SCALE l C))
+LOAD_SCALE = 0.1
+
+EDGES    = ("blend", "v3", "lattice")
+PLATEAUS = ("relax", "flat")
+
+
+class TwaError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Times and levels of the travelling waves
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Waves:
+    flight:      float
+    flight_eff:  float
+    window:      float
+    tau:         float
+    source_gamma: float
+    attenuation: float
+    lattice_weight: float
+
+    def arrival(self, n):
+        return (2 * n - 1) * self.flight_eff
+
+    def midpoint(self, n):
+        return 2 * n * self.flight_eff
+
+    def jump(self, n):
+        """Far-end step of the n-th arrival on the reflection lattice of an
+        open far end, with the loss as a first-order attenuation."""
+        gamma, attenuation = self.source_gamma, self.attenuation
+        return (1.0 - gamma) * attenuation * (gamma * attenuation ** 2) ** (n - 1)
+
+
+def waves(line):
+    flight     = line.flight
+    flight_eff = math.sqrt(line.length * line.l * (line.total_c + line.load))
+    gamma      = (line.source_ohm - line.z0) / (line.source_ohm + line.z0)
+    return Waves(flight       = flight,
+                 flight_eff   = flight_eff,
+                 window       = flight_eff - flight,
+                 tau          = line.total_r * (line.total_c + line.load),
+                 source_gamma = gamma,
+                 attenuation  = math.exp(-line.total_r / (2.0 * line.z0)),
+                 lattice_weight = math.exp(-line.load / (LOAD_SCALE * line.total_c)))
+
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+def three_pole(dominant, t):
+    return poles.step_response(dominant, np.asarray(t, dtype=float))
+
+
+class StepResponse:
+    """Far-end response to a unit step at t = 0.
+
+    Zero until the first arrival; a linear ramp over each window of width
+    2 delta around (2n - 1) tf0, from the level reached so far to the
+    window's end level; between windows an RC-like relaxation with time
+    constant l R (l C + Cl) that passes through V3 at the plateau midpoint
+    2n tf0. The window's end level is V3 at that time blended with the
+    lattice's wavefront (edge "blend"), or either alone."""
+
+    def __init__(self, line, stop, dominant=None, edge="blend", plateau="relax"):
+        if edge not in EDGES or plateau not in PLATEAUS:
+            raise TwaError(f"{line.name}: unknown variant {edge}/{plateau}")
+        self.line     = line
+        self.plateau  = plateau
+        self.dominant = dominant or poles.dominant(line)
+        self.wave     = wave = waves(line)
+        self.count    = count = int(max(stop, 0.0) / (2.0 * wave.flight_eff)) + 2
+
+        numbers = np.arange(1, count + 1)
+        self.starts = (2 * numbers - 1) * wave.flight_eff - wave.window
+        self.ends   = (2 * numbers - 1) * wave.flight_eff + wave.window
+        middles     = 2 * numbers * wave.flight_eff
+        anchors     = three_pole(self.dominant, middles)
+        at_ends     = three_pole(self.dominant, self.ends)
+
+        self.levels = np.zeros(count)
+        self.tops   = np.zeros(count)
+        self.finals = np.zeros(count)
+        level = 0.0
+        for index, n in enumerate(numbers):
+            lattice = level + wave.jump(n)
+            if edge == "v3":
+                top = at_ends[index]
+            elif edge == "lattice":
+                top = lattice
+            else:
+                top = wave.lattice_weight * lattice + (1.0 - wave.lattice_weight) * at_ends[index]
+
+            if plateau == "flat" or wave.tau <= 0.0:
+                final = level_next = anchors[index]
+            else:
+                decay = math.exp(-(middles[index] - self.ends[index]) / wave.tau)
+                final = (anchors[index] - top * decay) / (1.0 - decay) if decay < 1.0 else anchors[index]
+                level_next = final - (final - top) * math.exp(-2.0 * wave.flight / wave.tau)
+            self.levels[index], self.tops[index], self.finals[index] = level, top, final
+            level = level_next
+
+    def __call__(self, t):
+        t      = np.asarray(t, dtype=float)
+        wave   = self.wave
+        result = np.zeros_like(t)
+        index  = np.floor((t + wave.window + wave.flight_eff) / (2.0 * wave.flight_eff)).astype(int) - 1
+        if np.any(index >= self.count):
+            raise TwaError(f"{self.line.name}: time {t.max():.4g} s is past the {self.count} windows built")
+        live  = index >= 0
+        index = index[live]
+        time  = t[live]
+
+        start, end = self.starts[index], self.ends[index]
+        level, top, final = self.levels[index], self.tops[index], self.finals[index]
+        inside = time < end
+        value  = np.empty_like(time)
+        if wave.window > 0.0:
+            value[inside] = level[inside] + (top[inside] - level[inside]) * (time[inside] - start[inside]) \
+                / (end[inside] - start[inside])
+        else:
+            value[inside] = top[inside]
+        outside = ~inside
+        if wave.tau > 0.0 and self.plateau == "relax":
+            value[outside] = final[outside] - (final[outside] - top[outside]) \
+                * np.exp(-(time[outside] - end[outside]) / wave.tau)
+        else:
+            value[outside] = final[outside]
+        result[live] = value
+        return result
+
+
+def step_response(line, t, dominant=None, edge="blend", plateau="relax"):
+    t = np.asarray(t, dtype=float)
+    return StepResponse(line, float(t.max()) if t.size else 0.0, dominant, edge, plateau)(t)
+
+
+# ----------------------------------------------------------------------------
+# Ramp and waveform inputs as delayed steps
+# ----------------------------------------------------------------------------
+def ramp_steps(ramp, count):
+    """Times and heights of count steps that sum to a 0 to 1 ramp of the
+    given rise time, each placed at the midpoint of its slice."""
+    if count < 1:
+        raise TwaError(f"step count {count} is below 1")
+    times   = (np.arange(count) + 0.5) * ramp / count
+    heights = np.full(count, 1.0 / count)
+    return times, heights
+
+
+def waveform_steps(time, volts, count):
+    """Times and heights of count steps for a sampled rising waveform: one
+    step of height swing / count where the waveform crosses the midpoint of
+    each of count equal voltage slices."""
+    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
+    if count < 1:
+        raise TwaError(f"step count {count} is below 1")
+    if time.size < 2 or time.size != volts.size or not np.all(np.isfinite(volts)):
+        raise TwaError("waveform needs at least two finite samples of time and voltage")
+    if np.any(np.diff(time) <= 0.0):
+        raise TwaError("waveform times must increase")
+    low, high = volts[0], volts[-1]
+    if high <= low or np.any(np.diff(volts) < 0.0):
+        raise TwaError("waveform must rise monotonically from its first to its last sample")
+    levels = low + (np.arange(count) + 0.5) * (high - low) / count
+    return np.interp(levels, volts, time), np.full(count, (high - low) / count)
+
+
+def response(line, t, count, dominant=None, edge="blend", plateau="relax", steps=None, model=None):
+    t      = np.asarray(t, dtype=float)
+    model  = model or StepResponse(line, float(t.max()) if t.size else 0.0, dominant, edge, plateau)
+    times, heights = steps if steps is not None else ramp_steps(line.ramp, count)
+
+    # the step response is zero before its step, so every shifted copy is taken at once
+    shifted = t.reshape(-1, 1) - np.asarray(times).reshape(1, -1)
+    values  = model(shifted.ravel()).reshape(shifted.shape)
+    return (values @ np.asarray(heights)).reshape(t.shape)
+
+
+# ----------------------------------------------------------------------------
+# Delay
+# ----------------------------------------------------------------------------
+def window(line):
+    return line.ramp + 4.0 * (line.elmore + line.flight)
+
+
+def first_crossing(function, stop, level=0.5, points=4000):
+    grid   = np.linspace(0.0, stop, points + 1)
+    values = function(grid)
+    above  = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    if above.size == 0:
+        return None
+    low, high = grid[above[0]], grid[above[0] + 1]
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if function(np.array([middle]))[0] >= level:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def delay(line, count, dominant=None, edge="blend", plateau="relax", model=None):
+    """50% delay from the ramp's 50% point to the far end's first 50% crossing."""
+    model    = model or StepResponse(line, window(line), dominant, edge, plateau)
+    crossing = first_crossing(lambda t: response(line, t, count, model=model), window(line))
+    if crossing is None:
+        raise TwaError(f"{line.name}: the far end does not cross 50% within {window(line) * 1e9:.3g} ns "
+                       f"at N = {count}")
+    return crossing - 0.5 * line.ramp
+
+
+# ----------------------------------------------------------------------------
+# Convergence in N
+# ----------------------------------------------------------------------------
+def bound(reference):
+    return max(BOUND_SHARE * abs(reference), BOUND_FLOOR)
+
+
+def share(value, reference):
+    """Error as a share of 5% or 2 ps, whichever is larger, signed."""
+    return (value - reference) / bound(reference)
+
+
+@dataclass(frozen=True)
+class Study:
+    name:     str
+    delays:   dict
+    smallest: int | None
+
+    @property
+    def delay(self):
+        if self.smallest is None:
+            raise TwaError(f"{self.name}: no N from {N_SMALLEST} up is within a fifth of the bound of N = "
+                           f"{N_REFERENCE}")
+        return self.delays[self.smallest]
+
+    def converged(self, count):
+        return abs(share(self.delays[count], self.delays[N_REFERENCE])) <= CONVERGED
+
+
+def smallest_converged(delays):
+    """Smallest N of the study, N_SMALLEST or more, whose delay lies within
+    a fifth of the bound of the N = 160 delay."""
+    reference = delays[N_REFERENCE]
+    for count in sorted(delays):
+        if count >= N_SMALLEST and abs(share(delays[count], reference)) <= CONVERGED:
+            return count
+    return None
+
+
+def n_study(line, counts=N_STUDY, dominant=None, edge="blend", plateau="relax"):
+    model  = StepResponse(line, window(line), dominant, edge, plateau)
+    delays = {count: delay(line, count, model=model) for count in counts}
+    if N_REFERENCE not in delays:
+        raise TwaError(f"{line.name}: the N study needs N = {N_REFERENCE}")
+    return Study(line.name, delays, smallest_converged(delays))
+
+
+def default_study(line):
+    """N = 160, then N from 5 up until one is converged."""
+    model  = StepResponse(line, window(line))
+    delays = {N_REFERENCE: delay(line, N_REFERENCE, model=model)}
+    for count in N_STUDY:
+        if N_SMALLEST <= count < N_REFERENCE:
+            delays[count] = delay(line, count, model=model)
+            if abs(share(delays[count], delays[N_REFERENCE])) <= CONVERGED:
+                break
+    return Study(line.name, delays, smallest_converged(delays))
+
+
+def default_delay(line):
+    """The delay users get: at the smallest converged N, never below 5."""
+    study = default_study(line)
+    return study.delay, study.smallest
+
+
+# ----------------------------------------------------------------------------
+# Model range
+# ----------------------------------------------------------------------------
+def in_range(line):
+    """Whether the line lies inside the model's range, with the reason when
+    it does not. The study set shows no region of lines that the model
+    misses as a whole (its misses are spread over loss, length, source and
+    load), so the range is not narrowed and every line lies inside it."""
+    return True, ""

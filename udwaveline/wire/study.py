@@ -9,7 +9,8 @@ from pathlib import Path
 from udwaveline.spice import runner
 from udwaveline.wire import lines, ltra, poles, twa
 
-VARIANTS     = (("blend", "relax"), ("v3", "relax"), ("lattice", "relax"), ("blend", "flat"), ("v3", "flat"))
+VARIANTS     = (("mix", "relax"), ("blend", "relax"), ("v3", "relax"), ("lattice", "relax"), ("follow", "relax"),
+                ("blend", "flat"), ("v3", "flat"))
 VARIANT_N    = 40
 
 

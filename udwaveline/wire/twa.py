@@ -15,10 +15,10 @@ BOUND_SHARE  = 0.05
 BOUND_FLOOR  = 2e-12
 CONVERGED    = 0.2
 
-# lattice weight of the window's end level, exp(-Cl / (LOAD_SCALE l C))
+# weight of the travelling waves against V3, exp(-Cl / (LOAD_SCALE l C))
 LOAD_SCALE = 0.1
 
-EDGES    = ("blend", "v3", "lattice")
+EDGES    = ("mix", "blend", "v3", "lattice", "follow")
 PLATEAUS = ("relax", "flat")
 
 
@@ -75,16 +75,26 @@ def three_pole(dominant, t):
 class StepResponse:
     """Far-end response to a unit step at t = 0.
 
-    Zero until the first arrival; a linear ramp over each window of width
-    2 delta around (2n - 1) tf0, from the level reached so far to the
-    window's end level; between windows an RC-like relaxation with time
-    constant l R (l C + Cl) that passes through V3 at the plateau midpoint
-    2n tf0. The window's end level is V3 at that time blended with the
-    lattice's wavefront (edge "blend"), or either alone."""
+    The travelling part is zero until the first arrival, a linear ramp over
+    each window of width 2 delta around (2n - 1) tf0 from the level reached
+    so far to the window's end level, and between windows an RC-like
+    relaxation with time constant l R (l C + Cl) that passes through V3 at
+    the plateau midpoint 2n tf0. The window's end level is the lattice's
+    wavefront (edge "lattice"), V3 at the window's end ("v3"), or a blend of
+    the two by the load weight ("blend").
 
-    def __init__(self, line, stop, dominant=None, edge="blend", plateau="relax"):
+    The following part is zero until the first arrival, the chord of V3
+    over each window, and V3 itself between windows. The default ("mix")
+    weighs the travelling part with lattice edges by exp(-Cl / (0.1 l C))
+    and the following part by the rest, so a light load gives the
+    travelling waves and a heavy one the three-pole response."""
+
+    def __init__(self, line, stop, dominant=None, edge="mix", plateau="relax"):
         if edge not in EDGES or plateau not in PLATEAUS:
             raise TwaError(f"{line.name}: unknown variant {edge}/{plateau}")
+        self.edge     = edge
+        self.weight   = {"mix": waves(line).lattice_weight, "follow": 0.0}.get(edge, 1.0)
+        edge          = "lattice" if edge in ("mix", "follow") else edge
         self.line     = line
         self.plateau  = plateau
         self.dominant = dominant or poles.dominant(line)
@@ -121,12 +131,41 @@ class StepResponse:
             level = level_next
 
     def __call__(self, t):
-        t      = np.asarray(t, dtype=float)
-        wave   = self.wave
-        result = np.zeros_like(t)
-        index  = np.floor((t + wave.window + wave.flight_eff) / (2.0 * wave.flight_eff)).astype(int) - 1
+        t = np.asarray(t, dtype=float)
+        if self.weight == 1.0:
+            return self._travelling(t)
+        if self.weight == 0.0:
+            return self._following(t)
+        return self.weight * self._travelling(t) + (1.0 - self.weight) * self._following(t)
+
+    def _index(self, t):
+        wave  = self.wave
+        index = np.floor((t + wave.window + wave.flight_eff) / (2.0 * wave.flight_eff)).astype(int) - 1
         if np.any(index >= self.count):
             raise TwaError(f"{self.line.name}: time {t.max():.4g} s is past the {self.count} windows built")
+        return index
+
+    def _following(self, t):
+        index  = self._index(t)
+        live   = index >= 0
+        result = np.zeros_like(t)
+        time, index = t[live], index[live]
+        value  = three_pole(self.dominant, time)
+
+        start, end = self.starts[index], self.ends[index]
+        inside = time < end
+        if self.wave.window > 0.0 and np.any(inside):
+            before = np.where(index[inside] == 0, 0.0, three_pole(self.dominant, np.maximum(start[inside], 0.0)))
+            after  = three_pole(self.dominant, end[inside])
+            value[inside] = before + (after - before) * (time[inside] - start[inside]) \
+                / (end[inside] - start[inside])
+        result[live] = value
+        return result
+
+    def _travelling(self, t):
+        wave   = self.wave
+        result = np.zeros_like(t)
+        index  = self._index(t)
         live  = index >= 0
         index = index[live]
         time  = t[live]
@@ -150,7 +189,7 @@ class StepResponse:
         return result
 
 
-def step_response(line, t, dominant=None, edge="blend", plateau="relax"):
+def step_response(line, t, dominant=None, edge="mix", plateau="relax"):
     t = np.asarray(t, dtype=float)
     return StepResponse(line, float(t.max()) if t.size else 0.0, dominant, edge, plateau)(t)
 
@@ -186,7 +225,7 @@ def waveform_steps(time, volts, count):
     return np.interp(levels, volts, time), np.full(count, (high - low) / count)
 
 
-def response(line, t, count, dominant=None, edge="blend", plateau="relax", steps=None, model=None):
+def response(line, t, count, dominant=None, edge="mix", plateau="relax", steps=None, model=None):
     t      = np.asarray(t, dtype=float)
     model  = model or StepResponse(line, float(t.max()) if t.size else 0.0, dominant, edge, plateau)
     times, heights = steps if steps is not None else ramp_steps(line.ramp, count)
@@ -220,7 +259,7 @@ def first_crossing(function, stop, level=0.5, points=4000):
     return 0.5 * (low + high)
 
 
-def delay(line, count, dominant=None, edge="blend", plateau="relax", model=None):
+def delay(line, count, dominant=None, edge="mix", plateau="relax", model=None):
     """50% delay from the ramp's 50% point to the far end's first 50% crossing."""
     model    = model or StepResponse(line, window(line), dominant, edge, plateau)
     crossing = first_crossing(lambda t: response(line, t, count, model=model), window(line))
@@ -269,7 +308,7 @@ def smallest_converged(delays):
     return None
 
 
-def n_study(line, counts=N_STUDY, dominant=None, edge="blend", plateau="relax"):
+def n_study(line, counts=N_STUDY, dominant=None, edge="mix", plateau="relax"):
     model  = StepResponse(line, window(line), dominant, edge, plateau)
     delays = {count: delay(line, count, model=model) for count in counts}
     if N_REFERENCE not in delays:

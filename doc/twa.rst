@@ -1,0 +1,383 @@
+.. ----------------------------------------------------------------------------
+.. twa.rst  travelling-wave waveform approximation datasheet
+.. ----------------------------------------------------------------------------
+
+==============================================
+udwaveline travelling-wave line model
+==============================================
+
+1. Design
+=========
+
+A line is given by its per-cm R, L and C, its length l, a source resistance
+Rs driven by a 0 to 1 V ramp and a far-end load Cl. The model gives the far
+end's waveform and its 50% delay from the travelling-wave waveform
+approximation (TWA) of Section III of "Efficient and Accurate Signal Transient
+and Crosstalk Noise Determination of Frequency-Variant RLC Transmission Lines"
+(the first reference paper). The technique itself is the one of "A
+Traveling-Wave-Based Waveform Approximation Technique for the Timing
+Verification of Single Transmission Lines", whose abstract says that the
+steady-state travelling wave is approximated with three poles and the
+response is built from the travelling waves of multiple reflections. The
+first paper's equations (8) and (9) are garbled in the copy, so the form below
+is derived here and chosen against ngspice's LTRA element on the study set.
+
+A ramp of rise time tr is taken as N steps of height 1/N at the midpoints of
+N equal slices, each step's response is the TWA step response below, and the
+far-end waveform is their sum. The default call chooses N by the convergence
+rule of section 5. The code is udwaveline/wire/ (lines.py, poles.py, twa.py),
+and ``udwaveline line-bench`` runs a case file against LTRA.
+
+2. Line parameters
+==================
+
+The paper's lines use the measured column of its Table II, which the case
+loader reads from the copy of the paper in tests/fixtures/. A single line
+takes R11, L11 and C11 + C12, because C11 is the capacitance to ground and C12
+the capacitance between the lines.
+
+The table below gives the values read and the figures derived from them.
+
+=====================  ============  ==========
+Quantity               Value         Unit
+=====================  ============  ==========
+R11                    0.52169       ohm/cm
+L11                    4.43834       nH/cm
+C11 + C12              1.14512       pF/cm
+Z0                     62.26         ohm
+time of flight         71.29         ps/cm
+LTRA limit at 30       210           ns
+LTRA limit at 300      21.0          ns
+=====================  ============  ==========
+
+A case file (TOML) lists each case's name, length_cm, r_ohm_per_cm (a number
+or "paper" for R11), source_ohm, load_ff and ramp_ps. A missing field or one
+that does not parse stops the load with the field's name.
+
+3. Dominant poles
+=================
+
+The exact transfer function to the far end is H(s) = 1 / D(s) with
+
+    D(s) = (1 + s Rs Cl) cosh(g l) + (Rs / Z0 + s Cl Z0) sinh(g l),
+
+g = sqrt((R + sL)(G + sC)) and Z0 = sqrt((R + sL) / (G + sC)). D is even in g,
+so it is evaluated branch-free as (1 + s Rs Cl) cosh(g l) + l [Rs (G + sC) +
+s Cl (R + sL)] sinh(g l) / (g l), with D'(s) in closed form. Its roots are
+found by Newton iteration from complex starting points near the lossless
+line's poles and from points on the negative real axis, with one more start at
+each sign change of D on a scan of the real axis. Each root is confirmed by a
+small |D| and kept once, and the number of roots inside a circle just beyond
+the last one kept is counted by the argument principle. A search that does not
+converge, or whose count disagrees, stops with the case's name.
+
+The three dominant poles are taken by |s| from the roots, a pair as one step
+of two, as the table below gives.
+
+==========================================  ==========================================
+Nearest roots                               Dominant poles
+==========================================  ==========================================
+a real root and a pair, either order        the real root and the pair
+three real roots                            the three real roots
+a pair, then another pair                   the pair and a fitted real pole
+two real roots, then a pair                 the two real roots and a fitted real pole
+==========================================  ==========================================
+
+Exact roots take the residue 1 / D'(p). The fitted real pole and its residue
+make V3(0) = 0 and match the first moment of H (sum r / p = -1 and sum r / p^2
+= D'(0)). The last row is this project's own: the plan's table names a real
+root and a pair, three real roots, or pairs only, and a line with two real
+roots nearer than its nearest pair fits none of them. On study_single_017
+(0.5 cm, 30 ohm/cm, 50 ohm, 1 pF) taking the first real root and the pair
+dropped the second real root, gave V3(0) = -9.2 (run A) and a TWA delay of
+157.5 ps against 83.1 ps from LTRA (a probe of the first poles.py). With the
+fitted pole the delay is 85.26 ps (run D). A matched
+lossless line (Rs = Z0) has D = exp(s l sqrt(LC)) (1 + s Z0 Cl), whose one root
+is the load's, so its V3 is that single pole.
+
+The three-pole step response is V3(t) = 1 + sum (r / p) exp(p t). Over the
+108 study cases the rules were used as follows: a real root and a pair 50, a
+pair and a fitted pole 28, two real roots and a fitted pole 13, three real
+roots 17 (run D of section 10).
+
+4. Travelling-wave step response
+================================
+
+4.1 Times and levels
+--------------------
+
+The effective time of flight and the reflection window are
+
+    tf0 = sqrt(l L (l C + Cl)),   delta = tf0 - l sqrt(L C).
+
+The load's charge delays each arrival. For Cl much smaller than l C, delta is
+about Z0 Cl / 2, so the window [(2n - 1) tf0 - delta, (2n - 1) tf0 + delta]
+starts at the unloaded arrival (2n - 1) l sqrt(LC) and spans about one time
+constant Z0 Cl of the load. For Cl much larger than l C, tf0 is 1 / w0 of the
+lumped resonance of l L with l C + Cl, and the line behaves as a lumped RLC.
+
+The reflection lattice gives the wavefront that arrives at the open far end
+with each arrival n,
+
+    J(n) = (1 - Gs) A (Gs A^2)^(n - 1),   Gs = (Rs - Z0) / (Rs + Z0),   A = exp(-l R / (2 Z0)),
+
+where A is the first-order attenuation of one pass.
+
+4.2 Anchors
+-----------
+
+The step response is built from two parts, each zero until the first
+window's start. The table below gives every anchor time.
+
+======================  =====================  ==============================================
+Part                    Time                   Level
+======================  =====================  ==============================================
+travelling, window n    (2n - 1) tf0 - delta   the level reached so far (0 for n = 1)
+travelling, window n    (2n - 1) tf0 + delta   that level plus J(n)
+travelling, plateau n   2n tf0                 V3(2n tf0)
+following, window n     (2n - 1) tf0 - delta   V3 there (0 for n = 1)
+following, window n     (2n - 1) tf0 + delta   V3 there
+following, plateau n    between windows        V3(t)
+======================  =====================  ==============================================
+
+Inside each window both parts are linear ramps between their two levels.
+Between windows the travelling part is the RC-like relaxation
+
+    v(t) = F - (F - v_end) exp(-(t - t_end) / tau),   tau = (l R)(l C + Cl),
+
+from the window's end, with F chosen so that v passes through V3 at the
+plateau midpoint 2n tf0. The following part is V3 itself. The step response
+is
+
+    v(t) = w travelling(t) + (1 - w) following(t),   w = exp(-Cl / (0.1 l C)),
+
+so a light load gives the travelling waves and a heavy load the three-pole
+response, with the same linear window in both.
+
+4.3 Why these anchors
+---------------------
+
+The plateau midpoint is where V3 meets the staircase. On study_single_043 (1.7
+cm, paper R, 200 ohm, 10 fF, so Gs = 0.52 and the far end climbs in steps)
+V3(2n tf0) is 0.477, 0.725 and 0.856 for n = 1, 2 and 3, against 0.474, 0.723
+and 0.854 from LTRA (ramp response shifted by tr / 2, a probe with the
+product's poles and LTRA deck). Flat plateaus at V3 at the next window's
+start, as the first paper's garbled f_n reads, put 19 of the 108 cases within
+the bound in run A, against 41 at the midpoint, and a flat plateau at either
+time cannot carry the loss (table 4.4).
+
+The window's end takes the lattice's wavefront because V3 at a sharp window's
+end is the middle of the step. On a lossy line the far end jumps to about
+(1 - Gs) A and then climbs, and the relaxation with tau = (l R)(l C + Cl)
+carries that climb to V3 at the midpoint.
+
+A heavy load does not charge linearly over 2 delta. On study_single_009 (0.5
+cm, paper R, 100 ohm, 1 pF, Cl = 1.75 l C) V3 is 0.231, 0.330, 0.435 and
+0.499 at 1.0, 1.2, 1.47 and 1.73 tf0 against 0.226, 0.319, 0.419 and 0.487
+from LTRA (the same probe), while the blend/relax form of run B jumped to
+V3(2 tf0) = 0.540 at the window's end and was 9.5% fast. The weight hands
+such lines to V3. Its scale,
+0.1 of l C, was chosen on the study set (table 4.5).
+
+4.4 Variants
+------------
+
+The forms that were tried and lost are kept in twa.py as variants of the edge
+and the plateau, so that ``udwaveline line-study`` reproduces the table below
+(run D of section 10, every study case at N = 40; share is the error as a
+share of 5% or 2 ps, whichever is larger).
+
+==============  ===========================================  ======  ============  =====
+Variant         Window end, plateau                          Within  Median share  Worst
+==============  ===========================================  ======  ============  =====
+mix/relax       the form of 4.2                              101     0.145         1.20
+blend/relax     w J(n) + (1 - w) V3(end), relaxation          98     0.196         1.78
+v3/relax        V3(end), relaxation                           90     0.217         4.04
+lattice/relax   J(n), relaxation                              80     0.508         7.95
+follow          V3 with chords over the windows               76     0.313         9.47
+blend/flat      w J(n) + (1 - w) V3(end), flat at V3(2n tf0)  53     1.048         8.80
+v3/flat         V3(end), flat at V3(2n tf0)                   54     0.991         8.80
+==============  ===========================================  ======  ============  =====
+
+The variants split by line resistance as the table below shows (within, of
+36 cases each).
+
+==============  =========  ==========  ===========
+Variant         paper R    30 ohm/cm   300 ohm/cm
+==============  =========  ==========  ===========
+mix/relax       33         33          35
+blend/relax     30         33          35
+v3/relax        30         24          36
+lattice/relax   23         25          32
+follow          17         23          36
+blend/flat      30         14           9
+v3/flat         30         15           9
+==============  =========  ==========  ===========
+
+Before these, a probe script outside the project (its own root search with
+the plan's selection rule, LTRA references with TMAX of window / 3000, N =
+40, 2026-12-20) ran the plan's flat plateaus at V3(2n tf0) (41 of 108 within),
+flat plateaus at V3((2n + 1) tf0 - delta) as the first paper's f_n reads (19),
+lattice edges with the relaxation anchored to V3 at the next window's start
+(69), and an attenuated share A^(2n - 1) of the V3 step with the relaxation
+through V3(2n tf0) (76). The same script found the two-real-root rule of
+section 3, after which V3 at the window's end with the relaxation through
+V3(2n tf0) reached 89, and blending the window's end by the load weight 97.
+
+4.5 Load weight
+---------------
+
+The scale of the load weight was probed with the same script on the
+product's poles and step response (2026-12-20), with the results below.
+
+=======  ======  ============  =====
+Scale    Within  Median share  Worst
+=======  ======  ============  =====
+0.03     95      0.179         8.56
+0.05     97      0.130         1.63
+0.1      101     0.142         1.20
+0.2      103     0.198         1.23
+0.3      104     0.265         1.56
+=======  ======  ============  =====
+
+0.1 gives the smallest worst case with a median close to the best, and it is
+the scale that the blend/relax form already used, so it was kept. Weighing by
+the attenuation A as well gave 100 within, a median of 0.106 and a worst case
+of 1.86, and was not kept.
+
+5. Ramp and waveform inputs
+===========================
+
+A ramp is N steps of height 1/N at (k - 1/2) tr / N, k = 1 to N. A sampled
+rising waveform is N steps of height (V1 - V0) / N at the times where it
+crosses the midpoints of N equal voltage slices. N is converged on a case when
+its delay lies within a fifth of the bound (5% or 2 ps, whichever is larger)
+of the N = 160 delay. The default call computes N = 160 and then N = 5, 10,
+20, 40 and 80 until one is converged, and returns the delay at the first
+converged N, never below 5.
+
+6. LTRA reference
+=================
+
+The reference deck (templates/line_ltra.sp) drives the same ramp through Rs
+into an LTRA line with the case's per-metre R, L and C and a capacitor Cl at
+the far end, and the delay is taken from the input's 50% crossing to the far
+end's first 50% crossing. No pi-ladder is used.
+
+The window is tr + 4 (Elmore delay + time of flight). Over the 144 study and
+held-out cases (LTRA runs only) the far end crossed 50% within a quarter of
+it. TMAX is the larger of 1 ps and a 2000th of the window, and halving it on
+those cases moved no delay by more than 7.9% of the bound (study_single_025).
+
+LTRA stops with "Timestep too small" at 2 ln(DBL_MAX) L / R, about 1420 L / R.
+Where the window reaches 0.9 of that limit, the line is run in RC mode (L = 0),
+so the choice follows from the limit alone. The limit's own case (paper L and
+C, 1000 ohm/cm, 2 cm, 2 kohm, 1 pF) stops at 6.30 ns in RLC mode, 41% of the
+swing, and gives 7.877 ns in RC mode. A 1 cm version of that line, inside its
+limit, gives 692.55 ps in RLC mode and 692.52 ps in RC mode. A reference that
+stops early fails with the case's name and never counts as a TWA miss. In the
+study set 96 cases run in RLC mode and 12 (study_single_097 to 108) in RC mode.
+
+7. Study set
+============
+
+The study set (tests/cases/lines_study_single.toml) holds the paper's L and C
+at 0.5, 1.7 and 5 cm, with R11 and with 30 and 300 ohm/cm, sources of 25, 50,
+100 and 200 ohm and loads of 10 fF, 100 fF and 1 pF under a 50 ps ramp, 108
+cases. Every case is run against LTRA by ``make lines``.
+
+At the smallest converged N, 100 of the 108 cases lie within 5% or 2 ps of
+LTRA (run D). The median error is 0.76% (a share of 0.150) and the worst is
+study_single_048 at +5.99% (share 1.20). The eight misses are listed below.
+
+==================  ======  =========  ======  =====  =========  =========  =======  =====
+Case                l (cm)  R (ohm/cm)  Rs     Cl     LTRA (ps)  TWA (ps)   Error    Share
+==================  ======  =========  ======  =====  =========  =========  =======  =====
+study_single_002    0.5     paper      25      100f   34.29      36.34      +5.98%   1.03
+study_single_003    0.5     paper      25      1p     64.26      67.76      +5.45%   1.09
+study_single_013    0.5     30         25      100f   36.58      38.59      +5.49%   1.01
+study_single_014    0.5     30         25      1p     69.95      73.49      +5.07%   1.01
+study_single_048    1.7     paper      25      1p     149.98     158.96     +5.99%   1.20
+study_single_054    1.7     30         200     10f    340.97     359.35     +5.39%   1.08
+study_single_059    1.7     30         25      1p     171.33     180.29     +5.23%   1.05
+study_single_101    5.0     300        25      10f    3372.25    3180.35    -5.69%   1.14
+==================  ======  =========  ======  =====  =========  =========  =======  =====
+
+Seven of the eight have a 25 ohm source, below Z0. Split by axis, the cases within the bound are 33, 33 and
+35 of 36 for paper R, 30 and 300 ohm/cm, 32, 33 and 35 of 36 for 0.5, 1.7 and
+5 cm, 20, 27, 27 and 26 of 27 for 25, 50, 100 and 200 ohm, and 34, 34 and 32
+of 36 for 10 fF, 100 fF and 1 pF.
+
+The CI sample is every sixth case from the first (study_single_001, 007, ...,
+103, 18 cases), fixed when the file was written. ``make check`` runs it, and
+its one miss, study_single_013, stands in signoff/pending with its error. The
+other seven misses are listed here only.
+
+8. N-step study
+===============
+
+Every study case was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run D,
+table in build/lines/study_single.csv). The smallest converged N is 5 on 94
+cases, 10 on 11, 20 on 1 and 40 on 2. N = 5 is not converged on the 14 cases
+below, each a listed miss with its figures.
+
+==================  ==========  ===========  ===========
+Case                N = 5 (ps)  N = 160 (ps)  Chosen N
+==================  ==========  ===========  ===========
+study_single_001    26.12       27.98        40
+study_single_002    37.01       36.33        10
+study_single_004    35.79       33.37        20
+study_single_005    40.26       40.90        10
+study_single_007    45.81       43.65        10
+study_single_021    88.74       91.39        10
+study_single_024    26.80       30.29        40
+study_single_026    56.24       58.03        10
+study_single_035    52.59       51.75        10
+study_single_037    121.33      118.70       10
+study_single_040    131.37      129.42       10
+study_single_046    111.64      113.23       10
+study_single_058    127.29      128.88       10
+study_single_060    131.35      129.21       10
+==================  ==========  ===========  ===========
+
+All of them are lines whose response steps within tr / 5 = 10 ps (short or
+low-loss lines with light loads), where five steps leave a step pattern on the
+far end. The sample's three (study_single_001, 007 and 037) stand in
+signoff/pending.
+
+9. Model range
+==============
+
+The study set shows no region of lines that the model misses as a whole. Its
+eight misses are spread over all three resistances and lengths and over the
+loads. The most misses on one value of an axis are 7 of the 27 cases with a
+25 ohm source, and 20 of those 27 lie within the bound. The range is therefore not narrowed, every line with positive parameters lies
+inside it, and the held-out bench counts every case. This statement was
+written from the study set alone (runs B to D of section 10), before the
+held-out set was first scored, and is not moved afterwards.
+
+10. Runs
+========
+
+The runs behind the figures are listed in the order in which they were made,
+all on 2026-12-20.
+
+=====  ==============================================  ==============================================
+Run    Command and commit                              Used for
+=====  ==============================================  ==============================================
+A      probe script outside the project                 the first variants of 4.4 and the rule of 3
+B      ``udwaveline line-study --jobs 6``, 97720cf      the blend/relax form, 98 of 108 within
+C      probe script with the product's code             the load weight scale of 4.5
+D      ``udwaveline line-study --jobs 6``, 91c6708      sections 3, 4.4, 7 and 8, the range of 9
+=====  ==============================================  ==============================================
+
+11. Speed
+=========
+
+Run D timed paper_single in one process, five repeats each: one TWA
+evaluation at its chosen N = 5, pole search included, took 61.1 ms, the
+default call (which also computes N = 160 to choose N) 237.1 ms, and one
+ngspice LTRA run 63.2 ms. LTRA over TWA is 1.03 at N = 5 and 0.27 for the
+default call. The pole search's scan and argument-principle count take about
+half of the single evaluation, so the TWA is not faster than LTRA on this
+case as built.

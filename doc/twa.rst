@@ -369,9 +369,40 @@ A      probe script outside the project                 the first variants of 4.
 B      ``udwaveline line-study --jobs 6``, 97720cf      the blend/relax form, 98 of 108 within
 C      probe script with the product's code             the load weight scale of 4.5
 D      ``udwaveline line-study --jobs 6``, 91c6708      sections 3, 4.4, 7 and 8, the range of 9
+E      ``udwaveline line-bench`` on the held-out file,  the first scoring of the held-out set (12)
+       ca32704
 =====  ==============================================  ==============================================
 
-11. Speed
+The range of section 9 was committed in ca32704 before run E.
+
+11. paper_single
+================
+
+paper_single (1.7 cm, R11, L11 and C11 + C12, 50 ohm, 50 ps ramp, 0.1 pF)
+gives 124.62 ps from the TWA at its chosen N = 5 against 125.06 ps from LTRA,
+an error of -0.36% (share 0.07). Its sign-off row holds the share to 1.0.
+
+12. Held-out set
+================
+
+The held-out set (tests/cases/lines_heldout_single.toml, 36 cases) was
+committed before any TWA figure on it existed. Its lengths (0.3 to 7 cm),
+resistances (2 to 110 ohm/cm), sources (15 ohm to 13.92 kohm) and loads (3 fF
+to 2 pF) all differ from the study set's, and its ramps are 30, 80 and 150
+ps. Nothing in the model was chosen on it.
+
+Its first scoring (run E) put all 36 cases inside the range and within 5% or
+2 ps of LTRA, a share of 1.0 against the sign-off row's 0.9. The worst case
+is heldout_single_32 (7 cm, 110 ohm/cm, 140 ohm, 30 fF, 80 ps ramp) at
++4.87% (share 0.97), followed by heldout_single_14 (3.6 cm, 110 ohm/cm, 15
+ohm, 3 fF) at -4.63% (0.93) and heldout_single_36 (1.2 cm, 45 ohm/cm, 15 ohm,
+2 pF) at +3.44% (0.69). Three cases run LTRA in RC mode. N = 5 is
+not converged on four cases, which stand in signoff/pending with their
+figures: heldout_single_06 (238.36 ps at N = 5 against 243.45 ps at N = 160),
+heldout_single_10 (64.42 against 65.24 ps), heldout_single_25 (21.45 against
+19.28 ps) and heldout_single_33 (57.40 against 53.70 ps).
+
+13. Speed
 =========
 
 Run D timed paper_single in one process, five repeats each: one TWA

@@ -52,7 +52,10 @@ The findings and their cover are listed in the table below.
        and the N-step study lists N = 5 on paper_coupled as a miss with its
        figures.
      - Not built yet (step 4, coupled lines). Stands as
-       ``udwaveline:todo:n_step_study`` and ``udwaveline:todo:coupled_lines``.
+       ``udwaveline:todo:n_step_study_coupled`` and
+       ``udwaveline:todo:coupled_lines``. The single-line part of the N-step
+       study lists every study case where N = 5 is not converged (udwaveline
+       travelling-wave line model, section 8).
    * - 2
      - met5_pair with the quiet victim terminated in the aggressor's switching
        resistance (about 1 kohm) instead of the holding resistance (about
@@ -69,7 +72,11 @@ The findings and their cover are listed in the table below.
      - Poles are exact roots found by Newton iteration from complex starts and
        chosen as a conjugate-closed set, with a fitted real pole where only
        pairs exist. The Padé approximant is not used.
-     - Not built yet (step 3). Stands as ``udwaveline:todo:twa_single_line``.
+     - tests/test_poles.py: the dominant poles at 25, 50 and 200 ohm on
+       paper_single and on the 30 and 300 ohm/cm lines against the argument
+       principle, and a search that cannot converge failing with the case's
+       name. The selection gained a row for two real roots nearer than the
+       nearest pair (udwaveline travelling-wave line model, section 3).
    * - 4
      - ebufn_2 off-state output capacitance: charge over the swing and a single
        AC point at mid-rail differ by 7 to 21%, and the level of A moves the
@@ -142,8 +149,11 @@ The findings and their cover are listed in the table below.
        rows are to run through that same call, and the convergence row is to
        measure N = 5 itself against N = 160, so that a default N = 5 that is
        not converged is a listed miss.
-     - Not built yet (steps 3 and 4). Stands as
-       ``udwaveline:todo:n_step_default``.
+     - Single lines: ``udwaveline line-bench`` and the sign-off rows run the
+       default call, which chooses N by the rule, and every case where N = 5
+       is not converged stands on signoff/pending as a ``udwaveline:n_step``
+       row. Coupled lines are not built yet (step 4) and stand as
+       ``udwaveline:todo:n_step_default_coupled``.
    * - 12
      - An ECSM-driven aggressor (buf_8, about 1 kohm while switching) beside a
        weaker holding victim (inv_1, about 1.6 kohm) gives a fitted open-circuit
@@ -169,8 +179,11 @@ The findings and their cover are listed in the table below.
        largest holding resistance of the eight cells. Its gate is the share of
        cases within bound, at least 90%, with the worst error printed beside it
        and every miss listed (udwaveline architecture, section 6.3).
-     - Not built yet (steps 3 and 4). Stands as
-       ``udwaveline:todo:twa_holdout_set``.
+     - Single lines: tests/cases/lines_heldout_single.toml (commit 56adbdd,
+       before any TWA figure) and the sign-off row twa_heldout_single_share,
+       first scored at 36 of 36 within the bound (udwaveline travelling-wave
+       line model, section 12). The coupled file is committed (3f0f481) and
+       its scoring stands as ``udwaveline:todo:twa_holdout_set_coupled``.
    * - 14
      - A timed path run with both the SDF and the SPEF loaded takes its delays
        from the SDF, so a wrong SPEF is never seen.
@@ -207,8 +220,10 @@ The findings and their cover are listed in the table below.
        share, every miss is listed by name with its error, and each named case
        keeps a row of its own at the full bound. No 100% bar is set, because
        no bar on cases written by the project is set at 100%.
-     - Not built yet (steps 3 and 4). Stands as
-       ``udwaveline:todo:twa_holdout_set``.
+     - Single lines: the range was stated in commit ca32704 before the first
+       scoring, and the bench prints the cases outside it and the worst share
+       inside it (udwaveline travelling-wave line model, sections 9 and 12).
+       Coupled lines stand as ``udwaveline:todo:twa_holdout_set_coupled``.
    * - 17
      - LTRA stops with "Timestep too small" at 2 ln(DBL_MAX) L / R, about
        1420 L / R, whatever the source, load or length. The paper's L and C at
@@ -224,8 +239,10 @@ The findings and their cover are listed in the table below.
        choice follows from the limit alone, and a reference that stops early
        fails with the case's name and never counts as a TWA miss (udwaveline
        architecture, section 5.6).
-     - Not built yet (steps 3 and 4). Stands as
-       ``udwaveline:todo:twa_holdout_set``.
+     - tests/test_ltra.py: the case above fails in RLC mode with its name and
+       crosses 50% at 7.877 ns in the RC mode that the rule picks, and a 1 cm
+       version inside the limit agrees both ways (692.55 against 692.52 ps).
+       The mode rule is tested just inside and just past its margin.
    * - 18
      - 2 mm of met5 behind a 1 kohm driver into 2.5 fF adds 3.7 ps from near to
        far end against 181 ps for the stage. Doubling, zeroing or swapping the

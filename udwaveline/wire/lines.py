@@ -217,48 +217,39 @@ def _entries(path, kind):
     return entries
 
 
+def _case_values(path, kind, table):
+    """Name, length, R11, source, load and ramp of each case, checked."""
+    values = []
+    for number, entry in enumerate(_entries(path, kind), 1):
+        where = f"{path} case {number} ({entry['name']})"
+        values.append(dict(
+            name       = entry["name"],
+            length_cm  = _number(entry, "length_cm", where),
+            resistance = _number(entry, "r_ohm_per_cm", where, positive=False, paper=table["r11"]),
+            source_ohm = _number(entry, "source_ohm", where),
+            load_pf    = _number(entry, "load_ff", where) * 1e-3,
+            ramp_ps    = _number(entry, "ramp_ps", where)))
+    return values
+
+
 def load_single(path, table=None):
     """The single-line cases of a case file, in the file's order. A line uses
     the paper's L11 and C11 + C12, and R11 where r_ohm_per_cm is "paper"."""
-    entries = _entries(path, "single")
-    table   = table or table_ii()
-    lines   = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path} case {number} ({entry['name']})"
-        lines.append(Line(
-            name         = entry["name"],
-            length_cm    = _number(entry, "length_cm", where),
-            r_ohm_per_cm = _number(entry, "r_ohm_per_cm", where, positive=False, paper=table["r11"]),
-            l_nh_per_cm  = table["l11"],
-            c_pf_per_cm  = table["c11"] + table["c12"],
-            source_ohm   = _number(entry, "source_ohm", where),
-            load_pf      = _number(entry, "load_ff", where) * 1e-3,
-            ramp_ps      = _number(entry, "ramp_ps", where)))
-    return lines
+    table = table or table_ii()
+    return [Line(value["name"], value["length_cm"], value["resistance"], table["l11"],
+                 table["c11"] + table["c12"], value["source_ohm"], value["load_pf"], value["ramp_ps"])
+            for value in _case_values(path, "single", table)]
 
 
 def load_coupled(path, table=None):
     """The coupled pairs of a case file, in the file's order, with the
     paper's L11, L12, C11, C12 and R12, and R11 where r_ohm_per_cm is
     "paper"."""
-    entries = _entries(path, "coupled")
-    table   = table or table_ii()
-    pairs   = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path} case {number} ({entry['name']})"
-        pairs.append(Pair(
-            name           = entry["name"],
-            length_cm      = _number(entry, "length_cm", where),
-            r11_ohm_per_cm = _number(entry, "r_ohm_per_cm", where, positive=False, paper=table["r11"]),
-            r12_ohm_per_cm = table["r12"],
-            l11_nh_per_cm  = table["l11"],
-            l12_nh_per_cm  = table["l12"],
-            c11_pf_per_cm  = table["c11"],
-            c12_pf_per_cm  = table["c12"],
-            source_ohm     = _number(entry, "source_ohm", where),
-            load_pf        = _number(entry, "load_ff", where) * 1e-3,
-            ramp_ps        = _number(entry, "ramp_ps", where)))
-    return pairs
+    table = table or table_ii()
+    return [Pair(value["name"], value["length_cm"], value["resistance"], table["r12"], table["l11"],
+                 table["l12"], table["c11"], table["c12"], value["source_ohm"], value["load_pf"],
+                 value["ramp_ps"])
+            for value in _case_values(path, "coupled", table)]
 
 
 def axis_values(path):

@@ -121,7 +121,8 @@ def write_misses(results, path, label):
                                       f"{result.n160 * 1e12:.2f} ps at N = 160"})
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".tmp")
+    # signoff runs a bench once per corner, so two runs may write the same file
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
     temporary.write_text(json.dumps({"set": label, "cases": [result.case for result in results],
                                      "misses": entries}, indent=1) + "\n")
     os.replace(temporary, path)

@@ -303,7 +303,7 @@ study_single_059    1.7     30         25      1p     171.33     180.29     +5.2
 study_single_101    5.0     300        25      10f    3372.25    3180.35    -5.69%   1.14
 ==================  ======  =========  ======  =====  =========  =========  =======  =====
 
-Seven of the eight have a 25 ohm source, below Z0. Split by axis, the cases within the bound are 33, 33 and
+Seven of the eight have a 25 ohm source, below Z0. Split by axis, the cases within the bound are 33, 32 and
 35 of 36 for paper R, 30 and 300 ohm/cm, 32, 33 and 35 of 36 for 0.5, 1.7 and
 5 cm, 20, 27, 27 and 26 of 27 for 25, 50, 100 and 200 ohm, and 34, 34 and 32
 of 36 for 10 fF, 100 fF and 1 pF.

@@ -194,3 +194,9 @@ def test_halving_the_step_holds_the_delay(line, paper_line):
 def test_references_come_back_in_order(paper_line):
     results = ltra.references([BOTH_WAYS, paper_line], jobs=1)
     assert [result.name for result in results] == ["both_ways", "paper_single"]
+
+
+def test_short_line_under_a_long_window_is_refused_by_count():
+    line = lines.Line("stall", 0.01, 0.52169, 4.43834, 1.14512, 14000.0, 10.0, 50.0)
+    with pytest.raises(ltra.ReferenceError, match="^stall: LTRA .* above the limit of"):
+        ltra.reference(line)

@@ -117,7 +117,7 @@ def test_line_that_never_crosses_fails_with_its_name(paper, monkeypatch):
 # ----------------------------------------------------------------------------
 def result(name, share, inside=True):
     reference = 100e-12
-    return bench.Result(name, inside, "rlc", reference, reference * (1.0 + 0.05 * share), 10)
+    return bench.Result(name, inside, "rlc", reference, reference * (1.0 + 0.05 * share), 10, reference, reference)
 
 
 def test_within_share_just_inside_and_outside_the_gate():
@@ -139,3 +139,48 @@ def test_share_counts_only_cases_inside_the_range():
 def test_worst_case_in_both_orders(order):
     results = [result("small", 0.3), result("fast", -1.4), result("slow", 1.2)][::order]
     assert bench.worst(results).case == "fast"
+
+
+def test_matched_lossless_line_with_a_real_load_is_the_delayed_load_pole(paper):
+    line = replace(paper, name="matched", r_ohm_per_cm=0.0, load_pf=1.0)
+    line = replace(line, source_ohm=line.z0)
+    wave = twa.waves(line)
+    constant = line.z0 * line.load
+
+    # between the first and second windows the response is the closed form
+    t = np.linspace(wave.arrival(1) + wave.window, wave.arrival(2) - wave.window, 7)[1:-1]
+    closed = 1.0 - np.exp(-(t - line.flight) / constant)
+    assert twa.step_response(line, t) == pytest.approx(closed, abs=0.01)
+    assert twa.step_response(line, np.array([0.99 * line.flight]))[0] == 0.0
+
+    # the ramp's 50% delay against LTRA of the same line (166.02 ps)
+    from udwaveline.wire import ltra
+    reference = ltra.reference(line).delay
+    assert reference == pytest.approx(166.02e-12, abs=0.05e-12)
+    assert abs(twa.share(twa.default_delay(line)[0], reference)) < 1.0
+
+
+def test_shunt_conductance_is_refused(paper):
+    with pytest.raises(twa.TwaError, match="^paper_single: the model holds G at 0"):
+        twa.waves(replace(paper, g_s_per_cm=0.01))
+
+
+def test_case_outside_the_range_is_counted_apart(tmp_path):
+    results = [result("in", 1.5), bench.Result("out", False, "rlc", 100e-12, float("nan"), 0)]
+    assert [item.case for item in bench.misses(results)] == ["in"]
+    found = bench.figures("made_up", results)
+    assert found["made_up_outside_range"] == 1 and found["made_up_misses"] == 1
+    path = tmp_path / "misses.json"
+    bench.write_misses(results, path, "made_up")
+    from udwaveline import pending
+    cases, misses = pending.read_line_misses(path)
+    assert cases == {"in", "out"} and [miss.case for miss in misses] == ["in"]
+
+
+def test_reference_n_doubles_for_a_slow_ramp_on_a_short_line(paper):
+    assert twa.reference_count(paper) == 160
+    short = replace(paper, name="short", length_cm=0.1, ramp_ps=3000.0)
+    # 3 ns over 160 steps is 18.75 ps against half of a 7.13 ps flight
+    assert twa.reference_count(short) == 1280
+    with pytest.raises(twa.TwaError, match="^tiny: the 3000 ps ramp needs more than 2560 steps"):
+        twa.reference_count(replace(paper, name="tiny", length_cm=0.01, ramp_ps=3000.0))

@@ -25,6 +25,7 @@ class Result:
     count:      int
     n5:         float = math.nan
     n160:       float = math.nan
+    n_ref:      int = 160
 
     @property
     def n5_converged(self):
@@ -68,7 +69,9 @@ def worst(results):
 
 
 def misses(results):
-    return [result for result in results if not result.within]
+    """Cases inside the range whose delay misses the bound. A case outside
+    the range has no model figure and is counted on its own."""
+    return [result for result in results if result.inside and not result.within]
 
 
 def figures(prefix, results):
@@ -99,7 +102,7 @@ def evaluate(cases, jobs=0):
             results.append(Result(line.name, False, reference.mode, reference.delay, math.nan, 0))
             continue
         results.append(Result(line.name, True, reference.mode, reference.delay, study.delay, study.smallest,
-                              study.delays[twa.N_SMALLEST], study.delays[twa.N_REFERENCE]))
+                              study.delays[twa.N_SMALLEST], study.delays[study.reference], study.reference))
     return results
 
 
@@ -108,7 +111,7 @@ def write_misses(results, path, label):
     pending list's agreement check."""
     entries = []
     for result in results:
-        if not result.within:
+        if result.inside and not result.within:
             entries.append({"check": "line", "case": result.case, "error_pct": round(abs(result.error_pct), 2),
                             "error_ps": round(abs(result.error_ps), 2),
                             "reason": f"{label}: TWA {result.model * 1e12:.2f} ps against LTRA "
@@ -118,7 +121,7 @@ def write_misses(results, path, label):
                             "error_pct": round(abs(100.0 * (result.n5 / result.n160 - 1.0)), 2),
                             "error_ps": round(abs(result.n5 - result.n160) * 1e12, 2),
                             "reason": f"{label}: N = 5 gives {result.n5 * 1e12:.2f} ps against "
-                                      f"{result.n160 * 1e12:.2f} ps at N = 160"})
+                                      f"{result.n160 * 1e12:.2f} ps at N = {result.n_ref}"})
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     # signoff runs a bench once per corner, so two runs may write the same file

@@ -35,6 +35,11 @@ STEP_POINTS = 2000
 # 1 cm line of the same R, so 10% is held clear of both.
 LIMIT_MARGIN = 0.10
 
+# LTRA's cost grows with the square of its time points, and its step never
+# exceeds the line's time of flight, so a short line under a long window is
+# refused before it runs.
+POINT_LIMIT = 40000
+
 
 class ReferenceError(RuntimeError):
     pass
@@ -174,6 +179,11 @@ def reference(line, mode=None, pwl=None, step=None):
         raise ReferenceError(f"{line.name}: step {step!r} must be above 0")
     stop = stop_time(line, pwl)
     step = step or max_step(stop)
+    points = stop / min(step, line.flight)
+    if points > POINT_LIMIT:
+        raise ReferenceError(f"{line.name}: LTRA ({kind}) would take about {points:.0f} time points over "
+                             f"{stop * 1e9:.3g} ns at a {min(step, line.flight) * 1e12:.3g} ps step, "
+                             f"above the limit of {POINT_LIMIT}")
     text = deck(line, kind, pwl, step)
 
     # one folder per case and mode under the worker's own folder

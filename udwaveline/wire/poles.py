@@ -290,6 +290,7 @@ class Dominant:
     poles:    tuple           # 1/s
     residues: tuple           # 1/s
     dc:       float = 1.0     # H(0)
+    delay:    float = 0.0     # s, zero response before it
 
     def __post_init__(self):
         expected = 1 if self.rule == RULE_MATCHED else 3
@@ -358,12 +359,14 @@ def dominant(line, iterations=ITERATIONS, points=None):
     select() from the roots of D. Exact roots take r = 1 / D'(p). A pair or
     two real roots kept alone get the real pole of fitted_pole()."""
     # A lossless line behind Rs = Z0 has D = exp(s tf) (1 + s Z0 Cl), whose
-    # one root is the load's, so the search for three would find none.
+    # one root is the load's, so the search for three would find none. Its
+    # response is that pole's, delayed by the time of flight.
     if line.r == 0.0 and line.g == 0.0 and math.isclose(line.source_ohm, line.z0, rel_tol=1e-12):
         if not line.load > 0.0:
             raise PoleError(f"{line.name}: a matched lossless line with no load has no pole")
         pole = -1.0 / (line.z0 * line.load)
-        return Dominant(line.name, RULE_MATCHED, (complex(pole, 0.0),), (complex(-pole, 0.0),))
+        return Dominant(line.name, RULE_MATCHED, (complex(pole, 0.0),), (complex(-pole, 0.0),),
+                        delay=line.flight)
 
     totals = _totals(line)
     found  = [root * NS for root in roots(line, ROOT_COUNT, iterations, points)]
@@ -393,9 +396,12 @@ def dominant(line, iterations=ITERATIONS, points=None):
 # Step response
 # ----------------------------------------------------------------------------
 def step_response(dominant, t):
-    """V3(t) = H(0) + sum r / p exp(p t) for a unit step, t in s."""
-    t = np.asarray(t, dtype=float)
+    """V3(t) = H(0) + sum r / p exp(p (t - delay)) for a unit step, t in s,
+    and zero before the delay where there is one."""
+    t = np.asarray(t, dtype=float) - dominant.delay
     total = np.full(t.shape, complex(dominant.dc))
     for pole, residue in zip(dominant.poles, dominant.residues):
         total = total + residue / pole * np.exp(pole * t)
+    if dominant.delay > 0.0:
+        total = np.where(t < 0.0, 0.0, total)
     return total.real

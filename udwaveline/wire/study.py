@@ -71,7 +71,7 @@ def summary(rows):
     for row in n_step_misses(rows):
         study = row["study"]
         print(f"  N = 5 not converged: {row['line'].name}, {study.delays[5] * 1e12:.2f} ps against "
-              f"{study.delays[160] * 1e12:.2f} ps at N = 160")
+              f"{study.delays[study.reference] * 1e12:.2f} ps at N = {study.reference}")
     for row in rows:
         value = twa.share(row["study"].delay, row["reference"])
         if abs(value) > 1.0:

@@ -11,6 +11,7 @@ from udwaveline.wire import poles
 N_STUDY      = (1, 2, 3, 5, 10, 20, 40, 80, 160)
 N_SMALLEST   = 5
 N_REFERENCE  = 160
+N_REFERENCE_LIMIT = 2560
 BOUND_SHARE  = 0.05
 BOUND_FLOOR  = 2e-12
 CONVERGED    = 0.2
@@ -53,6 +54,9 @@ class Waves:
 
 
 def waves(line):
+    if line.g_s_per_cm != 0.0:
+        raise TwaError(f"{line.name}: the model holds G at 0, not {line.g_s_per_cm!r} S/cm, because the "
+                       "lattice has no shunt loss")
     flight     = line.flight
     flight_eff = math.sqrt(line.length * line.l * (line.total_c + line.load))
     gamma      = (line.source_ohm - line.z0) / (line.source_ohm + line.z0)
@@ -281,51 +285,65 @@ def share(value, reference):
     return (value - reference) / bound(reference)
 
 
+def reference_count(line):
+    """N of the reference result: 160, doubled while the ramp's steps are
+    longer than half the time of flight, because a slow ramp on a short line
+    leaves a step pattern even at N = 160."""
+    count = N_REFERENCE
+    while line.ramp / count > 0.5 * line.flight:
+        count *= 2
+        if count > N_REFERENCE_LIMIT:
+            raise TwaError(f"{line.name}: the {line.ramp * 1e12:.4g} ps ramp needs more than "
+                           f"{N_REFERENCE_LIMIT} steps to resolve a {line.flight * 1e12:.4g} ps time of flight")
+    return count
+
+
 @dataclass(frozen=True)
 class Study:
-    name:     str
-    delays:   dict
-    smallest: int | None
+    name:      str
+    delays:    dict
+    smallest:  int | None
+    reference: int = N_REFERENCE
 
     @property
     def delay(self):
         if self.smallest is None:
             raise TwaError(f"{self.name}: no N from {N_SMALLEST} up is within a fifth of the bound of N = "
-                           f"{N_REFERENCE}")
+                           f"{self.reference}")
         return self.delays[self.smallest]
 
     def converged(self, count):
-        return abs(share(self.delays[count], self.delays[N_REFERENCE])) <= CONVERGED
+        return abs(share(self.delays[count], self.delays[self.reference])) <= CONVERGED
 
 
-def smallest_converged(delays):
+def smallest_converged(delays, reference=N_REFERENCE):
     """Smallest N of the study, N_SMALLEST or more, whose delay lies within
-    a fifth of the bound of the N = 160 delay."""
-    reference = delays[N_REFERENCE]
+    a fifth of the bound of the reference delay (N = 160 unless the ramp
+    needs more)."""
     for count in sorted(delays):
-        if count >= N_SMALLEST and abs(share(delays[count], reference)) <= CONVERGED:
+        if count >= N_SMALLEST and abs(share(delays[count], delays[reference])) <= CONVERGED:
             return count
     return None
 
 
 def n_study(line, counts=N_STUDY, dominant=None, edge="mix", plateau="relax"):
-    model  = StepResponse(line, window(line), dominant, edge, plateau)
-    delays = {count: delay(line, count, model=model) for count in counts}
-    if N_REFERENCE not in delays:
-        raise TwaError(f"{line.name}: the N study needs N = {N_REFERENCE}")
-    return Study(line.name, delays, smallest_converged(delays))
+    model     = StepResponse(line, window(line), dominant, edge, plateau)
+    reference = reference_count(line)
+    delays    = {count: delay(line, count, model=model) for count in sorted(set(counts) | {reference})}
+    return Study(line.name, delays, smallest_converged(delays, reference), reference)
 
 
 def default_study(line):
-    """N = 160, then N from 5 up until one is converged."""
-    model  = StepResponse(line, window(line))
-    delays = {N_REFERENCE: delay(line, N_REFERENCE, model=model)}
+    """The reference N, then N from 5 up until one is converged."""
+    model     = StepResponse(line, window(line))
+    reference = reference_count(line)
+    delays    = {reference: delay(line, reference, model=model)}
     for count in N_STUDY:
-        if N_SMALLEST <= count < N_REFERENCE:
+        if N_SMALLEST <= count < reference:
             delays[count] = delay(line, count, model=model)
-            if abs(share(delays[count], delays[N_REFERENCE])) <= CONVERGED:
+            if abs(share(delays[count], delays[reference])) <= CONVERGED:
                 break
-    return Study(line.name, delays, smallest_converged(delays))
+    return Study(line.name, delays, smallest_converged(delays, reference), reference)
 
 
 def default_delay(line):

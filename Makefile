@@ -112,6 +112,8 @@ library: venv
 	rm -rf $(LINE_MISSES)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_single.toml --every 6 --name study_single_sample \
 	  --misses $(LINE_MISSES)/study_single_sample.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_probe_single.toml --name probe_single \
+	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
 	$(call signoff_run,signoff/library.toml)
 	$(call step,library: pending list)
 	$(UDWAVELINE) pending --line-misses $(LINE_MISSES)/*.json
@@ -156,10 +158,12 @@ check: venv
 	$(call step,check 3/6: Yosys mapping onto the sample's Liberty files)
 	$(UDWAVELINE) mapping --pending signoff/pending --liberty \
 	  $$(for corner in $$($(UDWAVELINE) list corners sample); do echo build/lib/$$corner/udwaveline_$$corner.lib; done)
-	$(call step,check 4/6: TWA against LTRA on every sixth case of the single-line study set)
+	$(call step,check 4/6: TWA against LTRA on every sixth case of the single-line study set and the probe cases)
 	rm -rf $(LINE_MISSES)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_single.toml --every 6 --name study_single_sample \
 	  --misses $(LINE_MISSES)/study_single_sample.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_probe_single.toml --name probe_single \
+	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
 	$(call step,check 5/6: sign-off of the sample)
 	$(call signoff_run,signoff/sample.toml)
 	$(call step,check 6/6: pending list)

@@ -23,7 +23,10 @@ who ran probes of their own, added findings 19 to 25. A review of the changes
 that complete the second step (the enable arcs' history, the per-cell kit
 median, the two-corner CI sample and mapping with listed misses), by one
 reviewer who had no part in them and who ran probes of their own, added
-findings 26 to 35. The table gives each finding's
+findings 26 to 35. A review of the third step (the single-line TWA, its
+poles, the LTRA reference and the line benches), by one reviewer who had no
+part in it and who ran probes of their own against LTRA after the held-out
+set was scored, added findings 36 to 45. The table gives each finding's
 severity, the fix now in the design (or the reason for none) and the test or
 run that covers it. Findings whose part is built by a later step of the order
 of work stand on signoff/pending as ``udwaveline:todo`` rows until that step
@@ -424,6 +427,92 @@ The findings and their cover are listed in the table below.
      - Added.
      - tests/test_liberty.py.
 
+   * - 36
+     - A source near 3 Z0 with a light load puts the line's first plateau near
+       50% of the swing: 1.7 cm, paper R, 187 ohm, 10 fF gives 164.69 ps
+       against 305.78 ps from LTRA (46% fast), and 1.7 cm, 30 ohm/cm, 180 ohm
+       gives 17% slow. 44 of 440 probe lines missed, 25 of the 40 at 180 ohm.
+       The model's range, stated before the held-out scoring, says that the
+       study set shows no such region.
+     - high
+     - None to the model in this step. The range is not moved after the
+       held-out scoring. The failing cases are kept as listed misses, and the
+       datasheet states the region.
+     - tests/cases/lines_probe_single.toml (probe_plateau_1 to 4), run by make
+       check, and their rows in signoff/pending.
+   * - 37
+     - A source below Z0 with a load of 0.2 l C or more is 5 to 10% slow
+       (1.7 cm, paper R, 10 ohm, 1.947 pF: 179.10 against 164.01 ps). 85 of 180
+       probe lines missed, and seven of the study set's eight misses lie here.
+       A random draw of 200 lines over the held-out set's ranges put 96% within
+       the bound, so the 0.9 gate passes while this region and that of
+       finding 36 miss.
+     - high
+     - None to the model in this step, as for finding 36. No 100% bar is set
+       on cases written here.
+     - probe_heavy_1 in the probe file and its row in signoff/pending.
+   * - 38
+     - A ramp much longer than the time of flight: 0.5 cm, paper R, 25 ohm,
+       10 fF under a 3 ns ramp gives 6.64 ps against 14.64 ps (the Elmore
+       delay), and a 300 ps ramp behind 15 ohm gives -0.78 against 12.62 ps,
+       because the step response's area is not the first moment of H.
+     - high
+     - None in this step. The ECSM-driven lines of step 5 have slews far
+       above their flight times, so that step must give the step response
+       the first moment of H before its rows are added.
+     - probe_slow_1 and 2 in the probe file and their rows in signoff/pending.
+   * - 39
+     - The N = 160 reference is itself not converged for a slow ramp on a
+       short line: 0.1 cm, 100 ohm, 10 fF, 3 ns ramp gives 16.58 ps at N = 160
+       and 12.21 ps at N = 320, against 12.45 ps from LTRA.
+     - medium
+     - The reference N doubles from 160 while tr / N is longer than half the
+       time of flight, up to 2560, past which the line is refused with its
+       name. The case now gives 12.25 ps at N = 1280.
+     - tests/test_twa.py (reference N) and probe_slow_3.
+   * - 40
+     - A matched lossless line took its one pole without the time of flight:
+       1.7 cm, R = 0, Rs = Z0, 1 pF gave 150.82 ps against 166.02 ps.
+     - medium
+     - The pole's response is delayed by the time of flight. The case gives
+       169.47 ps.
+     - tests/test_twa.py (matched line at 1 pF against LTRA) and
+       probe_matched.
+   * - 41
+     - The selection rule switches between two real roots with a fitted pole
+       and a real root with a pair between 62.150 and 62.155 ohm (1.7 cm,
+       paper R, 1 pF), which moves the delay from 160.31 to 170.64 ps, 1.24 of
+       the bound, while LTRA stays at 166.43 ps.
+     - medium
+     - None. Both sides lie within the bound.
+     - probe_switch_1 and 2 in the probe file.
+   * - 42
+     - LTRA has no count limit and steps at most one time of flight: 0.01 cm
+       behind 14 kohm into 10 pF (a 561 ns window) gave no result in 300 s.
+     - medium
+     - A reference whose window over the smaller of TMAX and the flight time
+       exceeds 40,000 points is refused with the case's name before it runs.
+     - tests/test_ltra.py (short line under a long window).
+   * - 43
+     - A line with G above 0 got a delay, although V3 settles at 0.41 and the
+       lattice ignores G.
+     - low
+     - The model refuses G other than 0 with the case's name.
+     - tests/test_twa.py (shunt conductance).
+   * - 44
+     - A case outside the range would have been written as a miss with a NaN
+       error, which the pending rules refuse, and counted among the misses.
+     - low
+     - Cases outside the range are counted apart and written without an
+       error.
+     - tests/test_twa.py (case outside the range).
+   * - 45
+     - The datasheet split the study set's cases within the bound as 33, 33
+       and 35 by resistance, which adds up to 101 of a stated 100.
+     - low
+     - Corrected to 33, 32 and 35.
+     - None.
+
 
 3. Checked and not faults
 =========================
@@ -439,4 +528,8 @@ completion the enable history held: the pull leaves Z within 0.1% of its rail
 at release at 27 and 150 C for both levels of A, the drift after release is
 the same at both temperatures (charge sharing, not leakage), the cache keys
 hold the history, and the history follows the first of the ways to the
-starting state that signoff's arcs check tries.
+starting state that signoff's arcs check tries. In the review of the third
+step the LTRA limit (21.00 ns on 5 cm at 300 ohm/cm), the RC and RLC
+references across the limit margin (within 1.4 ps), the TMAX choice, the pole
+search on 3,000 random lines, the first-crossing grid and the datasheet's
+figures held.

@@ -93,7 +93,7 @@ dropped the second real root, gave V3(0) = -9.2 (run A) and a TWA delay of
 157.5 ps against 83.1 ps from LTRA (a probe of the first poles.py). With the
 fitted pole the delay is 85.26 ps (run D). A matched
 lossless line (Rs = Z0) has D = exp(s l sqrt(LC)) (1 + s Z0 Cl), whose one root
-is the load's, so its V3 is that single pole.
+is the load's, so its V3 is that single pole delayed by the time of flight.
 
 The three-pole step response is V3(t) = 1 + sum (r / p) exp(p t). Over the
 108 study cases the rules were used as follows: a real root and a pair 50, a
@@ -252,9 +252,12 @@ A ramp is N steps of height 1/N at (k - 1/2) tr / N, k = 1 to N. A sampled
 rising waveform is N steps of height (V1 - V0) / N at the times where it
 crosses the midpoints of N equal voltage slices. N is converged on a case when
 its delay lies within a fifth of the bound (5% or 2 ps, whichever is larger)
-of the N = 160 delay. The default call computes N = 160 and then N = 5, 10,
-20, 40 and 80 until one is converged, and returns the delay at the first
-converged N, never below 5.
+of the reference delay. The reference is N = 160, doubled while tr / N is
+longer than half the time of flight (a 3 ns ramp on 0.1 cm of line needs N =
+1280), and a line that would need more than 2560 steps is refused with its
+name. The default call computes the reference and then N = 5, 10, 20, 40 and
+80 until one is converged, and returns the delay at the first converged N,
+never below 5. The study and held-out cases all have N = 160 as reference.
 
 6. LTRA reference
 =================
@@ -268,6 +271,10 @@ The window is tr + 4 (Elmore delay + time of flight). Over the 144 study and
 held-out cases (LTRA runs only) the far end crossed 50% within a quarter of
 it. TMAX is the larger of 1 ps and a 2000th of the window, and halving it on
 those cases moved no delay by more than 7.9% of the bound (study_single_025).
+LTRA's step never exceeds the line's time of flight and its cost grows with
+the square of its time points, so a case whose window over the smaller of
+TMAX and the flight time exceeds 40,000 points is refused with its name
+before it runs.
 
 LTRA stops with "Timestep too small" at 2 ln(DBL_MAX) L / R, about 1420 L / R.
 Where the window reaches 0.9 of that limit, the line is run in RC mode (L = 0),
@@ -402,7 +409,43 @@ figures: heldout_single_06 (238.36 ps at N = 5 against 243.45 ps at N = 160),
 heldout_single_10 (64.42 against 65.24 ps), heldout_single_25 (21.45 against
 19.28 ps) and heldout_single_33 (57.40 against 53.70 ps).
 
-13. Speed
+13. Review and probe cases
+==========================
+
+The step was reviewed after the held-out set was scored, by one reviewer who
+had no part in it and who ran probes of their own against LTRA (udwaveline
+design review, findings 36 to 44). The probes found two regions that the
+model misses, which section 9 states that the study set does not show.
+
+- A source near 3 Z0 (or 5.8 Z0) with a light load puts the first plateau
+  near 50% of the swing, so a level error of under 1% of the swing moves the
+  crossing by a whole round trip. 44 of 440 probe lines missed, 25 of the 40
+  at 180 ohm.
+- A source below Z0 with a load of 0.2 l C or more is 5 to 10% slow, because
+  the three-pole response carries the line there. The study set's seven 25
+  ohm misses (section 7) belong to this region.
+
+A ramp much longer than the time of flight also misses, because the
+step response's area is not the first moment of H, so the delay does not
+tend to the Elmore delay. In the review's probes 37 of 48 short lines (0.3 to
+1 cm, 15 and 40 ohm) under 150 and 300 ps ramps missed, and 150 ps is one of
+the held-out set's own ramps. The ECSM-driven lines of the next step have
+slews far above their flight times.
+
+The range of section 9 was committed before the held-out scoring and is not
+moved. The probes' failing cases are kept in tests/cases/lines_probe_single.toml,
+which make check runs against LTRA, and the seven that miss on delay (up to
+46%) and the three where N = 5 is not converged stand in signoff/pending.
+The review's fixes to the matched lossless line (its pole was not delayed,
+9.2% fast at 1 pF, now 2.1% slow), to the reference N for slow ramps (N = 160
+gave 16.58 ps against 12.45 ps from LTRA on 0.1 cm under a 3 ns ramp, N = 1280
+gives 12.25 ps) and to LTRA runs that could stall are in the code. The
+selection rule's switch between two real roots with a fitted pole and a real
+root with a pair moves the delay by 1.24 of the bound between 62.150 and
+62.155 ohm (1.7 cm, paper R, 1 pF), while each side stays within the bound;
+both cases are in the probe file.
+
+14. Speed
 =========
 
 Run D timed paper_single in one process, five repeats each: one TWA

@@ -11,7 +11,7 @@ Two commands are used on a fresh machine, from the repository root. Both build t
 | Command | Purpose |
 |---|---|
 | `make library` | Main job. Extracts all eight cells, characterises them at the four corners with the whole grid refinement, and writes each arc's final grid to lib/grids/. Measures each cell's median against the kit's tables at tt_027C_1v80 with signoff's reference check on a Liberty of every cell (signoff/kit_median.toml) and writes lib/kit_median.csv. Then writes each corner's Liberty without the cells whose median misses, writes the holding-resistance table lib/holding_resistance.csv, maps a small design onto every corner's Liberty with Yosys, runs `signoff run signoff/library.toml`, and checks the pending list. |
-| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/ and the committed medians of lib/kit_median.csv, maps a small design onto the sample's Liberty files, runs every sixth case of the single-line study set against LTRA, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
+| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/ and the committed medians of lib/kit_median.csv, maps a small design onto the sample's Liberty files, runs every sixth case of the single-line study set and the probe cases of tests/cases/lines_probe_single.toml against LTRA, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
 
 The targets below are used on their own while working.
 

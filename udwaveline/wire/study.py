@@ -9,8 +9,8 @@ from pathlib import Path
 from udwaveline.spice import runner
 from udwaveline.wire import lines, ltra, poles, twa
 
-VARIANTS     = (("mix", "relax"), ("blend", "relax"), ("v3", "relax"), ("lattice", "relax"), ("follow", "relax"),
-                ("blend", "flat"), ("v3", "flat"))
+VARIANTS     = (("mix", "relax"), ("mix", "relax_v3"), ("blend", "relax_v3"), ("v3", "relax_v3"),
+                ("lattice", "relax_v3"), ("follow", "relax_v3"), ("blend", "flat"), ("v3", "flat"))
 VARIANT_N    = 40
 
 

@@ -20,7 +20,7 @@ CONVERGED    = 0.2
 LOAD_SCALE = 0.1
 
 EDGES    = ("mix", "blend", "v3", "lattice", "follow")
-PLATEAUS = ("relax", "flat")
+PLATEAUS = ("relax", "relax_v3", "flat")
 
 
 class TwaError(RuntimeError):
@@ -83,7 +83,10 @@ class StepResponse:
     each window of width 2 delta around (2n - 1) tf0 from the level reached
     so far to the window's end level, and between windows an RC-like
     relaxation with time constant l R (l C + Cl) that passes through V3 at
-    the plateau midpoint 2n tf0. The window's end level is the lattice's
+    the plateau midpoint 2n tf0 (plateau "relax_v3"). Where the poles need a
+    fitted real one, the default plateau ("relax") passes instead through
+    A^(2n - 1) of the lattice's level plus the rest of V3. The window's end
+    level is the lattice's
     wavefront (edge "lattice"), V3 at the window's end ("v3"), or a blend of
     the two by the load weight ("blend").
 
@@ -111,6 +114,15 @@ class StepResponse:
         middles     = 2 * numbers * wave.flight_eff
         anchors     = three_pole(self.dominant, middles)
         at_ends     = three_pole(self.dominant, self.ends)
+
+        # Behind a source below Z0 the pair's ringing overshoots the lattice's
+        # plateaus (1.550 against 1.424 on the first of a 0.5 cm line behind
+        # 25 ohm), so there the surviving share of each wavefront takes the
+        # lattice's level, which also gives the staircase its first moment.
+        if plateau == "relax" and self.dominant.rule == poles.RULE_FITTED:
+            staircase = np.cumsum([wave.jump(n) for n in numbers])
+            surviving = wave.attenuation ** (2 * numbers - 1)
+            anchors   = surviving * staircase + (1.0 - surviving) * anchors
 
         self.levels = np.zeros(count)
         self.tops   = np.zeros(count)
@@ -184,7 +196,7 @@ class StepResponse:
         else:
             value[inside] = top[inside]
         outside = ~inside
-        if wave.tau > 0.0 and self.plateau == "relax":
+        if wave.tau > 0.0 and self.plateau != "flat":
             value[outside] = final[outside] - (final[outside] - top[outside]) \
                 * np.exp(-(time[outside] - end[outside]) / wave.tau)
         else:

@@ -457,10 +457,16 @@ The findings and their cover are listed in the table below.
        delay), and a 300 ps ramp behind 15 ohm gives -0.78 against 12.62 ps,
        because the step response's area is not the first moment of H.
      - high
-     - None in this step. The ECSM-driven lines of step 5 have slews far
-       above their flight times, so that step must give the step response
-       the first moment of H before its rows are added.
-     - probe_slow_1 and 2 in the probe file and their rows in signoff/pending.
+     - In part. Behind a source below Z0 the plateaus now take the lattice's
+       level for the share that the wavefront still carries, which gives the
+       staircase its first moment (probe_slow_1: 12.77 ps, within the 2 ps
+       floor). probe_slow_2 still misses (10.51 against 12.62 ps). The
+       ECSM-driven lines of step 5 have slews far above their flight times,
+       so that step must hold the first moment on its own cases. The held-out
+       set's second scoring with this anchor put heldout_single_25 outside
+       the bound (+11.11%).
+     - probe_slow_1 and 2 in the probe file, their rows and that of
+       heldout_single_25 in signoff/pending.
    * - 39
      - The N = 160 reference is itself not converged for a slow ramp on a
        short line: 0.1 cm, 100 ohm, 10 fF, 3 ns ramp gives 16.58 ps at N = 160

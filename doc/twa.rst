@@ -134,7 +134,7 @@ Part                    Time                   Level
 ======================  =====================  ==============================================
 travelling, window n    (2n - 1) tf0 - delta   the level reached so far (0 for n = 1)
 travelling, window n    (2n - 1) tf0 + delta   that level plus J(n)
-travelling, plateau n   2n tf0                 V3(2n tf0)
+travelling, plateau n   2n tf0                 V3(2n tf0), or P(n) behind a source below Z0
 following, window n     (2n - 1) tf0 - delta   V3 there (0 for n = 1)
 following, window n     (2n - 1) tf0 + delta   V3 there
 following, plateau n    between windows        V3(t)
@@ -145,8 +145,15 @@ Between windows the travelling part is the RC-like relaxation
 
     v(t) = F - (F - v_end) exp(-(t - t_end) / tau),   tau = (l R)(l C + Cl),
 
-from the window's end, with F chosen so that v passes through V3 at the
-plateau midpoint 2n tf0. The following part is V3 itself. The step response
+from the window's end, with F chosen so that v passes through the plateau
+anchor at 2n tf0. The anchor is V3(2n tf0), except where the poles need a
+fitted real pole (a pair and no nearer real root, as behind a source below Z0
+on a low-loss line), where it is
+
+    P(n) = A^(2n - 1) L(n) + (1 - A^(2n - 1)) V3(2n tf0),
+
+with L(n) the lattice's level J(1) + ... + J(n). The following part is V3
+itself. The step response
 is
 
     v(t) = w travelling(t) + (1 - w) following(t),   w = exp(-Cl / (0.1 l C)),
@@ -171,6 +178,17 @@ end is the middle of the step. On a lossy line the far end jumps to about
 (1 - Gs) A and then climbs, and the relaxation with tau = (l R)(l C + Cl)
 carries that climb to V3 at the midpoint.
 
+Behind a source below Z0 the far end rings, and the fitted pole's V3
+overshoots the lattice's plateaus: on probe_slow_1 (0.5 cm, paper R, 25 ohm,
+10 fF) V3(2 tf0) is 1.550 against a lattice level of 1.424. The lattice's
+staircase has the first moment of H (its area is tf Rs / Z0 on a lossless
+line), so a slow ramp, whose delay tends to that moment, needs the lattice's
+levels. The share A^(2n - 1) of each plateau that the wavefront still
+carries takes the lattice's level, and the loss's share takes V3. This anchor
+was chosen on the review's probe cases (section 13), where it moved
+probe_slow_1 from 6.64 to 12.77 ps against 14.64 ps from LTRA, with the study
+set neutral (run F against run D).
+
 A heavy load does not charge linearly over 2 delta. On study_single_009 (0.5
 cm, paper R, 100 ohm, 1 pF, Cl = 1.75 l C) V3 is 0.231, 0.330, 0.435 and
 0.499 at 1.0, 1.2, 1.47 and 1.73 tf0 against 0.226, 0.319, 0.419 and 0.487
@@ -184,35 +202,38 @@ such lines to V3. Its scale,
 
 The forms that were tried and lost are kept in twa.py as variants of the edge
 and the plateau, so that ``udwaveline line-study`` reproduces the table below
-(run D of section 10, every study case at N = 40; share is the error as a
-share of 5% or 2 ps, whichever is larger).
+(run F of section 10, every study case at N = 40; share is the error as a
+share of 5% or 2 ps, whichever is larger). Relaxation means the relaxation
+through V3(2n tf0) alone, without the anchor P(n).
 
-==============  ===========================================  ======  ============  =====
-Variant         Window end, plateau                          Within  Median share  Worst
-==============  ===========================================  ======  ============  =====
-mix/relax       the form of 4.2                              101     0.145         1.20
-blend/relax     w J(n) + (1 - w) V3(end), relaxation          98     0.196         1.78
-v3/relax        V3(end), relaxation                           90     0.217         4.04
-lattice/relax   J(n), relaxation                              80     0.508         7.95
-follow          V3 with chords over the windows               76     0.313         9.47
-blend/flat      w J(n) + (1 - w) V3(end), flat at V3(2n tf0)  53     1.048         8.80
-v3/flat         V3(end), flat at V3(2n tf0)                   54     0.991         8.80
-==============  ===========================================  ======  ============  =====
+==================  ===========================================  ======  ============  =====
+Variant             Window end, plateau                          Within  Median share  Worst
+==================  ===========================================  ======  ============  =====
+mix/relax           the form of 4.2                              100     0.130         1.20
+mix/relax_v3        the form of 4.2 without P(n) (run D's form)  101     0.145         1.20
+blend/relax_v3      w J(n) + (1 - w) V3(end), relaxation          98     0.196         1.78
+v3/relax_v3         V3(end), relaxation                           90     0.217         4.04
+lattice/relax_v3    J(n), relaxation                              80     0.508         7.95
+follow              V3 with chords over the windows               76     0.313         9.47
+blend/flat          w J(n) + (1 - w) V3(end), flat at V3(2n tf0)  53     1.048         8.80
+v3/flat             V3(end), flat at V3(2n tf0)                   54     0.991         8.80
+==================  ===========================================  ======  ============  =====
 
 The variants split by line resistance as the table below shows (within, of
 36 cases each).
 
-==============  =========  ==========  ===========
-Variant         paper R    30 ohm/cm   300 ohm/cm
-==============  =========  ==========  ===========
-mix/relax       33         33          35
-blend/relax     30         33          35
-v3/relax        30         24          36
-lattice/relax   23         25          32
-follow          17         23          36
-blend/flat      30         14           9
-v3/flat         30         15           9
-==============  =========  ==========  ===========
+==================  =========  ==========  ===========
+Variant             paper R    30 ohm/cm   300 ohm/cm
+==================  =========  ==========  ===========
+mix/relax           33         32          35
+mix/relax_v3        33         33          35
+blend/relax_v3      30         33          35
+v3/relax_v3         30         24          36
+lattice/relax_v3    23         25          32
+follow              17         23          36
+blend/flat          30         14           9
+v3/flat             30         15           9
+==================  =========  ==========  ===========
 
 Before these, a probe script outside the project (its own root search with
 the plan's selection rule, LTRA references with TMAX of window / 3000, N =
@@ -294,26 +315,28 @@ at 0.5, 1.7 and 5 cm, with R11 and with 30 and 300 ohm/cm, sources of 25, 50,
 cases. Every case is run against LTRA by ``make lines``.
 
 At the smallest converged N, 100 of the 108 cases lie within 5% or 2 ps of
-LTRA (run D). The median error is 0.76% (a share of 0.150) and the worst is
-study_single_048 at +5.99% (share 1.20). The eight misses are listed below.
+LTRA (run F). The median error is 0.78% (a share of 0.152) and the worst is
+study_single_048 at +5.98% (share 1.20). The eight misses are listed below.
 
-==================  ======  =========  ======  =====  =========  =========  =======  =====
-Case                l (cm)  R (ohm/cm)  Rs     Cl     LTRA (ps)  TWA (ps)   Error    Share
-==================  ======  =========  ======  =====  =========  =========  =======  =====
-study_single_002    0.5     paper      25      100f   34.29      36.34      +5.98%   1.03
-study_single_003    0.5     paper      25      1p     64.26      67.76      +5.45%   1.09
-study_single_013    0.5     30         25      100f   36.58      38.59      +5.49%   1.01
-study_single_014    0.5     30         25      1p     69.95      73.49      +5.07%   1.01
-study_single_048    1.7     paper      25      1p     149.98     158.96     +5.99%   1.20
-study_single_054    1.7     30         200     10f    340.97     359.35     +5.39%   1.08
-study_single_059    1.7     30         25      1p     171.33     180.29     +5.23%   1.05
-study_single_101    5.0     300        25      10f    3372.25    3180.35    -5.69%   1.14
-==================  ======  =========  ======  =====  =========  =========  =======  =====
+==================  ======  ==========  ======  =====  =========  =========  =======  =====
+Case                l (cm)  R (ohm/cm)  Rs      Cl     LTRA (ps)  TWA (ps)   Error    Share
+==================  ======  ==========  ======  =====  =========  =========  =======  =====
+study_single_002    0.5     paper       25      100f   34.29      36.61      +6.77%   1.16
+study_single_003    0.5     paper       25      1p     64.26      67.76      +5.45%   1.09
+study_single_013    0.5     30          25      100f   36.58      38.71      +5.80%   1.06
+study_single_014    0.5     30          25      1p     69.95      73.49      +5.07%   1.01
+study_single_048    1.7     paper       25      1p     149.98     158.96     +5.98%   1.20
+study_single_054    1.7     30          200     10f    340.97     359.35     +5.39%   1.08
+study_single_059    1.7     30          25      1p     171.33     180.29     +5.23%   1.05
+study_single_101    5.0     300         25      10f    3372.25    3180.35    -5.69%   1.14
+==================  ======  ==========  ======  =====  =========  =========  =======  =====
 
-Seven of the eight have a 25 ohm source, below Z0. Split by axis, the cases within the bound are 33, 32 and
-35 of 36 for paper R, 30 and 300 ohm/cm, 32, 33 and 35 of 36 for 0.5, 1.7 and
-5 cm, 20, 27, 27 and 26 of 27 for 25, 50, 100 and 200 ohm, and 34, 34 and 32
-of 36 for 10 fF, 100 fF and 1 pF.
+Seven of the eight have a 25 ohm source, below Z0. Split by axis, the cases
+within the bound are 33, 32 and 35 of 36 for paper R, 30 and 300 ohm/cm, 32,
+33 and 35 of 36 for 0.5, 1.7 and 5 cm, 20, 27, 27 and 26 of 27 for 25, 50,
+100 and 200 ohm, and 34, 34 and 32 of 36 for 10 fF, 100 fF and 1 pF. Run D,
+without the anchor P(n), gave the same eight misses with 002 at +5.98% and
+013 at +5.49%.
 
 The CI sample is every sixth case from the first (study_single_001, 007, ...,
 103, 18 cases), fixed when the file was written. ``make check`` runs it, and
@@ -323,29 +346,30 @@ other seven misses are listed here only.
 8. N-step study
 ===============
 
-Every study case was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run D,
-table in build/lines/study_single.csv). The smallest converged N is 5 on 94
-cases, 10 on 11, 20 on 1 and 40 on 2. N = 5 is not converged on the 14 cases
+Every study case was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run F,
+table in build/lines/study_single.csv). The smallest converged N is 5 on 93
+cases, 10 on 10, 20 on 3 and 40 on 2. N = 5 is not converged on the 15 cases
 below, each a listed miss with its figures.
 
-==================  ==========  ===========  ===========
+==================  ==========  ============  ========
 Case                N = 5 (ps)  N = 160 (ps)  Chosen N
-==================  ==========  ===========  ===========
-study_single_001    26.12       27.98        40
-study_single_002    37.01       36.33        10
-study_single_004    35.79       33.37        20
-study_single_005    40.26       40.90        10
-study_single_007    45.81       43.65        10
-study_single_021    88.74       91.39        10
-study_single_024    26.80       30.29        40
-study_single_026    56.24       58.03        10
-study_single_035    52.59       51.75        10
-study_single_037    121.33      118.70       10
-study_single_040    131.37      129.42       10
-study_single_046    111.64      113.23       10
-study_single_058    127.29      128.88       10
-study_single_060    131.35      129.21       10
-==================  ==========  ===========  ===========
+==================  ==========  ============  ========
+study_single_001    26.17       29.22         20
+study_single_002    37.18       36.57         10
+study_single_004    35.84       34.15         40
+study_single_005    40.33       41.02         10
+study_single_007    45.80       43.65         10
+study_single_015    36.01       36.75         20
+study_single_021    88.74       91.39         10
+study_single_024    34.86       31.26         40
+study_single_026    56.24       58.03         10
+study_single_035    52.59       51.75         20
+study_single_037    121.38      119.56        10
+study_single_040    131.38      129.42        10
+study_single_046    111.69      114.49        10
+study_single_047    121.77      120.30        10
+study_single_057    121.60      122.97        10
+==================  ==========  ============  ========
 
 All of them are lines whose response steps within tr / 5 = 10 ps (short or
 low-loss lines with light loads), where five steps leave a step pattern on the
@@ -375,19 +399,25 @@ Run    Command and commit                              Used for
 A      probe script outside the project                 the first variants of 4.4 and the rule of 3
 B      ``udwaveline line-study --jobs 6``, 97720cf      the blend/relax form, 98 of 108 within
 C      probe script with the product's code             the load weight scale of 4.5
-D      ``udwaveline line-study --jobs 6``, 91c6708      sections 3, 4.4, 7 and 8, the range of 9
+D      ``udwaveline line-study --jobs 6``, 91c6708      the form without P(n), the range of 9
 E      ``udwaveline line-bench`` on the held-out file,  the first scoring of the held-out set (12)
        ca32704
+F      ``udwaveline line-study --jobs 6``, b2c8cb6      the anchor P(n) of 4.2, sections 4.4, 7 and 8
+G      ``udwaveline line-bench`` on the held-out file,  the second scoring of the held-out set (12)
+       b2c8cb6
 =====  ==============================================  ==============================================
 
-The range of section 9 was committed in ca32704 before run E.
+The range of section 9 was committed in ca32704 before run E. The anchor P(n)
+was committed in b2c8cb6 after the review's probes (section 13) and before
+run G.
 
 11. paper_single
 ================
 
 paper_single (1.7 cm, R11, L11 and C11 + C12, 50 ohm, 50 ps ramp, 0.1 pF)
-gives 124.62 ps from the TWA at its chosen N = 5 against 125.06 ps from LTRA,
-an error of -0.36% (share 0.07). Its sign-off row holds the share to 1.0.
+gives 124.97 ps from the TWA at its chosen N = 5 against 125.06 ps from LTRA,
+an error of -0.07% (share 0.01, b2c8cb6). The form without P(n) gave 124.62
+ps (-0.36%, ca32704). Its sign-off row holds the share to 1.0.
 
 12. Held-out set
 ================
@@ -398,16 +428,22 @@ resistances (2 to 110 ohm/cm), sources (15 ohm to 13.92 kohm) and loads (3 fF
 to 2 pF) all differ from the study set's, and its ramps are 30, 80 and 150
 ps. Nothing in the model was chosen on it.
 
-Its first scoring (run E) put all 36 cases inside the range and within 5% or
-2 ps of LTRA, a share of 1.0 against the sign-off row's 0.9. The worst case
-is heldout_single_32 (7 cm, 110 ohm/cm, 140 ohm, 30 fF, 80 ps ramp) at
-+4.87% (share 0.97), followed by heldout_single_14 (3.6 cm, 110 ohm/cm, 15
-ohm, 3 fF) at -4.63% (0.93) and heldout_single_36 (1.2 cm, 45 ohm/cm, 15 ohm,
-2 pF) at +3.44% (0.69). Three cases run LTRA in RC mode. N = 5 is
-not converged on four cases, which stand in signoff/pending with their
-figures: heldout_single_06 (238.36 ps at N = 5 against 243.45 ps at N = 160),
-heldout_single_10 (64.42 against 65.24 ps), heldout_single_25 (21.45 against
-19.28 ps) and heldout_single_33 (57.40 against 53.70 ps).
+Its first scoring (run E, form of run D) put all 36 cases inside the range
+and within 5% or 2 ps of LTRA, a share of 1.0 against the sign-off row's 0.9.
+The worst case was heldout_single_32 (7 cm, 110 ohm/cm, 140 ohm, 30 fF, 80 ps
+ramp) at +4.87% (share 0.97), followed by heldout_single_14 (3.6 cm, 110
+ohm/cm, 15 ohm, 3 fF) at -4.63% (0.93) and heldout_single_36 (1.2 cm, 45
+ohm/cm, 15 ohm, 2 pF) at +3.44% (0.69). Three cases run LTRA in RC mode.
+
+After the anchor P(n) was added for the review's probes, the second scoring
+(run G) put 35 of the 36 within the bound, a share of 0.972. heldout_single_25
+(0.3 cm, 110 ohm/cm, 40 ohm, 3 fF, 80 ps ramp) now misses at 22.52 ps against
+20.26 ps from LTRA, +11.11% (share 1.13), where run E gave -3.90%. It stands
+in signoff/pending. The anchor was not changed after run G. N = 5 is not
+converged on four cases, which stand in signoff/pending with their figures:
+heldout_single_06 (238.36 ps at N = 5 against 243.45 ps at N = 160),
+heldout_single_10 (64.42 against 65.24 ps), heldout_single_25 (21.50 against
+22.77 ps) and heldout_single_33 (57.60 against 55.14 ps).
 
 13. Review and probe cases
 ==========================
@@ -434,8 +470,11 @@ slews far above their flight times.
 
 The range of section 9 was committed before the held-out scoring and is not
 moved. The probes' failing cases are kept in tests/cases/lines_probe_single.toml,
-which make check runs against LTRA, and the seven that miss on delay (up to
-46%) and the three where N = 5 is not converged stand in signoff/pending.
+which make check runs against LTRA. With the anchor P(n), probe_slow_1 gives
+12.77 ps against 14.64 ps (-12.8%, within the 2 ps floor) and probe_slow_2
+10.51 against 12.62 ps (-16.8%, share 1.06). The six that miss on delay (up
+to 46%) and the three where N = 5 is not converged stand in
+signoff/pending.
 The review's fixes to the matched lossless line (its pole was not delayed,
 9.2% fast at 1 pF, now 2.1% slow), to the reference N for slow ramps (N = 160
 gave 16.58 ps against 12.45 ps from LTRA on 0.1 cm under a 3 ns ramp, N = 1280
@@ -448,10 +487,11 @@ both cases are in the probe file.
 14. Speed
 =========
 
-Run D timed paper_single in one process, five repeats each: one TWA
-evaluation at its chosen N = 5, pole search included, took 61.1 ms, the
-default call (which also computes N = 160 to choose N) 237.1 ms, and one
-ngspice LTRA run 63.2 ms. LTRA over TWA is 1.03 at N = 5 and 0.27 for the
-default call. The pole search's scan and argument-principle count take about
+Run F timed paper_single in one process, five repeats each, while a CI run
+held two other cores: one TWA evaluation at its chosen N = 5, pole search
+included, took 77.6 ms, the default call (which also computes N = 160 to
+choose N) 357.2 ms, and one ngspice LTRA run 79.8 ms. LTRA over TWA is 1.03
+at N = 5 and 0.22 for the default call. Run D, on an idle machine, gave 61.1,
+237.1 and 63.2 ms. The pole search's scan and argument-principle count take about
 half of the single evaluation, so the TWA is not faster than LTRA on this
 case as built.

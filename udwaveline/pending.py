@@ -48,6 +48,17 @@ class LeftOut:
         return f"udwaveline:arc:{self.cell}/{self.corner}/{self.arc}"
 
 
+def _error_figures(entry, where):
+    """error_pct and error_ps of an entry, each a finite number of at least 0."""
+    errors = []
+    for name in ("error_pct", "error_ps"):
+        value = entry[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{where}: {name} {value!r} is not a finite number of at least 0")
+        errors.append(float(value))
+    return errors
+
+
 def _left_out_item(entry, where):
     if not isinstance(entry, dict):
         raise ValueError(f"{where}: expected an object, found {type(entry).__name__}")
@@ -77,12 +88,7 @@ def _left_out_item(entry, where):
         if not isinstance(arc, str) or "->" not in arc or re.search(r"\s", arc):
             raise ValueError(f"{where}: arc {arc!r} is not an arc key such as A->X, without spaces")
 
-    errors = []
-    for name in ("error_pct", "error_ps"):
-        value = entry[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise ValueError(f"{where}: {name} {value!r} is not a finite number of at least 0")
-        errors.append(float(value))
+    errors = _error_figures(entry, where)
 
     reason = entry["reason"]
     if not isinstance(reason, str) or not reason.strip():
@@ -168,13 +174,8 @@ def read_line_misses(path):
             raise ValueError(f"{where}: expected fields check, case, error_pct, error_ps and reason")
         if entry["check"] not in LINE_CHECKS or entry["case"] not in cases:
             raise ValueError(f"{where}: check {entry['check']!r} or case {entry['case']!r} is unknown")
-        for name in ("error_pct", "error_ps"):
-            value = entry[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value < 0:
-                raise ValueError(f"{where}: {name} {value!r} is not a finite number of at least 0")
-        misses.append(LineMiss(entry["check"], entry["case"], float(entry["error_pct"]),
-                               float(entry["error_ps"]), str(entry["reason"])))
+        error_pct, error_ps = _error_figures(entry, where)
+        misses.append(LineMiss(entry["check"], entry["case"], error_pct, error_ps, str(entry["reason"])))
     return set(cases), misses
 
 

@@ -24,12 +24,12 @@ class Result:
     model:      float
     count:      int
     n5:         float = math.nan
-    n160:       float = math.nan
+    at_reference: float = math.nan
     n_ref:      int = 160
 
     @property
     def n5_converged(self):
-        return abs(twa.share(self.n5, self.n160)) <= twa.CONVERGED
+        return twa.converged(self.n5, self.at_reference)
 
     @property
     def share(self):
@@ -118,10 +118,10 @@ def write_misses(results, path, label):
                                       f"{result.reference * 1e12:.2f} ps"})
         if result.inside and not result.n5_converged:
             entries.append({"check": "n_step", "case": result.case,
-                            "error_pct": round(abs(100.0 * (result.n5 / result.n160 - 1.0)), 2),
-                            "error_ps": round(abs(result.n5 - result.n160) * 1e12, 2),
+                            "error_pct": round(abs(100.0 * (result.n5 / result.at_reference - 1.0)), 2),
+                            "error_ps": round(abs(result.n5 - result.at_reference) * 1e12, 2),
                             "reason": f"{label}: N = 5 gives {result.n5 * 1e12:.2f} ps against "
-                                      f"{result.n160 * 1e12:.2f} ps at N = {result.n_ref}"})
+                                      f"{result.at_reference * 1e12:.2f} ps at N = {result.n_ref}"})
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     # signoff runs a bench once per corner, so two runs may write the same file

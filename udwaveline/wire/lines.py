@@ -4,7 +4,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from udwaveline.kit import paths
@@ -166,8 +166,8 @@ def table_ii(path=None):
 # ----------------------------------------------------------------------------
 # Case files
 # ----------------------------------------------------------------------------
-SINGLE_FIELDS  = ("name", "length_cm", "r_ohm_per_cm", "source_ohm", "load_ff", "ramp_ps")
-COUPLED_FIELDS = SINGLE_FIELDS
+CASE_FIELDS = ("name", "length_cm", "r_ohm_per_cm", "source_ohm", "load_ff", "ramp_ps")
+KINDS       = ("single", "coupled")
 
 
 def _number(entry, field, where, positive=True, paper=None):
@@ -183,7 +183,9 @@ def _number(entry, field, where, positive=True, paper=None):
     return float(value)
 
 
-def _entries(path, kind):
+def _entries(path, kind=None):
+    """The [[case]] entries of a case file of the given kind, or of either
+    kind where kind is None."""
     path = Path(path)
     if not path.is_file():
         raise CaseError(f"case file not found: {path}")
@@ -191,21 +193,20 @@ def _entries(path, kind):
         data = tomllib.loads(path.read_text())
     except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CaseError(f"{path}: not TOML ({error})") from None
-    if data.get("kind") != kind:
-        raise CaseError(f"{path}: kind is {data.get('kind')!r}, expected {kind!r}")
+    if data.get("kind") not in ((kind,) if kind else KINDS):
+        raise CaseError(f"{path}: kind is {data.get('kind')!r}, expected {kind or ' or '.join(KINDS)!r}")
     if data.get("parameters") != PAPER_KEY:
         raise CaseError(f"{path}: parameters is {data.get('parameters')!r}, expected {PAPER_KEY!r}")
     entries = data.get("case")
     if not isinstance(entries, list) or not entries:
         raise CaseError(f"{path}: no [[case]] entries")
 
-    fields = SINGLE_FIELDS if kind == "single" else COUPLED_FIELDS
-    names  = set()
+    names = set()
     for number, entry in enumerate(entries, 1):
         where = f"{path} case {number}"
         if not isinstance(entry, dict):
             raise CaseError(f"{where}: not a table")
-        unknown = sorted(set(entry) - set(fields))
+        unknown = sorted(set(entry) - set(CASE_FIELDS))
         if unknown:
             raise CaseError(f"{where}: unknown field {', '.join(unknown)}")
         name = entry.get("name")
@@ -255,20 +256,10 @@ def load_coupled(path, table=None):
 def axis_values(path):
     """Length, per-cm resistance, source and load values that a case file
     uses, as written ('paper' stays a word)."""
-    entries = _entries(path, _kind_of(path))
+    entries = _entries(path)
     return {field: {entry[field] for entry in entries}
             for field in ("length_cm", "r_ohm_per_cm", "source_ohm", "load_ff")}
 
-
-def _kind_of(path):
-    try:
-        return tomllib.loads(Path(path).read_text()).get("kind")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CaseError(f"{path}: not readable ({error})") from None
-
-
-def with_ramp(line, ramp_ps):
-    return replace(line, ramp_ps=ramp_ps)
 
 
 def shared_values(study_path, heldout_path):

@@ -99,13 +99,12 @@ class StepResponse:
     def __init__(self, line, stop, dominant=None, edge="mix", plateau="relax"):
         if edge not in EDGES or plateau not in PLATEAUS:
             raise TwaError(f"{line.name}: unknown variant {edge}/{plateau}")
-        self.edge     = edge
-        self.weight   = {"mix": waves(line).lattice_weight, "follow": 0.0}.get(edge, 1.0)
+        self.wave     = wave = waves(line)
+        self.weight   = {"mix": wave.lattice_weight, "follow": 0.0}.get(edge, 1.0)
         edge          = "lattice" if edge in ("mix", "follow") else edge
         self.line     = line
         self.plateau  = plateau
         self.dominant = dominant or poles.dominant(line)
-        self.wave     = wave = waves(line)
         self.count    = count = int(max(stop, 0.0) / (2.0 * wave.flight_eff)) + 2
 
         numbers = np.arange(1, count + 1)
@@ -297,6 +296,11 @@ def share(value, reference):
     return (value - reference) / bound(reference)
 
 
+def converged(value, reference):
+    """Whether a delay lies within a fifth of the bound of the reference N's."""
+    return abs(share(value, reference)) <= CONVERGED
+
+
 def reference_count(line):
     """N of the reference result: 160, doubled while the ramp's steps are
     longer than half the time of flight, because a slow ramp on a short line
@@ -325,7 +329,7 @@ class Study:
         return self.delays[self.smallest]
 
     def converged(self, count):
-        return abs(share(self.delays[count], self.delays[self.reference])) <= CONVERGED
+        return converged(self.delays[count], self.delays[self.reference])
 
 
 def smallest_converged(delays, reference=N_REFERENCE):
@@ -333,7 +337,7 @@ def smallest_converged(delays, reference=N_REFERENCE):
     a fifth of the bound of the reference delay (N = 160 unless the ramp
     needs more)."""
     for count in sorted(delays):
-        if count >= N_SMALLEST and abs(share(delays[count], delays[reference])) <= CONVERGED:
+        if count >= N_SMALLEST and converged(delays[count], delays[reference]):
             return count
     return None
 
@@ -353,7 +357,7 @@ def default_study(line):
     for count in N_STUDY:
         if N_SMALLEST <= count < reference:
             delays[count] = delay(line, count, model=model)
-            if abs(share(delays[count], delays[reference])) <= CONVERGED:
+            if converged(delays[count], delays[reference]):
                 break
     return Study(line.name, delays, smallest_converged(delays, reference), reference)
 

@@ -21,6 +21,7 @@ SAMPLES = lib/sample
 LINE_MISSES = build/line_misses
 
 step   = @echo "[$$(date +%H:%M:%S)] $(1)"
+COMMA := ,
 
 .PHONY: venv sample library study lines check
 .NOTPARALLEL:
@@ -114,6 +115,8 @@ library: venv
 	  --misses $(LINE_MISSES)/study_single_sample.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_probe_single.toml --name probe_single \
 	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_draw.toml --name review_draw \
+	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
 	$(call signoff_run,signoff/library.toml)
 	$(call step,library: pending list)
 	$(UDWAVELINE) pending --line-misses $(LINE_MISSES)/*.json
@@ -158,12 +161,15 @@ check: venv
 	$(call step,check 3/6: Yosys mapping onto the sample's Liberty files)
 	$(UDWAVELINE) mapping --pending signoff/pending --liberty \
 	  $$(for corner in $$($(UDWAVELINE) list corners sample); do echo build/lib/$$corner/udwaveline_$$corner.lib; done)
-	$(call step,check 4/6: TWA against LTRA on every sixth case of the single-line study set and the probe cases)
+	$(call step,check 4/6: TWA against LTRA on every sixth case of the single-line study set$(COMMA) the probe and review cases$(COMMA) and its speed)
 	rm -rf $(LINE_MISSES)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_single.toml --every 6 --name study_single_sample \
 	  --misses $(LINE_MISSES)/study_single_sample.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_probe_single.toml --name probe_single \
 	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_draw.toml --name review_draw \
+	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
+	$(UDWAVELINE) line-speed --cases tests/cases/lines_study_single.toml --every 6 --name speed_single
 	$(call step,check 5/6: sign-off of the sample)
 	$(call signoff_run,signoff/sample.toml)
 	$(call step,check 6/6: pending list)

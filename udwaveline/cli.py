@@ -120,7 +120,8 @@ def main(argv=None):
             ("mapping", "udwaveline.checks.mapping", "Yosys and ABC mapping onto written Liberty files"),
             ("kit-median", "udwaveline.characterize.kit_median", "per-cell median against the kit's tables"),
             ("line-bench", "udwaveline.wire.bench", "TWA delay against LTRA over a line case file"),
-            ("line-study", "udwaveline.wire.study", "line study set, N-step study and anchor variants")):
+            ("line-study", "udwaveline.wire.study", "line study set, N-step study and anchor variants"),
+            ("line-speed", "udwaveline.wire.speed", "TWA evaluation cost against one LTRA run")):
         import importlib
         command = commands.add_parser(name, help=text)
         importlib.import_module(module_name).add_arguments(command)

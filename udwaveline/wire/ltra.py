@@ -87,14 +87,15 @@ def max_step(stop):
     return max(STEP_FLOOR, stop / STEP_POINTS)
 
 
-def _limit_mode(line, pwl):
-    return "rc" if stop_time(line, pwl) >= (1.0 - LIMIT_MARGIN) * line.ltra_limit else "rlc"
+def _limit_mode(line, pwl, stop=None):
+    stop = stop if stop is not None else stop_time(line, pwl)
+    return "rc" if stop >= (1.0 - LIMIT_MARGIN) * line.ltra_limit else "rlc"
 
 
-def mode(line, pwl=None):
+def mode(line, pwl=None, stop=None):
     """'rc' where the window reaches the LTRA limit less the margin, else
-    'rlc'. Set by the line alone, never by a result."""
-    return _limit_mode(line, pwl)
+    'rlc'. Set by the line and its window alone, never by a result."""
+    return _limit_mode(line, pwl, stop)
 
 
 # ----------------------------------------------------------------------------
@@ -127,8 +128,8 @@ def _number(value):
     return f"{value:.10g}"
 
 
-def deck(line, kind, pwl=None, step=None):
-    stop = stop_time(line, pwl)
+def deck(line, kind, pwl=None, step=None, stop=None):
+    stop = stop if stop is not None else stop_time(line, pwl)
     step = step or max_step(stop)
     inductance = line.l if kind == "rlc" else 0.0
     return runner.render(
@@ -170,21 +171,25 @@ def _where_stopped(folder, stop):
             f"far end at {100.0 * v_far[-1] / SWING:.0f}% of the swing")
 
 
-def reference(line, mode=None, pwl=None, step=None):
+def reference(line, mode=None, pwl=None, step=None, stop=None):
     """Run one line through LTRA and measure its 50% delay. mode forces
-    'rlc' or 'rc' over the limit rule, and step overrides TMAX."""
-    kind = mode if mode is not None else _limit_mode(line, pwl)
+    'rlc' or 'rc' over the limit rule, step overrides TMAX and stop the
+    window."""
+    if stop is not None and (isinstance(stop, bool) or not isinstance(stop, (int, float))
+                             or not (math.isfinite(stop) and stop > 0.0)):
+        raise ReferenceError(f"{line.name}: stop {stop!r} must be a number above 0")
+    kind = mode if mode is not None else _limit_mode(line, pwl, stop)
     _check_line(line, kind)
     if step is not None and not step > 0.0:
         raise ReferenceError(f"{line.name}: step {step!r} must be above 0")
-    stop = stop_time(line, pwl)
+    stop = stop if stop is not None else stop_time(line, pwl)
     step = step or max_step(stop)
     points = stop / min(step, line.flight)
     if points > POINT_LIMIT:
         raise ReferenceError(f"{line.name}: LTRA ({kind}) would take about {points:.0f} time points over "
                              f"{stop * 1e9:.3g} ns at a {min(step, line.flight) * 1e12:.3g} ps step, "
                              f"above the limit of {POINT_LIMIT}")
-    text = deck(line, kind, pwl, step)
+    text = deck(line, kind, pwl, step, stop)
 
     # one folder per case and mode under the worker's own folder
     folder = runner.worker_folder() / f"ltra_{line.name}_{kind}"

@@ -2,6 +2,7 @@
 # test_ltra.py  LTRA line references, mode rule and delay
 # ----------------------------------------------------------------------------
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -114,8 +115,12 @@ def test_step_takes_the_larger_of_floor_and_window_share():
 # Failed runs
 # ----------------------------------------------------------------------------
 def fake_run(rows):
+    # a fresh folder, as the real run_deck leaves, so that a waveform of an
+    # earlier real run in the same worker folder is never read
     def run_deck(text, name, folder):
-        folder.mkdir(parents=True, exist_ok=True)
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
         if rows is not None:
             np.savetxt(folder / ltra.WAVES, rows)
         return folder

@@ -234,3 +234,67 @@ def test_selection_rule(found, rule, expected):
 def test_selection_without_enough_roots_fails():
     with pytest.raises(poles.PoleError, match="^made_up: 1 roots found, at least two are needed"):
         poles.select([-1.0 + 0j], "made_up")
+
+
+# ----------------------------------------------------------------------------
+# Cost of the search
+# ----------------------------------------------------------------------------
+def study_case(name):
+    return next(line for line in lines.load_single(CASES / "lines_study_single.toml") if line.name == name)
+
+
+def test_start_that_leaves_the_radius_is_retired(paper):
+    totals = poles._totals(paper)
+    root   = poles.roots(paper, 2)[0] * NS
+    search = poles._Search(totals, [root * (1.0 + 1e-3), root * 40.0])
+    search.radius = 2.0 * abs(root)
+    settled, _, _ = search.step()
+    assert search.current.size == 1 and settled.size == 0
+    assert abs(search.current[0] - root) < 1e-3 * abs(root)
+
+
+def test_start_whose_step_stops_shrinking_is_retired(paper, monkeypatch):
+    # Newton on s^2 + 1 from the real axis never settles, and its steps never keep shrinking
+    monkeypatch.setattr(poles, "_evaluate", lambda totals, s, scale=True: (s * s + 1.0, np.abs(s * s) + 1.0, 2.0 * s))
+    search = poles._Search(poles._totals(paper), [0.3 + 0j])
+    search.radius = math.inf
+    steps  = 0
+    while search.active:
+        assert search.step()[0].size == 0
+        steps += 1
+        assert steps < poles.ITERATIONS
+    assert steps >= poles.STALL_ITERATIONS
+
+
+def test_search_stops_once_its_roots_are_confirmed(monkeypatch):
+    # study_single_038 kept 15 of its 48 starts moving to the 80-step cap
+    line   = study_case("study_single_038")
+    taken  = []
+    step   = poles._Search.step
+    monkeypatch.setattr(poles._Search, "step", lambda search: taken.append(1) or step(search))
+    found  = poles.roots(line)
+    assert len(taken) <= 10
+    full   = poles.roots(line, 8)
+    assert found == pytest.approx(full[:len(found)], rel=1e-12)
+
+
+def test_scan_is_sized_by_the_line_by_hand(paper):
+    # paper R: l R / (2 Z0) = 0.0071 rad, so the floor of 24 points a decade holds
+    assert poles._scan_points(paper, 1.0, 1000.0) == 24 * 3 + 1
+    # 5 cm of 300 ohm/cm: 1500 / (2 x 62.26) = 12.05 rad, ln(10) 12.05 / (pi / 8) = 70.6 a decade
+    lossy = replace(paper, length_cm=5.0, r_ohm_per_cm=300.0)
+    phase = 1500.0 / (2.0 * lossy.z0)
+    assert poles._scan_points(lossy, 1.0, 1000.0) == math.ceil(math.log(10.0) * phase / (math.pi / 8.0) * 3.0) + 1
+    assert poles._scan_points(replace(paper, length_cm=50.0, r_ohm_per_cm=3000.0), 1.0, 1e6) == poles.SCAN_POINTS
+
+
+@pytest.mark.parametrize("outer, points", [(20.1, 4096), (30.0, 128), (math.inf, 128)])
+def test_contour_is_sized_by_the_gap(paper, outer, points):
+    listed = [complex(-1.0, 1.0), complex(-1.0, -1.0), complex(-20.0, 0.0)] + \
+             ([complex(-outer, 0.0)] if math.isfinite(outer) else [])
+    count  = poles._gap_count(poles._totals(paper), listed, 3)
+    radius = 0.5 * (20.0 + outer) if math.isfinite(outer) else 1.4 * 20.0
+    assert count.radius == pytest.approx(radius)
+    assert count.points == points
+    if math.isfinite(outer):
+        assert count.points == max(poles.CONTOUR_POINTS, 2 ** math.ceil(math.log2(20.0 * radius / (outer - 20.0))))

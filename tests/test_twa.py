@@ -184,3 +184,202 @@ def test_reference_n_doubles_for_a_slow_ramp_on_a_short_line(paper):
     assert twa.reference_count(short) == 1280
     with pytest.raises(twa.TwaError, match="^tiny: the 3000 ps ramp needs more than 2560 steps"):
         twa.reference_count(replace(paper, name="tiny", length_cm=0.01, ramp_ps=3000.0))
+
+
+# ----------------------------------------------------------------------------
+# Closed-form ramp sums against the sum step by step
+# ----------------------------------------------------------------------------
+def probe(name):
+    return next(line for line in lines.load_single(CASES / "lines_probe_single.toml") if line.name == name)
+
+
+RAMP_LINES = [("paper", None),
+              ("paper_25_ohm", {"source_ohm": 25.0}),
+              ("paper_r300_1p", {"r_ohm_per_cm": 300.0, "load_pf": 1.0}),
+              ("paper_5cm_r300", {"length_cm": 5.0, "r_ohm_per_cm": 300.0, "source_ohm": 200.0, "load_pf": 1.0}),
+              ("paper_short_slow", {"length_cm": 0.3, "ramp_ps": 400.0}),
+              ("paper_no_load", {"load_pf": 0.0}),
+              ("paper_matched", {"r_ohm_per_cm": 0.0, "source_ohm": 62.256, "load_pf": 1.0})]
+VARIANTS   = [("mix", "relax"), ("v3", "flat"), ("follow", "relax_v3"), ("lattice", "relax_v3")]
+
+
+@pytest.mark.parametrize("name, change", RAMP_LINES)
+@pytest.mark.parametrize("edge, plateau", VARIANTS)
+def test_ramp_sums_match_the_step_by_step_sum(paper, name, change, edge, plateau):
+    line  = replace(paper, name=name, **(change or {}))
+    if name == "paper_matched":
+        line = replace(line, source_ohm=line.z0)
+    stop  = twa.window(line)
+    model = twa.StepResponse(line, stop, edge=edge, plateau=plateau)
+    assert name != "paper_5cm_r300" or model.dominant.rule == "three real"
+    assert name != "paper_matched" or model.dominant.rule == "matched lossless, one real"
+    generator = np.random.default_rng(20261220)
+    for count in (1, 5, 160, 333):
+        times, heights = twa.ramp_steps(line.ramp, count)
+
+        # random times, times inside some steps' windows, and times in the last interval
+        step   = generator.integers(0, count, 200)
+        window = generator.integers(0, min(model.count, 5), 200)
+        inside = times[step] + model.starts[window] + generator.uniform(0.0, 1.0, 200) * 2.0 * model.wave.window
+        last   = times[-1] + model.starts[0] + generator.uniform(0.0, 1.0, 50) * model.wave.window
+        t = np.concatenate((generator.uniform(0.0, stop, 300), inside[inside <= stop], last, [stop]))
+
+        # without a load the windows close and the response jumps, so a time on a jump is left out
+        if model.wave.window == 0.0:
+            edges = twa.breakpoints(model, times, stop)
+            t = t[np.min(np.abs(t[:, None] - edges[None, :]), axis=1) > 1e-18]
+
+        fast = model.ramp(t, line.ramp, count)
+        slow = twa.response(line, t, count, steps=(times, heights), model=model)
+        assert np.max(np.abs(fast - slow)) <= 1e-12
+
+        # a single time takes the loop in Python numbers
+        for time in t[::37]:
+            assert abs(model.ramp(np.array([time]), line.ramp, count)[0] - model.ramp(t, line.ramp, count)[t == time][0]) \
+                <= 1e-14
+
+
+def test_ramp_slope_matches_a_finite_difference(paper):
+    model = twa.StepResponse(paper, twa.window(paper))
+    times, _ = twa.ramp_steps(paper.ramp, 5)
+    points = twa.breakpoints(model, times, twa.window(paper))
+    middles = 0.5 * (points[:-1] + points[1:])[::3]
+    step = 1e-4 * np.min(np.diff(points)[::3])
+    value, slope = model.ramp(middles, paper.ramp, 5, slope=True)
+    difference = (model.ramp(middles + step, paper.ramp, 5) - model.ramp(middles - step, paper.ramp, 5)) / (2.0 * step)
+    assert slope == pytest.approx(difference, rel=1e-5, abs=1e-3 * np.max(np.abs(slope)))
+    assert value == pytest.approx(model.ramp(middles, paper.ramp, 5), abs=1e-15)
+
+
+def test_ramp_past_the_windows_built_fails_with_its_name(paper):
+    model = twa.StepResponse(paper, 100e-12)
+    with pytest.raises(twa.TwaError, match="^paper_single: time .* is past the 2 windows built"):
+        model.ramp(np.array([0.0, 2e-9]), paper.ramp, 5)
+
+
+# ----------------------------------------------------------------------------
+# Breakpoints
+# ----------------------------------------------------------------------------
+def test_breakpoints_by_hand(paper):
+    model = twa.StepResponse(paper, 1e-9)
+    flight, window = model.wave.flight_eff, model.wave.window
+    times = np.array([10e-12, 30e-12])
+    stop  = 10e-12 + 3.0 * flight
+    expected = sorted([10e-12, 30e-12] + [time + flight + sign * window for time in times for sign in (-1.0, 1.0)]
+                      + [10e-12 + 3.0 * flight - window])
+    assert twa.breakpoints(model, times, stop) == pytest.approx(expected, abs=1e-20)
+    assert np.all(np.diff(twa.breakpoints(model, times, 1e-9)) > 0.0)
+
+
+def test_breakpoints_past_the_windows_built_fail(paper):
+    model = twa.StepResponse(paper, 100e-12)
+    with pytest.raises(twa.TwaError, match="^paper_single: .* past the 2 windows built"):
+        twa.breakpoints(model, np.array([0.0]), 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Earliest crossing
+# ----------------------------------------------------------------------------
+PS = 1e-12
+
+
+def test_root_finder_closes_a_known_crossing_to_its_tolerance():
+    # (t / 100 ps)^3 reaches 0.5 at 100 ps / 2^(1/3)
+    exact = 100.0 * PS / 2.0 ** (1.0 / 3.0)
+    function = lambda t: (np.asarray(t) / (100.0 * PS)) ** 3
+    for tolerance in (0.01 * PS, 1e-6 * PS):
+        found = twa.earliest_crossing(function, np.array([0.0, 40.0, 90.0, 100.0]) * PS, tolerance=tolerance)
+        assert abs(found - exact) <= tolerance
+    assert abs(twa.earliest_crossing(function, np.array([0.0, 200.0]) * PS) - exact) <= 0.01 * PS
+
+
+def excursion(t):
+    """0.49 at 10 ps, a 0.05 ps excursion to 0.51 and back, then a rise
+    through 50% at 24 ps."""
+    return np.interp(t, np.array([0.0, 10.0, 10.025, 10.05, 20.0, 30.0]) * PS, [0.0, 0.49, 0.51, 0.49, 0.3, 0.8])
+
+
+def test_bracket_returns_the_excursion_not_the_main_crossing():
+    points = np.array([0.0, 10.0, 10.025, 10.05, 20.0, 30.0]) * PS
+    found  = twa.earliest_crossing(excursion, points)
+    assert abs(found - 10.0125 * PS) <= 0.01 * PS
+
+    # a uniform grid of 0.1 ps steps over the same span sees only the main crossing
+    grid  = np.linspace(0.0, 30.0, 301) * PS
+    above = np.flatnonzero(excursion(grid) >= 0.5)
+    assert grid[above[0]] == pytest.approx(24.0 * PS, abs=0.1 * PS)
+
+
+def test_level_reached_exactly_at_a_breakpoint_counts():
+    function = lambda t: np.interp(t, [0.0, 1.0, 2.0], [0.0, 0.5, 0.4])
+    assert twa.earliest_crossing(function, np.array([0.0, 1.0, 2.0])) == pytest.approx(1.0, abs=1e-14)
+    below = lambda t: np.interp(t, [0.0, 1.0, 2.0], [0.0, 0.5 - 1e-12, 0.4])
+    assert twa.earliest_crossing(below, np.array([0.0, 1.0, 2.0])) is None
+
+
+def bump(t):
+    """Smooth between 0 and 10 ps: a maximum of 0.52 at 5 ps, 0.4 at both
+    ends, then a rise to 0.8 at 20 ps."""
+    t = np.asarray(t) / PS
+    inside = 0.4 + 0.12 * np.sin(np.pi * t / 10.0)
+    value  = np.where(t <= 10.0, inside, 0.4 + 0.04 * (t - 10.0))
+    slope  = np.where(t <= 10.0, 0.12 * np.pi / 10.0 * np.cos(np.pi * t / 10.0), 0.04) / PS
+    return value, slope
+
+
+def test_maximum_inside_an_interval_brackets_the_crossing_with_a_slope():
+    points = np.array([0.0, 10.0, 20.0]) * PS
+    exact  = 10.0 / np.pi * np.arcsin(0.1 / 0.12) * PS
+    found  = twa.earliest_crossing(bump, points, slope=True)
+    assert abs(found - exact) <= 0.01 * PS
+
+    # without the slope only the breakpoints bracket, so the later crossing is found
+    later = twa.earliest_crossing(lambda t: bump(t)[0], points)
+    assert later == pytest.approx(12.5 * PS, abs=0.01 * PS)
+
+    # a maximum just below the level is no crossing
+    lower = lambda t: (bump(t)[0] - 0.021, bump(t)[1])
+    assert twa.earliest_crossing(lower, points, slope=True) == pytest.approx(13.025 * PS, abs=0.01 * PS)
+
+
+def test_spacing_cuts_long_intervals():
+    wave = lambda t: 0.45 + 0.1 * np.sin(2.0 * np.pi * np.asarray(t) / (10.0 * PS))
+    points = np.array([0.0, 100.0]) * PS
+    with pytest.raises(ValueError, match="already at or above"):
+        twa.earliest_crossing(lambda t: wave(t) + 0.1, points, spacing=1.0 * PS)
+    found = twa.earliest_crossing(lambda t: wave(t) - 0.02, np.array([1.0, 100.0]) * PS, spacing=1.0 * PS)
+    assert abs(found - 10.0 / (2.0 * np.pi) * np.arcsin(0.7) * PS) <= 0.01 * PS
+    assert twa.earliest_crossing(lambda t: wave(t) - 0.02, np.array([1.0, 100.0]) * PS) is None
+
+
+@pytest.mark.parametrize("points, function, words", [
+    ([], lambda t: t, "one or more breakpoints"),
+    ([0.0, 2.0, 1.0], lambda t: t, "sorted"),
+    ([0.0, float("nan")], lambda t: t, "finite and sorted"),
+    ([0.0, 1.0], lambda t: np.full(np.shape(t), np.nan), "not finite"),
+    ([0.0, 1.0], lambda t: np.zeros(3), "not one per time"),
+    ([0.0, 1.0], lambda t: np.full(np.shape(t), 0.7), "already at or above 0.5"),
+])
+def test_garbled_crossing_input_fails(points, function, words):
+    with pytest.raises(ValueError, match=words):
+        twa.earliest_crossing(function, np.array(points))
+
+
+def test_tolerance_and_spacing_must_be_positive():
+    with pytest.raises(ValueError, match="tolerance"):
+        twa.earliest_crossing(lambda t: t, np.array([0.0, 1.0]), tolerance=0.0)
+    with pytest.raises(ValueError, match="spacing"):
+        twa.earliest_crossing(lambda t: t, np.array([0.0, 1.0]), spacing=-1.0)
+
+
+def test_probe_slow_2_at_n_160_gives_the_earliest_crossing():
+    line  = probe("probe_slow_2")
+    model = twa.StepResponse(line, twa.window(line))
+    delay = twa.delay(line, 160, model=model)
+    assert delay == pytest.approx(10.506e-12, abs=0.01e-12)
+
+    # above 50% for about 0.08 ps, below again until 162.3 ps
+    crossing = delay + 0.5 * line.ramp
+    after = model.ramp(crossing + np.array([0.03, 0.05, 0.2, 1.0, 1.75]) * PS, line.ramp, 160)
+    assert np.all(after[:2] > 0.5) and np.all(after[2:] < 0.5)
+    assert model.ramp(np.array([162.41 * PS]), line.ramp, 160)[0] > 0.5

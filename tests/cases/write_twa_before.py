@@ -23,6 +23,12 @@ HEADER = f"""\
 
 
 def main():
+    # The table holds the grid crossing's figures, so a checkout whose twa
+    # has no grid crossing must not write it again.
+    if not hasattr(twa, "first_crossing"):
+        print(f"write_twa_before.py: udwaveline.wire.twa has no first_crossing, so this is not commit {COMMIT}; "
+              "the table is left as committed", file=sys.stderr)
+        return 1
     rows = []
     for name in FILES:
         for line in lines.load_single(FOLDER / name):

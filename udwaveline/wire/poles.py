@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -11,20 +12,27 @@ NS = 1e-9
 
 ROOT_COUNT        = 6
 ITERATIONS        = 80
+STALL_ITERATIONS  = 8
+SEARCH_RADIUS     = 2.0
 STEP_TOLERANCE    = 1e-12
 VALUE_TOLERANCE   = 1e-9
 MERGE_TOLERANCE   = 1e-7
 REAL_TOLERANCE    = 1e-7
 SERIES_LIMIT      = 1.0
-SERIES_TERMS      = 14
+SERIES_TERMS      = 10
+SERIES_SCALARS    = 8
 START_PAIRS       = 8
 START_REALS       = 16
 SCAN_POINTS       = 1000
+SCAN_PER_DECADE   = 24
+SCAN_PHASE_STEP   = math.pi / 8.0
 LOSS_CAP          = 4.0
-CONTOUR_POINTS    = 4096
+CONTOUR_POINTS    = 128
+CONTOUR_SPAN      = 20.0
 CONTOUR_LIMIT     = 2 ** 18
 WINDING_TOLERANCE = 0.05
 PAIR_TOLERANCE    = 1e-12
+POLISH_STEPS      = 3
 
 RULE_REAL_PAIR    = "real and pair"
 RULE_THREE_REAL   = "three real"
@@ -50,6 +58,24 @@ class _Totals:
     source:      float        # ohm
     load:        float        # S ns
 
+    @cached_property
+    def polynomials(self):
+        """Coefficients of 1, s and s^2, one column each, of the five
+        polynomial parts of D and D' (rows: u, 1 + a s, F, du/ds, dF/ds),
+        so that one broadcast evaluates all of them."""
+        resistance, inductance = self.resistance, self.inductance
+        conductance, capacitance = self.conductance, self.capacitance
+        a  = self.source * self.load
+        f1 = self.source * capacitance + self.load * resistance
+        u1 = resistance * capacitance + inductance * conductance
+        rows = [(resistance * conductance, u1, inductance * capacitance),
+                (1.0, a, 0.0),
+                (self.source * conductance, f1, self.load * inductance),
+                (u1, 2.0 * inductance * capacitance, 0.0),
+                (f1, 2.0 * self.load * inductance, 0.0)]
+        table = np.array(rows, dtype=complex)
+        return table[:, 0:1], table[:, 1:2], table[:, 2:3], np.complex128(a)
+
 
 def _totals(line):
     values = (line.length, line.r, line.l, line.c, line.g, line.source_ohm, line.load)
@@ -67,14 +93,25 @@ def _totals(line):
 # cosh(x), sinh(x) / x and its slope as functions of u = x^2
 # ----------------------------------------------------------------------------
 def _series(u, coefficients):
-    total = np.zeros_like(u)
-    for coefficient in reversed(coefficients):
-        total = total * u + coefficient
+    # A few points go through Python's own numbers, because each numpy call
+    # costs more than a whole point's series.
+    if u.size <= SERIES_SCALARS:
+        values = []
+        for point in u.tolist():
+            total = 0j
+            for coefficient in reversed(coefficients):
+                total = total * point + coefficient
+            values.append(total)
+        return np.array(values, dtype=complex)
+
+    total = np.full_like(u, coefficients[-1])
+    for coefficient in reversed(coefficients[:-1]):
+        total *= u
+        total += coefficient
     return total
 
 
-_COSH_SERIES  = [1.0 / math.factorial(2 * n) for n in range(SERIES_TERMS)]
-_SINHC_SERIES = [1.0 / math.factorial(2 * n + 1) for n in range(SERIES_TERMS)]
+# Inside |u| < 1 the tenth term is below 1e-18 of the first.
 _SLOPE_SERIES = [(n + 1) / math.factorial(2 * n + 3) for n in range(SERIES_TERMS)]
 
 
@@ -82,48 +119,51 @@ def _even_parts(u):
     """cosh(x), sinh(x) / x and d(sinh(x) / x) / du for u = x^2. All three are
     entire in u, so the branch of the root does not matter."""
     u = np.asarray(u, dtype=complex)
+    shape = u.shape
+    u = u.reshape(-1)
     root = np.sqrt(u)
     with np.errstate(all="ignore"):
         cosh  = np.cosh(root)
         sinhc = np.sinh(root) / root
         slope = (cosh - sinhc) / (2.0 * u)
-        small = np.abs(u) < SERIES_LIMIT
-        cosh  = np.where(small, _series(u, _COSH_SERIES), cosh)
-        sinhc = np.where(small, _series(u, _SINHC_SERIES), sinhc)
-        slope = np.where(small, _series(u, _SLOPE_SERIES), slope)
-    return cosh, sinhc, slope
+
+    # The slope's closed form cancels near u = 0, so the series takes over
+    # there. cosh and sinh(x) / x keep their digits down to x = 0 itself.
+    small = np.abs(u) < SERIES_LIMIT
+    if small.any():
+        slope[small] = _series(u[small], _SLOPE_SERIES)
+        sinhc[u == 0.0] = 1.0
+    return cosh.reshape(shape), sinhc.reshape(shape), slope.reshape(shape)
 
 
 # ----------------------------------------------------------------------------
 # Denominator D(s) and its derivative
 # ----------------------------------------------------------------------------
-def _evaluate(totals, s):
-    """D, the sum of the magnitudes of its two terms, and dD/ds, at s in
-    1/ns."""
+def _evaluate(totals, s, scale=True):
+    """D, the sum of the magnitudes of its two terms (None unless scale),
+    and dD/ds, at s in 1/ns. D = (1 + a s) cosh(x) + F(s) sinh(x) / x with
+    x^2 = u(s) = (R + sL)(G + sC) and F(s) = Rs (G + sC) + s Cl (R + sL)."""
     s = np.asarray(s, dtype=complex)
-    source, load = totals.source, totals.load
-    series = totals.resistance + s * totals.inductance
-    shunt  = totals.conductance + s * totals.capacitance
-    cosh, sinhc, slope = _even_parts(series * shunt)
+    constant, linear, square, a = totals.polynomials
 
     with np.errstate(all="ignore"):
-        near_factor = 1.0 + s * source * load
-        far_factor  = source * shunt + s * load * series
-        near, far   = near_factor * cosh, far_factor * sinhc
-        du          = totals.inductance * shunt + totals.capacitance * series
-        derivative  = (source * load * cosh
-                       + near_factor * 0.5 * sinhc * du
-                       + (source * totals.capacitance + load * series + s * load * totals.inductance) * sinhc
-                       + far_factor * slope * du)
-        return near + far, np.abs(near) + np.abs(far), derivative
+        flat = s.reshape(-1)
+        u, near, far, du, dfar = ((square * flat + linear) * flat + constant).reshape((5,) + s.shape)
+        cosh, sinhc, slope = _even_parts(u)
+
+        near_part  = near * cosh
+        far_part   = far * sinhc
+        derivative = a * cosh + (0.5 * near * du + dfar) * sinhc + far * slope * du
+        size = np.abs(near_part) + np.abs(far_part) if scale else None
+        return near_part + far_part, size, derivative
 
 
 def _value(totals, s):
-    return _evaluate(totals, s)[0]
+    return _evaluate(totals, s, scale=False)[0]
 
 
 def _slope(totals, s):
-    return _evaluate(totals, s)[2]
+    return _evaluate(totals, s, scale=False)[2]
 
 
 def denominator(line, s):
@@ -140,13 +180,32 @@ def derivative(line, s):
 # ----------------------------------------------------------------------------
 # Root search
 # ----------------------------------------------------------------------------
+def _scan_points(line, low, high):
+    """Points of the real-axis scan. Below R / L the real D oscillates
+    through at most l R / (2 Z0) radians of phase, so the scan is made fine
+    enough to see each half turn, with a floor per decade for the load's
+    and source's own roots."""
+    phase    = line.total_r / (2.0 * line.z0)
+    decades  = math.log10(high / low)
+    density  = max(SCAN_PER_DECADE, math.log(10.0) * phase / SCAN_PHASE_STEP)
+    return min(SCAN_POINTS, math.ceil(density * decades) + 1)
+
+
+def _spread(low, high, count):
+    # np.geomspace's own checks cost more than the points
+    return np.exp(np.linspace(math.log(low), math.log(high), count))
+
+
 def starts(line):
     """Newton starting points in 1/s. Complex points lie near the lossless
     line's poles, -a / tf + j m pi / (2 tf), at two loss levels a. Real points
     are spread over the negative real axis from the RC time scale to the
     flight time scale (and to R / L), with one more at each sign change of D
     found on a finer scan of that span."""
-    totals = _totals(line)
+    return list(_starts(line, _totals(line)) / NS)
+
+
+def _starts(line, totals):
     flight = line.flight / NS
     z0     = line.z0
 
@@ -154,68 +213,95 @@ def starts(line):
     mismatch   = abs(z0 - line.source_ohm)
     reflection = LOSS_CAP if mismatch == 0 else 0.5 * math.log((z0 + line.source_ohm) / mismatch)
     loss       = min(reflection + totals.resistance / (2.0 * z0), LOSS_CAP)
-
-    points = []
-    for m in range(1, 2 * START_PAIRS + 1):
-        for factor in (1.0, 0.5):
-            points.append(complex(-factor * loss / flight, m * math.pi / (2.0 * flight)))
+    turns      = np.repeat(np.arange(1, 2 * START_PAIRS + 1) * math.pi / (2.0 * flight), 2)
+    damping    = np.tile([-loss / flight, -0.5 * loss / flight], 2 * START_PAIRS)
 
     # real axis
     rc_rate     = 1.0 / (line.elmore / NS)
     flight_rate = 1.0 / flight
     low  = 0.3 * min(rc_rate, flight_rate)
     high = 10.0 * max(rc_rate, flight_rate, totals.resistance / totals.inductance)
-    points.extend(complex(-rate) for rate in np.geomspace(low, high, START_REALS))
+    reals = -_spread(low, high, START_REALS)
 
     # sign changes, a start by linear interpolation in each
-    scan  = -np.geomspace(low, high, SCAN_POINTS)
-    value = _evaluate(totals, scan)[0].real
-    sign = np.sign(value)
-    for index in np.flatnonzero(sign[:-1] * sign[1:] < 0.0):
-        left, right = scan[index], scan[index + 1]
+    scan  = -_spread(low, high, _scan_points(line, low, high))
+    value = _value(totals, scan).real
+    index = np.flatnonzero(np.sign(value[:-1]) * np.sign(value[1:]) < 0.0)
+    left, right = scan[index], scan[index + 1]
+    with np.errstate(all="ignore"):
         share = value[index] / (value[index] - value[index + 1])
-        points.append(complex(left + share * (right - left) if math.isfinite(share) else 0.5 * (left + right)))
+    crossings = np.where(np.isfinite(share), left + share * (right - left), 0.5 * (left + right))
 
-    return [point / NS for point in points]
+    return np.concatenate((damping + 1j * turns, reals, crossings)).astype(complex)
 
 
-def _newton(totals, points, iterations):
-    s = np.array(points, dtype=complex)
-    moving = np.ones(len(s), dtype=bool)
-    settled = np.zeros(len(s), dtype=bool)
+class _Search:
+    """Newton iteration from every start at once, in 1/ns. A start is
+    retired once it settles, once its step has not reached a new low for
+    STALL_ITERATIONS steps, or once it leaves the search radius."""
 
-    for _ in range(iterations):
-        index = np.flatnonzero(moving)
-        if len(index) == 0:
-            break
-        value, _, slope = _evaluate(totals, s[index])
+    def __init__(self, totals, points):
+        self.totals  = totals
+        self.current = np.array(points, dtype=complex)
+        self.radius  = SEARCH_RADIUS * float(np.max(np.abs(self.current)))
+        self.least   = np.full(len(self.current), math.inf)
+        self.stalled = np.zeros(len(self.current), dtype=int)
+        self.settled = 0
+
+    def step(self):
+        """One step of every start still moving. Returns the points that
+        settled on it, with |D| and the size of its two terms where each
+        took its last step."""
+        value, scale, slope = _evaluate(self.totals, self.current)
         with np.errstate(all="ignore"):
-            step = value / slope
-            s[index] -= step
-            done = np.abs(step) <= STEP_TOLERANCE * np.abs(s[index])
-        lost = ~np.isfinite(s[index])
-        settled[index[done & ~lost]] = True
-        moving[index[done | lost]] = False
+            step      = value / slope
+            current   = self.current - step
+            size      = np.abs(step)
+            magnitude = np.abs(current)
+        done = size <= STEP_TOLERANCE * magnitude
+        lost = ~(magnitude <= self.radius)
 
-    return s[settled]
+        lower   = size < self.least
+        least   = np.where(lower, size, self.least)
+        stalled = np.where(lower, 0, self.stalled + 1)
+        settled = done & ~lost
+        keep    = ~(done | lost | (stalled >= STALL_ITERATIONS))
+        self.current, self.least, self.stalled = current[keep], least[keep], stalled[keep]
+        self.settled += int(settled.sum())
+        return current[settled], np.abs(value[settled]), scale[settled]
+
+    @property
+    def active(self):
+        return self.current.size > 0
 
 
-def _confirm(totals, found):
-    """Keeps each root once, in the upper half plane or on the real axis,
-    after checking |D| against the size of its two terms."""
+def _confirm(totals, found, kept, residual, scale):
+    """Adds each root of found to kept once, in the upper half plane or on
+    the real axis, after checking |D| against the size of its two terms.
+    residual and scale are |D| and that size where each root took its last
+    Newton step, no further than the step tolerance away."""
+    found = np.asarray(found, dtype=complex)
     found = np.where(found.imag < 0.0, found.conjugate(), found)
-    real = np.abs(found.imag) <= REAL_TOLERANCE * np.abs(found)
+    real  = (np.abs(found.imag) <= REAL_TOLERANCE * np.abs(found)) & (found.imag != 0.0)
     found[real] = found[real].real
 
-    # a root on the axis is polished as a real number, so that its pair does not split
-    for _ in range(3):
-        value, _, slope = _evaluate(totals, found[real])
-        with np.errstate(all="ignore"):
-            found[real] = (found[real] - value / slope).real
+    # A root that settled just off the axis is polished as a real number, so
+    # that its pair does not split, and checked where it took its last
+    # polishing step. A start on the axis stays on it, because D is real there.
+    if real.any():
+        on_axis = found[real]
+        for _ in range(POLISH_STEPS):
+            value, size, slope = _evaluate(totals, on_axis)
+            with np.errstate(all="ignore"):
+                step = (value / slope).real
+            on_axis = (on_axis - step).real
+            if not np.any(np.abs(step) > STEP_TOLERANCE * np.abs(on_axis)):
+                break
+        found[real] = on_axis
+        residual, scale = residual.copy(), scale.copy()
+        residual[real], scale[real] = np.abs(value), size
 
-    value, scale, _ = _evaluate(totals, found)
-    kept = []
-    for root, small in zip(found, np.abs(value) <= VALUE_TOLERANCE * scale):
+    for root, small in zip(found, residual <= VALUE_TOLERANCE * scale):
         if small and not any(abs(root - other) <= MERGE_TOLERANCE * abs(root) for other in kept):
             kept.append(complex(root))
     return kept
@@ -232,9 +318,43 @@ def _ordered(upper):
 
 def _winding(totals, radius, points):
     turn  = np.exp(2j * math.pi * np.arange(points) / points)
-    value, _, slope = _evaluate(totals, radius * turn)
+    value, _, slope = _evaluate(totals, radius * turn, scale=False)
     with np.errstate(all="ignore"):
         return np.mean(slope / value * radius * turn)
+
+
+def _needed(listed, count):
+    """count, or one more where the count-th root would split a pair."""
+    return count + 1 if listed[count - 1].imag > 0.0 else count
+
+
+@dataclass(frozen=True)
+class _Count:
+    radius:  float
+    points:  int
+    counted: complex
+    inside:  int
+
+    @property
+    def agrees(self):
+        return abs(self.counted.real - self.inside) < WINDING_TOLERANCE and abs(self.counted.imag) < WINDING_TOLERANCE
+
+
+def _gap_count(totals, listed, count):
+    """Roots of D inside a circle in the first gap beyond the count-th root
+    that is wide enough for the quadrature, by the argument principle. The
+    trapezoidal rule's error falls as exp(-points gap / (2 radius)), so the
+    points are sized by the gap."""
+    moduli = [abs(root) for root in listed[count - 1:]] + [math.inf]
+    gaps   = [(inner, outer) for inner, outer in zip(moduli, moduli[1:])
+              if outer > inner * (1.0 + MERGE_TOLERANCE)]
+    for inner, outer in gaps:
+        radius = 0.5 * (inner + outer) if math.isfinite(outer) else 1.4 * inner
+        points = 2 ** math.ceil(math.log2(max(CONTOUR_POINTS, CONTOUR_SPAN * radius / (outer - inner))))
+        if points <= CONTOUR_LIMIT:
+            break
+    inside = sum(1 for root in listed if abs(root) < radius)
+    return _Count(radius, points, _winding(totals, radius, points), inside)
 
 
 def roots(line, count=ROOT_COUNT, iterations=ITERATIONS, points=None):
@@ -243,15 +363,36 @@ def roots(line, count=ROOT_COUNT, iterations=ITERATIONS, points=None):
     a pair). points, in 1/s, replaces the starting points of starts().
 
     The roots found are checked for a gap by counting the roots inside a
-    circle between the last one returned and the next one found."""
+    circle between the last one returned and the next one found. The search
+    stops as soon as that count agrees, with a root found beyond the circle."""
     totals = _totals(line)
-    points = starts(line) if points is None else list(points)
-    found  = _newton(totals, [point * NS for point in points], iterations)
-    if len(found) == 0:
+    points = _starts(line, totals) if points is None else np.array(list(points), dtype=complex) * NS
+    search = _Search(totals, points)
+
+    # A count that disagreed is not taken again until a root turns up inside its circle.
+    kept, checked, missing = [], None, None
+    for _ in range(iterations):
+        if not search.active:
+            break
+        fresh, residual, scale = search.step()
+        if fresh.size == 0:
+            continue
+        kept   = _confirm(totals, fresh, kept, residual, scale)
+        listed = _ordered(kept)
+        if len(listed) < count or len(listed) <= _needed(listed, count):
+            continue
+        if missing is not None and sum(1 for root in listed if abs(root) < missing.radius) == missing.inside:
+            continue
+        checked = _gap_count(totals, listed, _needed(listed, count))
+        if checked.agrees and checked.radius < abs(listed[-1]):
+            break
+        checked, missing = None, (None if checked.agrees else checked)
+
+    if not search.settled:
         raise PoleError(f"{line.name}: Newton search did not converge from any of "
                         f"{len(points)} starting points in {iterations} iterations")
 
-    listed = _ordered(_confirm(totals, found))
+    listed = _ordered(kept)
     if len(listed) < count:
         raise PoleError(f"{line.name}: root search found {len(listed)} roots of D, "
                         f"{count} are needed")
@@ -259,23 +400,11 @@ def roots(line, count=ROOT_COUNT, iterations=ITERATIONS, points=None):
     if unstable:
         raise PoleError(f"{line.name}: root {unstable[0] / NS:.6g} 1/s of a passive line is not "
                         "in the left half plane")
-    if listed[count - 1].imag > 0.0:
-        count += 1
-
-    # gap check, on a circle in the first gap wide enough for the quadrature
-    moduli = [abs(root) for root in listed[count - 1:]] + [math.inf]
-    gaps   = [(inner, outer) for inner, outer in zip(moduli, moduli[1:])
-              if outer > inner * (1.0 + MERGE_TOLERANCE)]
-    for inner, outer in gaps:
-        radius = 0.5 * (inner + outer) if math.isfinite(outer) else 1.4 * inner
-        points = 2 ** math.ceil(math.log2(max(CONTOUR_POINTS, 20.0 * radius / (outer - inner))))
-        if points <= CONTOUR_LIMIT:
-            break
-    counted = _winding(totals, radius, points)
-    inside = sum(1 for root in listed if abs(root) < radius)
-    if not (abs(counted.real - inside) < WINDING_TOLERANCE and abs(counted.imag) < WINDING_TOLERANCE):
-        raise PoleError(f"{line.name}: {counted.real:.2f} roots of D lie within {radius / NS:.6g} 1/s "
-                        f"but the search found {inside}")
+    count   = _needed(listed, count)
+    checked = checked or _gap_count(totals, listed, count)
+    if not checked.agrees:
+        raise PoleError(f"{line.name}: {checked.counted.real:.2f} roots of D lie within "
+                        f"{checked.radius / NS:.6g} 1/s but the search found {checked.inside}")
 
     return [root / NS for root in listed[:count]]
 
@@ -372,19 +501,21 @@ def dominant(line, iterations=ITERATIONS, points=None):
     found  = [root * NS for root in roots(line, ROOT_COUNT, iterations, points)]
     rule, poles = select(found, line.name)
 
+    # D and D' at the origin and at each pole, in one evaluation
+    value, _, slope = _evaluate(totals, np.array((0.0,) + poles, dtype=complex), scale=False)
     residues = []
-    for pole in poles:
+    for pole, derivative in zip(poles, slope[1:]):
         if pole.imag < 0.0:
             residues.append(residues[poles.index(pole.conjugate())].conjugate())
         elif pole.imag == 0.0:
-            residues.append(complex((1.0 / _slope(totals, pole)).real, 0.0))
+            residues.append(complex((1.0 / derivative).real, 0.0))
         else:
-            residues.append(complex(1.0 / _slope(totals, pole)))
+            residues.append(complex(1.0 / derivative))
 
-    origin = _value(totals, 0.0).real
+    origin = value[0].real
     dc = 1.0 / origin
     if rule in (RULE_FITTED, RULE_TWO_REAL_FITTED):
-        moment = _slope(totals, 0.0).real / origin ** 2
+        moment = slope[0].real / origin ** 2
         pole, residue = fitted_pole(poles, residues, moment, line.name, dc)
         poles, residues = poles + (pole,), residues + [residue]
 

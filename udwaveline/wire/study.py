@@ -2,9 +2,13 @@
 # study.py  line study set, N-step study and variants
 # ----------------------------------------------------------------------------
 import csv
+import math
 import statistics
 import time
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from udwaveline.spice import runner
 from udwaveline.wire import lines, ltra, poles, twa
@@ -12,6 +16,10 @@ from udwaveline.wire import lines, ltra, poles, twa
 VARIANTS     = (("mix", "relax"), ("mix", "relax_v3"), ("blend", "relax_v3"), ("v3", "relax_v3"),
                 ("lattice", "relax_v3"), ("follow", "relax_v3"), ("blend", "flat"), ("v3", "flat"))
 VARIANT_N    = 40
+DENSE_POINTS = 200
+DENSE_BLOCK  = 50000
+DENSE_FILES  = ("tests/cases/lines_study_single.toml", "tests/cases/lines_heldout_single.toml",
+                "tests/cases/lines_probe_single.toml")
 
 
 def _case(line):
@@ -104,6 +112,87 @@ def speed(line, repeats=5):
 
 
 # ----------------------------------------------------------------------------
+# Crossing against a dense grid
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Dense:
+    case:     str
+    count:    int
+    crossing: float           # s
+    early:    float | None    # s, earliest grid time at or above the level before the crossing
+    value:    float | None
+
+    @property
+    def passed(self):
+        return self.early is None
+
+
+def dense_violation(function, breakpoints, crossing, points=DENSE_POINTS, level=twa.LEVEL,
+                    tolerance=twa.CROSSING_TOLERANCE):
+    """Earliest time of a grid of points parts between every two
+    breakpoints, no part shorter than tolerance, up to crossing less
+    tolerance, where function is at or above level, with its value, or
+    (None, None)."""
+    breakpoints = np.asarray(breakpoints, dtype=float)
+    if breakpoints.ndim != 1 or breakpoints.size == 0 or not np.all(np.isfinite(breakpoints)) \
+            or np.any(np.diff(breakpoints) < 0.0):
+        raise ValueError("breakpoints must be a sorted list of finite times")
+    if not math.isfinite(crossing) or points < 1:
+        raise ValueError(f"crossing {crossing!r} or points {points!r} is not usable")
+    last  = crossing - tolerance
+    edges = np.append(breakpoints[breakpoints < last], last)
+    parts = np.clip(np.ceil(np.diff(edges) / tolerance), 1, points).astype(int)
+    owner = np.repeat(np.arange(parts.size), parts)
+    place = np.arange(owner.size) - np.repeat(np.cumsum(parts) - parts, parts)
+    grid  = edges[owner] + place / parts[owner] * np.diff(edges)[owner]
+    for start in range(0, grid.size, DENSE_BLOCK):
+        block  = grid[start:start + DENSE_BLOCK]
+        values = np.asarray(function(block), dtype=float)
+        if values.shape != block.shape or not np.all(np.isfinite(values)):
+            raise ValueError(f"function gives values that are not finite, or not one per time, at {block.size} times")
+        above = np.flatnonzero(values >= level)
+        if above.size:
+            return float(block[above[0]]), float(values[above[0]])
+    return None, None
+
+
+def dense_check(line, count, model=None, points=DENSE_POINTS):
+    """The crossing of twa.delay at N = count against a dense grid over the
+    same breakpoints."""
+    stop  = twa.window(line)
+    model = model or twa.StepResponse(line, stop)
+    crossing = twa.delay(line, count, model=model) + 0.5 * line.ramp
+    times, _ = twa.ramp_steps(line.ramp, count)
+    early, value = dense_violation(lambda t: model.ramp(t, line.ramp, count),
+                                   twa.breakpoints(model, times, crossing), crossing, points)
+    return Dense(line.name, count, crossing, early, value)
+
+
+def _dense_case(line):
+    model  = twa.StepResponse(line, twa.window(line))
+    counts = sorted(set(twa.N_STUDY) | {twa.reference_count(line)})
+    return [dense_check(line, count, model) for count in counts]
+
+
+def dense_main(files, jobs):
+    failed = 0
+    for path in files:
+        cases   = lines.load_single(path)
+        results = [item for found in runner.run_pool(_dense_case, cases, jobs=jobs, label="dense grid")
+                   for item in found]
+        wrong   = [result for result in results if not result.passed]
+        print(f"{path}: {len(cases)} cases, {len(results)} crossings, {DENSE_POINTS} points between "
+              f"breakpoints (none closer than {twa.CROSSING_TOLERANCE * 1e12:g} ps), {len(wrong)} with a grid "
+              f"point at or above 50% before the crossing")
+        for result in wrong:
+            print(f"  {result.case} at N = {result.count}: {result.value:.9f} at {result.early * 1e12:.4f} ps, "
+                  f"crossing at {result.crossing * 1e12:.4f} ps")
+        failed += len(wrong)
+    print(f"dense_violations = {failed}")
+    return 1 if failed else 0
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 def add_arguments(parser):
@@ -111,10 +200,15 @@ def add_arguments(parser):
     parser.add_argument("--table", default="build/lines/study_single.csv")
     parser.add_argument("--speed", default="tests/cases/paper_single.toml",
                         help="case file whose first case is timed against its LTRA run")
+    parser.add_argument("--dense", nargs="*", default=None, metavar="FILE",
+                        help="only check the TWA crossing against a dense grid, at every N of the study and the "
+                             "reference N, on these case files (default: the study, held-out and probe files)")
     parser.add_argument("--jobs", type=int, default=0)
 
 
 def main(args):
+    if args.dense is not None:
+        return dense_main(args.dense or DENSE_FILES, args.jobs)
     cases = lines.load_single(args.cases)
     rows  = run(cases, jobs=args.jobs)
     write_table(rows, args.table)

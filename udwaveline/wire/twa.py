@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # twa.py  travelling-wave waveform approximation of one line
 # ----------------------------------------------------------------------------
+import cmath
 import math
 from dataclasses import dataclass
 
@@ -15,6 +16,17 @@ N_REFERENCE_LIMIT = 2560
 BOUND_SHARE  = 0.05
 BOUND_FLOOR  = 2e-12
 CONVERGED    = 0.2
+
+# crossing of the far end, closed well inside the 0.01 ps that the study reports
+LEVEL              = 0.5
+CROSSING_TOLERANCE = 0.001e-12
+ROOT_ITERATIONS    = 200
+CHUNK              = 64
+CHUNK_GROWTH       = 2
+
+# fixed cost of one call of the ramp's sums, in times a window
+RUN_COST           = 3000
+EPSILON            = np.finfo(float).eps
 
 # weight of the travelling waves against V3, exp(-Cl / (LOAD_SCALE l C))
 LOAD_SCALE = 0.1
@@ -60,9 +72,10 @@ def waves(line):
     flight     = line.flight
     flight_eff = math.sqrt(line.length * line.l * (line.total_c + line.load))
     gamma      = (line.source_ohm - line.z0) / (line.source_ohm + line.z0)
+    # without a load the two flights differ by rounding alone, so the window is held at 0, never below
     return Waves(flight       = flight,
                  flight_eff   = flight_eff,
-                 window       = flight_eff - flight,
+                 window       = max(flight_eff - flight, 0.0),
                  tau          = line.total_r * (line.total_c + line.load),
                  source_gamma = gamma,
                  attenuation  = math.exp(-line.total_r / (2.0 * line.z0)),
@@ -119,7 +132,7 @@ class StepResponse:
         # 25 ohm), so there the surviving share of each wavefront takes the
         # lattice's level, which also gives the staircase its first moment.
         if plateau == "relax" and self.dominant.rule == poles.RULE_FITTED:
-            staircase = np.cumsum([wave.jump(n) for n in numbers])
+            staircase = np.cumsum([wave.jump(n) for n in numbers.tolist()])
             surviving = wave.attenuation ** (2 * numbers - 1)
             anchors   = surviving * staircase + (1.0 - surviving) * anchors
 
@@ -127,7 +140,7 @@ class StepResponse:
         self.tops   = np.zeros(count)
         self.finals = np.zeros(count)
         level = 0.0
-        for index, n in enumerate(numbers):
+        for index, n in enumerate(numbers.tolist()):
             lattice = level + wave.jump(n)
             if edge == "v3":
                 top = at_ends[index]
@@ -144,6 +157,71 @@ class StepResponse:
                 level_next = final - (final - top) * math.exp(-2.0 * wave.flight / wave.tau)
             self.levels[index], self.tops[index], self.finals[index] = level, top, final
             level = level_next
+
+        self._coefficients(at_ends)
+
+    def _coefficients(self, at_ends):
+        """Coefficients of both parts together, per window and plateau, for
+        the closed-form sums of ramp()."""
+        wave, weight = self.wave, self.weight
+        before = three_pole(self.dominant, np.maximum(self.starts, 0.0))
+        before[0] = 0.0
+        width = self.ends - self.starts
+        with np.errstate(all="ignore"):
+            rise = (weight * (self.tops - self.levels) + (1.0 - weight) * (at_ends - before)) / width
+
+        self._open   = weight * self.levels + (1.0 - weight) * before
+        self._rise   = np.where(width > 0.0, rise, 0.0)
+        self._settle = weight * self.finals + (1.0 - weight) * self.dominant.dc
+        self._relax  = wave.tau > 0.0 and self.plateau != "flat"
+        self._decay  = -weight * (self.finals - self.tops)
+        self.horizon = self.starts[-1] + 2.0 * wave.flight_eff
+        self._edges  = np.append(np.column_stack((self.starts, self.ends)).ravel(), self.horizon)
+
+        # V3's terms r / p exp(p t), a pair as twice the real part of its upper pole's
+        self._follow = 1.0 - weight
+        terms = [(complex(pole), complex(residue / pole)) for pole, residue in
+                 zip(self.dominant.poles, self.dominant.residues)]
+        self._reals = [(pole.real, term.real) for pole, term in terms if pole.imag == 0.0]
+        self._pairs = [(pole, 2.0 * term) for pole, term in terms if pole.imag > 0.0]
+
+        self._gains_for, self._gains_held = None, None
+
+        # the same, as Python numbers for _point
+        self._edge_list = self._edges.tolist()
+        self._rows = list(zip(self.starts.tolist(), self.ends.tolist(), self._open.tolist(), self._rise.tolist(),
+                              self._settle.tolist(), self._decay.tolist()))
+
+        # each step's own time and window edges, with the turn of the step response's derivative there
+        closing, opening = self._plateau_slopes(self.ends), self._plateau_slopes(self.starts[1:])
+        opening = np.concatenate(([0.0], opening))
+        rise    = np.where(width > 0.0, self._rise, closing)
+        self._offsets = np.concatenate(([0.0], self.starts, self.ends))
+        self._turns   = np.concatenate(([0.0], rise - opening, closing - np.where(width > 0.0, self._rise, opening)))
+
+    def _plateau_slopes(self, u):
+        """Derivative of the step response at u[j], a time on plateau j."""
+        index = np.arange(u.size)
+        slope = np.zeros(u.size)
+        if self._relax:
+            slope -= self._decay[index] * np.exp(-(u - self.ends[index]) / self.wave.tau) / self.wave.tau
+        if self._follow > 0.0:
+            after = u - self.dominant.delay
+            for pole, term in self._reals:
+                slope += self._follow * pole * term * np.exp(pole * after)
+            for pole, term in self._pairs:
+                slope += self._follow * (pole * term * np.exp(pole * after)).real
+        return slope
+
+    @property
+    def resolution(self):
+        """An eighth of the shortest period of V3's ringing, where the
+        response follows V3, else None. Between windows the response can
+        turn only with that ringing or once against a relaxation."""
+        ringing = [abs(pole.imag) for pole in self.dominant.poles if pole.imag != 0.0]
+        if not ringing or self._follow == 0.0:
+            return None
+        return math.pi / (4.0 * max(ringing))
 
     def __call__(self, t):
         t = np.asarray(t, dtype=float)
@@ -204,6 +282,271 @@ class StepResponse:
         return result
 
 
+    def ramp(self, t, ramp, count, slope=False):
+        """Response to a 0 to 1 ramp of rise time ramp, taken as count steps
+        of 1/count at the midpoints of its slices (ramp_steps), and with
+        slope the pair (response, time derivative), the derivative taken
+        from the right at a breakpoint.
+
+        The steps are equally spaced, so at any time the steps whose shifted
+        time lies in one window, or on one plateau, are a run of consecutive
+        k. Over such a run the windows' lines sum as an arithmetic series and
+        the plateaus' exponentials as geometric ones, so the cost grows with
+        the windows that the ramp's steps span, not with count. Each
+        geometric sum is taken from its largest term, so no exponential of a
+        positive number is formed."""
+        t = np.asarray(t, dtype=float)
+        if count < 1:
+            raise TwaError(f"step count {count} is below 1")
+        spacing = ramp / count
+        x = t.reshape(-1) - 0.5 * spacing
+        if x.size and float(x.max()) >= self.horizon:
+            raise TwaError(f"{self.line.name}: time {float(x.max()):.4g} s is past the {self.count} windows built")
+
+        # A root search asks for one time at a time, where numpy's cost per call
+        # would outweigh the sums, so a single time takes a loop of its own.
+        if x.size == 1:
+            value, change = self._point(float(x[0]), spacing, count)
+            value, change = np.full(t.shape, value), np.full(t.shape, change)
+        else:
+            value, change = self._sums_at(x, spacing, count)
+            value, change = value.reshape(t.shape), change.reshape(t.shape)
+        return (value, change) if slope else value
+
+    def _reach(self, low, high, spacing, count):
+        """First and last window (plus one) that steps shifted to times
+        between low and high can reach. The oldest step is placed one
+        spacing early, so that rounding never leaves it out where it sits
+        on an edge."""
+        last  = int(np.searchsorted(self.starts, high, side="right"))
+        first = max(int(np.searchsorted(self.starts, low - count * spacing, side="right")) - 1, 0)
+        return first, last
+
+    def _sums_at(self, x, spacing, count):
+        """The sums for many times. Each time costs as much as the windows
+        that the steps of its call reach, and each call a fixed amount, so a
+        wide spread of times is cut into runs of consecutive times, as many
+        as balance the two."""
+        if x.size == 0:
+            return self._run_sums(x, spacing, count)
+        first, last = self._reach(float(x.min()), float(x.max()), spacing, count)
+        runs = int(round(math.sqrt(x.size * max(last - first, 1) / RUN_COST)))
+        if runs <= 1:
+            return self._run_sums(x, spacing, count)
+        order = np.argsort(x, kind="stable")
+        value, change = np.empty(x.size), np.empty(x.size)
+        for part in np.array_split(order, runs):
+            value[part], change[part] = self._run_sums(x[part], spacing, count)
+        return value, change
+
+    def _gains(self, spacing, count):
+        """Per run length m = 0 to count: the geometric sums' factors
+        (q^m - 1) / (q - 1) of the relaxation and of each real pole, and
+        q^m - 1 of each pair's upper pole, all from expm1."""
+        if self._gains_for != (spacing, count):
+            runs  = np.arange(count + 1) * spacing
+            tau   = self.wave.tau if self._relax else 1.0
+            relax = np.expm1(-runs / tau) / math.expm1(-spacing / tau)
+            reals = [np.expm1(pole * runs) / math.expm1(pole * spacing) for pole, _ in self._reals]
+            pairs = [np.expm1(pole * runs) for pole, _ in self._pairs]
+            self._gains_for, self._gains_held = (spacing, count), (relax, reals, pairs)
+        return self._gains_held
+
+    def _run_sums(self, x, spacing, count):
+        value, change = np.zeros(x.size), np.zeros(x.size)
+        if x.size == 0:
+            return value, change
+        first, last = self._reach(float(x.min()), float(x.max()), spacing, count)
+        if last == 0:
+            return value, change
+
+        # Latest step k on or past each edge, -1 for none. A window or plateau
+        # holds the steps between its two edges' latest steps, and only the
+        # ones that hold some are summed.
+        edges  = self._edges[2 * first:2 * last + 1]
+        latest = np.minimum(np.maximum(np.floor((x[:, None] - edges) / spacing), -1.0), count - 1.0)
+        held   = latest[:, :-1] - latest[:, 1:]
+        times, places = np.nonzero(held)
+        runs   = held[times, places]
+        top    = latest[times, places]
+        since  = x[times] - top * spacing
+        region = first + (places >> 1)
+        plateau = (places & 1).astype(bool)
+
+        # windows, an arithmetic sum from the latest step's place
+        window  = ~plateau
+        index   = region[window]
+        length  = runs[window]
+        rise    = self._rise[index]
+        terms   = length * self._open[index] + rise * (length * (since[window] - self.starts[index])
+                                                       + 0.5 * spacing * length * (length - 1.0))
+        value  += np.bincount(times[window], terms, x.size)
+        change += np.bincount(times[window], length * rise, x.size)
+
+        # plateaus, geometric sums from the latest step, whose term is largest
+        at, index = times[plateau], region[plateau]
+        length    = runs[plateau].astype(int)
+        since     = since[plateau]
+        relax_gain, real_gains, pair_gains = self._gains(spacing, count)
+        terms = length * self._settle[index]
+        slopes = np.zeros(at.size)
+        if self._relax:
+            relax   = self._decay[index] * np.exp(-(since - self.ends[index]) / self.wave.tau) * relax_gain[length]
+            terms  += relax
+            slopes -= relax / self.wave.tau
+        if self._follow > 0.0:
+            after = since - self.dominant.delay
+            for (pole, term), gain in zip(self._reals, real_gains):
+                tail    = self._follow * term * np.exp(pole * after) * gain[length]
+                terms  += tail
+                slopes += pole * tail
+            for (pole, term), gain in zip(self._pairs, pair_gains):
+                tail    = (self._follow * term / _expm1(pole * spacing)) * np.exp(pole * after) * gain[length]
+                terms  += tail.real
+                slopes += (pole * tail).real
+        value  += np.bincount(at, terms, x.size)
+        change += np.bincount(at, slopes, x.size)
+        return value / count, change / count
+
+    def _point(self, x, spacing, count):
+        """The sums of _run_sums for one time, in Python numbers."""
+        first, last = self._reach(x, x, spacing, count)
+        edges, rows = self._edge_list, self._rows
+        tau, follow, delay = self.wave.tau, self._follow, self.dominant.delay
+        ratio = math.expm1(-spacing / tau) if self._relax else 1.0
+        reals = [(pole, term / math.expm1(pole * spacing)) for pole, term in self._reals]
+        pairs = [(pole, term / _expm1(pole * spacing)) for pole, term in self._pairs]
+
+        def reached(edge):
+            return min(max(math.floor((x - edge) / spacing), -1), count - 1)
+
+        value = change = 0.0
+        bottom = reached(edges[2 * first])
+        for index in range(first, last):
+            start, end, opening, rise, settle, decay = rows[index]
+            top, bottom = bottom, reached(edges[2 * index + 1])
+            runs = top - bottom
+            if runs > 0:
+                inside  = x - top * spacing - start
+                value  += runs * opening + rise * (runs * inside + 0.5 * spacing * runs * (runs - 1))
+                change += runs * rise
+
+            top, bottom = bottom, reached(edges[2 * index + 2])
+            runs = top - bottom
+            if runs <= 0:
+                continue
+            since  = x - top * spacing
+            value += runs * settle
+            if self._relax:
+                relax   = decay * math.exp(-(since - end) / tau) * math.expm1(-runs * spacing / tau) / ratio
+                value  += relax
+                change -= relax / tau
+            if follow > 0.0:
+                after = since - delay
+                for pole, scale in reals:
+                    tail    = scale * math.exp(pole * after) * math.expm1(pole * runs * spacing)
+                    value  += follow * tail
+                    change += follow * pole * tail
+                for pole, scale in pairs:
+                    tail    = scale * (cmath.exp(pole * (after + runs * spacing)) - cmath.exp(pole * after))
+                    value  += follow * tail.real
+                    change += follow * (pole * tail).real
+        return value / count, change / count
+
+
+    def step(self, u, side="right"):
+        """Step response and its time derivative at u, one step at a time,
+        from the side given where u falls on an edge."""
+        u = np.asarray(u, dtype=float)
+        place = np.searchsorted(self._edges, u, side=side) - 1
+        value, change = np.zeros(u.shape), np.zeros(u.shape)
+        live = (place >= 0) & (place < self._edges.size - 1)
+        if np.any(place >= self._edges.size - 1):
+            raise TwaError(f"{self.line.name}: time {float(u.max()):.4g} s is past the {self.count} windows built")
+        region = place >> 1
+
+        window = live & ((place & 1) == 0)
+        index  = region[window]
+        value[window]  = self._open[index] + self._rise[index] * (u[window] - self.starts[index])
+        change[window] = self._rise[index]
+
+        plateau = live & ((place & 1) == 1)
+        index, since = region[plateau], u[plateau]
+        level, slope = self._settle[index].copy(), np.zeros(index.size)
+        if self._relax:
+            relax  = self._decay[index] * np.exp(-(since - self.ends[index]) / self.wave.tau)
+            level += relax
+            slope -= relax / self.wave.tau
+        if self._follow > 0.0:
+            after = since - self.dominant.delay
+            for pole, term in self._reals:
+                tail   = self._follow * term * np.exp(pole * after)
+                level += tail
+                slope += pole * tail
+            for pole, term in self._pairs:
+                tail   = self._follow * term * np.exp(pole * after)
+                level += tail.real
+                slope += (pole * tail).real
+        value[plateau], change[plateau] = level, slope
+        return value, change
+
+    def ramp_breakpoints(self, ramp, count, low, high):
+        """Every breakpoint of the ramp's count steps in [low, high), with the
+        response there and its derivatives from the right and from the left.
+
+        The breakpoints of one edge e are e + t_m, m = 0 to count - 1, and
+        the response there is the sum of the step response over the lattice
+        e + i spacing, i = m - count + 1 to m, so one cumulative sum over the
+        lattice gives them all at a cost of one step response each. Only the
+        step that sits on the edge itself has a derivative that differs from
+        the left."""
+        spacing = ramp / count
+        first   = 0.5 * spacing
+        top     = np.minimum(np.ceil((high - self._offsets - first) / spacing) - 1.0, count - 1.0)
+        bottom  = np.maximum(np.ceil((low - self._offsets - first) / spacing), 0.0)
+        keep    = top >= bottom
+        offsets, turns = self._offsets[keep], self._turns[keep]
+        top, bottom = top[keep].astype(int), bottom[keep].astype(int)
+        if offsets.size == 0:
+            return (np.zeros(0),) * 4
+
+        # lattice of each edge from the first step that can reach it, or from the first sum's oldest step
+        reach = np.ceil((self.starts[0] - offsets) / spacing).astype(int)
+        lows  = np.maximum(np.maximum(bottom - count + 1, reach), -(count - 1))
+        lows  = np.minimum(lows, bottom)
+        sizes = top - lows + 1
+        owner = np.repeat(np.arange(offsets.size), sizes)
+        place = np.arange(owner.size) - np.repeat(np.cumsum(sizes) - sizes, sizes) + lows[owner]
+        value, change = self.step(offsets[owner] + place * spacing)
+
+        # Moving sums of count terms. Each edge's lattice is summed in a row of
+        # its own, so that the rounding of a sum grows with that lattice alone.
+        column = place - lows[owner] + 1
+        total  = np.zeros((offsets.size, int(sizes.max()) + 1))
+        rate   = np.zeros(total.shape)
+        total[owner, column], rate[owner, column] = value, change
+        total, rate = np.cumsum(total, axis=1), np.cumsum(rate, axis=1)
+        runs   = top - bottom + 1
+        wanted = np.repeat(np.arange(offsets.size), runs)
+        steps  = np.arange(wanted.size) - np.repeat(np.cumsum(runs) - runs, runs) + bottom[wanted]
+        upper  = steps - lows[wanted] + 1
+        lower  = np.maximum(steps - count + 1, lows[wanted]) - lows[wanted]
+        values = (total[wanted, upper] - total[wanted, lower]) / count
+        rising = (rate[wanted, upper] - rate[wanted, lower]) / count
+
+        # the step on the edge turns from the left
+        falling = rising - turns[wanted] / count
+        times   = offsets[wanted] + first + steps * spacing
+        order   = np.argsort(times, kind="stable")
+        return times[order], values[order], rising[order], falling[order]
+
+
+def _expm1(z):
+    """exp(z) - 1 for a complex z, accurate near z = 0."""
+    return complex(math.expm1(z.real) * math.cos(z.imag) - 2.0 * math.sin(0.5 * z.imag) ** 2,
+                   math.exp(z.real) * math.sin(z.imag))
+
+
 def step_response(line, t, dominant=None, edge="mix", plateau="relax"):
     t = np.asarray(t, dtype=float)
     return StepResponse(line, float(t.max()) if t.size else 0.0, dominant, edge, plateau)(t)
@@ -241,9 +584,14 @@ def waveform_steps(time, volts, count):
 
 
 def response(line, t, count, dominant=None, edge="mix", plateau="relax", steps=None, model=None):
+    """Far-end response at t. A ramp (steps None) is summed in closed form
+    by StepResponse.ramp. A list of (times, heights), signed or unequally
+    spaced, is summed step by step."""
     t      = np.asarray(t, dtype=float)
     model  = model or StepResponse(line, float(t.max()) if t.size else 0.0, dominant, edge, plateau)
-    times, heights = steps if steps is not None else ramp_steps(line.ramp, count)
+    if steps is None:
+        return model.ramp(t, line.ramp, count)
+    times, heights = steps
 
     # the step response is zero before its step, so every shifted copy is taken at once
     shifted = t.reshape(-1, 1) - np.asarray(times).reshape(1, -1)
@@ -258,30 +606,227 @@ def window(line):
     return line.ramp + 4.0 * (line.elmore + line.flight)
 
 
-def first_crossing(function, stop, level=0.5, points=4000):
-    grid   = np.linspace(0.0, stop, points + 1)
-    values = function(grid)
-    above  = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
-    if above.size == 0:
-        return None
-    low, high = grid[above[0]], grid[above[0] + 1]
-    for _ in range(50):
-        middle = 0.5 * (low + high)
-        if function(np.array([middle]))[0] >= level:
-            high = middle
+def breakpoints(model, times, stop):
+    """Every time up to stop at which the response to steps at times can
+    bend or jump: each step's own time and each window edge after it,
+    sorted. The response is smooth between two of them."""
+    times = np.asarray(times, dtype=float).reshape(-1)
+    if times.size and stop - times.min() >= model.horizon:
+        raise TwaError(f"{model.line.name}: {stop:.4g} s is past the {model.count} windows built "
+                       f"for a step at {times.min():.4g} s")
+    edges  = np.concatenate(([0.0], model.starts, model.ends))
+    points = (times[:, None] + edges).ravel()
+    return np.unique(points[points <= stop])
+
+
+def _root(function, low, high, below, above, tolerance):
+    """Brent's method on [low, high] for function(t) = 0, with function(low)
+    = below < 0 <= above = function(high). The root lies within tolerance of
+    the time returned."""
+    a, b, fa, fb = low, high, below, above
+    c, fc = a, fa
+    d = e = b - a
+    for _ in range(ROOT_ITERATIONS):
+        if (fb > 0.0) == (fc > 0.0) and fb != 0.0:
+            c, fc = a, fa
+            d = e = b - a
+        if abs(fc) < abs(fb):
+            a, b, c = b, c, b
+            fa, fb, fc = fb, fc, fb
+
+        limit  = 2.0 * EPSILON * abs(b) + 0.5 * tolerance
+        middle = 0.5 * (c - b)
+        if abs(middle) <= limit or fb == 0.0:
+            return b
+
+        # inverse quadratic or secant step where it stays inside, else bisection
+        if abs(e) >= limit and abs(fa) > abs(fb):
+            ratio = fb / fa
+            if a == c:
+                p, q = 2.0 * middle * ratio, 1.0 - ratio
+            else:
+                q, r = fa / fc, fb / fc
+                p = ratio * (2.0 * middle * q * (q - r) - (b - a) * (r - 1.0))
+                q = (q - 1.0) * (r - 1.0) * (ratio - 1.0)
+            if p > 0.0:
+                q = -q
+            p = abs(p)
+            if 2.0 * p < min(3.0 * middle * q - abs(limit * q), abs(e * q)):
+                e, d = d, p / q
+            else:
+                d = e = middle
         else:
-            low = middle
-    return 0.5 * (low + high)
+            d = e = middle
+
+        a, fa = b, fb
+        b += d if abs(d) > limit else math.copysign(limit, middle)
+        fb = function(b)
+    raise TwaError(f"root search between {low:.6g} and {high:.6g} s did not close in {ROOT_ITERATIONS} steps")
+
+
+def _subdivided(points, spacing):
+    """points with each gap longer than spacing cut into equal parts."""
+    if spacing is None or points.size < 2:
+        return points
+    gaps  = np.diff(points)
+    parts = np.maximum(np.ceil(gaps / spacing), 1.0).astype(int)
+    if parts.max() == 1:
+        return points
+    owner = np.repeat(np.arange(gaps.size), parts)
+    place = np.arange(owner.size) - np.repeat(np.cumsum(parts) - parts, parts)
+    return np.append(points[owner] + place / parts[owner] * gaps[owner], points[-1])
+
+
+class _Scan:
+    """Earliest crossing over samples taken in time order, block by block.
+
+    A sample holds a time, the value there and the derivative from the
+    right and from the left. The first sample at or above level closes the
+    interval from the one before it. An earlier interval whose derivative
+    turns from rising to falling is searched for its maximum, and a maximum
+    at or above level closes the interval before it instead. value(t) and
+    slope(t) give the function and its derivative at one time inside an
+    interval."""
+
+    def __init__(self, value, slope, level, tolerance):
+        self.value, self.slope = value, slope
+        self.level, self.tolerance = level, tolerance
+        self.before = None
+
+    def crossing(self, low, high, below, above):
+        return _root(lambda time: self.value(time) - self.level, low, high,
+                     below - self.level, above - self.level, self.tolerance)
+
+    def block(self, times, values, rising, falling):
+        """The crossing among these samples and the ones before, or None."""
+        if self.before is None:
+            if values.size and values[0] >= self.level:
+                raise ValueError(f"function is already at or above {self.level:g} at the first breakpoint "
+                                 f"{times[0]:.6g}, so no upward crossing can be bracketed")
+        else:
+            times, values, rising, falling = (np.concatenate(([first], rest)) for first, rest in
+                                              zip(self.before, (times, values, rising, falling)))
+        if times.size == 0:
+            return None
+
+        above = np.flatnonzero(values >= self.level)
+        end   = int(above[0]) if above.size else times.size - 1
+        if self.slope is not None:
+            turning = np.flatnonzero((rising[:end] > 0.0) & (falling[1:end + 1] < 0.0) & (times[1:end + 1] > times[:end]))
+            for index in turning:
+                peak = _root(lambda time: -self.slope(time), times[index], times[index + 1],
+                             -rising[index], -falling[index + 1], self.tolerance)
+                highest = self.value(peak)
+                if highest >= self.level:
+                    return self.crossing(times[index], peak, values[index], highest)
+        if above.size:
+            return self.crossing(times[end - 1], times[end], values[end - 1], values[end])
+        self.before = (times[-1], values[-1], rising[-1], falling[-1])
+        return None
+
+
+def earliest_crossing(function, breakpoints, level=0.5, tolerance=0.01e-12, slope=False, spacing=None):
+    """Earliest upward crossing of level by function (vectorised in t),
+    bracketed on the sorted breakpoints, or None where nothing reaches it.
+
+    The first breakpoint at or above level closes the interval from the one
+    before it, and the crossing in it is found to within tolerance. With
+    slope, function(t) gives the pair (values, derivatives), every interval
+    is sampled just inside both of its ends, and one whose derivative turns
+    from rising to falling is searched for its maximum, which brackets the
+    crossing where it reaches level. spacing first cuts longer intervals into
+    equal parts, so that a swing inside one is seen at its parts' ends.
+    function must be smooth between breakpoints. The breakpoints are
+    evaluated in blocks of growing size, so that those past the crossing are
+    seldom evaluated."""
+    points = np.asarray(breakpoints, dtype=float)
+    if points.ndim != 1 or points.size == 0:
+        raise ValueError("earliest_crossing needs a one-dimensional list of one or more breakpoints")
+    if not np.all(np.isfinite(points)) or np.any(np.diff(points) < 0.0):
+        raise ValueError("breakpoints must be finite and sorted")
+    if not tolerance > 0.0:
+        raise ValueError(f"tolerance {tolerance!r} must be above 0")
+    if spacing is not None and not spacing > 0.0:
+        raise ValueError(f"spacing {spacing!r} must be above 0")
+    points = _subdivided(points, spacing)
+
+    def evaluate(times):
+        found = function(times) if slope else (function(times), np.zeros(times.shape))
+        values, changes = (np.asarray(part, dtype=float).reshape(-1) for part in found)
+        if values.shape != times.shape or changes.shape != times.shape \
+                or not (np.all(np.isfinite(values)) and np.all(np.isfinite(changes))):
+            raise ValueError(f"function gives values that are not finite, or not one per time, at {times.size} times")
+        return values, changes
+
+    scan = _Scan(lambda time: float(evaluate(np.array([time]))[0][0]),
+                 (lambda time: float(evaluate(np.array([time]))[1][0])) if slope else None, level, tolerance)
+    start, size = 0, CHUNK
+    while start < points.size:
+        block = points[start:start + size + 1]
+
+        # with slope, just right of each breakpoint and just left of the next, so every derivative is one-sided
+        if slope:
+            nudge = 1e-6 * np.diff(block)
+            times = np.column_stack((block[:-1] + nudge, block[1:] - nudge)).ravel()
+            times = np.append(times, block[-1]) if start + block.size >= points.size else times
+        else:
+            times = block if start == 0 else block[1:]
+        values, changes = evaluate(times)
+        found = scan.block(times, values, changes, changes)
+        if found is not None:
+            return found
+        start += size
+        size  *= CHUNK_GROWTH
+    return None
 
 
 def delay(line, count, dominant=None, edge="mix", plateau="relax", model=None):
-    """50% delay from the ramp's 50% point to the far end's first 50% crossing."""
-    model    = model or StepResponse(line, window(line), dominant, edge, plateau)
-    crossing = first_crossing(lambda t: response(line, t, count, model=model), window(line))
-    if crossing is None:
-        raise TwaError(f"{line.name}: the far end does not cross 50% within {window(line) * 1e9:.3g} ns "
-                       f"at N = {count}")
-    return crossing - 0.5 * line.ramp
+    """50% delay from the ramp's 50% point to the far end's earliest 50%
+    crossing, bracketed on every breakpoint of the ramp's steps (and on
+    parts of the longer gaps between them where V3 rings)."""
+    stop     = window(line)
+    model    = model or StepResponse(line, stop, dominant, edge, plateau)
+    times, _ = ramp_steps(line.ramp, count)
+    scan     = _Scan(lambda t: model.ramp(np.array([t]), line.ramp, count)[0],
+                     lambda t: model.ramp(np.array([t]), line.ramp, count, slope=True)[1][0],
+                     LEVEL, CROSSING_TOLERANCE)
+
+    # Nothing moves before the first step's first arrival, so the scan starts
+    # from the first step's own time and the horizon doubles from the arrival.
+    scan.block(*(np.array([value]) for value in (times[0], 0.0, 0.0, 0.0)))
+    low  = min(times[0] + model.starts[0], stop)
+    span = line.ramp + 2.0 * (line.elmore + line.flight)
+    while True:
+        high = min(low + span, stop)
+        samples = model.ramp_breakpoints(line.ramp, count, low, high)
+        if high == stop:
+            value, change = model.ramp(np.array([stop]), line.ramp, count, slope=True)
+            samples = tuple(np.append(part, extra) for part, extra in zip(samples, (stop, value[0], change[0], change[0])))
+        samples = _refined(model, line.ramp, count, scan.before, *samples)
+        crossing = scan.block(*samples)
+        if crossing is not None:
+            return crossing - 0.5 * line.ramp
+        if high == stop:
+            raise TwaError(f"{line.name}: the far end does not cross 50% within {stop * 1e9:.3g} ns "
+                           f"at N = {count}")
+        low, span = high, 2.0 * span
+
+
+def _refined(model, ramp, count, before, times, values, rising, falling):
+    """Samples with the gaps longer than the model's resolution cut into
+    parts, whose values and derivatives come from the closed-form sums."""
+    spacing = model.resolution
+    if spacing is None or times.size == 0:
+        return times, values, rising, falling
+    edges = np.concatenate(([before[0]], times)) if before else times
+    cut   = _subdivided(edges, spacing)
+    extra = np.setdiff1d(cut, edges)
+    if extra.size == 0:
+        return times, values, rising, falling
+    value, change = model.ramp(extra, ramp, count, slope=True)
+    order = np.argsort(np.concatenate((times, extra)), kind="stable")
+    return tuple(np.concatenate(pair)[order] for pair in
+                 ((times, extra), (values, value), (rising, change), (falling, change)))
 
 
 # ----------------------------------------------------------------------------

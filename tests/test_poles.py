@@ -60,16 +60,20 @@ def test_derivative_matches_finite_difference(paper, s_per_ns):
             assert abs(poles.derivative(line, s) - difference) <= 1e-7 * abs(difference)
 
 
-@pytest.mark.parametrize("u", [0.999, 1.001, -0.999j, -1.001j, 1e-12])
+@pytest.mark.parametrize("u", [0.999, 1.001, -0.999j, -1.001j, 1e-12,
+                               0.999e-3, 1.001e-3, -0.999e-3j, -1.001e-3j, -2.5 + 0.3j])
 def test_even_parts_either_side_of_series_limit(u):
     root = cmath.sqrt(u)
     cosh, sinhc, slope = poles._even_parts(u)
     assert abs(cosh - cmath.cosh(root)) <= 1e-14
     assert abs(sinhc - cmath.sinh(root) / root) <= 1e-14
-    if abs(u) > 1e-6:
-        assert abs(slope - (cmath.cosh(root) - cmath.sinh(root) / root) / (2.0 * u)) <= 1e-12
+
+    # the slope by its series to 20 terms near the origin, by the closed form away from it
+    if abs(u) < 0.1:
+        expected = sum((n + 1) / math.factorial(2 * n + 3) * u ** n for n in range(20))
     else:
-        assert abs(slope - 1.0 / 6.0) <= 1e-12
+        expected = (cmath.cosh(root) - cmath.sinh(root) / root) / (2.0 * u)
+    assert abs(slope - expected) <= 1e-12 * abs(expected)
 
 
 # ----------------------------------------------------------------------------

@@ -18,7 +18,7 @@ STEP_TOLERANCE    = 1e-12
 VALUE_TOLERANCE   = 1e-9
 MERGE_TOLERANCE   = 1e-7
 REAL_TOLERANCE    = 1e-7
-SERIES_LIMIT      = 1.0
+SERIES_LIMIT      = 1e-3
 SERIES_TERMS      = 10
 SERIES_SCALARS    = 8
 START_PAIRS       = 8
@@ -111,24 +111,26 @@ def _series(u, coefficients):
     return total
 
 
-# Inside |u| < 1 the tenth term is below 1e-18 of the first.
+# Inside |u| < 1 the tenth term is below 1e-18 of the first, so the series also
+# holds well past the limit.
 _SLOPE_SERIES = [(n + 1) / math.factorial(2 * n + 3) for n in range(SERIES_TERMS)]
 
 
 def _even_parts(u):
     """cosh(x), sinh(x) / x and d(sinh(x) / x) / du for u = x^2. All three are
-    entire in u, so the branch of the root does not matter."""
+    entire in u, so the branch of the root does not matter. The closed forms
+    divide by zero at u = 0, which the caller's error state must allow."""
     u = np.asarray(u, dtype=complex)
     shape = u.shape
     u = u.reshape(-1)
-    root = np.sqrt(u)
-    with np.errstate(all="ignore"):
-        cosh  = np.cosh(root)
-        sinhc = np.sinh(root) / root
-        slope = (cosh - sinhc) / (2.0 * u)
+    root  = np.sqrt(u)
+    cosh  = np.cosh(root)
+    sinhc = np.sinh(root) / root
+    slope = (cosh - sinhc) / (2.0 * u)
 
-    # The slope's closed form cancels near u = 0, so the series takes over
-    # there. cosh and sinh(x) / x keep their digits down to x = 0 itself.
+    # The slope's closed form loses about eps / |u| of itself to cancellation,
+    # 7e-13 at the limit, so the series takes over below it. cosh and
+    # sinh(x) / x keep their digits down to x = 0 itself.
     small = np.abs(u) < SERIES_LIMIT
     if small.any():
         slope[small] = _series(u[small], _SLOPE_SERIES)

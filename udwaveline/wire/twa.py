@@ -124,8 +124,8 @@ class StepResponse:
         self.starts = (2 * numbers - 1) * wave.flight_eff - wave.window
         self.ends   = (2 * numbers - 1) * wave.flight_eff + wave.window
         middles     = 2 * numbers * wave.flight_eff
-        anchors     = three_pole(self.dominant, middles)
-        at_ends     = three_pole(self.dominant, self.ends)
+        anchors, at_ends, before = three_pole(self.dominant, np.concatenate(
+            (middles, self.ends, np.maximum(self.starts, 0.0)))).reshape(3, count)
 
         # Behind a source below Z0 the pair's ringing overshoots the lattice's
         # plateaus (1.550 against 1.424 on the first of a 0.5 cm line behind
@@ -158,13 +158,13 @@ class StepResponse:
             self.levels[index], self.tops[index], self.finals[index] = level, top, final
             level = level_next
 
-        self._coefficients(at_ends)
+        self._coefficients(at_ends, before)
 
-    def _coefficients(self, at_ends):
+    def _coefficients(self, at_ends, before):
         """Coefficients of both parts together, per window and plateau, for
-        the closed-form sums of ramp()."""
+        the closed-form sums of ramp(). before is V3 at each window's start."""
         wave, weight = self.wave, self.weight
-        before = three_pole(self.dominant, np.maximum(self.starts, 0.0))
+        before = before.copy()
         before[0] = 0.0
         width = self.ends - self.starts
         with np.errstate(all="ignore"):

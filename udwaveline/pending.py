@@ -23,7 +23,7 @@ NOT_BUILT = "not built"
 
 NAME_FORM  = re.compile(r"[A-Za-z0-9_.*-]+")
 CHECK_FORM = re.compile(r"[a-z][a-z0-9_]*")
-ERROR_FORM = re.compile(r"(\d+(?:\.\d+)?)\s*(%|ps\b)")
+ERROR_FORM = re.compile(r"(\d+(?:\.\d+)?)\s*(%|ps\b|mV\b)")
 
 
 # ----------------------------------------------------------------------------
@@ -135,7 +135,8 @@ def write_left_out(items, path):
 # ----------------------------------------------------------------------------
 # Line cases that miss
 # ----------------------------------------------------------------------------
-LINE_CHECKS = ("line", "n_step")
+LINE_CHECKS = ("line", "n_step", "peak")
+LINE_UNITS  = ("error_ps", "error_mv")
 
 
 @dataclass(frozen=True)
@@ -143,12 +144,36 @@ class LineMiss:
     check:     str
     case:      str
     error_pct: float
-    error_ps:  float
+    error_ps:  float | None
     reason:    str
+    error_mv:  float | None = None
 
     @property
     def key(self):
         return f"udwaveline:{self.check}:{self.case}"
+
+    @property
+    def errors(self):
+        unit = f"{self.error_ps:g} ps" if self.error_mv is None else f"{self.error_mv:g} mV"
+        return f"{self.error_pct:g}%, {unit}"
+
+
+def _line_error(entry, where):
+    """error_pct and the one of error_ps (a delay) or error_mv (a victim
+    peak) that an entry gives, each a finite number of at least 0."""
+    units = [name for name in LINE_UNITS if name in entry]
+    if set(entry) != {"check", "case", "error_pct", "reason"} | set(units) or len(units) != 1:
+        raise ValueError(f"{where}: expected fields check, case, error_pct, reason and one of error_ps "
+                         "and error_mv")
+    errors = []
+    for name in ("error_pct", units[0]):
+        value = entry[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{where}: {name} {value!r} is not a finite number of at least 0")
+        errors.append(float(value))
+    if units[0] == "error_ps":
+        return errors[0], errors[1], None
+    return errors[0], None, errors[1]
 
 
 def read_line_misses(path):
@@ -170,12 +195,12 @@ def read_line_misses(path):
     misses = []
     for number, entry in enumerate(data["misses"], 1):
         where = f"{path} miss {number}"
-        if not isinstance(entry, dict) or set(entry) != {"check", "case", "error_pct", "error_ps", "reason"}:
-            raise ValueError(f"{where}: expected fields check, case, error_pct, error_ps and reason")
+        if not isinstance(entry, dict):
+            raise ValueError(f"{where}: expected an object, found {type(entry).__name__}")
+        error_pct, error_ps, error_mv = _line_error(entry, where)
         if entry["check"] not in LINE_CHECKS or entry["case"] not in cases:
             raise ValueError(f"{where}: check {entry['check']!r} or case {entry['case']!r} is unknown")
-        error_pct, error_ps = _error_figures(entry, where)
-        misses.append(LineMiss(entry["check"], entry["case"], error_pct, error_ps, str(entry["reason"])))
+        misses.append(LineMiss(entry["check"], entry["case"], error_pct, error_ps, str(entry["reason"]), error_mv))
     return set(cases), misses
 
 
@@ -184,12 +209,11 @@ def line_problems(rows, ran, misses, where):
     for miss in misses:
         covering = [row for row in rows if row.status == "miss" and covers(row, miss)]
         if not covering:
-            problems.append(f"{where}: {miss.key} misses ({miss.error_pct:g}%, {miss.error_ps:g} ps) "
-                            "and has no miss row")
+            problems.append(f"{where}: {miss.key} misses ({miss.errors}) and has no miss row")
         for row in covering:
             if not states_error(row.reason, miss):
                 problems.append(f"line {row.line}: {row.key} covers {miss.key}, but its reason does not state "
-                                f"the measured {miss.error_pct:g}% or {miss.error_ps:g} ps")
+                                f"the measured {miss.errors.replace(', ', ' or ')}")
 
     keys = {miss.key for miss in misses}
     for row in rows:
@@ -253,7 +277,7 @@ def _parse_row(text, number, where):
         return None, (f"{where}:{number}: reason of {key} must start with '{MISS}' or '{TOOL}', "
                       f"or say '{NOT_BUILT}'")
     if row.status == "miss" and not ERROR_FORM.search(reason[len(MISS):]):
-        return None, f"{where}:{number}: miss row {key} states no measured error (a number in % or ps)"
+        return None, f"{where}:{number}: miss row {key} states no measured error (a number in %, ps or mV)"
     return row, None
 
 
@@ -328,13 +352,13 @@ def accuracy_problems(rows, spec_names):
 
 
 def states_error(reason, item):
-    """Whether the reason gives the item's error in % or ps, to the digits
-    that it writes."""
+    """Whether the reason gives the item's error in %, ps or mV, to the
+    digits that it writes."""
     for match in ERROR_FORM.finditer(reason):
         text, unit = match.group(1), match.group(2)
         digits = len(text.split(".")[1]) if "." in text else 0
-        measured = item.error_pct if unit == "%" else item.error_ps
-        if abs(float(text) - measured) <= 0.5 * 10 ** -digits + 1e-9:
+        measured = {"%": item.error_pct, "ps": item.error_ps, "mV": getattr(item, "error_mv", None)}[unit]
+        if measured is not None and abs(float(text) - measured) <= 0.5 * 10 ** -digits + 1e-9:
             return True
     return False
 
@@ -400,7 +424,7 @@ def main(args):
         sources.append(str(path))
         print(f"{path}: {len(cases)} line cases run, {len(found)} misses")
         for miss in found:
-            print(f"  {miss.key}  {miss.error_pct:g}%  {miss.error_ps:g} ps  {miss.reason}")
+            print(f"  {miss.key}  {miss.errors}  {miss.reason}")
     problems += line_problems(rows, ran, misses, ", ".join(sources) or "line benches")
 
     if problems:

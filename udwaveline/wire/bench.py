@@ -156,6 +156,9 @@ def add_arguments(parser):
 
 
 def main(args):
+    if lines.kind(args.cases) == "coupled":
+        from udwaveline.wire import coupled_bench
+        return coupled_bench.main(args)
     if args.every < 1:
         raise ValueError(f"--every {args.every} is below 1")
     cases  = lines.load_single(args.cases)[::args.every]

@@ -95,19 +95,39 @@ class Line:
 
 @dataclass(frozen=True)
 class Pair:
-    name:         str
-    length_cm:    float
+    name:           str
+    length_cm:      float
     r11_ohm_per_cm: float
     r12_ohm_per_cm: float
     l11_nh_per_cm:  float
     l12_nh_per_cm:  float
     c11_pf_per_cm:  float
     c12_pf_per_cm:  float
-    source_ohm:   float
-    load_pf:      float
-    ramp_ps:      float
+    source_ohm:     float
+    load_pf:        float
+    ramp_ps:        float
+    victim_source_ohm: float | None = None
+    victim_load_pf:    float | None = None
+
+    # the victim takes the aggressor's source and load unless given its own
+    def __post_init__(self):
+        if self.victim_source_ohm is None:
+            object.__setattr__(self, "victim_source_ohm", self.source_ohm)
+        if self.victim_load_pf is None:
+            object.__setattr__(self, "victim_load_pf", self.load_pf)
+
+    def check_symmetric(self):
+        """Refuse a pair whose two lines are terminated differently, because
+        the even and odd modes then couple at the ends."""
+        if self.victim_source_ohm != self.source_ohm:
+            raise CaseError(f"{self.name}: victim source {self.victim_source_ohm:g} ohm differs from the "
+                            f"aggressor's {self.source_ohm:g} ohm, and the modal split needs equal terminations")
+        if self.victim_load_pf != self.load_pf:
+            raise CaseError(f"{self.name}: victim load {self.victim_load_pf * 1e3:g} fF differs from the "
+                            f"aggressor's {self.load_pf * 1e3:g} fF, and the modal split needs equal terminations")
 
     def mode(self, which):
+        self.check_symmetric()
         if which == "even":
             r, l, c = (self.r11_ohm_per_cm + self.r12_ohm_per_cm, self.l11_nh_per_cm + self.l12_nh_per_cm,
                        self.c11_pf_per_cm)
@@ -116,6 +136,9 @@ class Pair:
                        self.c11_pf_per_cm + 2.0 * self.c12_pf_per_cm)
         else:
             raise CaseError(f"{self.name}: mode {which!r} is neither even nor odd")
+        if r < 0.0 or l <= 0.0:
+            raise CaseError(f"{self.name}: the {which} mode has R = {r:g} ohm/cm and L = {l:g} nH/cm, "
+                            "and needs R of at least 0 and L above 0")
         return Line(f"{self.name}.{which}", self.length_cm, r, l, c, self.source_ohm, self.load_pf, self.ramp_ps)
 
 
@@ -166,8 +189,9 @@ def table_ii(path=None):
 # ----------------------------------------------------------------------------
 # Case files
 # ----------------------------------------------------------------------------
-CASE_FIELDS = ("name", "length_cm", "r_ohm_per_cm", "source_ohm", "load_ff", "ramp_ps")
-KINDS       = ("single", "coupled")
+CASE_FIELDS   = ("name", "length_cm", "r_ohm_per_cm", "source_ohm", "load_ff", "ramp_ps")
+VICTIM_FIELDS = ("victim_source_ohm", "victim_load_ff")
+KINDS         = ("single", "coupled")
 
 
 def _number(entry, field, where, positive=True, paper=None):
@@ -183,18 +207,32 @@ def _number(entry, field, where, positive=True, paper=None):
     return float(value)
 
 
-def _entries(path, kind=None):
-    """The [[case]] entries of a case file of the given kind, or of either
-    kind where kind is None."""
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise CaseError(f"case file not found: {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CaseError(f"{path}: not TOML ({error})") from None
+
+
+def kind(path):
+    """The kind of a case file, single or coupled."""
+    found = _read(path).get("kind")
+    if found not in KINDS:
+        raise CaseError(f"{path}: kind is {found!r}, expected {' or '.join(KINDS)!r}")
+    return found
+
+
+def _entries(path, kind=None):
+    """The [[case]] entries of a case file of the given kind, or of either
+    kind where kind is None."""
+    path = Path(path)
+    data = _read(path)
     if data.get("kind") not in ((kind,) if kind else KINDS):
         raise CaseError(f"{path}: kind is {data.get('kind')!r}, expected {kind or ' or '.join(KINDS)!r}")
+    allowed = CASE_FIELDS + (VICTIM_FIELDS if data["kind"] == "coupled" else ())
     if data.get("parameters") != PAPER_KEY:
         raise CaseError(f"{path}: parameters is {data.get('parameters')!r}, expected {PAPER_KEY!r}")
     entries = data.get("case")
@@ -206,7 +244,7 @@ def _entries(path, kind=None):
         where = f"{path} case {number}"
         if not isinstance(entry, dict):
             raise CaseError(f"{where}: not a table")
-        unknown = sorted(set(entry) - set(CASE_FIELDS))
+        unknown = sorted(set(entry) - set(allowed))
         if unknown:
             raise CaseError(f"{where}: unknown field {', '.join(unknown)}")
         name = entry.get("name")
@@ -245,12 +283,22 @@ def load_single(path, table=None):
 def load_coupled(path, table=None):
     """The coupled pairs of a case file, in the file's order, with the
     paper's L11, L12, C11, C12 and R12, and R11 where r_ohm_per_cm is
-    "paper"."""
+    "paper". The victim takes the aggressor's source and load unless the
+    case gives victim_source_ohm or victim_load_ff."""
     table = table or table_ii()
-    return [Pair(value["name"], value["length_cm"], value["resistance"], table["r12"], table["l11"],
-                 table["l12"], table["c11"], table["c12"], value["source_ohm"], value["load_pf"],
-                 value["ramp_ps"])
-            for value in _case_values(path, "coupled", table)]
+    pairs = []
+    for number, (entry, value) in enumerate(zip(_entries(path, "coupled"), _case_values(path, "coupled", table)), 1):
+        where = f"{path} case {number} ({entry['name']})"
+        victim_source = value["source_ohm"]
+        victim_load   = value["load_pf"]
+        if "victim_source_ohm" in entry:
+            victim_source = _number(entry, "victim_source_ohm", where)
+        if "victim_load_ff" in entry:
+            victim_load = _number(entry, "victim_load_ff", where) * 1e-3
+        pairs.append(Pair(value["name"], value["length_cm"], value["resistance"], table["r12"], table["l11"],
+                          table["l12"], table["c11"], table["c12"], value["source_ohm"], value["load_pf"],
+                          value["ramp_ps"], victim_source, victim_load))
+    return pairs
 
 
 def axis_values(path):

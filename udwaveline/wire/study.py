@@ -115,6 +115,9 @@ def add_arguments(parser):
 
 
 def main(args):
+    if lines.kind(args.cases) == "coupled":
+        from udwaveline.wire import coupled_bench
+        return coupled_bench.study_main(args)
     cases = lines.load_single(args.cases)
     rows  = run(cases, jobs=args.jobs)
     write_table(rows, args.table)

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_coupled.py  coupled-line TWA, its bench and the planted fault
 # ----------------------------------------------------------------------------
+import csv
 import importlib.util
 import json
 import shutil
@@ -280,3 +281,41 @@ def test_odd_mode_fault_flips_the_victim_in_a_copy(tmp_path):
     assert aggressor == pytest.approx([0.0, 0.35, 0.95])
     assert victim == pytest.approx([0.0, 0.35, 0.95])
     assert coupled.combine(even, odd)[1] == pytest.approx([0.0, -0.15, -0.05])
+
+
+# ----------------------------------------------------------------------------
+# Study table
+# ----------------------------------------------------------------------------
+class MadeUpReference:
+    modes = {"even": "rlc", "odd": "rc"}
+    near_peak_positive, near_peak_negative = 0.03, -0.02
+
+
+def study_row(name, at_5):
+    pair    = lines.Pair(name, 1.0, 1.0, 0.1, 4.4, 0.7, 1.0, 0.1, 50.0, 0.1, 50.0)
+    figures = {count: REFERENCE for count in twa.N_STUDY + (320,)}
+    figures[5] = at_5
+    found   = coupled.Study(name, figures, coupled.smallest_converged(figures, 160), 160)
+    return {"pair": pair, "reference": MadeUpReference(), "figures": REFERENCE, "study": found,
+            "cpl": coupled_bench.CplCheck(None, "Timestep too small"),
+            "variants": {"mix/relax": REFERENCE, "v3/flat": coupled.Figures(110e-12, 0.05, -0.2)}}
+
+
+def test_study_n_step_misses_and_table(tmp_path, capsys):
+    rows = [study_row("inside", coupled.Figures(100e-12, 0.05, -0.2019)),
+            study_row("outside", coupled.Figures(100e-12, 0.05, -0.2021))]
+    assert [row["pair"].name for row in coupled_bench.n_step_misses(rows)] == ["outside"]
+
+    path = tmp_path / "study.csv"
+    coupled_bench.write_study_table(rows, path)
+    table = list(csv.DictReader(open(path)))
+    assert [row["case"] for row in table] == ["inside", "outside"]
+    assert table[0]["n_chosen"] == "5" and table[1]["n_chosen"] == "10"
+    assert table[1]["n5_peak_negative_mv"] == "-202.100" and table[0]["modes"] == "rlc/rc"
+    assert float(table[0]["v3/flat_delay_share"]) == pytest.approx(2.0)
+    assert table[0]["cpl_failure"] == "Timestep too small"
+
+    coupled_bench.study_summary(rows)
+    printed = capsys.readouterr().out
+    assert "smallest converged N: N = 5: 1, N = 10: 1" in printed
+    assert "N = 5 not converged: outside" in printed and "CPL failed on 2 cases" in printed

@@ -167,12 +167,18 @@ def extremes(function, breakpoints, samples=PEAK_SAMPLES):
 class PairModel:
     """Both modes' single-line step responses over the reference's window."""
 
-    def __init__(self, pair, stop=None):
+    def __init__(self, pair, stop=None, edge="mix", plateau="relax", dominant=None):
         pair.check_symmetric()
         self.pair  = pair
         self.modes = modes(pair)
         self.stop  = stop or stop_time(pair)
-        self.steps = {which: twa.StepResponse(line, self.stop) for which, line in self.modes.items()}
+        dominant   = dominant or {}
+        self.steps = {which: twa.StepResponse(line, self.stop, dominant.get(which), edge, plateau)
+                      for which, line in self.modes.items()}
+
+    @property
+    def dominant(self):
+        return {which: step.dominant for which, step in self.steps.items()}
 
     def far(self, t, count):
         """Far-end aggressor and victim at N = count."""
@@ -248,8 +254,8 @@ def _settle(model):
         count *= 2
 
 
-def n_study(pair, counts=twa.N_STUDY):
-    model   = PairModel(pair)
+def n_study(pair, counts=twa.N_STUDY, model=None):
+    model   = model or PairModel(pair)
     settled = _settle(model)
     figures = dict(settled.figures)
     for count in counts:

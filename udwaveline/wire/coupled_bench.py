@@ -12,6 +12,7 @@ from pathlib import Path
 
 from udwaveline.spice import runner
 from udwaveline.wire import coupled, coupled_ref, lines, twa
+from udwaveline.wire.study import VARIANT_N, VARIANTS
 
 SHARE_GATE    = 0.9
 SWING         = 1.0        # V
@@ -342,7 +343,10 @@ def main(args):
 # Study
 # ----------------------------------------------------------------------------
 def _study_case(pair):
-    return coupled.n_study(pair)
+    model    = coupled.PairModel(pair)
+    variants = {f"{edge}/{plateau}": coupled.PairModel(pair, model.stop, edge, plateau, model.dominant)
+                .figures(VARIANT_N) for edge, plateau in VARIANTS}
+    return coupled.n_study(pair, model=model), variants
 
 
 def run_study(pairs, jobs=0):
@@ -350,7 +354,8 @@ def run_study(pairs, jobs=0):
     checks     = runner.run_pool(cpl_check, pairs, jobs=jobs, label="CPL")
     studies    = runner.run_pool(_study_case, pairs, jobs=jobs, label="coupled TWA N study")
     return [{"pair": pair, "reference": reference, "figures": _reference_figures(reference), "cpl": check,
-             "study": study} for pair, reference, check, study in zip(pairs, references, checks, studies)]
+             "study": found, "variants": variants}
+            for pair, reference, check, (found, variants) in zip(pairs, references, checks, studies)]
 
 
 def n_step_misses(rows):
@@ -370,6 +375,8 @@ def write_study_table(rows, path):
                   "twa_peak_negative_mv", "delay_share", "peak_positive_share", "peak_negative_share"]
         for count in counts + ("ref",):
             header += [f"n{count}_delay_ps", f"n{count}_peak_positive_mv", f"n{count}_peak_negative_mv"]
+        for name in rows[0]["variants"]:
+            header += [f"{name}_{figure}_share" for figure in coupled.FIGURE_NAMES]
         writer.writerow(header)
         for row in rows:
             pair, study, reference = row["pair"], row["study"], row["reference"]
@@ -381,7 +388,9 @@ def write_study_table(rows, path):
                                                                    int(study.settled), study.smallest]
                             + _row_figures(chosen) + [f"{value:.4f}" for value in coupled.shares(chosen, row["figures"])]
                             + [value for count in counts for value in _row_figures(study.figures[count])]
-                            + _row_figures(study.figures[study.reference]))
+                            + _row_figures(study.figures[study.reference])
+                            + [f"{value:.4f}" for figures in row["variants"].values()
+                               for value in coupled.shares(figures, row["figures"])])
 
 
 def _median_worst(values):
@@ -398,6 +407,13 @@ def study_summary(rows):
         worst_row = rows[values.index(largest)]
         print(f"  {FIGURE_LABELS[name]:<32} within {sum(value <= 1.0 for value in values):3d}, "
               f"median share {middle:.3f}, worst {largest:.2f} ({worst_row['pair'].name})")
+
+    for name in rows[0]["variants"]:
+        found = [[abs(value) for value in coupled.shares(row["variants"][name], row["figures"])] for row in rows]
+        medians = " ".join(f"{statistics.median(values[index] for values in found):.3f}" for index in range(3))
+        worsts  = " ".join(f"{max(values[index] for values in found):.2f}" for index in range(3))
+        print(f"  variant {name:<16} at N = {VARIANT_N}: within {sum(max(values) <= 1.0 for values in found):3d}, "
+              f"median shares {medians}, worst {worsts}")
 
     missed = [(row, values) for row, values in zip(rows, shares) if max(values) > 1.0]
     print(f"misses: {len(missed)}")

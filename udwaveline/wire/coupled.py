@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from udwaveline.wire import lines, ltra, twa
+from udwaveline.wire import coupled_ref, twa
 
 MODES = ("even", "odd")
 
@@ -42,8 +42,8 @@ def modes(pair):
 
 
 def stop_time(pair):
-    """The reference's window: the longer of the two modes' LTRA windows."""
-    return max(ltra.stop_time(line) for line in modes(pair).values())
+    """The reference's window, the longer of the two modes' LTRA windows."""
+    return coupled_ref.stop_time(pair)
 
 
 # ----------------------------------------------------------------------------

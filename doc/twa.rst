@@ -495,3 +495,135 @@ at N = 5 and 0.22 for the default call. Run D, on an idle machine, gave 61.1,
 237.1 and 63.2 ms. The pole search's scan and argument-principle count take about
 half of the single evaluation, so the TWA is not faster than LTRA on this
 case as built.
+
+15. Coupled lines
+=================
+
+15.1 Modal split
+----------------
+
+Two symmetric coupled lines are split into an even mode (R11 + R12, L11 +
+L12, C11) and an odd mode (R11 - R12, L11 - L12, C11 + 2 C12), where C11 is
+the capacitance to ground and C12 the capacitance between the lines, as in
+Table II of the first reference paper. Each mode is a single line of sections
+3 to 5 with the pair's source and load, and it gets its own dominant poles
+and step response. With the aggressor rising and the victim quiet (the
+up-and-zero case of the paper's Section III), both modes are driven by the
+full ramp and the far ends are
+
+    aggressor = (even + odd) / 2,   victim = (even - odd) / 2.
+
+The code is udwaveline/wire/coupled.py, and its combine() is the one place
+where the victim's sign is set.
+
+The split is exact only when both lines have the same source and load. A
+coupled case file may give the victim its own victim_source_ohm and
+victim_load_ff, which default to the aggressor's, and a pair whose
+terminations differ is refused with its name and both values.
+
+The modes of paper_coupled (1.7 cm) are given in the table below.
+
+======  ==========  =========  =========  ========  ===================
+Mode    R (ohm/cm)  L (nH/cm)  C (pF/cm)  Z0 (ohm)  Time of flight (ps)
+======  ==========  =========  =========  ========  ===================
+even    0.59916     5.13529    1.00910    71.34     122.38
+odd     0.44422     3.74139    1.28114    54.04     117.70
+======  ==========  =========  =========  ========  ===================
+
+The odd mode arrives 4.68 ps ahead of the even mode, so the quiet victim
+first swings negative and then positive.
+
+15.2 Figures
+------------
+
+A pair has three figures. The aggressor delay runs from the ramp's 50% point
+to the aggressor far end's earliest 50% crossing. The far-end victim peaks are
+the victim's largest value (at least 0) and smallest value (at most 0). All
+three are taken over the modal reference's window, the longer of the two
+modes' LTRA windows of section 6.
+
+Each mode's response is smooth between its breakpoints, which are the window
+edges of every shifted step. The crossing is bracketed on the union of both
+modes' breakpoints and closed by bisection to 0.01 ps. For the peaks, every
+breakpoint interval is sampled at four inner points, and each local extremum
+among the samples that can reach the largest sample (within twice its second
+difference) is closed by a golden-section search of 48 steps, which leaves
+far less than 0.01 mV. The model gives the far end only, so near-end victim
+peaks come from the reference.
+
+The bounds are 5% or 2 ps for the delay and 5% of the reference peak or 5 mV
+for each peak, whichever is larger. A share is the error over its bound.
+
+15.3 Convergence in N
+---------------------
+
+A figure at N is converged when it lies within a fifth of its bound of the
+reference N's figure. The reference N starts at 160 and is accepted when
+doubling it moves no figure by more than a fifth of its bound. Otherwise it
+doubles again, up to 2560, and a pair still unsettled there is listed with
+its figures. The default call then evaluates N = 5, 10, 20, 40 and 80 until
+all three figures are converged and returns the figures at the smallest
+converged N, never below 5.
+
+15.4 References
+---------------
+
+The reference of every pair is two LTRA runs, one per mode, from
+udwaveline/wire/coupled_ref.py. Both modes run the single-line deck of
+section 6 with the same ramp, the same window and the same TMAX, and each mode
+takes RLC or RC mode from its own limit. The two runs are joined on the union
+of their time points by linear interpolation and combined as in 15.1, at the
+far end and at the near end. A network form joins two LTRA lines by
+controlled sources in one deck for the cell drivers of a later step, and on
+paper_coupled the two forms agree within 0.02 ps and 0.05 mV in the
+reference's own tests. A modal run that fails stops the set with the case's
+name and never counts as a TWA miss.
+
+ngspice's CPL element runs beside the reference on every pair, with the same
+drive, loads, window and TMAX. Its differences from the modal reference are
+reported and never gated, and a CPL run that fails is reported with its
+reason.
+
+15.5 Bench and study
+--------------------
+
+``udwaveline line-bench --cases FILE`` and ``udwaveline line-study --cases
+FILE`` run a coupled case file when its kind is "coupled". The bench runs the
+default call on every pair and prints, per pair, the three figures of the
+reference and of the TWA with their shares, the chosen N, the reference's
+near-end peaks and CPL's differences. The figures that it prints for the
+sign-off rows are listed in the table below, where PREFIX is the --name
+option.
+
+==================================  ==============================================================
+Figure                              Meaning
+==================================  ==============================================================
+PREFIX_cases                        pairs run
+PREFIX_outside_range                pairs outside the model's range (15.9)
+PREFIX_misses                       pairs inside the range that miss on any figure
+PREFIX_within_share                 share of the pairs inside the range within all three bounds
+PREFIX_worst_share                  largest share over the three figures and those pairs
+PREFIX_delay_worst_share            largest delay share
+PREFIX_peak_positive_worst_share    largest positive peak share
+PREFIX_peak_negative_worst_share    largest negative peak share
+PREFIX_cpl_delay_worst_ps           largest CPL delay difference from the reference
+PREFIX_cpl_peak_worst_mv            largest CPL far-end peak difference from the reference
+PREFIX_cpl_failed                   CPL runs that failed
+==================================  ==============================================================
+
+The misses file (--misses) lists each pair inside the range with the checks
+below, each with its error in % and in ps (delay) or mV (peak). A peak's % is
+of the reference peak.
+
+=============  ========================================================================
+Check          Written when
+=============  ========================================================================
+line           the aggressor delay misses its bound
+peak           a far-end victim peak misses its bound (the worse of the two is written)
+n_step         N = 5 is not converged on a figure (the furthest one is written)
+n_reference    the reference N is unsettled at 2560
+=============  ========================================================================
+
+The study runs every pair at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 and at
+its reference N, and every variant of section 4.4 on both modes at N = 40.
+Its table is build/lines/study_coupled.csv.

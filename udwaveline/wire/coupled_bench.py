@@ -450,11 +450,11 @@ def study_summary(rows):
                   for name in ("peak_positive", "peak_negative")]
     if delays:
         print(f"CPL against the modal reference on {len(delays)} cases: delay median {statistics.median(delays):.2f} "
-              f"ps, worst {max(delays):.2f} ps; far-end peaks median {statistics.median(peaks):.2f} mV, "
-              f"worst {max(peaks):.2f} mV")
+              f"ps, worst {max(delays):.4g} ps; far-end peaks median {statistics.median(peaks):.2f} mV, "
+              f"worst {max(peaks):.4g} mV")
     print(f"CPL failed on {len(failed)} cases")
     for row in failed:
-        print(f"  CPL failed: {row['pair'].name}: {row['cpl'].reason}")
+        print(f"  CPL failed: {row['cpl'].reason}")
 
 
 def study_main(args):

@@ -627,3 +627,24 @@ n_reference    the reference N is unsettled at 2560
 The study runs every pair at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 and at
 its reference N, and every variant of section 4.4 on both modes at N = 40.
 Its table is build/lines/study_coupled.csv.
+
+15.6 Model range
+----------------
+
+The study set shows no region of pairs that the model misses as a whole, so
+the range for pairs is not narrowed and the held-out bench counts every pair.
+In run C2 (15.11), 65 of the 108 study pairs lie within all three bounds. The
+misses gather behind the 25 and 50 ohm sources, which lie below both modes'
+Z0 (54 and 71 ohm) on every study pair. There 21 of the 54 pairs are within,
+against 44 of the 54 behind 100 and 200 ohm. That region is kept in the
+range, because paper_coupled itself is driven through 50 ohm and lies within
+its bounds, and because a range cut at the modal Z0 would still leave only 44
+of 54 within (a share of 0.81). Split by the other axes, the pairs within are
+26, 20 and 19 of 36 for 0.5, 1.7 and 5 cm, 22, 21 and 22 of 36 for the
+paper's R, 30 and 300 ohm/cm, and 22, 21 and 22 of 36 for 10 fF, 100 fF and
+1 pF, so no length, loss or load stands out.
+
+A pair lies outside the range only where one of its modes lies outside the
+single-line range of section 9, which holds every line. This statement was
+written from the study set alone, before the held-out pairs were first
+scored, and is not moved afterwards.

@@ -292,7 +292,10 @@ def default_figures(pair):
 # ----------------------------------------------------------------------------
 def in_range(pair):
     """Whether the pair lies inside the model's range, with the reason when
-    it does not."""
+    it does not. The coupled study set shows no region of pairs that the
+    model misses as a whole (its misses gather behind sources below the
+    modal Z0, where paper_coupled lies within its bounds), so a pair is
+    outside only where one of its modes is outside the single-line range."""
     for line in modes(pair).values():
         inside, reason = twa.in_range(line)
         if not inside:

@@ -22,6 +22,11 @@ GOLDEN       = 0.5 * (math.sqrt(5.0) - 1.0)
 CROSSING_TOLERANCE = 0.01e-12
 CROSSING_STEPS     = 200
 
+# Each evaluation takes every time point against every shifted step at once,
+# so long windows are taken in blocks of this many point-step products to
+# hold the memory of one worker to a few hundred MB.
+BLOCK = 4_000_000
+
 
 class CoupledError(RuntimeError):
     pass
@@ -182,9 +187,14 @@ class PairModel:
 
     def far(self, t, count):
         """Far-end aggressor and victim at N = count."""
-        t = np.asarray(t, dtype=float)
-        even, odd = (twa.response(self.modes[which], t, count, model=self.steps[which]) for which in MODES)
-        return combine(even, odd)
+        t    = np.asarray(t, dtype=float)
+        flat = t.ravel()
+        size = max(1, BLOCK // count)
+        modal = {which: np.concatenate([twa.response(self.modes[which], flat[start:start + size], count,
+                                                     model=self.steps[which])
+                                        for start in range(0, flat.size, size)] or [flat])
+                 for which in MODES}
+        return tuple(value.reshape(t.shape) for value in combine(modal["even"], modal["odd"]))
 
     def aggressor(self, t, count):
         return self.far(t, count)[0]

@@ -648,3 +648,239 @@ A pair lies outside the range only where one of its modes lies outside the
 single-line range of section 9, which holds every line. This statement was
 written from the study set alone, before the held-out pairs were first
 scored, and is not moved afterwards.
+
+15.7 paper_coupled
+------------------
+
+paper_coupled is the pair of the first reference paper's Fig. 3 (1.7 cm,
+Table II values, 50 ohm on each line, a 50 ps ramp on the aggressor, the
+victim quiet and 0.1 pF on each far end). At its smallest converged N of 20
+the TWA gives the figures below against the modal reference (run C1).
+
+=================================  ==========  ==========  ================  =====
+Figure                             Reference   TWA         Error             Share
+=================================  ==========  ==========  ================  =====
+aggressor delay                    124.14 ps   124.33 ps   +0.19 ps, 0.15%   +0.03
+far-end victim peak, positive      +73.66 mV   +77.14 mV   +3.48 mV, 4.7%    +0.70
+far-end victim peak, negative      -46.86 mV   -49.14 mV   -2.28 mV, 4.9%    -0.46
+=================================  ==========  ==========  ================  =====
+
+All three figures lie within their bounds. The reference's near-end victim
+peaks are +42.32 and -41.35 mV. CPL gives 124.20 ps, +74.65 mV and -47.20 mV,
+within 0.06 ps and 0.99 mV of the modal reference. The bench names the three
+shares paper_coupled_delay_worst_share, paper_coupled_peak_positive_worst_share
+and paper_coupled_peak_negative_worst_share.
+
+The figures at every N of the study are given in the table below (run C2,
+where the same pair is study_coupled_038 and gives the figures of run C1).
+
+=====  ==========  ===========  ===========
+N      Delay (ps)  Peak + (mV)  Peak - (mV)
+=====  ==========  ===========  ===========
+1      123.14      +77.86       -403.71
+2      130.48      +77.32       -201.85
+3      123.60      +77.22       -134.57
+5      124.16      +77.17       -80.74
+10     124.56      +77.15       -50.99
+20     124.33      +77.14       -49.14
+40     124.37      +77.14       -48.51
+80     124.35      +77.14       -48.44
+160    124.36      +77.14       -48.34
+=====  ==========  ===========  ===========
+
+N = 160 is the settled reference N. N = 5 is not converged on the negative
+peak (-80.74 mV against -48.34 mV), a listed miss. The plan expected N = 10
+to serve here, from CPL driven by ten midpoint steps, but the TWA at N = 10 is
+2.65 mV from N = 160 on the negative peak, beyond a fifth of its 5 mV bound,
+so N = 20 is chosen. The cause of the difference from the CPL probe was not
+investigated.
+
+15.8 Study set
+--------------
+
+The coupled study set (tests/cases/lines_study_coupled.toml, 108 pairs) takes
+the single-line study's lengths, resistances, sources and loads with the
+paper's R12, L12, C11 and C12 and a 50 ps ramp. Every pair was run against
+the modal reference with CPL beside it (run C2). The reference ran both modes
+in RLC mode on 96 pairs, both in RC mode on 11 and the even mode in RLC and
+the odd mode in RC mode on study_coupled_101.
+
+At the smallest converged N, 65 of the 108 pairs lie within all three
+bounds. The figures are given in the table below.
+
+=================================  ======  ============  ===============================
+Figure                             Within  Median share  Worst share
+=================================  ======  ============  ===============================
+aggressor delay                    100     0.137         1.32 (study_coupled_054)
+far-end victim peak, positive      76      0.278         6.47 (study_coupled_081)
+far-end victim peak, negative      90      0.292         7.23 (study_coupled_084)
+=================================  ======  ============  ===============================
+
+The 43 pairs that miss are listed below with the TWA against the reference
+and the share of each figure that misses (R is in ohm/cm, Rs in ohm).
+
+=================  ======  =====  ===  =======  ==  =========================  =======================  =========================
+Case               l (cm)  R      Rs   Cl (fF)  N   Delay (ps)                 Peak + (mV)              Peak - (mV)
+=================  ======  =====  ===  =======  ==  =========================  =======================  =========================
+study_coupled_002  0.5     paper  25   100      10  36.29 / 34.05 (+1.12)
+study_coupled_003  0.5     paper  25   1000     5   67.29 / 63.92 (+1.06)
+study_coupled_005  0.5     paper  50   100      20                                                      -20.10 / -14.74 (-1.07)
+study_coupled_006  0.5     paper  50   1000     5                                                       -30.30 / -24.44 (-1.17)
+study_coupled_013  0.5     30     25   100      10  38.62 / 36.38 (+1.12)      74.81 / 69.50 (+1.06)
+study_coupled_015  0.5     30     50   10       80                             76.92 / 68.51 (+1.68)
+study_coupled_016  0.5     30     50   100      20                             70.23 / 62.89 (+1.47)
+study_coupled_017  0.5     30     50   1000     5                                                       -21.97 / -15.86 (-1.22)
+study_coupled_024  0.5     30     25   10       80                             81.71 / 70.87 (+2.17)
+study_coupled_035  0.5     300    25   10       40                             36.76 / 64.52 (-5.55)    -14.58 / -4.02 (-2.11)
+study_coupled_039  1.7     paper  50   1000     5                              70.27 / 76.67 (-1.28)    -64.21 / -43.20 (-4.20)
+study_coupled_042  1.7     paper  100  1000     5                              59.30 / 65.25 (-1.19)
+study_coupled_047  1.7     paper  25   100      10                             103.10 / 128.89 (-4.00)  -77.19 / -92.77 (+3.12)
+study_coupled_048  1.7     paper  25   1000     5   157.76 / 148.79 (+1.21)    96.61 / 118.59 (-3.71)   -73.35 / -79.08 (+1.15)
+study_coupled_049  1.7     30     50   100      20                             46.64 / 70.15 (-4.70)
+study_coupled_050  1.7     30     50   1000     5                                                       -22.71 / -16.55 (-1.23)
+study_coupled_054  1.7     30     200  10       20  356.41 / 334.37 (+1.32)
+study_coupled_057  1.7     30     25   10       80                             87.21 / 79.17 (+1.61)
+study_coupled_058  1.7     30     25   100      20                             79.25 / 71.54 (+1.54)
+study_coupled_059  1.7     30     25   1000     5   180.04 / 170.89 (+1.07)                             -35.90 / -26.65 (-1.85)
+study_coupled_060  1.7     30     50   10       20                             61.60 / 76.67 (-3.01)    -36.95 / -30.05 (-1.38)
+study_coupled_062  1.7     300    100  10       5                              60.99 / 54.75 (+1.25)
+study_coupled_065  1.7     300    200  10       5                              58.89 / 52.79 (+1.22)
+study_coupled_068  1.7     300    25   10       10                             72.25 / 56.30 (+3.19)
+study_coupled_069  1.7     300    25   100      5                              58.81 / 51.96 (+1.37)
+study_coupled_071  1.7     300    50   10       5                              68.69 / 56.24 (+2.49)
+study_coupled_075  5.0     paper  100  1000     5                              69.94 / 79.03 (-1.82)    -66.81 / -58.44 (-1.67)
+study_coupled_078  5.0     paper  200  1000     5                              56.46 / 69.17 (-2.54)    -38.49 / -33.26 (-1.05)
+study_coupled_080  5.0     paper  25   100      20                             223.86 / 252.98 (-2.30)
+study_coupled_081  5.0     paper  25   1000     10                             113.64 / 168.00 (-6.47)  -151.48 / -129.57 (-3.38)
+study_coupled_083  5.0     paper  50   100      20                             74.41 / 82.45 (-1.61)
+study_coupled_084  5.0     paper  50   1000     10                                                      -128.88 / -92.75 (-7.23)
+study_coupled_091  5.0     30     25   100      10  447.68 / 426.10 (+1.01)    65.75 / 71.18 (-1.09)    -46.46 / -41.17 (-1.06)
+study_coupled_092  5.0     30     25   1000     5                                                       -34.60 / -20.18 (-2.88)
+study_coupled_095  5.0     30     50   1000     5                                                       -21.52 / -14.31 (-1.44)
+study_coupled_098  5.0     300    200  10       5                              63.31 / 54.67 (+1.73)
+study_coupled_099  5.0     300    200  100      5                              60.33 / 53.18 (+1.43)
+study_coupled_101  5.0     300    25   10       5   3178.95 / 3346.40 (-1.00)  66.23 / 55.51 (+2.15)    -6.08 / -0.18 (-1.18)
+study_coupled_102  5.0     300    25   100      5                              62.52 / 53.70 (+1.76)
+study_coupled_104  5.0     300    50   10       5                              65.71 / 55.34 (+2.07)
+study_coupled_105  5.0     300    50   100      5                              62.02 / 53.69 (+1.67)
+study_coupled_107  5.0     300    100  10       5                              64.70 / 55.18 (+1.90)
+study_coupled_108  5.0     300    100  100      5                              61.56 / 53.58 (+1.59)
+=================  ======  =====  ===  =======  ==  =========================  =======================  =========================
+
+The delay misses follow the single-line study's (section 7). The peak misses
+come from the levels of the modal waveforms between arrivals, which the
+victim takes as a small difference of two large waveforms, while the
+single-line form was chosen on delays alone. On study_coupled_049 (1.7 cm, 30
+ohm/cm, 50 ohm, 100 fF) the even mode's TWA lies at 0.809 of the swing at
+200 ps against 0.863 from LTRA, while its delay is within 0.1%, and the
+victim peaks there (a probe with the product's code and LTRA deck).
+
+The single-line variants of section 4.4, run on both modes at N = 40, give
+the results below. No variant does better than the form of 4.2 on all three
+figures, so the coupled model keeps it.
+
+==================  ======  ============================  ==================
+Variant             Within  Median shares                 Worst shares
+==================  ======  ============================  ==================
+mix/relax           66      0.154, 0.277, 0.330           1.30, 6.48, 7.17
+mix/relax_v3        64      0.164, 0.327, 0.342           1.30, 6.48, 7.21
+blend/relax_v3      50      0.213, 0.701, 0.432           2.13, 9.51, 17.84
+v3/relax_v3         46      0.220, 0.725, 0.433           3.94, 9.55, 17.68
+lattice/relax_v3    24      0.549, 2.055, 0.820           7.96, 24.99, 27.60
+follow/relax_v3     62      0.397, 0.257, 0.402           2.44, 13.88, 8.17
+blend/flat          8       0.874, 2.031, 3.001           8.26, 13.80, 25.43
+v3/flat             4       0.866, 2.031, 3.252           8.26, 14.61, 26.82
+==================  ======  ============================  ==================
+
+The shares are given in the order delay, positive peak, negative peak.
+
+CPL ran on 103 of the 108 pairs. On the other five (study_coupled_055, 056,
+062, 065 and 066) its aggressor did not cross 0.5 V within the window. Where
+it ran, CPL lay within the TWA's bounds of the modal reference on all three
+figures on 29 pairs. Its delay differed by a median of 17.75 ps and at most
+4418 ps, and its far-end peaks by a median of 11.30 mV. On study_coupled_068
+and 071 its victim diverged (peaks of the order of 1e32 and 1e108 mV). These
+are notes on CPL, never TWA errors.
+
+The CI sample is every sixth pair from the first (study_coupled_001, 007,
+..., 103, 18 pairs), fixed when the file was written. Three of its pairs miss
+in run C2: study_coupled_013, 049 and 091.
+
+15.9 N-step study
+-----------------
+
+Every study pair was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run C2,
+table in build/lines/study_coupled.csv). N = 160 settled on every pair, as
+N = 320 lay within a fifth of every bound of it. The smallest converged N is
+5 on 49 pairs, 10 on 17, 20 on 16, 40 on 13 and 80 on 13.
+
+N = 5 is not converged on the 59 pairs below, each a listed miss with its
+figures at N = 5 against N = 160. An asterisk marks a figure beyond a fifth
+of its bound.
+
+=================  =================  =================  ===================  ========
+Case               Delay (ps)         Peak + (mV)        Peak - (mV)          Chosen N
+=================  =================  =================  ===================  ========
+study_coupled_001  26.50 / 28.96 *    100.69 / 76.47 *   -128.02 / -60.03 *   80
+study_coupled_002  36.82 / 36.31 *    85.50 / 81.86 *    -64.80 / -64.48      10
+study_coupled_004  34.97 / 33.90 *    72.08 / 70.17 *    -98.72 / -14.59 *    80
+study_coupled_005  39.94 / 40.72 *    73.92 / 73.24      -33.35 / -19.41 *    20
+study_coupled_007  44.92 / 43.38 *    65.85 / 65.79      -66.40 / -9.47 *     80
+study_coupled_008  49.32 / 49.82      62.68 / 62.30      -15.72 / -8.44 *     20
+study_coupled_010  84.84 / 85.92 *    52.55 / 52.52      -40.12 / -5.68 *     40
+study_coupled_011  100.07 / 99.67     49.40 / 48.55      -8.88 / -4.78 *      20
+study_coupled_013  38.37 / 38.52      76.94 / 74.36 *    -38.43 / -38.21      10
+study_coupled_015  36.16 / 36.51      78.36 / 76.92 *    -86.58 / -12.44 *    80
+study_coupled_016  43.50 / 43.33      70.56 / 70.18      -27.94 / -15.43 *    20
+study_coupled_018  46.06 / 45.70      64.33 / 64.28      -57.92 / -8.21 *     80
+study_coupled_019  52.62 / 52.90      58.21 / 57.95      -13.14 / -6.97 *     20
+study_coupled_021  89.26 / 90.26 *    52.24 / 52.21      -35.08 / -4.94 *     40
+study_coupled_022  103.28 / 103.25    46.40 / 45.96      -7.40 / -3.94 *      20
+study_coupled_024  34.62 / 31.03 *    97.64 / 81.49 *    -112.12 / -38.31 *   80
+study_coupled_026  56.51 / 57.57 *    61.38 / 60.55      -25.81 / -3.48 *     40
+study_coupled_027  69.49 / 69.59      45.93 / 45.85      -4.95 / -2.29 *      10
+study_coupled_029  74.60 / 74.65      51.88 / 51.82      -17.58 / -2.35 *     40
+study_coupled_030  92.18 / 92.21      42.43 / 42.30      -3.42 / -1.35 *      10
+study_coupled_032  116.72 / 116.70    49.34 / 49.26      -10.73 / -1.43 *     40
+study_coupled_033  139.18 / 139.21    40.66 / 40.63      -2.10 / -0.76 *      10
+study_coupled_035  54.69 / 52.76 *    42.74 / 36.12 *    -34.20 / -14.57 *    40
+study_coupled_036  60.65 / 61.06      47.24 / 47.10      -7.13 / -3.75 *      10
+study_coupled_037  118.06 / 118.58    74.07 / 71.90 *    -101.70 / -48.24 *   80
+study_coupled_038  124.16 / 124.36    77.17 / 77.14      -80.74 / -48.34 *    20
+study_coupled_040  128.05 / 128.49    66.12 / 66.12      -69.11 / -32.55 *    80
+study_coupled_041  135.09 / 135.06    68.74 / 68.72      -51.57 / -30.19 *    20
+study_coupled_043  334.10 / 337.34    52.99 / 52.99      -41.85 / -19.64 *    80
+study_coupled_044  341.13 / 341.11    55.41 / 55.40      -30.86 / -17.81 *    10
+study_coupled_046  112.82 / 113.48    149.07 / 122.02 *  -133.31 / -86.40 *   80
+study_coupled_047  119.15 / 119.29    115.66 / 102.57 *  -102.13 / -76.39 *   10
+study_coupled_049  135.15 / 135.08    46.66 / 46.63      -49.02 / -27.62 *    20
+study_coupled_051  142.52 / 141.35    64.41 / 64.54      -43.99 / -20.40 *    80
+study_coupled_052  149.31 / 150.62    60.56 / 60.54      -32.64 / -18.09 *    10
+study_coupled_054  357.23 / 356.15    49.02 / 49.02      -26.76 / -12.37 *    20
+study_coupled_055  359.84 / 359.81    48.10 / 48.10      -19.59 / -10.71 *    10
+study_coupled_057  122.64 / 122.09    93.80 / 87.04 *    -84.53 / -39.77 *    80
+study_coupled_058  128.60 / 128.48    80.32 / 79.25 *    -65.15 / -37.54 *    20
+study_coupled_060  128.10 / 128.84    63.84 / 60.97 *    -64.92 / -36.95 *    20
+study_coupled_068  406.76 / 406.76    72.31 / 72.23      -1.91 / -0.73 *      10
+study_coupled_073  360.46 / 362.05    65.10 / 65.10      -137.65 / -94.97 *   40
+study_coupled_074  366.90 / 366.88    66.18 / 66.18      -112.34 / -91.73 *   20
+study_coupled_076  1022.57 / 1024.26  52.54 / 52.54      -83.48 / -57.53 *    40
+study_coupled_077  1026.72 / 1026.82  53.53 / 53.53      -67.56 / -55.03 *    20
+study_coupled_079  346.53 / 346.68    288.46 / 248.76 *  -266.34 / -184.35 *  80
+study_coupled_080  350.57 / 350.67    234.17 / 223.43 *  -220.82 / -181.32 *  20
+study_coupled_081  387.46 / 387.55    113.75 / 113.56    -152.76 / -151.15 *  10
+study_coupled_082  350.44 / 351.98    85.04 / 81.85 *    -202.56 / -140.06 *  40
+study_coupled_083  356.40 / 356.02    75.51 / 74.21 *    -169.41 / -138.61 *  20
+study_coupled_084  395.25 / 395.28    81.15 / 81.14      -129.98 / -128.59 *  10
+study_coupled_085  734.62 / 734.63    52.78 / 52.77      -29.43 / -23.14 *    10
+study_coupled_087  1136.35 / 1136.35  50.97 / 50.97      -22.25 / -15.14 *    40
+study_coupled_088  1160.94 / 1160.94  49.85 / 49.83      -17.92 / -14.01 *    10
+study_coupled_090  431.06 / 431.06    73.64 / 72.66      -70.24 / -48.04 *    40
+study_coupled_091  447.67 / 447.68    66.09 / 65.44      -57.59 / -45.99 *    10
+study_coupled_093  524.96 / 524.97    66.90 / 66.88      -53.59 / -36.59 *    40
+study_coupled_094  538.35 / 538.36    62.50 / 62.41      -43.31 / -34.18 *    10
+study_coupled_096  717.45 / 717.45    53.70 / 53.70      -36.46 / -24.85 *    40
+=================  =================  =================  ===================  ========
+
+The negative peak is beyond a fifth of its bound on 57 of the 59 pairs, the
+positive peak on 17 and the delay on 10.

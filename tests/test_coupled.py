@@ -125,32 +125,44 @@ def test_kind_of_a_case_file(tmp_path):
 # Peaks and shares
 # ----------------------------------------------------------------------------
 def bump(t, centre, height, width=0.2):
-    return height * np.exp(-((t - centre) / width) ** 2)
+    """A Gaussian bump and its derivative."""
+    value = height * np.exp(-((t - centre) / width) ** 2)
+    return value, -2.0 * (t - centre) / width ** 2 * value
+
+
+def summed(*parts):
+    return lambda t: tuple(sum(part(t)[index] for part in parts) for index in (0, 1))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_extremes_with_unequal_peaks_in_both_orders(order):
     edges = np.array([0.0, 1.0, 2.0, 3.0])
     first, second = (0.3, 0.5)[::order]
-    function = lambda t: bump(t, 0.43, first) + bump(t, 1.61, second) - bump(t, 2.37, 0.2 + 0.1 * order)
-    highest, lowest = coupled.extremes(function, edges)
-    assert highest == pytest.approx(0.5, abs=1e-5)
-    assert lowest == pytest.approx(-(0.2 + 0.1 * order), abs=1e-5)
+    trough = 0.2 + 0.1 * order
+    function = summed(lambda t: bump(t, 0.43, first), lambda t: bump(t, 1.61, second),
+                      lambda t: bump(t, 2.37, -trough))
+    highest, lowest = coupled.extremes(function, edges, spacing=0.25)
+    assert highest == pytest.approx(0.5, abs=1e-6)
+    assert lowest == pytest.approx(-trough, abs=1e-6)
 
 
 def test_extreme_strictly_inside_an_interval_is_closed():
-    # a peak between two samples of a coarse grid, off every breakpoint
+    # a peak off every breakpoint, where no sample of the interval lands
     edges = np.array([0.0, 10.0])
-    function = lambda t: 0.1 - 0.004 * (t - 3.0) ** 2
+    function = lambda t: (0.1 - 0.004 * (t - 3.0) ** 2, -0.008 * (t - 3.0))
     highest, lowest = coupled.extremes(function, edges)
-    assert highest == pytest.approx(0.1, abs=1e-8)
-    assert function(np.array([edges[0], 2.0, 4.0, 6.0, 8.0, edges[1]])).max() < 0.1 - 1e-3
-    assert lowest == pytest.approx(function(np.array([10.0]))[0], abs=1e-12)
+    assert highest == pytest.approx(0.1, abs=1e-12)
+    assert lowest == pytest.approx(function(np.array([10.0]))[0][0], abs=1e-12)
 
 
 def test_extremes_need_two_breakpoints():
     with pytest.raises(coupled.CoupledError, match="two or more"):
-        coupled.extremes(np.sin, np.array([1.0]))
+        coupled.extremes(lambda t: (np.sin(t), np.cos(t)), np.array([1.0]))
+
+
+def test_extremes_of_a_garbled_waveform_fail():
+    with pytest.raises(coupled.CoupledError, match="not finite"):
+        coupled.extremes(lambda t: (np.where(t > 0.5, np.nan, t), np.ones(t.shape)), np.array([0.0, 1.0]))
 
 
 @pytest.mark.parametrize("value, reference, inside", [

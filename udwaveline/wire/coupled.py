@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # coupled.py  coupled-line TWA by even and odd modes
 # ----------------------------------------------------------------------------
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -13,19 +12,12 @@ MODES = ("even", "odd")
 PEAK_SHARE = 0.05
 PEAK_FLOOR = 5e-3         # V
 
-# Peak search: interior samples per breakpoint interval, and golden-section
-# steps on each local extremum. 48 steps shrink the bracket by 1e-10.
-PEAK_SAMPLES = 4
-GOLDEN_STEPS = 48
-GOLDEN       = 0.5 * (math.sqrt(5.0) - 1.0)
+# Peak search: bisection steps on the derivative inside each interval where
+# it turns. 80 halvings close any interval of the window far below 1e-18 s.
+TURN_STEPS = 80
 
-CROSSING_TOLERANCE = 0.01e-12
-CROSSING_STEPS     = 200
-
-# Each evaluation takes every time point against every shifted step at once,
-# so long windows are taken in blocks of this many point-step products to
-# hold the memory of one worker to a few hundred MB.
-BLOCK = 4_000_000
+# one-sided samples sit this share of their interval inside its ends
+NUDGE = 1e-6
 
 
 class CoupledError(RuntimeError):
@@ -91,77 +83,54 @@ def converged(figures, reference):
 
 
 # ----------------------------------------------------------------------------
-# Breakpoints, crossing and extremes
+# Extremes
 # ----------------------------------------------------------------------------
-def _breakpoints(model, times, stop):
-    edges = np.concatenate([model.starts, model.ends])
-    found = (np.asarray(times).reshape(-1, 1) + edges.reshape(1, -1)).ravel()
-    found = np.concatenate([found, times, [0.0, stop]])
-    return np.unique(found[(found >= 0.0) & (found <= stop)])
+def _subdivided(points, spacing):
+    """points with each gap longer than spacing cut into equal parts."""
+    if spacing is None or points.size < 2:
+        return points
+    gaps  = np.diff(points)
+    parts = np.maximum(np.ceil(gaps / spacing), 1.0).astype(int)
+    owner = np.repeat(np.arange(gaps.size), parts)
+    place = np.arange(owner.size) - np.repeat(np.cumsum(parts) - parts, parts)
+    return np.append(points[owner] + place / parts[owner] * gaps[owner], points[-1])
 
 
-def _earliest_crossing(function, breakpoints, level=0.5, tolerance=CROSSING_TOLERANCE):
-    values = function(breakpoints) - level
-    rising = np.nonzero((values[:-1] < 0.0) & (values[1:] >= 0.0))[0]
-    if rising.size == 0:
-        return None
-    low, high = breakpoints[rising[0]], breakpoints[rising[0] + 1]
-    for _ in range(CROSSING_STEPS):
-        if high - low <= tolerance:
-            break
+def _turns(function, low, high, sign):
+    """Where sign * function's derivative falls through zero inside each
+    [low, high], by vectorised bisection."""
+    for _ in range(TURN_STEPS):
         middle = 0.5 * (low + high)
-        if function(np.array([middle]))[0] >= level:
-            high = middle
-        else:
-            low = middle
+        rising = sign * function(middle)[1] > 0.0
+        low, high = np.where(rising, middle, low), np.where(rising, high, middle)
     return 0.5 * (low + high)
 
 
-def _golden(function, low, high):
-    """Largest value of function inside each bracket [low, high], by a
-    vectorised golden-section search."""
-    left, right = high - GOLDEN * (high - low), low + GOLDEN * (high - low)
-    at_left, at_right = function(left), function(right)
-    for _ in range(GOLDEN_STEPS):
-        keep_left = at_left >= at_right
-        low, high = np.where(keep_left, low, left), np.where(keep_left, right, high)
-        left, right = (np.where(keep_left, high - GOLDEN * (high - low), right),
-                       np.where(keep_left, left, low + GOLDEN * (high - low)))
-        value = function(np.where(keep_left, left, right))
-        at_left, at_right = np.where(keep_left, value, at_right), np.where(keep_left, at_left, value)
-    return np.maximum(at_left, at_right)
-
-
-def extremes(function, breakpoints, samples=PEAK_SAMPLES):
-    """Largest and smallest value of a function that is smooth between
-    consecutive breakpoints, over their span."""
-    edges = np.unique(np.asarray(breakpoints, dtype=float))
-    if edges.size < 2:
+def extremes(function, breakpoints, spacing=None):
+    """Largest and smallest value over the span of the breakpoints of a
+    function that is smooth between them. function(t) gives the pair
+    (values, derivatives). An interval whose derivative turns is searched for
+    the turn, and spacing cuts longer intervals first, so that each part
+    holds one turn at most."""
+    points = np.unique(np.asarray(breakpoints, dtype=float))
+    if points.size < 2:
         raise CoupledError("extremes need two or more breakpoints")
-    fractions = np.arange(1, samples + 1) / (samples + 1)
-    inner = edges[:-1].reshape(-1, 1) + np.diff(edges).reshape(-1, 1) * fractions.reshape(1, -1)
-    grid  = np.concatenate([edges[:-1].reshape(-1, 1), inner], axis=1).ravel()
-    grid  = np.append(grid, edges[-1])
-    interior = np.ones(grid.size, dtype=bool)
-    interior[::samples + 1] = False
-    values = function(grid)
-    if not np.all(np.isfinite(values)):
+    points = _subdivided(points, spacing)
+    values = function(points)[0]
+
+    gaps  = np.diff(points)
+    left  = function(points[:-1] + NUDGE * gaps)[1]
+    right = function(points[1:] - NUDGE * gaps)[1]
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(left)) and np.all(np.isfinite(right))):
         raise CoupledError("waveform holds a value that is not finite")
 
     found = []
     for sign in (1.0, -1.0):
-        signed = sign * values
-        best   = signed.max()
-        middle = signed[1:-1]
-        local  = np.nonzero(interior[1:-1] & (middle >= signed[:-2]) & (middle >= signed[2:]))[0] + 1
-
-        # Refine only the local extrema that can reach the best sample. A
-        # smooth peak lies above its best sample by less than the second
-        # difference there, so twice that is kept as margin.
-        curvature = np.abs(signed[local - 1] - 2.0 * signed[local] + signed[local + 1])
-        local = local[signed[local] + 2.0 * curvature >= best]
-        if local.size:
-            best = max(best, _golden(lambda t: sign * function(t), grid[local - 1], grid[local + 1]).max())
+        best = float(np.max(sign * values))
+        turning = np.flatnonzero((sign * left > 0.0) & (sign * right < 0.0))
+        if turning.size:
+            peaks = _turns(function, points[turning], points[turning + 1], sign)
+            best  = max(best, float(np.max(sign * function(peaks)[0])))
         found.append(sign * best)
     return found[0], found[1]
 
@@ -185,34 +154,36 @@ class PairModel:
     def dominant(self):
         return {which: step.dominant for which, step in self.steps.items()}
 
-    def far(self, t, count):
-        """Far-end aggressor and victim at N = count."""
-        t    = np.asarray(t, dtype=float)
-        flat = t.ravel()
-        size = max(1, BLOCK // count)
-        modal = {which: np.concatenate([twa.response(self.modes[which], flat[start:start + size], count,
-                                                     model=self.steps[which])
-                                        for start in range(0, flat.size, size)] or [flat])
-                 for which in MODES}
-        return tuple(value.reshape(t.shape) for value in combine(modal["even"], modal["odd"]))
-
-    def aggressor(self, t, count):
-        return self.far(t, count)[0]
-
-    def victim(self, t, count):
-        return self.far(t, count)[1]
+    def far(self, t, count, slope=False):
+        """Far-end aggressor and victim at N = count, and with slope the
+        pairs (values, derivatives) of each."""
+        ramp  = self.pair.ramp_ps * 1e-12
+        modal = {which: self.steps[which].ramp(t, ramp, count, slope=True) for which in MODES}
+        values = combine(modal["even"][0], modal["odd"][0])
+        if not slope:
+            return values
+        slopes = combine(modal["even"][1], modal["odd"][1])
+        return (values[0], slopes[0]), (values[1], slopes[1])
 
     def breakpoints(self, count):
         times, _ = twa.ramp_steps(self.pair.ramp_ps * 1e-12, count)
-        return np.unique(np.concatenate([_breakpoints(self.steps[which], times, self.stop) for which in MODES]))
+        found = [twa.breakpoints(self.steps[which], times, self.stop) for which in MODES]
+        return np.union1d(np.union1d(*found), [self.stop])
+
+    @property
+    def resolution(self):
+        """The finer of the two modes' ringing resolutions, or None."""
+        found = [step.resolution for step in self.steps.values() if step.resolution is not None]
+        return min(found) if found else None
 
     def figures(self, count):
         edges    = self.breakpoints(count)
-        crossing = _earliest_crossing(lambda t: self.aggressor(t, count), edges)
+        crossing = twa.earliest_crossing(lambda t: self.far(t, count, slope=True)[0], edges,
+                                         tolerance=twa.CROSSING_TOLERANCE, slope=True, spacing=self.resolution)
         if crossing is None:
             raise CoupledError(f"{self.pair.name}: the aggressor's far end does not cross 50% within "
                                f"{self.stop * 1e9:.3g} ns at N = {count}")
-        highest, lowest = extremes(lambda t: self.victim(t, count), edges)
+        highest, lowest = extremes(lambda t: self.far(t, count, slope=True)[1], edges, self.resolution)
         return Figures(crossing - 0.5 * self.pair.ramp_ps * 1e-12, max(highest, 0.0), min(lowest, 0.0))
 
 

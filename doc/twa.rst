@@ -671,7 +671,7 @@ within 0.06 ps and 0.99 mV of the modal reference. The bench names the three
 shares paper_coupled_delay_worst_share, paper_coupled_peak_positive_worst_share
 and paper_coupled_peak_negative_worst_share.
 
-The figures at every N of the study are given in the table below (run C2,
+The figures at every N of the study are given in the table below (run C3,
 where the same pair is study_coupled_038 and gives the figures of run C1).
 
 =====  ==========  ===========  ===========
@@ -685,7 +685,7 @@ N      Delay (ps)  Peak + (mV)  Peak - (mV)
 20     124.33      +77.14       -49.14
 40     124.37      +77.14       -48.51
 80     124.35      +77.14       -48.44
-160    124.36      +77.14       -48.34
+160    124.35      +77.14       -48.34
 =====  ==========  ===========  ===========
 
 N = 160 is the settled reference N. N = 5 is not converged on the negative
@@ -701,7 +701,7 @@ investigated.
 The coupled study set (tests/cases/lines_study_coupled.toml, 108 pairs) takes
 the single-line study's lengths, resistances, sources and loads with the
 paper's R12, L12, C11 and C12 and a 50 ps ramp. Every pair was run against
-the modal reference with CPL beside it (run C2). The reference ran both modes
+the modal reference with CPL beside it (run C3). The reference ran both modes
 in RLC mode on 96 pairs, both in RC mode on 11 and the even mode in RLC and
 the odd mode in RC mode on study_coupled_101.
 
@@ -735,10 +735,10 @@ study_coupled_035  0.5     300    25   10       40                             3
 study_coupled_039  1.7     paper  50   1000     5                              70.27 / 76.67 (-1.28)    -64.21 / -43.20 (-4.20)
 study_coupled_042  1.7     paper  100  1000     5                              59.30 / 65.25 (-1.19)
 study_coupled_047  1.7     paper  25   100      10                             103.10 / 128.89 (-4.00)  -77.19 / -92.77 (+3.12)
-study_coupled_048  1.7     paper  25   1000     5   157.76 / 148.79 (+1.21)    96.61 / 118.59 (-3.71)   -73.35 / -79.08 (+1.15)
+study_coupled_048  1.7     paper  25   1000     5   157.77 / 148.79 (+1.21)    96.61 / 118.59 (-3.71)   -73.35 / -79.08 (+1.15)
 study_coupled_049  1.7     30     50   100      20                             46.64 / 70.15 (-4.70)
 study_coupled_050  1.7     30     50   1000     5                                                       -22.71 / -16.55 (-1.23)
-study_coupled_054  1.7     30     200  10       20  356.41 / 334.37 (+1.32)
+study_coupled_054  1.7     30     200  10       20  356.42 / 334.37 (+1.32)
 study_coupled_057  1.7     30     25   10       80                             87.21 / 79.17 (+1.61)
 study_coupled_058  1.7     30     25   100      20                             79.25 / 71.54 (+1.54)
 study_coupled_059  1.7     30     25   1000     5   180.04 / 170.89 (+1.07)                             -35.90 / -26.65 (-1.85)
@@ -784,12 +784,12 @@ Variant             Within  Median shares                 Worst shares
 ==================  ======  ============================  ==================
 mix/relax           66      0.154, 0.277, 0.330           1.30, 6.48, 7.17
 mix/relax_v3        64      0.164, 0.327, 0.342           1.30, 6.48, 7.21
-blend/relax_v3      50      0.213, 0.701, 0.432           2.13, 9.51, 17.84
+blend/relax_v3      50      0.212, 0.701, 0.432           2.13, 9.51, 17.84
 v3/relax_v3         46      0.220, 0.725, 0.433           3.94, 9.55, 17.68
 lattice/relax_v3    24      0.549, 2.055, 0.820           7.96, 24.99, 27.60
-follow/relax_v3     62      0.397, 0.257, 0.402           2.44, 13.88, 8.17
-blend/flat          8       0.874, 2.031, 3.001           8.26, 13.80, 25.43
-v3/flat             4       0.866, 2.031, 3.252           8.26, 14.61, 26.82
+follow/relax_v3     62      0.397, 0.257, 0.402           9.29, 13.88, 8.17
+blend/flat          8       0.874, 2.031, 2.926           8.26, 13.73, 25.43
+v3/flat             4       0.866, 2.031, 3.109           8.26, 14.55, 26.82
 ==================  ======  ============================  ==================
 
 The shares are given in the order delay, positive peak, negative peak.
@@ -821,12 +821,12 @@ of its bound.
 =================  =================  =================  ===================  ========
 Case               Delay (ps)         Peak + (mV)        Peak - (mV)          Chosen N
 =================  =================  =================  ===================  ========
-study_coupled_001  26.50 / 28.96 *    100.69 / 76.47 *   -128.02 / -60.03 *   80
+study_coupled_001  26.50 / 28.96 *    100.70 / 76.47 *   -128.02 / -60.03 *   80
 study_coupled_002  36.82 / 36.31 *    85.50 / 81.86 *    -64.80 / -64.48      10
-study_coupled_004  34.97 / 33.90 *    72.08 / 70.17 *    -98.72 / -14.59 *    80
-study_coupled_005  39.94 / 40.72 *    73.92 / 73.24      -33.35 / -19.41 *    20
+study_coupled_004  34.98 / 33.90 *    72.08 / 70.17 *    -98.72 / -14.59 *    80
+study_coupled_005  39.94 / 40.73 *    73.92 / 73.24      -33.35 / -19.41 *    20
 study_coupled_007  44.92 / 43.38 *    65.85 / 65.79      -66.40 / -9.47 *     80
-study_coupled_008  49.32 / 49.82      62.68 / 62.30      -15.72 / -8.44 *     20
+study_coupled_008  49.32 / 49.81      62.68 / 62.30      -15.72 / -8.44 *     20
 study_coupled_010  84.84 / 85.92 *    52.55 / 52.52      -40.12 / -5.68 *     40
 study_coupled_011  100.07 / 99.67     49.40 / 48.55      -8.88 / -4.78 *      20
 study_coupled_013  38.37 / 38.52      76.94 / 74.36 *    -38.43 / -38.21      10
@@ -834,49 +834,49 @@ study_coupled_015  36.16 / 36.51      78.36 / 76.92 *    -86.58 / -12.44 *    80
 study_coupled_016  43.50 / 43.33      70.56 / 70.18      -27.94 / -15.43 *    20
 study_coupled_018  46.06 / 45.70      64.33 / 64.28      -57.92 / -8.21 *     80
 study_coupled_019  52.62 / 52.90      58.21 / 57.95      -13.14 / -6.97 *     20
-study_coupled_021  89.26 / 90.26 *    52.24 / 52.21      -35.08 / -4.94 *     40
-study_coupled_022  103.28 / 103.25    46.40 / 45.96      -7.40 / -3.94 *      20
-study_coupled_024  34.62 / 31.03 *    97.64 / 81.49 *    -112.12 / -38.31 *   80
+study_coupled_021  89.26 / 90.27 *    52.24 / 52.21      -35.08 / -4.94 *     40
+study_coupled_022  103.29 / 103.25    46.40 / 45.96      -7.40 / -3.94 *      20
+study_coupled_024  34.62 / 31.02 *    97.64 / 81.49 *    -112.12 / -38.31 *   80
 study_coupled_026  56.51 / 57.57 *    61.38 / 60.55      -25.81 / -3.48 *     40
 study_coupled_027  69.49 / 69.59      45.93 / 45.85      -4.95 / -2.29 *      10
-study_coupled_029  74.60 / 74.65      51.88 / 51.82      -17.58 / -2.35 *     40
-study_coupled_030  92.18 / 92.21      42.43 / 42.30      -3.42 / -1.35 *      10
+study_coupled_029  74.61 / 74.66      51.88 / 51.82      -17.58 / -2.35 *     40
+study_coupled_030  92.18 / 92.22      42.43 / 42.30      -3.42 / -1.35 *      10
 study_coupled_032  116.72 / 116.70    49.34 / 49.26      -10.73 / -1.43 *     40
-study_coupled_033  139.18 / 139.21    40.66 / 40.63      -2.10 / -0.76 *      10
+study_coupled_033  139.19 / 139.21    40.66 / 40.63      -2.10 / -0.76 *      10
 study_coupled_035  54.69 / 52.76 *    42.74 / 36.12 *    -34.20 / -14.57 *    40
-study_coupled_036  60.65 / 61.06      47.24 / 47.10      -7.13 / -3.75 *      10
-study_coupled_037  118.06 / 118.58    74.07 / 71.90 *    -101.70 / -48.24 *   80
-study_coupled_038  124.16 / 124.36    77.17 / 77.14      -80.74 / -48.34 *    20
-study_coupled_040  128.05 / 128.49    66.12 / 66.12      -69.11 / -32.55 *    80
+study_coupled_036  60.65 / 61.06      47.25 / 47.10      -7.13 / -3.75 *      10
+study_coupled_037  118.05 / 118.58    74.07 / 71.90 *    -101.70 / -48.24 *   80
+study_coupled_038  124.16 / 124.35    77.17 / 77.14      -80.74 / -48.34 *    20
+study_coupled_040  128.04 / 128.49    66.12 / 66.12      -69.11 / -32.55 *    80
 study_coupled_041  135.09 / 135.06    68.74 / 68.72      -51.57 / -30.19 *    20
 study_coupled_043  334.10 / 337.34    52.99 / 52.99      -41.85 / -19.64 *    80
 study_coupled_044  341.13 / 341.11    55.41 / 55.40      -30.86 / -17.81 *    10
 study_coupled_046  112.82 / 113.48    149.07 / 122.02 *  -133.31 / -86.40 *   80
 study_coupled_047  119.15 / 119.29    115.66 / 102.57 *  -102.13 / -76.39 *   10
 study_coupled_049  135.15 / 135.08    46.66 / 46.63      -49.02 / -27.62 *    20
-study_coupled_051  142.52 / 141.35    64.41 / 64.54      -43.99 / -20.40 *    80
+study_coupled_051  142.53 / 141.36    64.66 / 64.65      -43.99 / -20.40 *    80
 study_coupled_052  149.31 / 150.62    60.56 / 60.54      -32.64 / -18.09 *    10
 study_coupled_054  357.23 / 356.15    49.02 / 49.02      -26.76 / -12.37 *    20
 study_coupled_055  359.84 / 359.81    48.10 / 48.10      -19.59 / -10.71 *    10
 study_coupled_057  122.64 / 122.09    93.80 / 87.04 *    -84.53 / -39.77 *    80
-study_coupled_058  128.60 / 128.48    80.32 / 79.25 *    -65.15 / -37.54 *    20
+study_coupled_058  128.59 / 128.48    80.32 / 79.25 *    -65.15 / -37.54 *    20
 study_coupled_060  128.10 / 128.84    63.84 / 60.97 *    -64.92 / -36.95 *    20
 study_coupled_068  406.76 / 406.76    72.31 / 72.23      -1.91 / -0.73 *      10
-study_coupled_073  360.46 / 362.05    65.10 / 65.10      -137.65 / -94.97 *   40
+study_coupled_073  360.46 / 362.06    65.10 / 65.10      -137.65 / -94.97 *   40
 study_coupled_074  366.90 / 366.88    66.18 / 66.18      -112.34 / -91.73 *   20
 study_coupled_076  1022.57 / 1024.26  52.54 / 52.54      -83.48 / -57.53 *    40
-study_coupled_077  1026.72 / 1026.82  53.53 / 53.53      -67.56 / -55.03 *    20
+study_coupled_077  1026.72 / 1026.83  53.53 / 53.53      -67.56 / -55.03 *    20
 study_coupled_079  346.53 / 346.68    288.46 / 248.76 *  -266.34 / -184.35 *  80
 study_coupled_080  350.57 / 350.67    234.17 / 223.43 *  -220.82 / -181.32 *  20
-study_coupled_081  387.46 / 387.55    113.75 / 113.56    -152.76 / -151.15 *  10
+study_coupled_081  387.45 / 387.55    113.75 / 113.56    -152.76 / -151.15 *  10
 study_coupled_082  350.44 / 351.98    85.04 / 81.85 *    -202.56 / -140.06 *  40
 study_coupled_083  356.40 / 356.02    75.51 / 74.21 *    -169.41 / -138.61 *  20
-study_coupled_084  395.25 / 395.28    81.15 / 81.14      -129.98 / -128.59 *  10
+study_coupled_084  395.26 / 395.28    81.15 / 81.14      -129.98 / -128.59 *  10
 study_coupled_085  734.62 / 734.63    52.78 / 52.77      -29.43 / -23.14 *    10
 study_coupled_087  1136.35 / 1136.35  50.97 / 50.97      -22.25 / -15.14 *    40
 study_coupled_088  1160.94 / 1160.94  49.85 / 49.83      -17.92 / -14.01 *    10
 study_coupled_090  431.06 / 431.06    73.64 / 72.66      -70.24 / -48.04 *    40
-study_coupled_091  447.67 / 447.68    66.09 / 65.44      -57.59 / -45.99 *    10
+study_coupled_091  447.68 / 447.68    66.09 / 65.44      -57.59 / -45.99 *    10
 study_coupled_093  524.96 / 524.97    66.90 / 66.88      -53.59 / -36.59 *    40
 study_coupled_094  538.35 / 538.36    62.50 / 62.41      -43.31 / -34.18 *    10
 study_coupled_096  717.45 / 717.45    53.70 / 53.70      -36.46 / -24.85 *    40

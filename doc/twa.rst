@@ -804,12 +804,12 @@ are notes on CPL, never TWA errors.
 
 The CI sample is every sixth pair from the first (study_coupled_001, 007,
 ..., 103, 18 pairs), fixed when the file was written. Three of its pairs miss
-in run C2: study_coupled_013, 049 and 091.
+in run C3 and C5: study_coupled_013, 049 and 091.
 
 15.9 N-step study
 -----------------
 
-Every study pair was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run C2,
+Every study pair was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run C3,
 table in build/lines/study_coupled.csv). N = 160 settled on every pair, as
 N = 320 lay within a fifth of every bound of it. The smallest converged N is
 5 on 49 pairs, 10 on 17, 20 on 16, 40 on 13 and 80 on 13.

@@ -884,3 +884,88 @@ study_coupled_096  717.45 / 717.45    53.70 / 53.70      -36.46 / -24.85 *    40
 
 The negative peak is beyond a fifth of its bound on 57 of the 59 pairs, the
 positive peak on 17 and the delay on 10.
+
+15.10 Held-out pairs
+--------------------
+
+The held-out pairs (tests/cases/lines_heldout_coupled.toml, 36 pairs) were
+committed before any TWA figure on them existed. Their lengths (0.3 to 7 cm),
+resistances (2 to 110 ohm/cm), sources (15 ohm to 13.92 kohm), loads (3 fF to
+2 pF) and ramps (30, 80 and 150 ps) all differ from the study set's. Nothing
+in the model was chosen on them, and they were first scored (run C6) after
+the range of 15.6 was committed.
+
+All 36 pairs lie inside the range, and 27 lie within all three bounds, a
+share of 0.75 against the sign-off gate of 0.9. The figures are given in the
+table below.
+
+=================================  ======  ============  ===========================
+Figure                             Within  Median share  Worst share
+=================================  ======  ============  ===========================
+aggressor delay                    34      0.071         1.65 (heldout_coupled_26)
+far-end victim peak, positive      32      0.117         3.72 (heldout_coupled_17)
+far-end victim peak, negative      30      0.185         3.61 (heldout_coupled_17)
+=================================  ======  ============  ===========================
+
+The nine pairs that miss are listed below (ramp in ps), each a listed miss
+with its error.
+
+==================  ======  =====  ===  =======  ====  ==  =========================  =======================  =======================
+Case                l (cm)  R      Rs   Cl (fF)  Ramp  N   Delay (ps)                 Peak + (mV)              Peak - (mV)
+==================  ======  =====  ===  =======  ====  ==  =========================  =======================  =======================
+heldout_coupled_03  3.6     45     75   300      30    10                                                      -24.25 / -17.41 (-1.37)
+heldout_coupled_04  0.8     12     15   30       150   80                                                      -38.48 / -43.52 (+1.01)
+heldout_coupled_09  2.5     110    140  3        30    20                             57.73 / 52.23 (+1.10)
+heldout_coupled_13  7.0     12     330  3        30    20                                                      -43.21 / -38.14 (-1.01)
+heldout_coupled_17  3.6     2      15   2000     150   5   327.85 / 309.40 (+1.19)    108.49 / 133.26 (-3.72)  -73.36 / -91.41 (+3.61)
+heldout_coupled_26  0.3     110    40   30       150   80  24.63 / 21.33 (+1.65)
+heldout_coupled_27  7.0     2      40   30       80    80                             109.71 / 101.28 (+1.67)
+heldout_coupled_30  7.0     110    15   3        150   5                              65.38 / 56.23 (+1.83)    -5.99 / -0.09 (-1.18)
+heldout_coupled_33  1.2     12     40   2000     30    5                                                       -35.78 / -24.03 (-2.35)
+==================  ======  =====  ===  =======  ====  ==  =========================  =======================  =======================
+
+Six of the nine have sources below both modal Z0, the region where the study
+set's misses gather (15.6). The worst, heldout_coupled_17, is a low-loss line
+behind 15 ohm into 2 pF, like the study set's worst pairs (study_coupled_081
+and 084). The reference settled at N = 160 on every pair, and N = 5 is not
+converged on 18 pairs (01, 02, 03, 04, 05, 06, 09, 13, 14, 15, 16, 18, 19,
+23, 26, 27, 31 and 34), each listed with its figures by the bench's misses
+file. Four pairs ran both modes in RC mode (08, 12, 22 and 24).
+
+CPL ran on every held-out pair. Its largest differences from the modal
+reference were 2623 ps in delay (heldout_coupled_22) and 2452 mV in a far-end
+peak (heldout_coupled_34).
+
+15.11 Runs
+----------
+
+The runs behind the coupled figures are listed below in the order in which
+they were made, all on 2026-12-20. Runs C3 to C6 use the closed-form ramp
+sums and the earliest-crossing search of the single-line speed work, and
+their victim peaks are taken at the turns of the derivative. Runs C2 and C3
+agree on every figure of the default form to 0.005 ps and 1.01 mV, and on the
+list of misses.
+
+=====  ==================================================  ==============================================
+Run    Command and commit                                  Used for
+=====  ==================================================  ==============================================
+C1     ``udwaveline line-bench --cases                     paper_coupled (15.7)
+       tests/cases/paper_coupled.toml --name
+       paper_coupled --jobs 3``, 2f8c42e
+C2     ``udwaveline line-study --cases                     the range of 15.6
+       tests/cases/lines_study_coupled.toml --jobs 3``,
+       2f8c42e
+C3     the same as C2, 8e14064                             the study set and N-step study (15.8, 15.9)
+C4     the same as C1, 8e14064                             paper_coupled again, the figures of C1
+C5     ``udwaveline line-bench --cases                     the CI sample (15.8)
+       tests/cases/lines_study_coupled.toml --every 6
+       --name study_coupled_sample --jobs 3``, 8e14064
+C6     ``udwaveline line-bench --cases                     the first scoring of the held-out pairs (15.10)
+       tests/cases/lines_heldout_coupled.toml --name
+       heldout_coupled --jobs 3``, ebd8ba5
+=====  ==================================================  ==============================================
+
+The range of 15.6 was committed in 668b9d2, after run C2 and before run C6. A
+held-out run started at 0ca1129 was stopped before it printed any figure, when
+the faster sums arrived, and run C6 is the first that scored the held-out
+pairs.

@@ -543,13 +543,17 @@ three are taken over the modal reference's window, the longer of the two
 modes' LTRA windows of section 6.
 
 Each mode's response is smooth between its breakpoints, which are the window
-edges of every shifted step. The crossing is bracketed on the union of both
-modes' breakpoints and closed by bisection to 0.01 ps. For the peaks, every
-breakpoint interval is sampled at four inner points, and each local extremum
-among the samples that can reach the largest sample (within twice its second
-difference) is closed by a golden-section search of 48 steps, which leaves
-far less than 0.01 mV. The model gives the far end only, so near-end victim
-peaks come from the reference.
+edges of every shifted step, and both modes are summed over the ramp's steps
+in closed form with their time derivatives. The crossing is bracketed on the
+union of both modes' breakpoints by the single line's earliest-crossing
+search and closed to 0.001 ps. For the peaks, the breakpoint intervals are
+first cut into parts no longer than an eighth of the shorter V3 ringing
+period or of the shorter round trip 2 tf0, so that a part holds one turn at
+most. Each part whose derivative
+turns from rising to falling (or the reverse) is searched for the turn by 80
+bisection steps, and the peak is the largest (or smallest) of those turns and
+the breakpoints. The model gives the far end only, so near-end victim peaks
+come from the reference.
 
 The bounds are 5% or 2 ps for the delay and 5% of the reference peak or 5 mV
 for each peak, whichever is larger. A share is the error over its bound.

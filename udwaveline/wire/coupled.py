@@ -176,6 +176,14 @@ class PairModel:
         found = [step.resolution for step in self.steps.values() if step.resolution is not None]
         return min(found) if found else None
 
+    @property
+    def peak_spacing(self):
+        """Longest part of a breakpoint interval that the peak search takes
+        whole: the ringing resolution, and at most an eighth of the shorter
+        round trip."""
+        trip = min(2.0 * step.wave.flight_eff for step in self.steps.values()) / 8.0
+        return min(trip, self.resolution or trip)
+
     def figures(self, count):
         edges    = self.breakpoints(count)
         crossing = twa.earliest_crossing(lambda t: self.far(t, count, slope=True)[0], edges,
@@ -183,7 +191,7 @@ class PairModel:
         if crossing is None:
             raise CoupledError(f"{self.pair.name}: the aggressor's far end does not cross 50% within "
                                f"{self.stop * 1e9:.3g} ns at N = {count}")
-        highest, lowest = extremes(lambda t: self.far(t, count, slope=True)[1], edges, self.resolution)
+        highest, lowest = extremes(lambda t: self.far(t, count, slope=True)[1], edges, self.peak_spacing)
         return Figures(crossing - 0.5 * self.pair.ramp_ps * 1e-12, max(highest, 0.0), min(lowest, 0.0))
 
 

@@ -699,6 +699,15 @@ to serve here, from CPL driven by ten midpoint steps, but the TWA at N = 10 is
 so N = 20 is chosen. The cause of the difference from the CPL probe was not
 investigated.
 
+The planted fault (tests/faults/odd_mode_sign.patch) flips the odd mode's
+sign in combine(), so the victim becomes the aggressor's waveform. On a
+patched copy of the project at a1a3455, paper_coupled's bench gives a
+positive peak of +1117.62 mV (share 208.79) and a negative peak of 0.00 mV
+(share 9.37), with the delay unchanged at N = 5. The copy must run the bench
+as ``build/venv/bin/python -m udwaveline.cli``, because the editable install
+in the copied build/venv still points the udwaveline entry point at the
+original source tree, where the fault is absent.
+
 15.8 Study set
 --------------
 
@@ -968,6 +977,10 @@ C6     ``udwaveline line-bench --cases                     the first scoring of 
        tests/cases/lines_heldout_coupled.toml --name
        heldout_coupled --jobs 3``, ebd8ba5
 =====  ==================================================  ==============================================
+
+Runs C3 and C6 were repeated at a1a3455, where the peak search also cuts its
+intervals by the round trip, and every figure of both tables was unchanged
+at the digits printed.
 
 The range of 15.6 was committed in 668b9d2, after run C2 and before run C6. A
 held-out run started at 0ca1129 was stopped before it printed any figure, when

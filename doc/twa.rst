@@ -545,15 +545,14 @@ modes' LTRA windows of section 6.
 Each mode's response is smooth between its breakpoints, which are the window
 edges of every shifted step, and both modes are summed over the ramp's steps
 in closed form with their time derivatives. The crossing is bracketed on the
-union of both modes' breakpoints by the single line's earliest-crossing
-search and closed to 0.001 ps. For the peaks, the breakpoint intervals are
-first cut into parts no longer than an eighth of the shorter V3 ringing
-period or of the shorter round trip 2 tf0, so that a part holds one turn at
-most. Each part whose derivative
-turns from rising to falling (or the reverse) is searched for the turn by 80
-bisection steps, and the peak is the largest (or smallest) of those turns and
-the breakpoints. The model gives the far end only, so near-end victim peaks
-come from the reference.
+union of both modes' breakpoints by the single line's earliest-crossing search
+and closed to 0.001 ps. For the peaks, the breakpoint intervals are first cut
+into parts no longer than an eighth of the shorter V3 ringing period or of the
+shorter round trip 2 tf0, so that a part holds one turn at most. Each part
+whose derivative turns from rising to falling (or the reverse) is searched for
+the turn by 80 bisection steps, and the peak is the largest (or smallest) of
+those turns and the breakpoints. The model gives the far end only, so near-end
+victim peaks come from the reference.
 
 The bounds are 5% or 2 ps for the delay and 5% of the reference peak or 5 mV
 for each peak, whichever is larger. A share is the error over its bound.
@@ -699,14 +698,14 @@ to serve here, from CPL driven by ten midpoint steps, but the TWA at N = 10 is
 so N = 20 is chosen. The cause of the difference from the CPL probe was not
 investigated.
 
-The planted fault (tests/faults/odd_mode_sign.patch) flips the odd mode's
-sign in combine(), so the victim becomes the aggressor's waveform. On a
-patched copy of the project at a1a3455, paper_coupled's bench gives a
-positive peak of +1117.62 mV (share 208.79) and a negative peak of 0.00 mV
-(share 9.37), with the delay unchanged at N = 5. The copy must run the bench
-as ``build/venv/bin/python -m udwaveline.cli``, because the editable install
-in the copied build/venv still points the udwaveline entry point at the
-original source tree, where the fault is absent.
+The planted fault (tests/faults/odd_mode_sign.patch) flips the odd mode's sign
+in combine(), so the victim becomes the aggressor's waveform. On a patched
+copy of the project at a1a3455, paper_coupled's bench gives a positive peak of
++1117.62 mV (share 208.79) and a negative peak of 0.00 mV (share 9.37), with
+the delay within its bound (124.16 ps at the chosen N = 5). The copy must run
+the bench as ``build/venv/bin/python -m udwaveline.cli``, because the editable
+install in the copied build/venv still points the udwaveline entry point at
+the original source tree, where the fault is absent.
 
 15.8 Study set
 --------------

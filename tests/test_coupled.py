@@ -331,3 +331,27 @@ def test_study_n_step_misses_and_table(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "smallest converged N: N = 5: 1, N = 10: 1" in printed
     assert "N = 5 not converged: outside" in printed and "CPL failed on 2 cases" in printed
+
+
+def test_unsettled_reference_is_written_with_its_last_doubling(tmp_path):
+    unsettled = replace(made_up("slow", 0.1), settled=False, n_ref=2560,
+                        last=coupled.Figures(100e-12, 0.0512, -0.2), at_reference=REFERENCE)
+    path = tmp_path / "misses.json"
+    coupled_bench.write_misses([unsettled], path, "made_up")
+    (entry,) = json.loads(path.read_text())["misses"]
+    assert (entry["check"], entry["error_mv"], entry["error_pct"]) == ("n_reference", 1.2, 2.4)
+    assert "N = 1280 against N = 2560" in entry["reason"]
+
+
+@pytest.mark.parametrize("module_name, function", [("bench", "main"), ("study", "study_main")])
+def test_line_commands_hand_coupled_files_to_the_coupled_bench(module_name, function, monkeypatch):
+    import argparse
+    from udwaveline.wire import bench, study
+    called = []
+    monkeypatch.setattr(coupled_bench, function, lambda args: called.append(args.cases) or 0)
+    args = argparse.Namespace(cases=str(CASES / "paper_coupled.toml"), dense=None, every=1)
+    assert {"bench": bench, "study": study}[module_name].main(args) == 0
+    assert called == [args.cases]
+    with pytest.raises(lines.CaseError, match="not found"):
+        {"bench": bench, "study": study}[module_name].main(argparse.Namespace(cases="absent.toml", dense=None,
+                                                                                every=1))

@@ -215,8 +215,13 @@ def _starts(line, totals):
     mismatch   = abs(z0 - line.source_ohm)
     reflection = LOSS_CAP if mismatch == 0 else 0.5 * math.log((z0 + line.source_ohm) / mismatch)
     loss       = min(reflection + totals.resistance / (2.0 * z0), LOSS_CAP)
-    turns      = np.repeat(np.arange(1, 2 * START_PAIRS + 1) * math.pi / (2.0 * flight), 2)
-    damping    = np.tile([-loss / flight, -0.5 * loss / flight], 2 * START_PAIRS)
+    # A line whose loss passes the cap has its pairs near -R / 2L, so a third
+    # row of starts sits there.
+    levels     = [loss / flight, 0.5 * loss / flight]
+    if totals.resistance / (2.0 * totals.inductance) > levels[0]:
+        levels.append(totals.resistance / (2.0 * totals.inductance))
+    turns      = np.repeat(np.arange(1, 2 * START_PAIRS + 1) * math.pi / (2.0 * flight), len(levels))
+    damping    = -np.tile(levels, 2 * START_PAIRS)
 
     # real axis
     rc_rate     = 1.0 / (line.elmore / NS)

@@ -24,7 +24,8 @@ is derived here and chosen against ngspice's LTRA element on the study set.
 
 A ramp of rise time tr is taken as N steps of height 1/N at the midpoints of
 N equal slices, each step's response is the TWA step response below, and the
-far-end waveform is their sum. The default call chooses N by the convergence
+far-end waveform is their sum. The delay is taken to the far end's earliest
+50% crossing (section 14), and the default call chooses N by the convergence
 rule of section 5. The code is udwaveline/wire/ (lines.py, poles.py, twa.py),
 and ``udwaveline line-bench`` runs a case file against LTRA.
 
@@ -70,6 +71,24 @@ each sign change of D on a scan of the real axis. Each root is confirmed by a
 small |D| and kept once, and the number of roots inside a circle just beyond
 the last one kept is counted by the argument principle. A search that does not
 converge, or whose count disagrees, stops with the case's name.
+
+All starts run as one array. Where the loss estimate passes its cap, as on
+the 300 ohm/cm lines, a third row of complex starts sits at -R / 2L, where
+such a line's pairs lie. A start is retired once its Newton step has not
+reached a new low for 8 steps or once it leaves twice the modulus of the
+farthest start, and the search stops as soon as the roots needed are confirmed
+and the count on a circle between them and a further root agrees. A count that
+disagreed is not taken again until a new root turns up inside its circle. The
+scan and the contour are sized by the line. The real part of D turns through at
+most l R / (2 Z0) radians of phase below R / L, so the scan takes the larger of
+24 points a decade and ln(10) l R / (2 Z0) / (pi / 8), up to 1,000 points. The
+trapezoidal rule on the circle errs by about exp(-P g / (2 r)) for P points, a
+gap g between the roots either side and a radius r, so P is 20 r / g rounded up
+to a power of 2, at least 128. On the 156 study, held-out, probe and paper
+cases these changes moved no root by more than 6.5e-14 of its modulus and no
+dominant pole or residue by more than 3.5e-12 (687c47a against 13835dd, a
+one-off comparison with the product's code), and study_single_038, where 15 of
+the 48 starts ran to the 80-step cap, now stops after 5 steps.
 
 The three dominant poles are taken by |s| from the roots, a pair as one step
 of two, as the table below gives.
@@ -405,6 +424,10 @@ E      ``udwaveline line-bench`` on the held-out file,  the first scoring of the
 F      ``udwaveline line-study --jobs 6``, b2c8cb6      the anchor P(n) of 4.2, sections 4.4, 7 and 8
 G      ``udwaveline line-bench`` on the held-out file,  the second scoring of the held-out set (12)
        b2c8cb6
+H      ``udwaveline line-study --dense --jobs 3``,      the dense-grid check of the crossing (14.3)
+       687c47a
+I      timing script outside the project with the      the cost of an evaluation (14.4)
+       product's code, 687c47a
 =====  ==============================================  ==============================================
 
 The range of section 9 was committed in ca32704 before run E. The anchor P(n)
@@ -484,14 +507,128 @@ root with a pair moves the delay by 1.24 of the bound between 62.150 and
 62.155 ohm (1.7 cm, paper R, 1 pF), while each side stays within the bound;
 both cases are in the probe file.
 
-14. Speed
-=========
+14. Evaluation and crossing
+===========================
 
-Run F timed paper_single in one process, five repeats each, while a CI run
-held two other cores: one TWA evaluation at its chosen N = 5, pole search
-included, took 77.6 ms, the default call (which also computes N = 160 to
-choose N) 357.2 ms, and one ngspice LTRA run 79.8 ms. LTRA over TWA is 1.03
-at N = 5 and 0.22 for the default call. Run D, on an idle machine, gave 61.1,
-237.1 and 63.2 ms. The pole search's scan and argument-principle count take about
-half of the single evaluation, so the TWA is not faster than LTRA on this
-case as built.
+14.1 Ramp sums
+--------------
+
+The ramp's N steps are equally spaced, so at any time the steps whose shifted
+time lies in one window, or on one plateau, are a run of consecutive k. Over
+such a run the windows' lines sum as an arithmetic series, and the plateaus'
+relaxation and V3 terms as geometric series in q = exp(p tr / N). Each
+geometric sum is taken from its largest term (the latest step's), with q^m - 1
+and q - 1 from expm1, so no exponential of a positive number is formed. One
+evaluation then costs as much as the windows that the steps span, whatever N
+is (StepResponse.ramp). A list of signed or unequally spaced steps, as the
+ECSM-driven source will pass, is summed step by step (twa.response with steps).
+On every study, held-out and probe case at N = 1, 5, 160 and 333 and four
+variants, the two agree to 1.9e-13 of the swing at random times, times inside
+windows and times in the last interval.
+
+At a breakpoint the response to the steps of one edge's run, e + t_m for m =
+0 to N - 1, is a moving sum of N step responses over the lattice e + i tr / N,
+so one cumulative sum over that lattice gives all of them at one step response
+each (StepResponse.ramp_breakpoints). The derivative from the left differs
+only by the turn of the one step that sits on the edge.
+
+14.2 Earliest crossing
+----------------------
+
+The delay is taken from the ramp's 50% point to the earliest 50% crossing of
+the far end. Between two breakpoints (the arrival of every step and each
+window edge (2n - 1) tf0 -/+ delta after it) the response is smooth, so the
+crossing is bracketed on the breakpoints in time order and closed by Brent's
+method to 0.001 ps. The first breakpoint at or above 50% closes the interval
+from the one before it. The breakpoints alone do not bound the response
+between them, because V3's ringing and the relaxation can lift it above 50%
+and back inside one interval. An interval whose derivative turns from rising
+(on its left) to falling (on its right) is therefore searched for its
+maximum, and a maximum at or above 50% closes the interval before it. Where the
+response follows V3, intervals longer than an eighth of V3's shortest ringing
+period are cut into equal parts first. Breakpoints alone would have moved
+study_single_011 at N = 1 from 68.26 to 112.13 ps and probe_plateau_3 at N = 1
+from 162.13 to 291.18 ps. Both are V3 rising above 50% on the first plateau
+and falling back.
+
+twa.breakpoints(model, times, stop) lists the breakpoints of any steps, and
+twa.earliest_crossing(function, breakpoints) brackets and closes the crossing
+of any function that is smooth between them, with its derivative where one is
+given. The old crossing took a 4,001-point grid over the window and 50
+bisections. A grid can step over a short excursion above 50%. On probe_slow_2
+at N = 160 the far end is above 50% from 160.506 to about 160.59 ps (0.500727
+at its peak) and below it again until 162.30 ps, so a grid of 4,000 intervals
+gives 10.506 ps and one of 4,001 gives 12.306 ps. The bracket gives 10.506 ps.
+
+14.3 Checks
+-----------
+
+tests/cases/twa_delays_before.csv holds the delay of every study, held-out and
+probe case at every N of section 8 and at the case's reference N, from the
+grid crossing at commit 13835dd (written by tests/cases/write_twa_before.py).
+The bracketed crossing gives every one of the 1,397 delays to within 0.0003 ps,
+the root-finder's tolerance, except the one below. tests/test_twa_before.py
+holds the CI sample, the held-out and the probe cases to 0.01 ps with this
+exception listed.
+
+==============  ===  ================  ===============  =====================================
+Case            N    Grid delay (ps)   Bracketed (ps)   Reason
+==============  ===  ================  ===============  =====================================
+probe_slow_3    2    -351.0175         -353.9170        the far end reaches 50% by rounding
+==============  ===  ================  ===============  =====================================
+
+On probe_slow_3 (0.1 cm, 3 ns ramp) at N = 2 the first step of 0.5 settles
+towards exactly 50% from below and the second step comes at 2.25 ns. The table
+below gives the far end less 50%.
+
+=========  ===============================
+Time (ps)  Far end less 50%
+=========  ===============================
+900        -3.2e-7
+1000       -3.9e-11
+1100       -1.9e-15
+1140       -1.1e-16
+1146.083   0 (bracketed crossing)
+1148.982   0 (grid crossing)
+1200       0
+=========  ===============================
+
+The response does not cross 50% there. It reaches it in double precision once
+its tail falls below half a unit in the last place, and both crossings lie in
+that stretch.
+
+``udwaveline line-study --dense`` checks each crossing against a dense grid at
+every N of section 8 and the reference N, on the study, held-out and probe
+files: 200 points between every two breakpoints, none closer than 0.001 ps, up
+to the crossing less 0.001 ps. Of the 1,397 crossings (run H of section 10),
+one has a grid point at or above 50% before it: probe_slow_3 at N = 2, where
+the far end is exactly 0.5 in double precision at 1144.310 ps, in the stretch
+of rounding above. The check lists it and exits with an error.
+
+14.4 Cost
+---------
+
+The cost of an evaluation is measured against one LTRA run of the same line in
+the same process (architecture section 5.8). The table below gives medians over
+the CI sample of the study set (run I of section 10, one core, best of 3 LTRA
+runs and 10 TWA calls each, while other jobs held about four of the eight
+cores). The N = 5 evaluation includes the pole search and the step response.
+The default call computes N = 160 and then N from 5 up until one is
+converged.
+
+=======================  ==========  =========
+Figure                   13835dd     687c47a
+=======================  ==========  =========
+LTRA run                 not run     331.0 ms
+pole search              28.7 ms     2.55 ms
+N = 5 evaluation         51.0 ms     4.83 ms
+default call             378.2 ms    8.01 ms
+LTRA over N = 5          not run     63.4
+LTRA over default call   not run     37.4
+=======================  ==========  =========
+
+The 13835dd column was timed before any change, best of 3 calls (2 for the
+default call) and without LTRA runs. The design review put one LTRA run of the
+sample at a median 223 ms. The worst ratios at
+687c47a, 4.7 at N = 5 and 2.3 for the default call, are on the 0.5 cm lines
+with light loads, whose LTRA runs take 23 to 50 ms.

@@ -18,7 +18,7 @@ STEP_TOLERANCE    = 1e-12
 VALUE_TOLERANCE   = 1e-9
 MERGE_TOLERANCE   = 1e-7
 REAL_TOLERANCE    = 1e-7
-SERIES_LIMIT      = 1.0
+SERIES_LIMIT      = 1e-3
 SERIES_TERMS      = 10
 SERIES_SCALARS    = 8
 START_PAIRS       = 8
@@ -111,24 +111,26 @@ def _series(u, coefficients):
     return total
 
 
-# Inside |u| < 1 the tenth term is below 1e-18 of the first.
+# Inside |u| < 1 the tenth term is below 1e-18 of the first, so the series also
+# holds well past the limit.
 _SLOPE_SERIES = [(n + 1) / math.factorial(2 * n + 3) for n in range(SERIES_TERMS)]
 
 
 def _even_parts(u):
     """cosh(x), sinh(x) / x and d(sinh(x) / x) / du for u = x^2. All three are
-    entire in u, so the branch of the root does not matter."""
+    entire in u, so the branch of the root does not matter. The closed forms
+    divide by zero at u = 0, which the caller's error state must allow."""
     u = np.asarray(u, dtype=complex)
     shape = u.shape
     u = u.reshape(-1)
-    root = np.sqrt(u)
-    with np.errstate(all="ignore"):
-        cosh  = np.cosh(root)
-        sinhc = np.sinh(root) / root
-        slope = (cosh - sinhc) / (2.0 * u)
+    root  = np.sqrt(u)
+    cosh  = np.cosh(root)
+    sinhc = np.sinh(root) / root
+    slope = (cosh - sinhc) / (2.0 * u)
 
-    # The slope's closed form cancels near u = 0, so the series takes over
-    # there. cosh and sinh(x) / x keep their digits down to x = 0 itself.
+    # The slope's closed form loses about eps / |u| of itself to cancellation,
+    # 7e-13 at the limit, so the series takes over below it. cosh and
+    # sinh(x) / x keep their digits down to x = 0 itself.
     small = np.abs(u) < SERIES_LIMIT
     if small.any():
         slope[small] = _series(u[small], _SLOPE_SERIES)
@@ -213,8 +215,13 @@ def _starts(line, totals):
     mismatch   = abs(z0 - line.source_ohm)
     reflection = LOSS_CAP if mismatch == 0 else 0.5 * math.log((z0 + line.source_ohm) / mismatch)
     loss       = min(reflection + totals.resistance / (2.0 * z0), LOSS_CAP)
-    turns      = np.repeat(np.arange(1, 2 * START_PAIRS + 1) * math.pi / (2.0 * flight), 2)
-    damping    = np.tile([-loss / flight, -0.5 * loss / flight], 2 * START_PAIRS)
+    # A line whose loss passes the cap has its pairs near -R / 2L, so a third
+    # row of starts sits there.
+    levels     = [loss / flight, 0.5 * loss / flight]
+    if totals.resistance / (2.0 * totals.inductance) > levels[0]:
+        levels.append(totals.resistance / (2.0 * totals.inductance))
+    turns      = np.repeat(np.arange(1, 2 * START_PAIRS + 1) * math.pi / (2.0 * flight), len(levels))
+    damping    = -np.tile(levels, 2 * START_PAIRS)
 
     # real axis
     rc_rate     = 1.0 / (line.elmore / NS)

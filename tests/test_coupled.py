@@ -355,3 +355,47 @@ def test_line_commands_hand_coupled_files_to_the_coupled_bench(module_name, func
     with pytest.raises(lines.CaseError, match="not found"):
         {"bench": bench, "study": study}[module_name].main(argparse.Namespace(cases="absent.toml", dense=None,
                                                                                 every=1))
+
+
+# ----------------------------------------------------------------------------
+# Reference N
+# ----------------------------------------------------------------------------
+class Doubling:
+    """A made-up model whose negative peak moves by step / N mV."""
+
+    def __init__(self, step):
+        self.step, self.asked = step, []
+
+    def figures(self, count):
+        self.asked.append(count)
+        return coupled.Figures(100e-12, 0.05, -0.2 - self.step / count * 1e-3)
+
+
+@pytest.mark.parametrize("step, accepted, asked, settled", [
+    (300.0, 160, [160, 320], True),          # 0.94 mV from 160 to 320, inside 2 mV
+    (700.0, 320, [160, 320, 640], True),     # 2.19 mV, then 1.09 mV
+    (1e4, 2560, [160, 320, 640, 1280, 2560], False),
+])
+def test_reference_n_settles_or_is_flagged(step, accepted, asked, settled):
+    model = Doubling(step)
+    found = coupled._settle(model)
+    assert (found.count, model.asked, found.converged) == (accepted, asked, settled)
+
+
+def test_default_call_refuses_a_pair_outside_the_range(paper, monkeypatch):
+    monkeypatch.setattr(coupled.twa, "in_range", lambda line: (False, "a made-up region"))
+    with pytest.raises(coupled.CoupledError, match="^paper_coupled: outside the model's range: a made-up"):
+        coupled.default_figures(paper)
+
+
+@pytest.mark.parametrize("fields, words", [
+    ({"error_ps": 1.0, "error_mv": 2.0}, "one of error_ps and error_mv"),
+    ({}, "one of error_ps and error_mv"),
+    ({"error_mv": "2 mV"}, "error_mv '2 mV' is not a finite number"),
+])
+def test_misses_file_needs_one_unit(tmp_path, fields, words):
+    entry = {"check": "peak", "case": "one", "error_pct": 1.0, "reason": "made up", **fields}
+    path = tmp_path / "misses.json"
+    path.write_text(json.dumps({"set": "made_up", "cases": ["one"], "misses": [entry]}))
+    with pytest.raises(ValueError, match=words):
+        pending.read_line_misses(path)

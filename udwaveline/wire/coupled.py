@@ -52,9 +52,6 @@ class Figures:
     peak_positive: float      # V, >= 0
     peak_negative: float      # V, <= 0
 
-    def values(self):
-        return (self.delay, self.peak_positive, self.peak_negative)
-
 
 FIGURE_NAMES = ("delay", "peak_positive", "peak_negative")
 
@@ -232,6 +229,8 @@ class Settled:
 
 
 def _settle(model):
+    """The reference N: 160, doubled while doubling it moves a figure by more
+    than a fifth of its bound, and flagged unsettled at 2560."""
     figures = {twa.N_REFERENCE: model.figures(twa.N_REFERENCE)}
     count = twa.N_REFERENCE
     while True:
@@ -271,7 +270,11 @@ def default_study(pair):
 
 
 def default_figures(pair):
-    """The figures users get: at the smallest converged N, never below 5."""
+    """The figures users get: at the smallest converged N, never below 5. A
+    pair outside the model's range is refused."""
+    inside, reason = in_range(pair)
+    if not inside:
+        raise CoupledError(f"{pair.name}: outside the model's range: {reason}")
     study = default_study(pair)
     return study.chosen, study.smallest
 

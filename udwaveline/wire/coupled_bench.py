@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import csv
 import json
-import math
 import os
 import statistics
 import sys
@@ -11,11 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from udwaveline.spice import runner
-from udwaveline.wire import coupled, coupled_ref, lines, twa
+from udwaveline.wire import coupled, coupled_ref, lines, ltra, twa
 from udwaveline.wire.study import VARIANT_N, VARIANTS
 
 SHARE_GATE    = 0.9
-SWING         = 1.0        # V
+SWING         = ltra.SWING
 STUDY_TABLE   = "build/lines/study_coupled.csv"
 SINGLE_TABLE  = "build/lines/study_single.csv"
 FIGURE_LABELS = {"delay": "aggressor delay", "peak_positive": "far-end victim peak, positive",

@@ -292,12 +292,27 @@ A ramp is N steps of height 1/N at (k - 1/2) tr / N, k = 1 to N. A sampled
 rising waveform is N steps of height (V1 - V0) / N at the times where it
 crosses the midpoints of N equal voltage slices. N is converged on a case when
 its delay lies within a fifth of the bound (5% or 2 ps, whichever is larger)
-of the reference delay. The reference is N = 160, doubled while tr / N is
-longer than half the time of flight (a 3 ns ramp on 0.1 cm of line needs N =
-1280), and a line that would need more than 2560 steps is refused with its
-name. The default call computes the reference and then N = 5, 10, 20, 40 and
-80 until one is converged, and returns the delay at the first converged N,
-never below 5. The study and held-out cases all have N = 160 as reference.
+of the reference delay.
+
+The reference N starts at 160 and is accepted only when doubling it moves the
+delay by at most a fifth of the bound. Otherwise it doubles again, up to 2560.
+A case where N = 1280 and 2560 are still further apart keeps 2560 as an
+unconverged reference, and the line bench lists it by name with both figures
+(check n_reference). twa.settle_reference applies the rule to any figures
+with their own closeness test, so a pair can hold its delay and victim peak
+to it together. The default call settles the reference, then computes N = 5,
+10, 20, 40 and 80 until one is converged against it, and returns the delay at
+the first converged N, never below 5.
+
+The first build kept N = 160 unless tr / N exceeded half the time of flight.
+That rule looks at the step pattern alone and not at what the steps do to the
+delay. It kept N = 160 on a 2 mm met5 pair under a 700 ps edge, where N = 160
+and 320 differ by 0.8 ps, above the 0.4 ps of a fifth of the bound (udwaveline
+design review, finding 47). On probe_slow_2 (300 ps ramp, 1.9 ps steps against
+a 35.6 ps flight) it kept N = 160, which gives 10.51 ps against 12.80 ps at N =
+320 and 13.08 ps at 640. It was dropped. Every study and held-out case
+settles at N = 160. On the probe set probe_slow_1 settles at 1280, and
+probe_slow_2 and probe_slow_3 at 320 (section 13).
 
 6. LTRA reference
 =================

@@ -198,6 +198,26 @@ def test_line_row_for_a_case_not_run_fails(build):
     assert run_lines(build, LINE_RUN) == 1
 
 
+REFERENCE_RUN = {"set": "made_up", "cases": ["case_a", "case_b"],
+                 "misses": [{"check": "n_reference", "case": "case_b", "error_pct": 1.9, "error_ps": 0.95,
+                             "reason": "made_up: N = 1280 gives 49.05 ps against 50.00 ps at N = 2560, more than "
+                                       "a fifth of the bound apart"}]}
+
+
+def test_reference_miss_with_its_row_passes(build):
+    add_row(build, "udwaveline:n_reference:case_b   miss: 0.95 ps between N = 1280 and 2560")
+    assert run_lines(build, REFERENCE_RUN) == 0
+
+
+def test_reference_miss_without_a_row_fails(build):
+    assert run_lines(build, REFERENCE_RUN) == 1
+
+
+def test_reference_row_for_a_case_that_settles_fails(build):
+    add_row(build, "udwaveline:n_reference:case_a   miss: 0.95 ps between N = 1280 and 2560")
+    assert run_lines(build, {**REFERENCE_RUN, "misses": []}) == 1
+
+
 @pytest.mark.parametrize("data", ["{not json", json.dumps({"cases": ["case_a"]}),
                                   json.dumps({"cases": ["case_a"], "misses": [{"check": "line", "case": "case_z",
                                               "error_pct": 1.0, "error_ps": 1.0, "reason": "r"}]})])

@@ -178,12 +178,79 @@ def test_case_outside_the_range_is_counted_apart(tmp_path):
 
 
 def test_reference_n_doubles_for_a_slow_ramp_on_a_short_line(paper):
-    assert twa.reference_count(paper) == 160
+    model = twa.StepResponse(paper, twa.window(paper))
+    assert twa.n_study(paper).reference == 160
     short = replace(paper, name="short", length_cm=0.1, ramp_ps=3000.0)
-    # 3 ns over 160 steps is 18.75 ps against half of a 7.13 ps flight
-    assert twa.reference_count(short) == 1280
-    with pytest.raises(twa.TwaError, match="^tiny: the 3000 ps ramp needs more than 2560 steps"):
-        twa.reference_count(replace(paper, name="tiny", length_cm=0.01, ramp_ps=3000.0))
+    study = twa.n_study(short)
+
+    # 3 ns over 160 steps leaves a step pattern on a 7.13 ps flight, and N = 320 still moves by 0.9 ps
+    assert (study.reference, study.settled) == (640, True)
+    assert not twa.converged(study.delays[160], study.delays[320])
+    assert not twa.converged(study.delays[320], study.delays[640])
+    assert twa.converged(study.delays[640], study.delays[1280])
+    assert study.doubled == study.delays[1280]
+
+
+# ----------------------------------------------------------------------------
+# Converged reference N
+# ----------------------------------------------------------------------------
+PS_DELAY = 1e-12
+
+
+def test_reference_settles_at_160():
+    found = twa.settle_reference(lambda count: (100.0 + 100.0 / count) * PS_DELAY, twa.converged)
+    assert (found.count, found.converged, sorted(found.figures)) == (160, True, [160, 320])
+
+
+def test_reference_needs_320():
+    # 500 / 160 - 500 / 320 = 1.56 ps, above a fifth of the 5 ps bound; 0.78 ps at 320 against 640
+    found = twa.settle_reference(lambda count: (100.0 + 500.0 / count) * PS_DELAY, twa.converged)
+    assert (found.count, found.converged, sorted(found.figures)) == (320, True, [160, 320, 640])
+
+
+def test_reference_still_unconverged_at_2560_is_flagged():
+    swing = lambda count: (100.0 + 2.0 * (-1) ** round(math.log2(count / 160))) * PS_DELAY
+    found = twa.settle_reference(swing, twa.converged)
+    assert (found.count, found.converged) == (2560, False)
+    assert sorted(found.figures) == [160, 320, 640, 1280, 2560]
+
+
+@pytest.mark.parametrize("at_2n, fifth", [(100.0, 1.0), (20.0, 0.4)])
+def test_close_just_inside_and_outside_a_fifth_of_the_bound_in_both_orders(at_2n, fifth):
+    for sign in (1.0, -1.0):
+        assert twa.converged((at_2n + sign * 0.99 * fifth) * PS_DELAY, at_2n * PS_DELAY)
+        assert not twa.converged((at_2n + sign * 1.01 * fifth) * PS_DELAY, at_2n * PS_DELAY)
+
+
+def test_settle_without_a_doubling_fails():
+    with pytest.raises(ValueError, match="no doubling"):
+        twa.settle_reference(lambda count: 1.0, twa.converged, start=160, limit=200)
+
+
+def test_default_study_uses_the_settled_reference(paper, monkeypatch):
+    monkeypatch.setattr(twa, "delay", lambda line, count, *rest, **named: (100.0 + 500.0 / count) * PS_DELAY)
+    study = twa.default_study(paper)
+    assert (study.reference, study.settled) == (320, True)
+    assert study.smallest == 320 and study.doubled == pytest.approx((100.0 + 500.0 / 640) * PS_DELAY)
+
+    monkeypatch.setattr(twa, "delay", lambda line, count, *rest, **named:
+                        (100.0 + 2.0 * (-1) ** round(math.log2(count / 160))) * PS_DELAY)
+    study = twa.default_study(paper)
+    assert (study.reference, study.settled) == (2560, False)
+    assert study.doubled == pytest.approx(98.0 * PS_DELAY)
+
+
+def test_unsettled_reference_is_written_as_an_n_reference_miss(tmp_path):
+    settled   = result("settled", 0.2)
+    unsettled = bench.Result("unsettled", True, "rlc", 100e-12, 100e-12, 5, 102e-12, 102e-12, 2560, False, 98e-12)
+    path = tmp_path / "misses.json"
+    bench.write_misses([settled, unsettled], path, "made_up")
+    from udwaveline import pending
+    cases, misses = pending.read_line_misses(path)
+    assert cases == {"settled", "unsettled"}
+    assert [(miss.check, miss.case) for miss in misses] == [("n_reference", "unsettled")]
+    assert misses[0].error_ps == pytest.approx(4.0) and misses[0].error_pct == pytest.approx(3.92, abs=0.01)
+    assert "N = 1280 gives 98.00 ps against 102.00 ps at N = 2560" in misses[0].reason
 
 
 # ----------------------------------------------------------------------------

@@ -135,7 +135,7 @@ def write_left_out(items, path):
 # ----------------------------------------------------------------------------
 # Line cases that miss
 # ----------------------------------------------------------------------------
-LINE_CHECKS = ("line", "n_step")
+LINE_CHECKS = ("line", "n_step", "n_reference")
 
 
 @dataclass(frozen=True)

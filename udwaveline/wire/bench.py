@@ -26,6 +26,8 @@ class Result:
     n5:         float = math.nan
     at_reference: float = math.nan
     n_ref:      int = 160
+    settled:    bool = True        # reference N converged under doubling
+    doubled:    float = math.nan   # delay at 2 N_ref, or at N_ref / 2 where not settled
 
     @property
     def n5_converged(self):
@@ -102,13 +104,15 @@ def evaluate(cases, jobs=0):
             results.append(Result(line.name, False, reference.mode, reference.delay, math.nan, 0))
             continue
         results.append(Result(line.name, True, reference.mode, reference.delay, study.delay, study.smallest,
-                              study.delays[twa.N_SMALLEST], study.delays[study.reference], study.reference))
+                              study.delays[twa.N_SMALLEST], study.delays[study.reference], study.reference,
+                              study.settled, study.doubled))
     return results
 
 
 def write_misses(results, path, label):
-    """The cases run and the ones that miss, on delay or on N = 5, for the
-    pending list's agreement check."""
+    """The cases run and the ones that miss, on delay, on N = 5 or on a
+    reference N still not converged at the limit, for the pending list's
+    agreement check."""
     entries = []
     for result in results:
         if result.inside and not result.within:
@@ -122,6 +126,13 @@ def write_misses(results, path, label):
                             "error_ps": round(abs(result.n5 - result.at_reference) * 1e12, 2),
                             "reason": f"{label}: N = 5 gives {result.n5 * 1e12:.2f} ps against "
                                       f"{result.at_reference * 1e12:.2f} ps at N = {result.n_ref}"})
+        if result.inside and not result.settled:
+            entries.append({"check": "n_reference", "case": result.case,
+                            "error_pct": round(abs(100.0 * (result.doubled / result.at_reference - 1.0)), 2),
+                            "error_ps": round(abs(result.doubled - result.at_reference) * 1e12, 2),
+                            "reason": f"{label}: N = {result.n_ref // 2} gives {result.doubled * 1e12:.2f} ps against "
+                                      f"{result.at_reference * 1e12:.2f} ps at N = {result.n_ref}, more than a "
+                                      "fifth of the bound apart"})
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     # signoff runs a bench once per corner, so two runs may write the same file
@@ -168,7 +179,8 @@ def main(args):
         if not result.inside:
             print(f"{result.case:<20} {result.mode:<4} {result.reference * 1e12:10.2f} {'outside range':>10}")
             continue
-        flag = ("" if result.within else "  miss") + ("" if result.n5_converged else "  N = 5 not converged")
+        flag = ("" if result.within else "  miss") + ("" if result.n5_converged else "  N = 5 not converged") \
+            + ("" if result.settled else f"  N = {result.n_ref} not converged")
         print(f"{result.case:<20} {result.mode:<4} {result.reference * 1e12:10.2f} {result.model * 1e12:10.2f} "
               f"{result.count:4d} {result.error_pct:8.2f} {result.share:7.2f}{flag}")
 

@@ -41,8 +41,13 @@ def run(cases, jobs=0):
 
 
 def n_step_misses(rows):
-    """Cases where N = 5 is not within a fifth of the bound of N = 160."""
+    """Cases where N = 5 is not within a fifth of the bound of the reference N."""
     return [row for row in rows if not row["study"].converged(twa.N_SMALLEST)]
+
+
+def unsettled(rows):
+    """Cases whose reference N is still not converged at the limit."""
+    return [row for row in rows if not row["study"].settled]
 
 
 def write_table(rows, path):
@@ -52,14 +57,16 @@ def write_table(rows, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["case", "length_cm", "r_ohm_per_cm", "source_ohm", "load_ff", "rule", "mode", "ltra_ps",
-                         "n_chosen", "twa_ps", "share"] + [f"n{count}_ps" for count in counts]
+                         "n_chosen", "twa_ps", "share", "n_reference", "reference_settled", "reference_ps",
+                         "doubled_ps"] + [f"n{count}_ps" for count in counts]
                         + [f"{name}_share" for name in rows[0]["variants"]])
         for row in rows:
             line, study = row["line"], row["study"]
             writer.writerow([line.name, line.length_cm, f"{line.r_ohm_per_cm:g}", f"{line.source_ohm:g}",
                              f"{line.load_pf * 1e3:g}", row["rule"], row["mode"], f"{row['reference'] * 1e12:.3f}",
                              study.smallest, f"{study.delay * 1e12:.3f}",
-                             f"{twa.share(study.delay, row['reference']):.4f}"]
+                             f"{twa.share(study.delay, row['reference']):.4f}", study.reference, int(study.settled),
+                             f"{study.delays[study.reference] * 1e12:.3f}", f"{study.doubled * 1e12:.3f}"]
                             + [f"{study.delays[count] * 1e12:.3f}" for count in counts]
                             + [f"{twa.share(value, row['reference']):.4f}" for value in row["variants"].values()])
 
@@ -76,6 +83,14 @@ def summary(rows):
     for row in rows:
         chosen[row["study"].smallest] = chosen.get(row["study"].smallest, 0) + 1
     print("smallest converged N: " + ", ".join(f"N = {count}: {chosen[count]}" for count in sorted(chosen)))
+    references = {}
+    for row in rows:
+        references[row["study"].reference] = references.get(row["study"].reference, 0) + 1
+    print("reference N: " + ", ".join(f"N = {count}: {references[count]}" for count in sorted(references)))
+    for row in unsettled(rows):
+        study = row["study"]
+        print(f"  reference not converged: {row['line'].name}, {study.doubled * 1e12:.2f} ps at N = "
+              f"{study.reference // 2} against {study.delays[study.reference] * 1e12:.2f} ps at N = {study.reference}")
     for row in n_step_misses(rows):
         study = row["study"]
         print(f"  N = 5 not converged: {row['line'].name}, {study.delays[5] * 1e12:.2f} ps against "
@@ -170,7 +185,7 @@ def dense_check(line, count, model=None, points=DENSE_POINTS):
 
 def _dense_case(line):
     model  = twa.StepResponse(line, twa.window(line))
-    counts = sorted(set(twa.N_STUDY) | {twa.reference_count(line)})
+    counts = sorted(set(twa.N_STUDY) | set(twa.settle(line, model).figures))
     return [dense_check(line, count, model) for count in counts]
 
 

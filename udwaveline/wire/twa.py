@@ -846,17 +846,29 @@ def converged(value, reference):
     return abs(share(value, reference)) <= CONVERGED
 
 
-def reference_count(line):
-    """N of the reference result: 160, doubled while the ramp's steps are
-    longer than half the time of flight, because a slow ramp on a short line
-    leaves a step pattern even at N = 160."""
-    count = N_REFERENCE
-    while line.ramp / count > 0.5 * line.flight:
+@dataclass(frozen=True)
+class Reference:
+    count:     int       # accepted N, or the limit where none was
+    figures:   dict      # the figures at every N evaluated
+    converged: bool
+
+
+def settle_reference(evaluate, close, start=N_REFERENCE, limit=N_REFERENCE_LIMIT):
+    """The reference N: start, doubled until doubling it moves every figure
+    by at most a fifth of its bound. evaluate(count) gives the figures at N =
+    count, and close(at_n, at_2n) says whether a doubling moved them by no
+    more. Where N = limit / 2 and limit are still not close, limit is
+    returned as unconverged."""
+    if start < 1 or limit < 2 * start:
+        raise ValueError(f"reference N from {start} to {limit} leaves no doubling to judge")
+    count   = start
+    figures = {count: evaluate(count)}
+    while 2 * count <= limit:
+        figures[2 * count] = evaluate(2 * count)
+        if close(figures[count], figures[2 * count]):
+            return Reference(count, figures, True)
         count *= 2
-        if count > N_REFERENCE_LIMIT:
-            raise TwaError(f"{line.name}: the {line.ramp * 1e12:.4g} ps ramp needs more than "
-                           f"{N_REFERENCE_LIMIT} steps to resolve a {line.flight * 1e12:.4g} ps time of flight")
-    return count
+    return Reference(count, figures, False)
 
 
 @dataclass(frozen=True)
@@ -865,6 +877,7 @@ class Study:
     delays:    dict
     smallest:  int | None
     reference: int = N_REFERENCE
+    settled:   bool = True    # whether doubling the reference N moved its delay by a fifth of the bound or less
 
     @property
     def delay(self):
@@ -873,38 +886,52 @@ class Study:
                            f"{self.reference}")
         return self.delays[self.smallest]
 
+    @property
+    def doubled(self):
+        """Delay at twice the reference N, or at half of it where the
+        reference did not settle, NaN where the study holds neither."""
+        return self.delays.get(2 * self.reference if self.settled else self.reference // 2, math.nan)
+
     def converged(self, count):
         return converged(self.delays[count], self.delays[self.reference])
 
 
 def smallest_converged(delays, reference=N_REFERENCE):
     """Smallest N of the study, N_SMALLEST or more, whose delay lies within
-    a fifth of the bound of the reference delay (N = 160 unless the ramp
-    needs more)."""
+    a fifth of the bound of the reference delay."""
     for count in sorted(delays):
         if count >= N_SMALLEST and converged(delays[count], delays[reference]):
             return count
     return None
 
 
+def settle(line, model=None):
+    """The settled reference N of the line's delay, with the delays at every
+    N tried."""
+    model = model or StepResponse(line, window(line))
+    return settle_reference(lambda count: delay(line, count, model=model), converged)
+
+
 def n_study(line, counts=N_STUDY, dominant=None, edge="mix", plateau="relax"):
-    model     = StepResponse(line, window(line), dominant, edge, plateau)
-    reference = reference_count(line)
-    delays    = {count: delay(line, count, model=model) for count in sorted(set(counts) | {reference})}
-    return Study(line.name, delays, smallest_converged(delays, reference), reference)
+    model  = StepResponse(line, window(line), dominant, edge, plateau)
+    found  = settle(line, model)
+    delays = dict(found.figures)
+    delays.update({count: delay(line, count, model=model) for count in sorted(set(counts) - set(delays))})
+    return Study(line.name, delays, smallest_converged(delays, found.count), found.count, found.converged)
 
 
 def default_study(line):
     """The reference N, then N from 5 up until one is converged."""
-    model     = StepResponse(line, window(line))
-    reference = reference_count(line)
-    delays    = {reference: delay(line, reference, model=model)}
+    model  = StepResponse(line, window(line))
+    found  = settle(line, model)
+    delays = dict(found.figures)
     for count in N_STUDY:
-        if N_SMALLEST <= count < reference:
-            delays[count] = delay(line, count, model=model)
-            if converged(delays[count], delays[reference]):
+        if N_SMALLEST <= count < found.count:
+            if count not in delays:
+                delays[count] = delay(line, count, model=model)
+            if converged(delays[count], delays[found.count]):
                 break
-    return Study(line.name, delays, smallest_converged(delays, reference), reference)
+    return Study(line.name, delays, smallest_converged(delays, found.count), found.count, found.converged)
 
 
 def default_delay(line):

@@ -221,25 +221,8 @@ def smallest_converged(figures, reference):
     return None
 
 
-@dataclass(frozen=True)
-class Settled:
-    count:     int
-    figures:   dict
-    converged: bool
-
-
 def _settle(model):
-    """The reference N: 160, doubled while doubling it moves a figure by more
-    than a fifth of its bound, and flagged unsettled at 2560."""
-    figures = {twa.N_REFERENCE: model.figures(twa.N_REFERENCE)}
-    count = twa.N_REFERENCE
-    while True:
-        figures[2 * count] = model.figures(2 * count)
-        if converged(figures[count], figures[2 * count]):
-            return Settled(count, figures, True)
-        if 2 * count >= twa.N_REFERENCE_LIMIT:
-            return Settled(2 * count, figures, False)
-        count *= 2
+    return twa.settle_reference(model.figures, converged)
 
 
 def n_study(pair, counts=twa.N_STUDY, model=None):

@@ -1129,10 +1129,11 @@ C6     ``udwaveline line-bench --cases                     the first scoring of 
        heldout_coupled --jobs 3``, ebd8ba5
 =====  ==================================================  ==============================================
 
-Runs C3 to C6 were repeated at a1a3455, where the peak search also cuts its
-intervals by the round trip, again at 5eef4d3, after the pole search's later
-changes, and at a783e21, where the reference N is settled by the single line's
-settle_reference. Every figure was unchanged at the digits printed.
+Runs C3 and C6 were repeated at a1a3455, where the peak search also cuts its
+intervals by the round trip, and at 5eef4d3, after the pole search's later
+changes. Runs C3 to C6 were repeated at a783e21, where the reference N is
+settled by the single line's settle_reference. Every figure was unchanged at
+the digits printed.
 
 The range of 15.6 was committed in 668b9d2, after run C2 and before run C6. A
 held-out run started at 0ca1129 was stopped before it printed any figure, when

@@ -754,7 +754,7 @@ option.
 Figure                              Meaning
 ==================================  ==============================================================
 PREFIX_cases                        pairs run
-PREFIX_outside_range                pairs outside the model's range (15.9)
+PREFIX_outside_range                pairs outside the model's range (15.6)
 PREFIX_misses                       pairs inside the range that miss on any figure
 PREFIX_within_share                 share of the pairs inside the range within all three bounds
 PREFIX_worst_share                  largest share over the three figures and those pairs
@@ -768,7 +768,7 @@ PREFIX_cpl_failed                   CPL runs that failed
 
 The misses file (--misses) lists each pair inside the range with the checks
 below, each with its error in % and in ps (delay) or mV (peak). A peak's % is
-of the reference peak.
+of the reference peak, or of the swing where that peak is 0.
 
 =============  ========================================================================
 Check          Written when

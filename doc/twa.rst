@@ -351,6 +351,10 @@ cases. Every case is run against LTRA by ``make lines``.
 At the smallest converged N, 100 of the 108 cases lie within 5% or 2 ps of
 LTRA (run F). The median error is 0.78% (a share of 0.152) and the worst is
 study_single_048 at +5.98% (share 1.20). The eight misses are listed below.
+Scored again with the bracketed crossing of section 14 (run J) and then with
+the settled reference N of section 5 (run M), the set gives the same figures
+to 0.01 ps in every column of the study table, because every reference settles
+at N = 160 and no crossing moves.
 
 ==================  ======  ==========  ======  =====  =========  =========  =======  =====
 Case                l (cm)  R (ohm/cm)  Rs      Cl     LTRA (ps)  TWA (ps)   Error    Share
@@ -383,7 +387,10 @@ other seven misses are listed here only.
 Every study case was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run F,
 table in build/lines/study_single.csv). The smallest converged N is 5 on 93
 cases, 10 on 10, 20 on 3 and 40 on 2. N = 5 is not converged on the 15 cases
-below, each a listed miss with its figures.
+below, each a listed miss with its figures. Runs J and M give the same
+counts and the same 15 cases. In run M the reference of every case settles at
+N = 160, with N = 320 within a fifth of the bound, and the table also holds
+the reference N, whether it settled and the delay at twice it.
 
 ==================  ==========  ============  ========
 Case                N = 5 (ps)  N = 160 (ps)  Chosen N
@@ -430,24 +437,40 @@ all on 2026-12-20.
 =====  ==============================================  ==============================================
 Run    Command and commit                              Used for
 =====  ==============================================  ==============================================
-A      probe script outside the project                 the first variants of 4.4 and the rule of 3
-B      ``udwaveline line-study --jobs 6``, 97720cf      the blend/relax form, 98 of 108 within
-C      probe script with the product's code             the load weight scale of 4.5
-D      ``udwaveline line-study --jobs 6``, 91c6708      the form without P(n), the range of 9
-E      ``udwaveline line-bench`` on the held-out file,  the first scoring of the held-out set (12)
-       ca32704
-F      ``udwaveline line-study --jobs 6``, b2c8cb6      the anchor P(n) of 4.2, sections 4.4, 7 and 8
-G      ``udwaveline line-bench`` on the held-out file,  the second scoring of the held-out set (12)
-       b2c8cb6
-H      ``udwaveline line-study --dense --jobs 3``,      the dense-grid check of the crossing (14.3)
+A      probe script outside the project                the first variants of 4.4 and the rule of 3
+B      ``udwaveline line-study --jobs 6``, 97720cf     the blend/relax form, 98 of 108 within
+C      probe script with the product's code            the load weight scale of 4.5
+D      ``udwaveline line-study --jobs 6``, 91c6708     the form without P(n), the range of 9
+E      ``udwaveline line-bench`` on the held-out       the first scoring of the held-out set (12)
+       file, ca32704
+F      ``udwaveline line-study --jobs 6``, b2c8cb6     the anchor P(n) of 4.2, sections 4.4, 7 and 8
+G      ``udwaveline line-bench`` on the held-out       the second scoring of the held-out set (12)
+       file, b2c8cb6
+H      ``udwaveline line-study --dense --jobs 3``,     the dense-grid check of the crossing (14.3)
        687c47a
 I      timing script outside the project with the      the cost of an evaluation (14.4)
        product's code, 687c47a
+J      ``udwaveline line-study --jobs 3``, 77d29bb     the study set with the bracketed crossing (7, 8)
+K      ``udwaveline line-bench`` on the held-out       the third scoring of the held-out set (12)
+       file, 77d29bb
+L      ``udwaveline line-bench`` on the probe file,    the probe cases with the bracketed crossing (13)
+       77d29bb
+M      ``udwaveline line-study --jobs 3``, 2a65e73     the study set with the settled reference N (5, 7, 8)
+N      ``udwaveline line-bench`` on the held-out       the fourth scoring of the held-out set (12)
+       file, 2a65e73
+O      ``udwaveline line-bench`` on the probe file,    the probe cases with the settled reference N (13)
+       2a65e73
+P      timing script of run I, 2a65e73                 the cost with the settled reference N (14.4)
+Q      ``udwaveline line-study --dense --jobs 3``,     the dense-grid check with the settled reference N
+       2a65e73                                         (14.3)
 =====  ==============================================  ==============================================
 
 The range of section 9 was committed in ca32704 before run E. The anchor P(n)
 was committed in b2c8cb6 after the review's probes (section 13) and before
-run G.
+run G. The bracketed crossing was committed in 46ace0b after the grid
+crossing's delays had been written (84d8dfb) and before run J, and the settled
+reference N in 2a65e73 before run M. Runs J to O ran each from a clean copy
+of its commit.
 
 11. paper_single
 ================
@@ -483,6 +506,12 @@ heldout_single_06 (238.36 ps at N = 5 against 243.45 ps at N = 160),
 heldout_single_10 (64.42 against 65.24 ps), heldout_single_25 (21.50 against
 22.77 ps) and heldout_single_33 (57.60 against 55.14 ps).
 
+The third scoring (run K, bracketed crossing) and the fourth (run N, settled
+reference N) give the figures of run G to 0.01 ps: 35 of 36 within, a share
+of 0.972, a worst share of 1.13 on heldout_single_25, and N = 5 not converged
+on the same four cases. Every held-out reference settles at N = 160. Neither
+change was chosen on the held-out set.
+
 13. Review and probe cases
 ==========================
 
@@ -512,11 +541,31 @@ which make check runs against LTRA. With the anchor P(n), probe_slow_1 gives
 12.77 ps against 14.64 ps (-12.8%, within the 2 ps floor) and probe_slow_2
 10.51 against 12.62 ps (-16.8%, share 1.06). The six that miss on delay (up
 to 46%) and the three where N = 5 is not converged stand in
-signoff/pending.
+signoff/pending. The bracketed crossing leaves these figures as they were
+(run L).
+
+With the settled reference N of section 5 (run O) the three slow-ramp probes
+take other references, as the table below gives. The other eight keep N = 160
+and their delays.
+
+============  =========  =========  ==========  =========  =========  =========
+Case          Old ref N  Old (ps)   New ref N   New (ps)   LTRA (ps)  New share
+============  =========  =========  ==========  =========  =========  =========
+probe_slow_1  320        12.77      1280        16.14      14.64      0.75
+probe_slow_2  160        10.51      320         12.80      12.62      0.09
+probe_slow_3  1280       12.25      320         12.21      12.45      -0.12
+============  =========  =========  ==========  =========  =========  =========
+
+probe_slow_1 gives 8.11, 12.77, 14.95, 16.14 and 16.44 ps at N = 160 to 2560,
+so N = 320 was not converged. probe_slow_2 no longer misses on delay, and five
+probes miss. N = 5 is still not converged on the three, now against their new
+references (35.88 against 16.14 ps, -24.25 against 12.80 ps and 7.67 against
+12.21 ps).
 The review's fixes to the matched lossless line (its pole was not delayed,
 9.2% fast at 1 pF, now 2.1% slow), to the reference N for slow ramps (N = 160
 gave 16.58 ps against 12.45 ps from LTRA on 0.1 cm under a 3 ns ramp, N = 1280
-gives 12.25 ps) and to LTRA runs that could stall are in the code. The
+gave 12.25 ps, since replaced by the settled reference of section 5) and to
+LTRA runs that could stall are in the code. The
 selection rule's switch between two real roots with a fitted pole and a real
 root with a pair moves the delay by 1.24 of the bound between 62.150 and
 62.155 ohm (1.7 cm, paper R, 1 pF), while each side stays within the bound;
@@ -618,32 +667,38 @@ files: 200 points between every two breakpoints, none closer than 0.001 ps, up
 to the crossing less 0.001 ps. Of the 1,397 crossings (run H of section 10),
 one has a grid point at or above 50% before it: probe_slow_3 at N = 2, where
 the far end is exactly 0.5 in double precision at 1144.310 ps, in the stretch
-of rounding above. The check lists it and exits with an error.
+of rounding above. The check lists it and exits with an error. With the
+settled reference N of section 5 the check also covers N = 320 and the
+probes' other references, 1,555 crossings in all, with the same one listed
+(run Q).
 
 14.4 Cost
 ---------
 
 The cost of an evaluation is measured against one LTRA run of the same line in
-the same process (architecture section 5.8). The table below gives medians over
-the CI sample of the study set (run I of section 10, one core, best of 3 LTRA
-runs and 10 TWA calls each, while other jobs held about four of the eight
-cores). The N = 5 evaluation includes the pole search and the step response.
-The default call computes N = 160 and then N from 5 up until one is
-converged.
+the same process (udwaveline architecture, section 5.8). The table below gives
+medians over the CI sample of the study set (runs I and P of section 10, one
+core, best of 3 LTRA runs and 10 TWA calls each, while other jobs held two to
+four of the eight cores). The N = 5 evaluation includes the pole search and
+the step response. At 687c47a the default call computes N = 160 and then N
+from 5 up until one is converged. At 2a65e73 it settles the reference first,
+so it computes N = 320 as well.
 
-=======================  ==========  =========
-Figure                   13835dd     687c47a
-=======================  ==========  =========
-LTRA run                 not run     331.0 ms
-pole search              28.7 ms     2.55 ms
-N = 5 evaluation         51.0 ms     4.83 ms
-default call             378.2 ms    8.01 ms
-LTRA over N = 5          not run     63.4
-LTRA over default call   not run     37.4
-=======================  ==========  =========
+=======================  ==========  =========  =========
+Figure                   13835dd     687c47a    2a65e73
+=======================  ==========  =========  =========
+LTRA run                 not run     331.0 ms   277.4 ms
+pole search              28.7 ms     2.55 ms    2.69 ms
+N = 5 evaluation         51.0 ms     4.83 ms    5.02 ms
+default call             378.2 ms    8.01 ms    12.32 ms
+LTRA over N = 5          not run     63.4       57.0
+LTRA over default call   not run     37.4       24.3
+=======================  ==========  =========  =========
 
 The 13835dd column was timed before any change, best of 3 calls (2 for the
 default call) and without LTRA runs. The design review put one LTRA run of the
-sample at a median 223 ms. The worst ratios at
-687c47a, 4.7 at N = 5 and 2.3 for the default call, are on the 0.5 cm lines
-with light loads, whose LTRA runs take 23 to 50 ms.
+sample at a median 223 ms. The two later columns differ in LTRA's time as much
+as in the TWA's, because the machine's load moved between the runs, so their
+ratios are the figures to compare. The worst ratios at 2a65e73, 5.2 at N = 5
+and 2.0 for the default call, are on the 0.5 cm lines with light loads, whose
+LTRA runs take 28 to 50 ms.

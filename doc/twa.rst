@@ -24,7 +24,8 @@ is derived here and chosen against ngspice's LTRA element on the study set.
 
 A ramp of rise time tr is taken as N steps of height 1/N at the midpoints of
 N equal slices, each step's response is the TWA step response below, and the
-far-end waveform is their sum. The default call chooses N by the convergence
+far-end waveform is their sum. The delay is taken to the far end's earliest
+50% crossing (section 14), and the default call chooses N by the convergence
 rule of section 5. The code is udwaveline/wire/ (lines.py, poles.py, twa.py),
 and ``udwaveline line-bench`` runs a case file against LTRA.
 
@@ -70,6 +71,24 @@ each sign change of D on a scan of the real axis. Each root is confirmed by a
 small |D| and kept once, and the number of roots inside a circle just beyond
 the last one kept is counted by the argument principle. A search that does not
 converge, or whose count disagrees, stops with the case's name.
+
+All starts run as one array. Where the loss estimate passes its cap, as on
+the 300 ohm/cm lines, a third row of complex starts sits at -R / 2L, where
+such a line's pairs lie. A start is retired once its Newton step has not
+reached a new low for 8 steps or once it leaves twice the modulus of the
+farthest start, and the search stops as soon as the roots needed are confirmed
+and the count on a circle between them and a further root agrees. A count that
+disagreed is not taken again until a new root turns up inside its circle. The
+scan and the contour are sized by the line. The real part of D turns through at
+most l R / (2 Z0) radians of phase below R / L, so the scan takes the larger of
+24 points a decade and ln(10) l R / (2 Z0) / (pi / 8), up to 1,000 points. The
+trapezoidal rule on the circle errs by about exp(-P g / (2 r)) for P points, a
+gap g between the roots either side and a radius r, so P is 20 r / g rounded up
+to a power of 2, at least 128. On the 156 study, held-out, probe and paper
+cases these changes moved no root by more than 6.5e-14 of its modulus and no
+dominant pole or residue by more than 3.5e-12 (687c47a against 13835dd, a
+one-off comparison with the product's code), and study_single_038, where 15 of
+the 48 starts ran to the 80-step cap, now stops after 5 steps.
 
 The three dominant poles are taken by |s| from the roots, a pair as one step
 of two, as the table below gives.
@@ -273,12 +292,27 @@ A ramp is N steps of height 1/N at (k - 1/2) tr / N, k = 1 to N. A sampled
 rising waveform is N steps of height (V1 - V0) / N at the times where it
 crosses the midpoints of N equal voltage slices. N is converged on a case when
 its delay lies within a fifth of the bound (5% or 2 ps, whichever is larger)
-of the reference delay. The reference is N = 160, doubled while tr / N is
-longer than half the time of flight (a 3 ns ramp on 0.1 cm of line needs N =
-1280), and a line that would need more than 2560 steps is refused with its
-name. The default call computes the reference and then N = 5, 10, 20, 40 and
-80 until one is converged, and returns the delay at the first converged N,
-never below 5. The study and held-out cases all have N = 160 as reference.
+of the reference delay.
+
+The reference N starts at 160 and is accepted only when doubling it moves the
+delay by at most a fifth of the bound. Otherwise it doubles again, up to 2560.
+A case where N = 1280 and 2560 are still further apart keeps 2560 as an
+unconverged reference, and the line bench lists it by name with both figures
+(check n_reference). twa.settle_reference applies the rule to any figures
+with their own closeness test, so a pair can hold its delay and victim peak
+to it together. The default call settles the reference, then computes N = 5,
+10, 20, 40 and 80 until one is converged against it, and returns the delay at
+the first converged N, never below 5.
+
+The first build kept N = 160 unless tr / N exceeded half the time of flight.
+That rule looks at the step pattern alone and not at what the steps do to the
+delay. It kept N = 160 on a 2 mm met5 pair under a 700 ps edge, where N = 160
+and 320 differ by 0.8 ps, above the 0.4 ps of a fifth of the bound (udwaveline
+design review, finding 47). On probe_slow_2 (300 ps ramp, 1.9 ps steps against
+a 35.6 ps flight) it kept N = 160, which gives 10.51 ps against 12.80 ps at N =
+320 and 13.08 ps at 640. It was dropped. Every study and held-out case
+settles at N = 160. On the probe set probe_slow_1 settles at 1280, and
+probe_slow_2 and probe_slow_3 at 320 (section 13).
 
 6. LTRA reference
 =================
@@ -317,6 +351,10 @@ cases. Every case is run against LTRA by ``make lines``.
 At the smallest converged N, 100 of the 108 cases lie within 5% or 2 ps of
 LTRA (run F). The median error is 0.78% (a share of 0.152) and the worst is
 study_single_048 at +5.98% (share 1.20). The eight misses are listed below.
+Scored again with the bracketed crossing of section 14 (run J) and then with
+the settled reference N of section 5 (run M), the set gives the same figures
+to 0.01 ps in every column of the study table, because every reference settles
+at N = 160 and no crossing moves.
 
 ==================  ======  ==========  ======  =====  =========  =========  =======  =====
 Case                l (cm)  R (ohm/cm)  Rs      Cl     LTRA (ps)  TWA (ps)   Error    Share
@@ -349,7 +387,10 @@ other seven misses are listed here only.
 Every study case was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run F,
 table in build/lines/study_single.csv). The smallest converged N is 5 on 93
 cases, 10 on 10, 20 on 3 and 40 on 2. N = 5 is not converged on the 15 cases
-below, each a listed miss with its figures.
+below, each a listed miss with its figures. Runs J and M give the same
+counts and the same 15 cases. In run M the reference of every case settles at
+N = 160, with N = 320 within a fifth of the bound, and the table also holds
+the reference N, whether it settled and the delay at twice it.
 
 ==================  ==========  ============  ========
 Case                N = 5 (ps)  N = 160 (ps)  Chosen N
@@ -396,20 +437,40 @@ all on 2026-12-20.
 =====  ==============================================  ==============================================
 Run    Command and commit                              Used for
 =====  ==============================================  ==============================================
-A      probe script outside the project                 the first variants of 4.4 and the rule of 3
-B      ``udwaveline line-study --jobs 6``, 97720cf      the blend/relax form, 98 of 108 within
-C      probe script with the product's code             the load weight scale of 4.5
-D      ``udwaveline line-study --jobs 6``, 91c6708      the form without P(n), the range of 9
-E      ``udwaveline line-bench`` on the held-out file,  the first scoring of the held-out set (12)
-       ca32704
-F      ``udwaveline line-study --jobs 6``, b2c8cb6      the anchor P(n) of 4.2, sections 4.4, 7 and 8
-G      ``udwaveline line-bench`` on the held-out file,  the second scoring of the held-out set (12)
-       b2c8cb6
+A      probe script outside the project                the first variants of 4.4 and the rule of 3
+B      ``udwaveline line-study --jobs 6``, 97720cf     the blend/relax form, 98 of 108 within
+C      probe script with the product's code            the load weight scale of 4.5
+D      ``udwaveline line-study --jobs 6``, 91c6708     the form without P(n), the range of 9
+E      ``udwaveline line-bench`` on the held-out       the first scoring of the held-out set (12)
+       file, ca32704
+F      ``udwaveline line-study --jobs 6``, b2c8cb6     the anchor P(n) of 4.2, sections 4.4, 7 and 8
+G      ``udwaveline line-bench`` on the held-out       the second scoring of the held-out set (12)
+       file, b2c8cb6
+H      ``udwaveline line-study --dense --jobs 3``,     the dense-grid check of the crossing (14.3)
+       687c47a
+I      timing script outside the project with the      the cost of an evaluation (14.4)
+       product's code, 687c47a
+J      ``udwaveline line-study --jobs 3``, 77d29bb     the study set with the bracketed crossing (7, 8)
+K      ``udwaveline line-bench`` on the held-out       the third scoring of the held-out set (12)
+       file, 77d29bb
+L      ``udwaveline line-bench`` on the probe file,    the probe cases with the bracketed crossing (13)
+       77d29bb
+M      ``udwaveline line-study --jobs 3``, 2a65e73     the study set with the settled reference N (5, 7, 8)
+N      ``udwaveline line-bench`` on the held-out       the fourth scoring of the held-out set (12)
+       file, 2a65e73
+O      ``udwaveline line-bench`` on the probe file,    the probe cases with the settled reference N (13)
+       2a65e73
+P      timing script of run I, 2a65e73                 the cost with the settled reference N (14.4)
+Q      ``udwaveline line-study --dense --jobs 3``,     the dense-grid check with the settled reference N
+       2a65e73                                         (14.3)
 =====  ==============================================  ==============================================
 
 The range of section 9 was committed in ca32704 before run E. The anchor P(n)
 was committed in b2c8cb6 after the review's probes (section 13) and before
-run G.
+run G. The bracketed crossing was committed in 46ace0b after the grid
+crossing's delays had been written (84d8dfb) and before run J, and the settled
+reference N in 2a65e73 before run M. Runs J to O ran each from a clean copy
+of its commit.
 
 11. paper_single
 ================
@@ -445,6 +506,12 @@ heldout_single_06 (238.36 ps at N = 5 against 243.45 ps at N = 160),
 heldout_single_10 (64.42 against 65.24 ps), heldout_single_25 (21.50 against
 22.77 ps) and heldout_single_33 (57.60 against 55.14 ps).
 
+The third scoring (run K, bracketed crossing) and the fourth (run N, settled
+reference N) give the figures of run G to 0.01 ps: 35 of 36 within, a share
+of 0.972, a worst share of 1.13 on heldout_single_25, and N = 5 not converged
+on the same four cases. Every held-out reference settles at N = 160. Neither
+change was chosen on the held-out set.
+
 13. Review and probe cases
 ==========================
 
@@ -474,24 +541,656 @@ which make check runs against LTRA. With the anchor P(n), probe_slow_1 gives
 12.77 ps against 14.64 ps (-12.8%, within the 2 ps floor) and probe_slow_2
 10.51 against 12.62 ps (-16.8%, share 1.06). The six that miss on delay (up
 to 46%) and the three where N = 5 is not converged stand in
-signoff/pending.
+signoff/pending. The bracketed crossing leaves these figures as they were
+(run L).
+
+With the settled reference N of section 5 (run O) the three slow-ramp probes
+take other references, as the table below gives. The other eight keep N = 160
+and their delays.
+
+============  =========  =========  ==========  =========  =========  =========
+Case          Old ref N  Old (ps)   New ref N   New (ps)   LTRA (ps)  New share
+============  =========  =========  ==========  =========  =========  =========
+probe_slow_1  320        12.77      1280        16.14      14.64      0.75
+probe_slow_2  160        10.51      320         12.80      12.62      0.09
+probe_slow_3  1280       12.25      320         12.21      12.45      -0.12
+============  =========  =========  ==========  =========  =========  =========
+
+probe_slow_1 gives 8.11, 12.77, 14.95, 16.14 and 16.44 ps at N = 160 to 2560,
+so N = 320 was not converged. probe_slow_2 no longer misses on delay, and five
+probes miss. N = 5 is still not converged on the three, now against their new
+references (35.88 against 16.14 ps, -24.25 against 12.80 ps and 7.67 against
+12.21 ps).
 The review's fixes to the matched lossless line (its pole was not delayed,
 9.2% fast at 1 pF, now 2.1% slow), to the reference N for slow ramps (N = 160
 gave 16.58 ps against 12.45 ps from LTRA on 0.1 cm under a 3 ns ramp, N = 1280
-gives 12.25 ps) and to LTRA runs that could stall are in the code. The
+gave 12.25 ps, since replaced by the settled reference of section 5) and to
+LTRA runs that could stall are in the code. The
 selection rule's switch between two real roots with a fitted pole and a real
 root with a pair moves the delay by 1.24 of the bound between 62.150 and
 62.155 ohm (1.7 cm, paper R, 1 pF), while each side stays within the bound;
 both cases are in the probe file.
 
-14. Speed
-=========
+14. Evaluation and crossing
+===========================
 
-Run F timed paper_single in one process, five repeats each, while a CI run
-held two other cores: one TWA evaluation at its chosen N = 5, pole search
-included, took 77.6 ms, the default call (which also computes N = 160 to
-choose N) 357.2 ms, and one ngspice LTRA run 79.8 ms. LTRA over TWA is 1.03
-at N = 5 and 0.22 for the default call. Run D, on an idle machine, gave 61.1,
-237.1 and 63.2 ms. The pole search's scan and argument-principle count take about
-half of the single evaluation, so the TWA is not faster than LTRA on this
-case as built.
+14.1 Ramp sums
+--------------
+
+The ramp's N steps are equally spaced, so at any time the steps whose shifted
+time lies in one window, or on one plateau, are a run of consecutive k. Over
+such a run the windows' lines sum as an arithmetic series, and the plateaus'
+relaxation and V3 terms as geometric series in q = exp(p tr / N). Each
+geometric sum is taken from its largest term (the latest step's), with q^m - 1
+and q - 1 from expm1, so no exponential of a positive number is formed. One
+evaluation then costs as much as the windows that the steps span, whatever N
+is (StepResponse.ramp). A list of signed or unequally spaced steps, as the
+ECSM-driven source will pass, is summed step by step (twa.response with steps).
+On every study, held-out and probe case at N = 1, 5, 160 and 333 and four
+variants, the two agree to 1.9e-13 of the swing at random times, times inside
+windows and times in the last interval.
+
+At a breakpoint the response to the steps of one edge's run, e + t_m for m =
+0 to N - 1, is a moving sum of N step responses over the lattice e + i tr / N,
+so one cumulative sum over that lattice gives all of them at one step response
+each (StepResponse.ramp_breakpoints). The derivative from the left differs
+only by the turn of the one step that sits on the edge.
+
+14.2 Earliest crossing
+----------------------
+
+The delay is taken from the ramp's 50% point to the earliest 50% crossing of
+the far end. Between two breakpoints (the arrival of every step and each
+window edge (2n - 1) tf0 -/+ delta after it) the response is smooth, so the
+crossing is bracketed on the breakpoints in time order and closed by Brent's
+method to 0.001 ps. The first breakpoint at or above 50% closes the interval
+from the one before it. The breakpoints alone do not bound the response
+between them, because V3's ringing and the relaxation can lift it above 50%
+and back inside one interval. An interval whose derivative turns from rising
+(on its left) to falling (on its right) is therefore searched for its
+maximum, and a maximum at or above 50% closes the interval before it. Where the
+response follows V3, intervals longer than an eighth of V3's shortest ringing
+period are cut into equal parts first. Breakpoints alone would have moved
+study_single_011 at N = 1 from 68.26 to 112.13 ps and probe_plateau_3 at N = 1
+from 162.13 to 291.18 ps. Both are V3 rising above 50% on the first plateau
+and falling back.
+
+twa.breakpoints(model, times, stop) lists the breakpoints of any steps, and
+twa.earliest_crossing(function, breakpoints) brackets and closes the crossing
+of any function that is smooth between them, with its derivative where one is
+given. The old crossing took a 4,001-point grid over the window and 50
+bisections. A grid can step over a short excursion above 50%. On probe_slow_2
+at N = 160 the far end is above 50% from 160.506 to about 160.59 ps (0.500727
+at its peak) and below it again until 162.30 ps, so a grid of 4,000 intervals
+gives 10.506 ps and one of 4,001 gives 12.306 ps. The bracket gives 10.506 ps.
+
+14.3 Checks
+-----------
+
+tests/cases/twa_delays_before.csv holds the delay of every study, held-out and
+probe case at every N of section 8 and at the case's reference N, from the
+grid crossing at commit 13835dd (written by tests/cases/write_twa_before.py).
+The bracketed crossing gives every one of the 1,397 delays to within 0.0003 ps,
+the root-finder's tolerance, except the one below. tests/test_twa_before.py
+holds the CI sample, the held-out and the probe cases to 0.01 ps with this
+exception listed.
+
+==============  ===  ================  ===============  =====================================
+Case            N    Grid delay (ps)   Bracketed (ps)   Reason
+==============  ===  ================  ===============  =====================================
+probe_slow_3    2    -351.0175         -353.9170        the far end reaches 50% by rounding
+==============  ===  ================  ===============  =====================================
+
+On probe_slow_3 (0.1 cm, 3 ns ramp) at N = 2 the first step of 0.5 settles
+towards exactly 50% from below and the second step comes at 2.25 ns. The table
+below gives the far end less 50%.
+
+=========  ===============================
+Time (ps)  Far end less 50%
+=========  ===============================
+900        -3.2e-7
+1000       -3.9e-11
+1100       -1.9e-15
+1140       -1.1e-16
+1146.083   0 (bracketed crossing)
+1148.982   0 (grid crossing)
+1200       0
+=========  ===============================
+
+The response does not cross 50% there. It reaches it in double precision once
+its tail falls below half a unit in the last place, and both crossings lie in
+that stretch.
+
+``udwaveline line-study --dense`` checks each crossing against a dense grid at
+every N of section 8 and the reference N, on the study, held-out and probe
+files: 200 points between every two breakpoints, none closer than 0.001 ps, up
+to the crossing less 0.001 ps. Of the 1,397 crossings (run H of section 10),
+one has a grid point at or above 50% before it: probe_slow_3 at N = 2, where
+the far end is exactly 0.5 in double precision at 1144.310 ps, in the stretch
+of rounding above. The check lists it and exits with an error. With the
+settled reference N of section 5 the check also covers N = 320 and the
+probes' other references, 1,555 crossings in all, with the same one listed
+(run Q).
+
+14.4 Cost
+---------
+
+The cost of an evaluation is measured against one LTRA run of the same line in
+the same process (udwaveline architecture, section 5.8). The table below gives
+medians over the CI sample of the study set (runs I and P of section 10, one
+core, best of 3 LTRA runs and 10 TWA calls each, while other jobs held two to
+four of the eight cores). The N = 5 evaluation includes the pole search and
+the step response. At 687c47a the default call computes N = 160 and then N
+from 5 up until one is converged. At 2a65e73 it settles the reference first,
+so it computes N = 320 as well.
+
+=======================  ==========  =========  =========
+Figure                   13835dd     687c47a    2a65e73
+=======================  ==========  =========  =========
+LTRA run                 not run     331.0 ms   277.4 ms
+pole search              28.7 ms     2.55 ms    2.69 ms
+N = 5 evaluation         51.0 ms     4.83 ms    5.02 ms
+default call             378.2 ms    8.01 ms    12.32 ms
+LTRA over N = 5          not run     63.4       57.0
+LTRA over default call   not run     37.4       24.3
+=======================  ==========  =========  =========
+
+The 13835dd column was timed before any change, best of 3 calls (2 for the
+default call) and without LTRA runs. The design review put one LTRA run of the
+sample at a median 223 ms. The two later columns differ in LTRA's time as much
+as in the TWA's, because the machine's load moved between the runs, so their
+ratios are the figures to compare. The worst ratios at 2a65e73, 5.2 at N = 5
+and 2.0 for the default call, are on the 0.5 cm lines with light loads, whose
+LTRA runs take 28 to 50 ms.
+
+15. Coupled lines
+=================
+
+15.1 Modal split
+----------------
+
+Two symmetric coupled lines are split into an even mode (R11 + R12, L11 +
+L12, C11) and an odd mode (R11 - R12, L11 - L12, C11 + 2 C12), where C11 is
+the capacitance to ground and C12 the capacitance between the lines, as in
+Table II of the first reference paper. Each mode is a single line of sections
+3 to 5 with the pair's source and load, and it gets its own dominant poles
+and step response. With the aggressor rising and the victim quiet (the
+up-and-zero case of the paper's Section III), both modes are driven by the
+full ramp and the far ends are
+
+    aggressor = (even + odd) / 2,   victim = (even - odd) / 2.
+
+The code is udwaveline/wire/coupled.py, and its combine() is the one place
+where the victim's sign is set.
+
+The split is exact only when both lines have the same source and load. A
+coupled case file may give the victim its own victim_source_ohm and
+victim_load_ff, which default to the aggressor's, and a pair whose
+terminations differ is refused with its name and both values.
+
+The modes of paper_coupled (1.7 cm) are given in the table below.
+
+======  ==========  =========  =========  ========  ===================
+Mode    R (ohm/cm)  L (nH/cm)  C (pF/cm)  Z0 (ohm)  Time of flight (ps)
+======  ==========  =========  =========  ========  ===================
+even    0.59916     5.13529    1.00910    71.34     122.38
+odd     0.44422     3.74139    1.28114    54.04     117.70
+======  ==========  =========  =========  ========  ===================
+
+The odd mode arrives 4.68 ps ahead of the even mode, so the quiet victim
+first swings negative and then positive.
+
+15.2 Figures
+------------
+
+A pair has three figures. The aggressor delay runs from the ramp's 50% point
+to the aggressor far end's earliest 50% crossing. The far-end victim peaks are
+the victim's largest value (at least 0) and smallest value (at most 0). All
+three are taken over the modal reference's window, the longer of the two
+modes' LTRA windows of section 6.
+
+Each mode's response is smooth between its breakpoints, which are the window
+edges of every shifted step, and both modes are summed over the ramp's steps
+in closed form with their time derivatives. The crossing is bracketed on the
+union of both modes' breakpoints by the single line's earliest-crossing search
+and closed to 0.001 ps. For the peaks, the breakpoint intervals are first cut
+into parts no longer than an eighth of the shorter V3 ringing period or of the
+shorter round trip 2 tf0, so that a part holds one turn at most. Each part
+whose derivative turns from rising to falling (or the reverse) is searched for
+the turn by 80 bisection steps, and the peak is the largest (or smallest) of
+those turns and the breakpoints. The model gives the far end only, so near-end
+victim peaks come from the reference.
+
+The bounds are 5% or 2 ps for the delay and 5% of the reference peak or 5 mV
+for each peak, whichever is larger. A share is the error over its bound.
+
+15.3 Convergence in N
+---------------------
+
+A figure at N is converged when it lies within a fifth of its bound of the
+reference N's figure. The reference N starts at 160 and is accepted when
+doubling it moves no figure by more than a fifth of its bound. Otherwise it
+doubles again, up to 2560, and a pair still unsettled there is listed with
+its figures. The default call then evaluates N = 5, 10, 20, 40 and 80 until
+all three figures are converged and returns the figures at the smallest
+converged N, never below 5.
+
+15.4 References
+---------------
+
+The reference of every pair is two LTRA runs, one per mode, from
+udwaveline/wire/coupled_ref.py. Both modes run the single-line deck of
+section 6 with the same ramp, the same window and the same TMAX, and each mode
+takes RLC or RC mode from its own limit. The two runs are joined on the union
+of their time points by linear interpolation and combined as in 15.1, at the
+far end and at the near end. A network form joins two LTRA lines by
+controlled sources in one deck for the cell drivers of a later step, and on
+paper_coupled the two forms agree within 0.02 ps and 0.05 mV in the
+reference's own tests. A modal run that fails stops the set with the case's
+name and never counts as a TWA miss.
+
+ngspice's CPL element runs beside the reference on every pair, with the same
+drive, loads, window and TMAX. Its differences from the modal reference are
+reported and never gated, and a CPL run that fails is reported with its
+reason.
+
+15.5 Bench and study
+--------------------
+
+``udwaveline line-bench --cases FILE`` and ``udwaveline line-study --cases
+FILE`` run a coupled case file when its kind is "coupled". The bench runs the
+default call on every pair and prints, per pair, the three figures of the
+reference and of the TWA with their shares, the chosen N, the reference's
+near-end peaks and CPL's differences. The figures that it prints for the
+sign-off rows are listed in the table below, where PREFIX is the --name
+option.
+
+==================================  ==============================================================
+Figure                              Meaning
+==================================  ==============================================================
+PREFIX_cases                        pairs run
+PREFIX_outside_range                pairs outside the model's range (15.6)
+PREFIX_misses                       pairs inside the range that miss on any figure
+PREFIX_within_share                 share of the pairs inside the range within all three bounds
+PREFIX_worst_share                  largest share over the three figures and those pairs
+PREFIX_delay_worst_share            largest delay share
+PREFIX_peak_positive_worst_share    largest positive peak share
+PREFIX_peak_negative_worst_share    largest negative peak share
+PREFIX_cpl_delay_worst_ps           largest CPL delay difference from the reference
+PREFIX_cpl_peak_worst_mv            largest CPL far-end peak difference from the reference
+PREFIX_cpl_failed                   CPL runs that failed
+==================================  ==============================================================
+
+The misses file (--misses) lists each pair inside the range with the checks
+below, each with its error in % and in ps (delay) or mV (peak). A peak's % is
+of the reference peak, or of the swing where that peak is 0.
+
+=============  ========================================================================
+Check          Written when
+=============  ========================================================================
+line           the aggressor delay misses its bound
+peak           a far-end victim peak misses its bound (the worse of the two is written)
+n_step         N = 5 is not converged on a figure (the furthest one is written)
+n_reference    the reference N is unsettled at 2560
+=============  ========================================================================
+
+The study runs every pair at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 and at
+its reference N, and every variant of section 4.4 on both modes at N = 40.
+Its table is build/lines/study_coupled.csv.
+
+15.6 Model range
+----------------
+
+The study set shows no region of pairs that the model misses as a whole, so
+the range for pairs is not narrowed and the held-out bench counts every pair.
+In run C2 (15.11), 65 of the 108 study pairs lie within all three bounds. The
+misses gather behind the 25 and 50 ohm sources, which lie below both modes'
+Z0 (54 and 71 ohm) on every study pair. There 21 of the 54 pairs are within,
+against 44 of the 54 behind 100 and 200 ohm. That region is kept in the
+range, because paper_coupled itself is driven through 50 ohm and lies within
+its bounds, and because a range cut at the modal Z0 would still leave only 44
+of 54 within (a share of 0.81). Split by the other axes, the pairs within are
+26, 20 and 19 of 36 for 0.5, 1.7 and 5 cm, 22, 21 and 22 of 36 for the
+paper's R, 30 and 300 ohm/cm, and 22, 21 and 22 of 36 for 10 fF, 100 fF and
+1 pF, so no length, loss or load stands out.
+
+A pair lies outside the range only where one of its modes lies outside the
+single-line range of section 9, which holds every line. This statement was
+written from the study set alone, before the held-out pairs were first
+scored, and is not moved afterwards.
+
+15.7 paper_coupled
+------------------
+
+paper_coupled is the pair of the first reference paper's Fig. 3 (1.7 cm,
+Table II values, 50 ohm on each line, a 50 ps ramp on the aggressor, the
+victim quiet and 0.1 pF on each far end). At its smallest converged N of 20
+the TWA gives the figures below against the modal reference (run C1).
+
+=================================  ==========  ==========  ================  =====
+Figure                             Reference   TWA         Error             Share
+=================================  ==========  ==========  ================  =====
+aggressor delay                    124.14 ps   124.33 ps   +0.19 ps, 0.15%   +0.03
+far-end victim peak, positive      +73.66 mV   +77.14 mV   +3.48 mV, 4.7%    +0.70
+far-end victim peak, negative      -46.86 mV   -49.14 mV   -2.28 mV, 4.9%    -0.46
+=================================  ==========  ==========  ================  =====
+
+All three figures lie within their bounds. The reference's near-end victim
+peaks are +42.32 and -41.35 mV. CPL gives 124.20 ps, +74.65 mV and -47.20 mV,
+within 0.06 ps and 0.99 mV of the modal reference. The bench names the three
+shares paper_coupled_delay_worst_share, paper_coupled_peak_positive_worst_share
+and paper_coupled_peak_negative_worst_share.
+
+The figures at every N of the study are given in the table below (run C3,
+where the same pair is study_coupled_038 and gives the figures of run C1).
+
+=====  ==========  ===========  ===========
+N      Delay (ps)  Peak + (mV)  Peak - (mV)
+=====  ==========  ===========  ===========
+1      123.14      +77.86       -403.71
+2      130.48      +77.32       -201.85
+3      123.60      +77.22       -134.57
+5      124.16      +77.17       -80.74
+10     124.56      +77.15       -50.99
+20     124.33      +77.14       -49.14
+40     124.37      +77.14       -48.51
+80     124.35      +77.14       -48.44
+160    124.35      +77.14       -48.34
+=====  ==========  ===========  ===========
+
+N = 160 is the settled reference N. N = 5 is not converged on the negative
+peak (-80.74 mV against -48.34 mV), a listed miss. The plan expected N = 10
+to serve here, from CPL driven by ten midpoint steps, but the TWA at N = 10 is
+2.65 mV from N = 160 on the negative peak, beyond a fifth of its 5 mV bound,
+so N = 20 is chosen. The cause of the difference from the CPL probe was not
+investigated.
+
+The planted fault (tests/faults/odd_mode_sign.patch) flips the odd mode's sign
+in combine(), so the victim becomes the aggressor's waveform. On a patched
+copy of the project at a1a3455, paper_coupled's bench gives a positive peak of
++1117.62 mV (share 208.79) and a negative peak of 0.00 mV (share 9.37), with
+the delay within its bound (124.16 ps at the chosen N = 5). The copy must run
+the bench as ``build/venv/bin/python -m udwaveline.cli``, because the editable
+install in the copied build/venv still points the udwaveline entry point at
+the original source tree, where the fault is absent.
+
+15.8 Study set
+--------------
+
+The coupled study set (tests/cases/lines_study_coupled.toml, 108 pairs) takes
+the single-line study's lengths, resistances, sources and loads with the
+paper's R12, L12, C11 and C12 and a 50 ps ramp. Every pair was run against
+the modal reference with CPL beside it (run C3). The reference ran both modes
+in RLC mode on 96 pairs, both in RC mode on 11 and the even mode in RLC and
+the odd mode in RC mode on study_coupled_101.
+
+At the smallest converged N, 65 of the 108 pairs lie within all three
+bounds. The figures are given in the table below.
+
+=================================  ======  ============  ===============================
+Figure                             Within  Median share  Worst share
+=================================  ======  ============  ===============================
+aggressor delay                    100     0.137         1.32 (study_coupled_054)
+far-end victim peak, positive      76      0.278         6.47 (study_coupled_081)
+far-end victim peak, negative      90      0.292         7.23 (study_coupled_084)
+=================================  ======  ============  ===============================
+
+The 43 pairs that miss are listed below with the TWA against the reference
+and the share of each figure that misses (R is in ohm/cm, Rs in ohm).
+
+=================  ======  =====  ===  =======  ==  =========================  =======================  =========================
+Case               l (cm)  R      Rs   Cl (fF)  N   Delay (ps)                 Peak + (mV)              Peak - (mV)
+=================  ======  =====  ===  =======  ==  =========================  =======================  =========================
+study_coupled_002  0.5     paper  25   100      10  36.29 / 34.05 (+1.12)
+study_coupled_003  0.5     paper  25   1000     5   67.29 / 63.92 (+1.06)
+study_coupled_005  0.5     paper  50   100      20                                                      -20.10 / -14.74 (-1.07)
+study_coupled_006  0.5     paper  50   1000     5                                                       -30.30 / -24.44 (-1.17)
+study_coupled_013  0.5     30     25   100      10  38.62 / 36.38 (+1.12)      74.81 / 69.50 (+1.06)
+study_coupled_015  0.5     30     50   10       80                             76.92 / 68.51 (+1.68)
+study_coupled_016  0.5     30     50   100      20                             70.23 / 62.89 (+1.47)
+study_coupled_017  0.5     30     50   1000     5                                                       -21.97 / -15.86 (-1.22)
+study_coupled_024  0.5     30     25   10       80                             81.71 / 70.87 (+2.17)
+study_coupled_035  0.5     300    25   10       40                             36.76 / 64.52 (-5.55)    -14.58 / -4.02 (-2.11)
+study_coupled_039  1.7     paper  50   1000     5                              70.27 / 76.67 (-1.28)    -64.21 / -43.20 (-4.20)
+study_coupled_042  1.7     paper  100  1000     5                              59.30 / 65.25 (-1.19)
+study_coupled_047  1.7     paper  25   100      10                             103.10 / 128.89 (-4.00)  -77.19 / -92.77 (+3.12)
+study_coupled_048  1.7     paper  25   1000     5   157.77 / 148.79 (+1.21)    96.61 / 118.59 (-3.71)   -73.35 / -79.08 (+1.15)
+study_coupled_049  1.7     30     50   100      20                             46.64 / 70.15 (-4.70)
+study_coupled_050  1.7     30     50   1000     5                                                       -22.71 / -16.55 (-1.23)
+study_coupled_054  1.7     30     200  10       20  356.42 / 334.37 (+1.32)
+study_coupled_057  1.7     30     25   10       80                             87.21 / 79.17 (+1.61)
+study_coupled_058  1.7     30     25   100      20                             79.25 / 71.54 (+1.54)
+study_coupled_059  1.7     30     25   1000     5   180.04 / 170.89 (+1.07)                             -35.90 / -26.65 (-1.85)
+study_coupled_060  1.7     30     50   10       20                             61.60 / 76.67 (-3.01)    -36.95 / -30.05 (-1.38)
+study_coupled_062  1.7     300    100  10       5                              60.99 / 54.75 (+1.25)
+study_coupled_065  1.7     300    200  10       5                              58.89 / 52.79 (+1.22)
+study_coupled_068  1.7     300    25   10       10                             72.25 / 56.30 (+3.19)
+study_coupled_069  1.7     300    25   100      5                              58.81 / 51.96 (+1.37)
+study_coupled_071  1.7     300    50   10       5                              68.69 / 56.24 (+2.49)
+study_coupled_075  5.0     paper  100  1000     5                              69.94 / 79.03 (-1.82)    -66.81 / -58.44 (-1.67)
+study_coupled_078  5.0     paper  200  1000     5                              56.46 / 69.17 (-2.54)    -38.49 / -33.26 (-1.05)
+study_coupled_080  5.0     paper  25   100      20                             223.86 / 252.98 (-2.30)
+study_coupled_081  5.0     paper  25   1000     10                             113.64 / 168.00 (-6.47)  -151.48 / -129.57 (-3.38)
+study_coupled_083  5.0     paper  50   100      20                             74.41 / 82.45 (-1.61)
+study_coupled_084  5.0     paper  50   1000     10                                                      -128.88 / -92.75 (-7.23)
+study_coupled_091  5.0     30     25   100      10  447.68 / 426.10 (+1.01)    65.75 / 71.18 (-1.09)    -46.46 / -41.17 (-1.06)
+study_coupled_092  5.0     30     25   1000     5                                                       -34.60 / -20.18 (-2.88)
+study_coupled_095  5.0     30     50   1000     5                                                       -21.52 / -14.31 (-1.44)
+study_coupled_098  5.0     300    200  10       5                              63.31 / 54.67 (+1.73)
+study_coupled_099  5.0     300    200  100      5                              60.33 / 53.18 (+1.43)
+study_coupled_101  5.0     300    25   10       5   3178.95 / 3346.40 (-1.00)  66.23 / 55.51 (+2.15)    -6.08 / -0.18 (-1.18)
+study_coupled_102  5.0     300    25   100      5                              62.52 / 53.70 (+1.76)
+study_coupled_104  5.0     300    50   10       5                              65.71 / 55.34 (+2.07)
+study_coupled_105  5.0     300    50   100      5                              62.02 / 53.69 (+1.67)
+study_coupled_107  5.0     300    100  10       5                              64.70 / 55.18 (+1.90)
+study_coupled_108  5.0     300    100  100      5                              61.56 / 53.58 (+1.59)
+=================  ======  =====  ===  =======  ==  =========================  =======================  =========================
+
+The delay misses follow the single-line study's (section 7). The peak misses
+come from the levels of the modal waveforms between arrivals, which the
+victim takes as a small difference of two large waveforms, while the
+single-line form was chosen on delays alone. On study_coupled_049 (1.7 cm, 30
+ohm/cm, 50 ohm, 100 fF) the even mode's TWA lies at 0.809 of the swing at
+200 ps against 0.863 from LTRA, while its delay is within 0.1%, and the
+victim peaks there (a probe with the product's code and LTRA deck).
+
+The single-line variants of section 4.4, run on both modes at N = 40, give
+the results below. No variant does better than the form of 4.2 on all three
+figures, so the coupled model keeps it.
+
+==================  ======  ============================  ==================
+Variant             Within  Median shares                 Worst shares
+==================  ======  ============================  ==================
+mix/relax           66      0.154, 0.277, 0.330           1.30, 6.48, 7.17
+mix/relax_v3        64      0.164, 0.327, 0.342           1.30, 6.48, 7.21
+blend/relax_v3      50      0.212, 0.701, 0.432           2.13, 9.51, 17.84
+v3/relax_v3         46      0.220, 0.725, 0.433           3.94, 9.55, 17.68
+lattice/relax_v3    24      0.549, 2.055, 0.820           7.96, 24.99, 27.60
+follow/relax_v3     62      0.397, 0.257, 0.402           9.29, 13.88, 8.17
+blend/flat          8       0.874, 2.031, 2.926           8.26, 13.73, 25.43
+v3/flat             4       0.866, 2.031, 3.109           8.26, 14.55, 26.82
+==================  ======  ============================  ==================
+
+The shares are given in the order delay, positive peak, negative peak.
+
+CPL ran on 103 of the 108 pairs. On the other five (study_coupled_055, 056,
+062, 065 and 066) its aggressor did not cross 0.5 V within the window. Where
+it ran, CPL lay within the TWA's bounds of the modal reference on all three
+figures on 29 pairs. Its delay differed by a median of 17.75 ps and at most
+4418 ps, and its far-end peaks by a median of 11.30 mV. On study_coupled_068
+and 071 its victim diverged (peaks of the order of 1e32 and 1e108 mV). These
+are notes on CPL, never TWA errors.
+
+The CI sample is every sixth pair from the first (study_coupled_001, 007,
+..., 103, 18 pairs), fixed when the file was written. Three of its pairs miss
+in run C3 and C5: study_coupled_013, 049 and 091.
+
+15.9 N-step study
+-----------------
+
+Every study pair was run at N = 1, 2, 3, 5, 10, 20, 40, 80 and 160 (run C3,
+table in build/lines/study_coupled.csv). N = 160 settled on every pair, as
+N = 320 lay within a fifth of every bound of it. The smallest converged N is
+5 on 49 pairs, 10 on 17, 20 on 16, 40 on 13 and 80 on 13.
+
+N = 5 is not converged on the 59 pairs below, each a listed miss with its
+figures at N = 5 against N = 160. An asterisk marks a figure beyond a fifth
+of its bound.
+
+=================  =================  =================  ===================  ========
+Case               Delay (ps)         Peak + (mV)        Peak - (mV)          Chosen N
+=================  =================  =================  ===================  ========
+study_coupled_001  26.50 / 28.96 *    100.70 / 76.47 *   -128.02 / -60.03 *   80
+study_coupled_002  36.82 / 36.31 *    85.50 / 81.86 *    -64.80 / -64.48      10
+study_coupled_004  34.98 / 33.90 *    72.08 / 70.17 *    -98.72 / -14.59 *    80
+study_coupled_005  39.94 / 40.73 *    73.92 / 73.24      -33.35 / -19.41 *    20
+study_coupled_007  44.92 / 43.38 *    65.85 / 65.79      -66.40 / -9.47 *     80
+study_coupled_008  49.32 / 49.81      62.68 / 62.30      -15.72 / -8.44 *     20
+study_coupled_010  84.84 / 85.92 *    52.55 / 52.52      -40.12 / -5.68 *     40
+study_coupled_011  100.07 / 99.67     49.40 / 48.55      -8.88 / -4.78 *      20
+study_coupled_013  38.37 / 38.52      76.94 / 74.36 *    -38.43 / -38.21      10
+study_coupled_015  36.16 / 36.51      78.36 / 76.92 *    -86.58 / -12.44 *    80
+study_coupled_016  43.50 / 43.33      70.56 / 70.18      -27.94 / -15.43 *    20
+study_coupled_018  46.06 / 45.70      64.33 / 64.28      -57.92 / -8.21 *     80
+study_coupled_019  52.62 / 52.90      58.21 / 57.95      -13.14 / -6.97 *     20
+study_coupled_021  89.26 / 90.27 *    52.24 / 52.21      -35.08 / -4.94 *     40
+study_coupled_022  103.29 / 103.25    46.40 / 45.96      -7.40 / -3.94 *      20
+study_coupled_024  34.62 / 31.02 *    97.64 / 81.49 *    -112.12 / -38.31 *   80
+study_coupled_026  56.51 / 57.57 *    61.38 / 60.55      -25.81 / -3.48 *     40
+study_coupled_027  69.49 / 69.59      45.93 / 45.85      -4.95 / -2.29 *      10
+study_coupled_029  74.61 / 74.66      51.88 / 51.82      -17.58 / -2.35 *     40
+study_coupled_030  92.18 / 92.22      42.43 / 42.30      -3.42 / -1.35 *      10
+study_coupled_032  116.72 / 116.70    49.34 / 49.26      -10.73 / -1.43 *     40
+study_coupled_033  139.19 / 139.21    40.66 / 40.63      -2.10 / -0.76 *      10
+study_coupled_035  54.69 / 52.76 *    42.74 / 36.12 *    -34.20 / -14.57 *    40
+study_coupled_036  60.65 / 61.06      47.25 / 47.10      -7.13 / -3.75 *      10
+study_coupled_037  118.05 / 118.58    74.07 / 71.90 *    -101.70 / -48.24 *   80
+study_coupled_038  124.16 / 124.35    77.17 / 77.14      -80.74 / -48.34 *    20
+study_coupled_040  128.04 / 128.49    66.12 / 66.12      -69.11 / -32.55 *    80
+study_coupled_041  135.09 / 135.06    68.74 / 68.72      -51.57 / -30.19 *    20
+study_coupled_043  334.10 / 337.34    52.99 / 52.99      -41.85 / -19.64 *    80
+study_coupled_044  341.13 / 341.11    55.41 / 55.40      -30.86 / -17.81 *    10
+study_coupled_046  112.82 / 113.48    149.07 / 122.02 *  -133.31 / -86.40 *   80
+study_coupled_047  119.15 / 119.29    115.66 / 102.57 *  -102.13 / -76.39 *   10
+study_coupled_049  135.15 / 135.08    46.66 / 46.63      -49.02 / -27.62 *    20
+study_coupled_051  142.53 / 141.36    64.66 / 64.65      -43.99 / -20.40 *    80
+study_coupled_052  149.31 / 150.62    60.56 / 60.54      -32.64 / -18.09 *    10
+study_coupled_054  357.23 / 356.15    49.02 / 49.02      -26.76 / -12.37 *    20
+study_coupled_055  359.84 / 359.81    48.10 / 48.10      -19.59 / -10.71 *    10
+study_coupled_057  122.64 / 122.09    93.80 / 87.04 *    -84.53 / -39.77 *    80
+study_coupled_058  128.59 / 128.48    80.32 / 79.25 *    -65.15 / -37.54 *    20
+study_coupled_060  128.10 / 128.84    63.84 / 60.97 *    -64.92 / -36.95 *    20
+study_coupled_068  406.76 / 406.76    72.31 / 72.23      -1.91 / -0.73 *      10
+study_coupled_073  360.46 / 362.06    65.10 / 65.10      -137.65 / -94.97 *   40
+study_coupled_074  366.90 / 366.88    66.18 / 66.18      -112.34 / -91.73 *   20
+study_coupled_076  1022.57 / 1024.26  52.54 / 52.54      -83.48 / -57.53 *    40
+study_coupled_077  1026.72 / 1026.83  53.53 / 53.53      -67.56 / -55.03 *    20
+study_coupled_079  346.53 / 346.68    288.46 / 248.76 *  -266.34 / -184.35 *  80
+study_coupled_080  350.57 / 350.67    234.17 / 223.43 *  -220.82 / -181.32 *  20
+study_coupled_081  387.45 / 387.55    113.75 / 113.56    -152.76 / -151.15 *  10
+study_coupled_082  350.44 / 351.98    85.04 / 81.85 *    -202.56 / -140.06 *  40
+study_coupled_083  356.40 / 356.02    75.51 / 74.21 *    -169.41 / -138.61 *  20
+study_coupled_084  395.26 / 395.28    81.15 / 81.14      -129.98 / -128.59 *  10
+study_coupled_085  734.62 / 734.63    52.78 / 52.77      -29.43 / -23.14 *    10
+study_coupled_087  1136.35 / 1136.35  50.97 / 50.97      -22.25 / -15.14 *    40
+study_coupled_088  1160.94 / 1160.94  49.85 / 49.83      -17.92 / -14.01 *    10
+study_coupled_090  431.06 / 431.06    73.64 / 72.66      -70.24 / -48.04 *    40
+study_coupled_091  447.68 / 447.68    66.09 / 65.44      -57.59 / -45.99 *    10
+study_coupled_093  524.96 / 524.97    66.90 / 66.88      -53.59 / -36.59 *    40
+study_coupled_094  538.35 / 538.36    62.50 / 62.41      -43.31 / -34.18 *    10
+study_coupled_096  717.45 / 717.45    53.70 / 53.70      -36.46 / -24.85 *    40
+=================  =================  =================  ===================  ========
+
+The negative peak is beyond a fifth of its bound on 57 of the 59 pairs, the
+positive peak on 17 and the delay on 10.
+
+15.10 Held-out pairs
+--------------------
+
+The held-out pairs (tests/cases/lines_heldout_coupled.toml, 36 pairs) were
+committed before any TWA figure on them existed. Their lengths (0.3 to 7 cm),
+resistances (2 to 110 ohm/cm), sources (15 ohm to 13.92 kohm), loads (3 fF to
+2 pF) and ramps (30, 80 and 150 ps) all differ from the study set's. Nothing
+in the model was chosen on them, and they were first scored (run C6) after
+the range of 15.6 was committed.
+
+All 36 pairs lie inside the range, and 27 lie within all three bounds, a
+share of 0.75 against the sign-off gate of 0.9. The figures are given in the
+table below.
+
+=================================  ======  ============  ===========================
+Figure                             Within  Median share  Worst share
+=================================  ======  ============  ===========================
+aggressor delay                    34      0.071         1.65 (heldout_coupled_26)
+far-end victim peak, positive      32      0.117         3.72 (heldout_coupled_17)
+far-end victim peak, negative      30      0.185         3.61 (heldout_coupled_17)
+=================================  ======  ============  ===========================
+
+The nine pairs that miss are listed below (ramp in ps), each a listed miss
+with its error.
+
+==================  ======  =====  ===  =======  ====  ==  =========================  =======================  =======================
+Case                l (cm)  R      Rs   Cl (fF)  Ramp  N   Delay (ps)                 Peak + (mV)              Peak - (mV)
+==================  ======  =====  ===  =======  ====  ==  =========================  =======================  =======================
+heldout_coupled_03  3.6     45     75   300      30    10                                                      -24.25 / -17.41 (-1.37)
+heldout_coupled_04  0.8     12     15   30       150   80                                                      -38.48 / -43.52 (+1.01)
+heldout_coupled_09  2.5     110    140  3        30    20                             57.73 / 52.23 (+1.10)
+heldout_coupled_13  7.0     12     330  3        30    20                                                      -43.21 / -38.14 (-1.01)
+heldout_coupled_17  3.6     2      15   2000     150   5   327.85 / 309.40 (+1.19)    108.49 / 133.26 (-3.72)  -73.36 / -91.41 (+3.61)
+heldout_coupled_26  0.3     110    40   30       150   80  24.63 / 21.33 (+1.65)
+heldout_coupled_27  7.0     2      40   30       80    80                             109.71 / 101.28 (+1.67)
+heldout_coupled_30  7.0     110    15   3        150   5                              65.38 / 56.23 (+1.83)    -5.99 / -0.09 (-1.18)
+heldout_coupled_33  1.2     12     40   2000     30    5                                                       -35.78 / -24.03 (-2.35)
+==================  ======  =====  ===  =======  ====  ==  =========================  =======================  =======================
+
+Six of the nine have sources below both modal Z0, the region where the study
+set's misses gather (15.6). The worst, heldout_coupled_17, is a low-loss line
+behind 15 ohm into 2 pF, like the study set's worst pairs (study_coupled_081
+and 084). The reference settled at N = 160 on every pair, and N = 5 is not
+converged on 18 pairs (01, 02, 03, 04, 05, 06, 09, 13, 14, 15, 16, 18, 19,
+23, 26, 27, 31 and 34), each listed with its figures by the bench's misses
+file. Four pairs ran both modes in RC mode (08, 12, 22 and 24).
+
+CPL ran on every held-out pair. Its largest differences from the modal
+reference were 2623 ps in delay (heldout_coupled_22) and 2452 mV in a far-end
+peak (heldout_coupled_34).
+
+15.11 Runs
+----------
+
+The runs behind the coupled figures are listed below in the order in which
+they were made, all on 2026-12-20. Runs C3 to C6 use the closed-form ramp
+sums and the earliest-crossing search of the single-line speed work, and
+their victim peaks are taken at the turns of the derivative. Runs C2 and C3
+agree on every figure of the default form to 0.005 ps and 1.01 mV, and on the
+list of misses.
+
+=====  ==================================================  ==============================================
+Run    Command and commit                                  Used for
+=====  ==================================================  ==============================================
+C1     ``udwaveline line-bench --cases                     paper_coupled (15.7)
+       tests/cases/paper_coupled.toml --name
+       paper_coupled --jobs 3``, 2f8c42e
+C2     ``udwaveline line-study --cases                     the range of 15.6
+       tests/cases/lines_study_coupled.toml --jobs 3``,
+       2f8c42e
+C3     the same as C2, 8e14064                             the study set and N-step study (15.8, 15.9)
+C4     the same as C1, 8e14064                             paper_coupled again, the figures of C1
+C5     ``udwaveline line-bench --cases                     the CI sample (15.8)
+       tests/cases/lines_study_coupled.toml --every 6
+       --name study_coupled_sample --jobs 3``, 8e14064
+C6     ``udwaveline line-bench --cases                     the first scoring of the held-out pairs (15.10)
+       tests/cases/lines_heldout_coupled.toml --name
+       heldout_coupled --jobs 3``, ebd8ba5
+=====  ==================================================  ==============================================
+
+Runs C3 and C6 were repeated at a1a3455, where the peak search also cuts its
+intervals by the round trip, and at 5eef4d3, after the pole search's later
+changes. Runs C3 to C6 were repeated at a783e21, where the reference N is
+settled by the single line's settle_reference. Every figure was unchanged at
+the digits printed.
+
+The range of 15.6 was committed in 668b9d2, after run C2 and before run C6. A
+held-out run started at 0ca1129 was stopped before it printed any figure, when
+the faster sums arrived, and run C6 is the first that scored the held-out
+pairs.

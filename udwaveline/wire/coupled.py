@@ -1,0 +1,278 @@
+# ----------------------------------------------------------------------------
+# coupled.py  coupled-line TWA by even and odd modes
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
+import numpy as np
+
+from udwaveline.wire import coupled_ref, twa
+
+MODES = ("even", "odd")
+
+PEAK_SHARE = 0.05
+PEAK_FLOOR = 5e-3         # V
+
+# Peak search: bisection steps on the derivative inside each interval where
+# it turns. 80 halvings close any interval of the window far below 1e-18 s.
+TURN_STEPS = 80
+
+# one-sided samples sit this share of their interval inside its ends
+NUDGE = 1e-6
+
+
+class CoupledError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Modal combination
+# ----------------------------------------------------------------------------
+def combine(even, odd):
+    """Aggressor and victim of the up-and-zero case from the two modal
+    responses, each mode driven by the full step."""
+    even, odd = np.asarray(even, dtype=float), np.asarray(odd, dtype=float)
+    return 0.5 * (even + odd), 0.5 * (even - odd)
+
+
+def modes(pair):
+    return {which: pair.mode(which) for which in MODES}
+
+
+def stop_time(pair):
+    """The reference's window, the longer of the two modes' LTRA windows."""
+    return coupled_ref.stop_time(pair)
+
+
+# ----------------------------------------------------------------------------
+# Figures and their bounds
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Figures:
+    delay:         float      # s
+    peak_positive: float      # V, >= 0
+    peak_negative: float      # V, <= 0
+
+
+FIGURE_NAMES = ("delay", "peak_positive", "peak_negative")
+
+
+def peak_bound(reference):
+    return max(PEAK_SHARE * abs(reference), PEAK_FLOOR)
+
+
+def peak_share(value, reference):
+    """Peak error as a share of 5% of the reference peak or 5 mV, whichever
+    is larger, signed."""
+    return (value - reference) / peak_bound(reference)
+
+
+def shares(figures, reference):
+    """Signed error shares of delay, positive and negative peak."""
+    return (twa.share(figures.delay, reference.delay),
+            peak_share(figures.peak_positive, reference.peak_positive),
+            peak_share(figures.peak_negative, reference.peak_negative))
+
+
+def converged(figures, reference):
+    """Whether every figure lies within a fifth of its bound of the
+    reference's."""
+    return all(abs(value) <= twa.CONVERGED for value in shares(figures, reference))
+
+
+# ----------------------------------------------------------------------------
+# Extremes
+# ----------------------------------------------------------------------------
+def _subdivided(points, spacing):
+    """points with each gap longer than spacing cut into equal parts."""
+    if spacing is None or points.size < 2:
+        return points
+    gaps  = np.diff(points)
+    parts = np.maximum(np.ceil(gaps / spacing), 1.0).astype(int)
+    owner = np.repeat(np.arange(gaps.size), parts)
+    place = np.arange(owner.size) - np.repeat(np.cumsum(parts) - parts, parts)
+    return np.append(points[owner] + place / parts[owner] * gaps[owner], points[-1])
+
+
+def _turns(function, low, high, sign):
+    """Where sign * function's derivative falls through zero inside each
+    [low, high], by vectorised bisection."""
+    for _ in range(TURN_STEPS):
+        middle = 0.5 * (low + high)
+        rising = sign * function(middle)[1] > 0.0
+        low, high = np.where(rising, middle, low), np.where(rising, high, middle)
+    return 0.5 * (low + high)
+
+
+def extremes(function, breakpoints, spacing=None):
+    """Largest and smallest value over the span of the breakpoints of a
+    function that is smooth between them. function(t) gives the pair
+    (values, derivatives). An interval whose derivative turns is searched for
+    the turn, and spacing cuts longer intervals first, so that each part
+    holds one turn at most."""
+    points = np.unique(np.asarray(breakpoints, dtype=float))
+    if points.size < 2:
+        raise CoupledError("extremes need two or more breakpoints")
+    points = _subdivided(points, spacing)
+    values = function(points)[0]
+
+    gaps  = np.diff(points)
+    left  = function(points[:-1] + NUDGE * gaps)[1]
+    right = function(points[1:] - NUDGE * gaps)[1]
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(left)) and np.all(np.isfinite(right))):
+        raise CoupledError("waveform holds a value that is not finite")
+
+    found = []
+    for sign in (1.0, -1.0):
+        best = float(np.max(sign * values))
+        turning = np.flatnonzero((sign * left > 0.0) & (sign * right < 0.0))
+        if turning.size:
+            peaks = _turns(function, points[turning], points[turning + 1], sign)
+            best  = max(best, float(np.max(sign * function(peaks)[0])))
+        found.append(sign * best)
+    return found[0], found[1]
+
+
+# ----------------------------------------------------------------------------
+# Pair model
+# ----------------------------------------------------------------------------
+class PairModel:
+    """Both modes' single-line step responses over the reference's window."""
+
+    def __init__(self, pair, stop=None, edge="mix", plateau="relax", dominant=None):
+        pair.check_symmetric()
+        self.pair  = pair
+        self.modes = modes(pair)
+        self.stop  = stop or stop_time(pair)
+        dominant   = dominant or {}
+        self.steps = {which: twa.StepResponse(line, self.stop, dominant.get(which), edge, plateau)
+                      for which, line in self.modes.items()}
+
+    @property
+    def dominant(self):
+        return {which: step.dominant for which, step in self.steps.items()}
+
+    def far(self, t, count, slope=False):
+        """Far-end aggressor and victim at N = count, and with slope the
+        pairs (values, derivatives) of each."""
+        ramp  = self.pair.ramp_ps * 1e-12
+        modal = {which: self.steps[which].ramp(t, ramp, count, slope=True) for which in MODES}
+        values = combine(modal["even"][0], modal["odd"][0])
+        if not slope:
+            return values
+        slopes = combine(modal["even"][1], modal["odd"][1])
+        return (values[0], slopes[0]), (values[1], slopes[1])
+
+    def breakpoints(self, count):
+        times, _ = twa.ramp_steps(self.pair.ramp_ps * 1e-12, count)
+        found = [twa.breakpoints(self.steps[which], times, self.stop) for which in MODES]
+        return np.union1d(np.union1d(*found), [self.stop])
+
+    @property
+    def resolution(self):
+        """The finer of the two modes' ringing resolutions, or None."""
+        found = [step.resolution for step in self.steps.values() if step.resolution is not None]
+        return min(found) if found else None
+
+    @property
+    def peak_spacing(self):
+        """Longest part of a breakpoint interval that the peak search takes
+        whole: the ringing resolution, and at most an eighth of the shorter
+        round trip."""
+        trip = min(2.0 * step.wave.flight_eff for step in self.steps.values()) / 8.0
+        return min(trip, self.resolution or trip)
+
+    def figures(self, count):
+        edges    = self.breakpoints(count)
+        crossing = twa.earliest_crossing(lambda t: self.far(t, count, slope=True)[0], edges,
+                                         tolerance=twa.CROSSING_TOLERANCE, slope=True, spacing=self.resolution)
+        if crossing is None:
+            raise CoupledError(f"{self.pair.name}: the aggressor's far end does not cross 50% within "
+                               f"{self.stop * 1e9:.3g} ns at N = {count}")
+        highest, lowest = extremes(lambda t: self.far(t, count, slope=True)[1], edges, self.peak_spacing)
+        return Figures(crossing - 0.5 * self.pair.ramp_ps * 1e-12, max(highest, 0.0), min(lowest, 0.0))
+
+
+# ----------------------------------------------------------------------------
+# Convergence in N
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Study:
+    name:      str
+    figures:   dict           # N -> Figures
+    smallest:  int | None
+    reference: int
+    settled:   bool = True
+
+    @property
+    def chosen(self):
+        if self.smallest is None:
+            raise CoupledError(f"{self.name}: no N from {twa.N_SMALLEST} up is within a fifth of the bound "
+                               f"of N = {self.reference}")
+        return self.figures[self.smallest]
+
+    def converged(self, count):
+        return converged(self.figures[count], self.figures[self.reference])
+
+
+def smallest_converged(figures, reference):
+    for count in sorted(figures):
+        if count >= twa.N_SMALLEST and converged(figures[count], figures[reference]):
+            return count
+    return None
+
+
+def _settle(model):
+    return twa.settle_reference(model.figures, converged)
+
+
+def n_study(pair, counts=twa.N_STUDY, model=None):
+    model   = model or PairModel(pair)
+    settled = _settle(model)
+    figures = dict(settled.figures)
+    for count in counts:
+        if count not in figures:
+            figures[count] = model.figures(count)
+    return Study(pair.name, figures, smallest_converged(figures, settled.count), settled.count,
+                 settled.converged)
+
+
+def default_study(pair):
+    """The settled reference N, then N from 5 up until every figure is
+    converged."""
+    model   = PairModel(pair)
+    settled = _settle(model)
+    figures = dict(settled.figures)
+    for count in twa.N_STUDY:
+        if twa.N_SMALLEST <= count < settled.count:
+            if count not in figures:
+                figures[count] = model.figures(count)
+            if converged(figures[count], figures[settled.count]):
+                break
+    return Study(pair.name, figures, smallest_converged(figures, settled.count), settled.count,
+                 settled.converged)
+
+
+def default_figures(pair):
+    """The figures users get: at the smallest converged N, never below 5. A
+    pair outside the model's range is refused."""
+    inside, reason = in_range(pair)
+    if not inside:
+        raise CoupledError(f"{pair.name}: outside the model's range: {reason}")
+    study = default_study(pair)
+    return study.chosen, study.smallest
+
+
+# ----------------------------------------------------------------------------
+# Model range
+# ----------------------------------------------------------------------------
+def in_range(pair):
+    """Whether the pair lies inside the model's range, with the reason when
+    it does not. The coupled study set shows no region of pairs that the
+    model misses as a whole (its misses gather behind sources below the
+    modal Z0, where paper_coupled lies within its bounds), so a pair is
+    outside only where one of its modes is outside the single-line range."""
+    for line in modes(pair).values():
+        inside, reason = twa.in_range(line)
+        if not inside:
+            return False, reason
+    return True, ""

@@ -52,6 +52,13 @@ def test_missing_or_garbled_case_file_fails(name):
         speed.time_cases(CASES / name)
 
 
-def test_coupled_file_is_refused():
-    with pytest.raises(lines.CaseError, match="single"):
-        speed.time_cases(CASES / "lines_study_coupled.toml")
+def test_file_of_an_unknown_kind_is_refused(tmp_path):
+    path = tmp_path / "triple.toml"
+    path.write_text((CASES / "paper_single.toml").read_text().replace('kind       = "single"', 'kind = "triple"'))
+    with pytest.raises(lines.CaseError, match="triple"):
+        speed.time_cases(path)
+
+
+def test_goals_of_both_kinds():
+    assert speed.GOALS["single"] == {"default": 20.0, "n5": 50.0}
+    assert speed.GOALS["coupled"] == {"default": 10.0, "n5": 25.0}

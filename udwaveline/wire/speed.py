@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from udwaveline.wire import lines, ltra, twa
+from udwaveline.wire import coupled, coupled_ref, lines, ltra, twa
 
 REPEATS = 3
 
@@ -111,9 +111,30 @@ def time_single(line, repeats=REPEATS):
                   timed(_single_n5, line, repeats))
 
 
+def _pair_n5(pair):
+    return coupled.PairModel(pair).figures(twa.N_SMALLEST)
+
+
+def _pair_default(pair):
+    return coupled.default_figures(pair)
+
+
+def _pair_reference(pair):
+    return coupled_ref.reference(pair, form="direct")
+
+
+def time_pair(pair, repeats=REPEATS):
+    return Timing(pair.name, timed(_pair_reference, pair, repeats), timed(_pair_default, pair, repeats),
+                  timed(_pair_n5, pair, repeats))
+
+
 def time_cases(path, every=1, repeats=REPEATS):
-    cases = lines.load_single(path)[::every]
-    return "single", [time_single(line, repeats) for line in cases]
+    """The kind of the case file and the timing of every K-th case. A pair
+    is timed with its two modal LTRA runs against one coupled call."""
+    kind = lines.kind(path)
+    if kind == "coupled":
+        return kind, [time_pair(pair, repeats) for pair in lines.load_coupled(path)[::every]]
+    return kind, [time_single(line, repeats) for line in lines.load_single(path)[::every]]
 
 
 # ----------------------------------------------------------------------------

@@ -450,3 +450,32 @@ def test_probe_slow_2_at_n_160_gives_the_earliest_crossing():
     after = model.ramp(crossing + np.array([0.03, 0.05, 0.2, 1.0, 1.75]) * PS, line.ramp, 160)
     assert np.all(after[:2] > 0.5) and np.all(after[2:] < 0.5)
     assert model.ramp(np.array([162.41 * PS]), line.ramp, 160)[0] > 0.5
+
+
+# ----------------------------------------------------------------------------
+# Response at the breakpoints by moving sums
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name, change", RAMP_LINES)
+def test_breakpoint_sums_match_the_closed_form_from_either_side(paper, name, change):
+    line = replace(paper, name=name, **(change or {}))
+    if name == "paper_matched":
+        line = replace(line, source_ohm=line.z0)
+    stop  = twa.window(line)
+    model = twa.StepResponse(line, stop)
+
+    # each edge's turn of the derivative, against the step response either side of it
+    turns = model.step(model._offsets, "right")[1] - model.step(model._offsets, "left")[1]
+    assert model._turns == pytest.approx(turns, rel=1e-9, abs=1e-9 * np.max(np.abs(turns)))
+
+    for count in (1, 5, 160):
+        times, values, rising, falling = model.ramp_breakpoints(line.ramp, count, 0.0, stop)
+        expected = twa.breakpoints(model, twa.ramp_steps(line.ramp, count)[0], stop)
+        assert np.unique(times) == pytest.approx(expected[expected < stop], abs=1e-21)
+
+        # a nudge of 1e-21 s is below every curvature of the response
+        right = model.ramp(times + 1e-21, line.ramp, count, slope=True)
+        left  = model.ramp(times - 1e-21, line.ramp, count, slope=True)
+        scale = np.max(np.abs(right[1])) + 1.0
+        assert np.max(np.abs(values - (right[0] - 1e-21 * right[1]))) <= 1e-12
+        assert np.max(np.abs(rising - right[1])) <= 1e-8 * scale
+        assert np.max(np.abs(falling - left[1])) <= 1e-8 * scale

@@ -24,7 +24,7 @@ ROOT_ITERATIONS    = 200
 CHUNK              = 64
 CHUNK_GROWTH       = 2
 
-# fixed cost of one call of the ramp's sums, in times a window
+# fixed cost of one call of the ramp's sums, in units of one time summed over one window
 RUN_COST           = 3000
 EPSILON            = np.finfo(float).eps
 

@@ -117,6 +117,10 @@ library: venv
 	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_draw.toml --name review_draw \
 	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_coupled.toml --every 6 --name study_coupled_sample \
+	  --misses $(LINE_MISSES)/study_coupled_sample.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_heldout_coupled.toml --name heldout_coupled \
+	  --misses $(LINE_MISSES)/heldout_coupled.json --jobs $(JOBS)
 	$(call signoff_run,signoff/library.toml)
 	$(call step,library: pending list)
 	$(UDWAVELINE) pending --line-misses $(LINE_MISSES)/*.json
@@ -141,14 +145,17 @@ study: venv
 	echo "study_c (not a gate): $$(grep -v '^[[:space:]]*$$' build/signoff-study_c.log | tail -n 1)"
 
 # ----------------------------------------------------------------------------
-# Single-line study set
+# Line study sets
 # ----------------------------------------------------------------------------
-# Every case of the study set against LTRA, the N-step study and the anchor
-# variants, for the tables of doc/twa.rst. It prints the misses and gates
-# nothing; the CI sample of the set is run by check.
+# Every case of the single-line and coupled study sets against LTRA or the
+# modal LTRA runs, the N-step study and the anchor variants, for the tables of
+# doc/twa.rst. It prints the misses and gates nothing; the CI samples of the
+# sets are run by check.
 lines: venv
 	$(call step,lines: single-line study set with N-step study and anchor variants on $(JOBS) jobs)
 	$(UDWAVELINE) line-study --cases tests/cases/lines_study_single.toml --table build/lines/study_single.csv --jobs $(JOBS)
+	$(call step,lines: coupled study set with N-step study and CPL beside the modal reference on $(JOBS) jobs)
+	$(UDWAVELINE) line-study --cases tests/cases/lines_study_coupled.toml --table build/lines/study_coupled.csv --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # CI check
@@ -161,7 +168,7 @@ check: venv
 	$(call step,check 3/6: Yosys mapping onto the sample's Liberty files)
 	$(UDWAVELINE) mapping --pending signoff/pending --liberty \
 	  $$(for corner in $$($(UDWAVELINE) list corners sample); do echo build/lib/$$corner/udwaveline_$$corner.lib; done)
-	$(call step,check 4/6: TWA against LTRA on every sixth case of the single-line study set$(COMMA) the probe and review cases$(COMMA) and its speed)
+	$(call step,check 4/6: single-line TWA against LTRA on every sixth case of the study set and the probe and review cases)
 	rm -rf $(LINE_MISSES)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_single.toml --every 6 --name study_single_sample \
 	  --misses $(LINE_MISSES)/study_single_sample.json --jobs $(JOBS)
@@ -169,7 +176,13 @@ check: venv
 	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_draw.toml --name review_draw \
 	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
+	$(call step,check 4/6: coupled TWA against the modal LTRA runs on every sixth pair of the study set and the held-out pairs$(COMMA) then the speed of both)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_coupled.toml --every 6 --name study_coupled_sample \
+	  --misses $(LINE_MISSES)/study_coupled_sample.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_heldout_coupled.toml --name heldout_coupled \
+	  --misses $(LINE_MISSES)/heldout_coupled.json --jobs $(JOBS)
 	$(UDWAVELINE) line-speed --cases tests/cases/lines_study_single.toml --every 6 --name speed_single
+	$(UDWAVELINE) line-speed --cases tests/cases/lines_study_coupled.toml --every 6 --name speed_coupled
 	$(call step,check 5/6: sign-off of the sample)
 	$(call signoff_run,signoff/sample.toml)
 	$(call step,check 6/6: pending list)

@@ -26,7 +26,12 @@ reviewer who had no part in them and who ran probes of their own, added
 findings 26 to 35. A review of the third step (the single-line TWA, its
 poles, the LTRA reference and the line benches), by one reviewer who had no
 part in it and who ran probes of their own against LTRA after the held-out
-set was scored, added findings 36 to 45. The table gives each finding's
+set was scored, added findings 36 to 45. A review of the method changes made
+after steps 2 and 3 (the measured gap between the kit's tables and the
+combined models, the cost of an evaluation, the library build above
+characterize/ and the split of the old fifth step), by one reviewer who had no
+part in them and who ran probes of their own, added findings 46 to 50. The
+table gives each finding's
 severity, the fix now in the design (or the reason for none) and the test or
 run that covers it. Findings whose part is built by a later step of the order
 of work stand on signoff/pending as ``udwaveline:todo`` rows until that step
@@ -54,11 +59,14 @@ The findings and their cover are listed in the table below.
      - Accuracy rows use the smallest converged N of their case, never below 5,
        and the N-step study lists N = 5 on paper_coupled as a miss with its
        figures.
-     - Not built yet (step 4, coupled lines). Stands as
-       ``udwaveline:todo:n_step_study_coupled`` and
-       ``udwaveline:todo:coupled_lines``. The single-line part of the N-step
-       study lists every study case where N = 5 is not converged (udwaveline
-       travelling-wave line model, section 8).
+     - The coupled N-step study (udwaveline travelling-wave line model,
+       section 15.9), whose N = 5 on paper_coupled gives -80.74 mV against
+       -48.34 mV at N = 160 and stands in signoff/pending. The TWA itself
+       needs N = 20 there, not the 10 found by driving CPL, because N = 10 is
+       2.65 mV from N = 160 on the negative peak. The paper_coupled rows use
+       N = 20, and tests/test_coupled.py holds the convergence rule just
+       inside and outside a fifth of each bound. The single-line part lists
+       every study case where N = 5 is not converged (section 8).
    * - 2
      - met5_pair with the quiet victim terminated in the aggressor's switching
        resistance (about 1 kohm) instead of the holding resistance (about
@@ -79,7 +87,10 @@ The findings and their cover are listed in the table below.
        paper_single and on the 30 and 300 ohm/cm lines against the argument
        principle, and a search that cannot converge failing with the case's
        name. The selection gained a row for two real roots nearer than the
-       nearest pair (udwaveline travelling-wave line model, section 3).
+       nearest pair (udwaveline travelling-wave line model, section 3). Each
+       mode of a coupled pair goes through the same search, and
+       tests/test_coupled.py holds paper_coupled's modal Z0 and time of
+       flight to a hand calculation.
    * - 4
      - ebufn_2 off-state output capacitance: charge over the swing and a single
        AC point at mid-rail differ by 7 to 21%, and the level of A moves the
@@ -132,7 +143,13 @@ The findings and their cover are listed in the table below.
      - The reference is two LTRA lines, one per mode, combined directly or
        joined by a fixed modal network. CPL runs beside it and its difference
        is reported, not gated.
-     - Not built yet (step 4). Stands as ``udwaveline:todo:coupled_lines``.
+     - tests/test_coupled_ref.py (the direct combination against the network
+       deck on paper_coupled, both against one LTRA line on an uncoupled pair)
+       and the CPL cross-check printed by the coupled bench on every coupled
+       case (udwaveline travelling-wave line model, section 15.8). CPL ran on
+       103 of the 108 study pairs and lay within the TWA's bounds of the modal
+       reference on 29 of them, while on paper_coupled it is within 0.06 ps
+       and 0.99 mV.
    * - 10
      - Refinement that probes interval midpoints would simulate the very
        points that sign-off checks between grid lines.
@@ -518,6 +535,74 @@ The findings and their cover are listed in the table below.
      - low
      - Corrected to 33, 32 and 35.
      - None.
+   * - 46
+     - Cells left out at 27 C were still named by parts that read the Liberty
+       there: met5_pair's receiver was a nor3_1 input, a buf_8 into nor3_1
+       path read against the 27 C sample made OpenSTA create a black box, the
+       cell-driven study named clkbuf_4, which no CI Liberty holds, and the
+       disable entry stood at 27 C, where ebufn_2 is not written.
+     - high
+     - met5_pair's receivers are buf_8 inputs at every corner, timed paths
+       run only through the cells written at each corner, the CI sample of
+       the cell-driven study is driven by buf_8 alone, the off-capacitance
+       check reads no Liberty and runs at every corner, and the disable entry
+       holds where ebufn_2 is written.
+     - The off-capacitance and disable rows of signoff/sample.toml and
+       signoff/library.toml (the disable row names the corner where ebufn_2
+       is left out). The rest is built by the sixth step (met5_pair) and the
+       seventh (timed paths), and stands as ``udwaveline:todo:ecsm_driven_source``
+       and ``udwaveline:todo:timed_paths``.
+   * - 47
+     - On edges as slow as the ECSM source, N = 160 is no converged
+       reference: a 2 mm met5 pair behind 200 ohm under a 700 ps ramp moves
+       by 0.80 ps and 1.1 mV from N = 160 to N = 320, above a fifth of the
+       bound, while the rule then in force kept N = 160.
+     - high
+     - The reference N is accepted only when doubling it moves every figure
+       by at most a fifth of the bound, and otherwise doubles up to 2560,
+       where an unconverged case is listed by name.
+     - tests/test_twa.py (a reference that settles at 160, one that needs 320,
+       and one still unsettled at 2560, which the bench writes as an
+       ``n_reference`` miss) and the second scoring of the study, held-out and
+       probe sets (udwaveline travelling-wave line model, sections 5 and 10).
+       The slow edges of the ECSM source join the N-step study in the sixth
+       step and stand as ``udwaveline:todo:ecsm_driven_source``.
+   * - 48
+     - The pole search was already one array over its starts, and its cost
+       lay elsewhere: on study_single_038 15 of 48 starts never settled and
+       held the loop to its 80-iteration cap, and the fixed 1,000-point scan
+       and 4,096-point contour took a median 5.4 ms. One LTRA run over the CI
+       sample took a median 223 ms, not the 60 to 80 ms assumed.
+     - medium
+     - The search retires a start whose step stops shrinking or that leaves
+       the search radius, stops once its roots are confirmed, and sizes its
+       scan and contour by the line. The ramp's steps are summed in closed
+       form. The roots and dominant poles are unchanged on every study,
+       held-out and probe case.
+     - ``udwaveline line-speed`` over the CI sample of the study set, printed
+       by make check (udwaveline travelling-wave line model, section 14).
+   * - 49
+     - A uniform grid stepped over the first 50% crossing: probe_slow_2 at
+       N = 160 is above 50% for 0.060 ps near 160.50 ps, and the delay was
+       10.506 ps on 4,000 intervals and 12.306 ps on 4,001.
+     - medium
+     - The delay is the earliest 50% crossing, bracketed at every window edge
+       of every shifted step and closed by a root-finder to 0.01 ps.
+     - tests/test_twa.py (probe_slow_2 at N = 160, a synthetic response with a
+       0.05 ps excursion, the root-finder's tolerance),
+       tests/test_twa_before.py (every delay of the before table to 0.01 ps,
+       with its one recorded exception) and ``udwaveline line-study --dense``
+       on the study, held-out and probe files (udwaveline travelling-wave line
+       model, section 14.3).
+   * - 50
+     - A fitted source behind a weak holder overshoots (the buf_8 ECSM at
+       0.05 ns and 0.26 pF gives 11.97 V behind nor3_1's 13.92 kohm), and the
+       plan still sliced it as a monotonic rise, which waveform_steps refuses.
+     - medium
+     - A waveform that overshoots or turns back is decomposed into signed
+       steps at each crossing of a slice midpoint.
+     - Built by the sixth step (the ECSM-driven source), and stands as
+       ``udwaveline:todo:overshooting_source``.
 
 
 3. Checked and not faults

@@ -792,7 +792,12 @@ name and never counts as a TWA miss.
 ngspice's CPL element runs beside the reference on every pair, with the same
 drive, loads, window and TMAX. Its differences from the modal reference are
 reported and never gated, and a CPL run that fails is reported with its
-reason.
+reason. Its large differences on lossy pairs (section 15.8) come with a DC
+level that is wrong on a resistive line. One conductor of 5 cm with 1500 ohm
+in all, driven through 1 ohm into a 1500 ohm load, settles at 0.991 V in CPL
+against 0.500 V in LTRA, which is the divider's level (a one-off deck outside the templates,
+with ngspice 45, 2026-12-20, TMAX 1 ps, 20 ns window). The modal reference
+has no such fault, because each mode is an LTRA line.
 
 15.5 Bench and study
 --------------------

@@ -2,7 +2,7 @@
 
 udwaveline is a Python kit that models long, coupled top-metal routes driven by sky130_fd_sc_hd cells. The driver half re-extracts kit cells from layout with Magic, characterises the extracted netlists in ngspice, and writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms. The wire half evaluates the travelling-wave waveform approximation for one line and for two coupled lines, driven by a source fitted to those ECSM waveforms. The design is described in udwaveline architecture, and the order in which it is built in its section 11.
 
-The driver half is built: all eight cells at the four corners, the three-state arcs and the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table. `make library` builds it and runs its sign-off, and CI runs the sign-off of a sample of six cells at tt_027C_1v80 and tt_150C_1v80. At tt_027C_1v80, the one corner with a kit table, six cells are left out because their median against the kit's tables misses the 10% bar, so that corner's Liberty holds buf_8 and clkbuf_4 and cannot be mapped. Both sign-offs therefore end SIGNOFF OPEN, not PASS: every other check passes, and the left-out cells stand on the pending list. The wire half holds the single-line travelling-wave model against ngspice's LTRA element, with paper_single, the single-line study set, the N-step study and the held-out single lines (doc/twa.rst). The coupled lines, the ECSM-driven source and the sky130 lines are not built yet. Every part that is not built, left out or unmet stands on the pending list (section 4) with its reason or its measured error.
+The driver half is built: all eight cells at the four corners, the three-state arcs and the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table. `make library` builds it and runs its sign-off, and CI runs the sign-off of a sample of six cells at tt_027C_1v80 and tt_150C_1v80. At tt_027C_1v80, the one corner with a kit table, six cells are left out because their median against the kit's tables misses the 10% bar, so that corner's Liberty holds buf_8 and clkbuf_4 and cannot be mapped. Both sign-offs therefore end SIGNOFF OPEN, not PASS: every other check passes, and the left-out cells stand on the pending list. The wire half holds the single-line travelling-wave model against ngspice's LTRA element, with paper_single, the single-line study set, the N-step study and the held-out single lines, and the coupled lines by their even and odd modes against two modal LTRA runs with ngspice's CPL element beside them, with paper_coupled, the coupled study set, its N-step study, the held-out pairs and the planted odd-mode fault (doc/twa.rst). The held-out pairs are scored but their share within the bound (0.75) misses the 0.9 of its sign-off row, which is therefore not built yet, and every pair that misses stands on the pending list. The ECSM-driven source and the sky130 lines are not built yet. Every part that is not built, left out or unmet stands on the pending list (section 4) with its reason or its measured error.
 
 ## 1. Set-up
 
@@ -11,7 +11,7 @@ Two commands are used on a fresh machine, from the repository root. Both build t
 | Command | Purpose |
 |---|---|
 | `make library` | Main job. Extracts all eight cells, characterises them at the four corners with the whole grid refinement, and writes each arc's final grid to lib/grids/. Measures each cell's median against the kit's tables at tt_027C_1v80 with signoff's reference check on a Liberty of every cell (signoff/kit_median.toml) and writes lib/kit_median.csv. Then writes each corner's Liberty without the cells whose median misses, writes the holding-resistance table lib/holding_resistance.csv, maps a small design onto every corner's Liberty with Yosys, runs `signoff run signoff/library.toml`, and checks the pending list. |
-| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/ and the committed medians of lib/kit_median.csv, maps a small design onto the sample's Liberty files, runs every sixth case of the single-line study set and the probe cases of tests/cases/lines_probe_single.toml against LTRA, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
+| `make check` | Test command, called by `.ci/run`. Runs the unit tests, builds the CI sample afresh on the committed grids of lib/grids/ and the committed medians of lib/kit_median.csv, maps a small design onto the sample's Liberty files, runs every sixth case of the single-line study set, the probe cases of tests/cases/lines_probe_single.toml and the review's cases of tests/cases/lines_review_draw.toml against LTRA, every sixth pair of the coupled study set and every held-out pair against the modal LTRA runs, prints the speed of both models against LTRA with `udwaveline line-speed`, runs `signoff run signoff/sample.toml` whole, and checks the pending list with `udwaveline pending`. |
 
 The targets below are used on their own while working.
 
@@ -20,7 +20,7 @@ The targets below are used on their own while working.
 | `make venv` | Creates build/venv with `python3 -m venv` and installs the package with `pip install -e .[test]`. |
 | `make sample` | Extracts, characterises and writes Liberty for the sample cells at the sample corners, on the committed final grids without the probe rounds, leaving out the cells that lib/kit_median.csv leaves out at a corner. buf_8's A to X arc is refined whole at tt_027C_1v80, so the refinement itself stays in CI. |
 | `make study` | Characterises the study cells from a C-only extraction and runs `signoff run signoff/study_c.toml`, whose kit median is compared with the RC one. Its verdict is printed and gates nothing. `make library` calls it after the sign-off. |
-| `make lines` | Runs every case of the single-line study set against LTRA with the N-step study and the anchor variants, writing build/lines/study_single.csv for doc/twa.rst. It prints the misses and gates nothing. `make library` calls it last. |
+| `make lines` | Runs every case of the single-line and coupled study sets against LTRA or the modal LTRA runs with the N-step study and the anchor variants, writing build/lines/study_single.csv and build/lines/study_coupled.csv for doc/twa.rst. It prints the misses and gates nothing. `make library` calls it last. |
 
 The `udwaveline` command has the subcommands below, which the targets call.
 
@@ -38,8 +38,9 @@ The `udwaveline` command has the subcommands below, which the targets call.
 | `offcap` | ebufn_2's output capacitance with the driver off, by charge over the swing and by AC averaged over a DC sweep |
 | `disable` | One three_state_disable entry of a written Liberty against a second simulation |
 | `mapping` | Yosys and ABC mapping of a small design onto written Liberty files, with only library cells allowed in the result; with `--pending`, a Liberty that lacks cells left out at its corner is a listed miss where a `udwaveline:mapping:LIBRARY` row names it |
-| `line-bench` | TWA delay at the chosen N against LTRA for each case of a single-line case file (`--every K` takes every K-th case), printing `name = number` figures; `--misses` writes the cases run and the ones that miss, on delay or on N = 5 |
-| `line-study` | Every case of a case file against LTRA with the N-step study and the anchor variants, into a CSV table, and the timing of paper_single against its LTRA run |
+| `line-bench` | TWA delay at the chosen N against LTRA for each case of a single-line case file (`--every K` takes every K-th case), or for a coupled case file the aggressor delay and both far-end victim peaks against the modal LTRA runs with CPL beside them, printing `name = number` figures; `--misses` writes the cases run and the ones that miss, on delay, victim peak, N = 5 or the reference N |
+| `line-study` | Every case of a single-line or coupled case file against its reference with the N-step study and the anchor variants, into a CSV table; `--dense` checks every bracketed 50% crossing against a dense grid |
+| `line-speed` | Wall time of one LTRA run (both modal runs for a pair) against one TWA default call and one N = 5 evaluation, over every K-th case of a case file, from one process pinned to one core, printing the median and worst ratios as `name = number` figures |
 
 The make variables below can be set on the command line (for example `make check JOBS=2`).
 
@@ -82,7 +83,7 @@ Two signoff configurations are kept in signoff/, both of kind models for the sky
 
 Two more configurations are run only by `make library`. signoff/kit_median.toml holds every cell at tt_027C_1v80 in build/lib_whole/ and is run with `--only reference` to measure the per-cell medians. signoff/study_c.toml holds the C-only study of buf_8 and nor3_1 and is run by `make study`. Neither verdict is a sign-off.
 
-Both sign-off configurations also run paper_single and the held-out single lines through `udwaveline line-bench`, holding paper_single's delay to 5% or 2 ps of LTRA and the share of held-out cases within that bound to at least 0.9, with the worst held-out case printed as a stretch row. These rows use `no_corners`, because the lines take the paper's measured values and an ideal source.
+Both sign-off configurations also run paper_single and the held-out single lines through `udwaveline line-bench`, holding paper_single's delay to 5% or 2 ps of LTRA and the share of held-out cases within that bound to at least 0.9, with the worst held-out case printed as a stretch row. They also run paper_coupled, holding its aggressor delay to 5% or 2 ps and each far-end victim peak, positive and negative, to 5% of the reference peak or 5 mV, against two LTRA lines, one per mode, combined directly. Two [[fault]] entries plant tests/faults/odd_mode_sign.patch, which flips the odd mode's sign in the victim, and each must fail one of the two victim-peak rows. These rows use `no_corners`, because the lines take the paper's measured values and an ideal source.
 
 Both sign-off configurations simulate the project's own extraction in build/extract/, hold the ECSM playback of each cell's combinational and enable arcs, ebufn_2's off-state capacitance agreement and its disable-arc entry against a second simulation to [[spec]] rows, and compare the committed Liberty samples in lib/sample/ with the ones just built. A row whose bench reads the Liberty holds at every corner where its cell is written, and names the corner where it is left out in its reason. The committed samples are written by `make library` with the whole refinement, so in CI the [[rebuilt]] entries also hold the cells rebuilt on the committed grids to them.
 
@@ -94,7 +95,7 @@ signoff/pending holds one row per unmet figure or part not built yet, as a key a
 
 | Reason | Meaning |
 |---|---|
-| starts with `miss:` and gives the measured error in % or ps | A cell, arc, corner or study case that was built and misses its bound |
+| starts with `miss:` and gives the measured error in % or ps (or mV for a victim peak) | A cell, arc, corner or study case that was built and misses its bound |
 | says `not built` | A part that a later step builds, named with that step |
 | starts with `tool:` | A fault in signoff itself, with what was seen |
 
@@ -105,7 +106,7 @@ signoff/pending holds one row per unmet figure or part not built yet, as a key a
 - an item of build/left_out.json that no `miss:` row covers;
 - a `miss:` row that covers an item but does not state its measured error, to the digits that the row writes;
 - a `miss:` row for a left-out key that covers no item of build/left_out.json;
-- with `--line-misses FILES`, a line case that a bench ran and that misses (`udwaveline:line:CASE` on delay, `udwaveline:n_step:CASE` where N = 5 is not converged) with no `miss:` row stating its error, and a `udwaveline:line` or `udwaveline:n_step` row for a case that no given bench ran or that no longer misses.
+- with `--line-misses FILES`, a line case that a bench ran and that misses (`udwaveline:line:CASE` on delay, `udwaveline:peak:CASE` on a far-end victim peak, `udwaveline:n_step:CASE` where N = 5 is not converged, `udwaveline:n_reference:CASE` where the reference N is still unsettled at 2560) with no `miss:` row stating its error, and such a row for a case that no given bench ran or that no longer misses.
 
 `not built` rows stand outside these rules. Other `miss:` rows stand outside the left-out rules.
 
@@ -145,7 +146,7 @@ The repository is laid out as below.
 | udwaveline/characterize/ | Arcs, stimuli, NLDM, ECSM, capacitance, refinement |
 | udwaveline/checks/ | The project's own checks: ECSM playback, off capacitance, disable arc and mapping, and later the wire benches |
 | udwaveline/liberty/ | Liberty writer and reader of its own files |
-| udwaveline/wire/ | Line parameters and case files, dominant poles, travelling-wave model and N-step input, LTRA reference, line bench and study |
+| udwaveline/wire/ | Line parameters and case files, dominant poles, travelling-wave model and N-step input, the coupled model by modes, LTRA, modal LTRA and CPL references, line benches, study and speed bench |
 | udwaveline/sta/ | SPEF and SDF writers, OpenSTA and Yosys scripts |
 | udwaveline/report/ | Histograms, plots, datasheet |
 | udwaveline/pending.py | Pending-list rules and the left-out file format |
@@ -181,4 +182,4 @@ Every built file goes to build/, which is not committed.
 | build/signoff/NAME/ | signoff's report.json and logs, emptied by each run |
 | build/signoff-NAME.log | Full output of the last `signoff run` from make |
 | build/line_misses/ | Line cases run by each bench and the ones that missed, for `udwaveline pending --line-misses` |
-| build/lines/ | Tables of the line study set |
+| build/lines/ | Tables of the single-line and coupled study sets |

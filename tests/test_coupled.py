@@ -4,6 +4,7 @@
 import csv
 import importlib.util
 import json
+import math
 import shutil
 import subprocess
 from dataclasses import replace
@@ -153,6 +154,26 @@ def test_extreme_strictly_inside_an_interval_is_closed():
     highest, lowest = coupled.extremes(function, edges)
     assert highest == pytest.approx(0.1, abs=1e-12)
     assert lowest == pytest.approx(function(np.array([10.0]))[0][0], abs=1e-12)
+
+
+def test_turn_search_closes_a_lopsided_derivative():
+    # f' = 40 - 5 exp(5t) is steep at one end, where plain regula falsi stalls
+    function = lambda t: (40.0 * t - np.exp(5.0 * t), 40.0 - 5.0 * np.exp(5.0 * t))
+    turn = math.log(8.0) / 5.0
+    highest, _ = coupled.extremes(function, np.array([0.0, 1.0]))
+    assert highest == pytest.approx(40.0 * turn - 8.0, abs=1e-12)
+
+
+def test_turns_in_many_intervals_and_the_last_one():
+    # cos(7 (t - 9.9)) + 0.01 t peaks in the last part of the last interval
+    # and has its lowest trough in the first interval
+    function = lambda t: (np.cos(7.0 * (t - 9.9)) + 0.01 * t, -7.0 * np.sin(7.0 * (t - 9.9)) + 0.01)
+    shift = math.asin(0.01 / 7.0) / 7.0
+    edges = np.array([0.0, 2.5, 5.0, 7.5, 10.0])
+    highest, lowest = coupled.extremes(function, edges, spacing=0.3)
+    assert highest == pytest.approx(math.cos(7.0 * shift) + 0.01 * (9.9 + shift), abs=1e-12)
+    trough = 9.9 - 3.0 * math.pi - shift
+    assert lowest == pytest.approx(-math.cos(7.0 * shift) + 0.01 * trough, abs=1e-12)
 
 
 def test_extremes_need_two_breakpoints():

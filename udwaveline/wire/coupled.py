@@ -12,9 +12,11 @@ MODES = ("even", "odd")
 PEAK_SHARE = 0.05
 PEAK_FLOOR = 5e-3         # V
 
-# Peak search: bisection steps on the derivative inside each interval where
-# it turns. 80 halvings close any interval of the window far below 1e-18 s.
+# Peak search: regula falsi (Illinois) on the derivative inside each interval
+# where it turns, stopped once the bracket is below TURN_SHARE of the
+# interval. TURN_STEPS only limits the count of steps.
 TURN_STEPS = 80
+TURN_SHARE = 1e-9
 
 # one-sided samples sit this share of their interval inside its ends
 NUDGE = 1e-6
@@ -93,14 +95,36 @@ def _subdivided(points, spacing):
     return np.append(points[owner] + place / parts[owner] * gaps[owner], points[-1])
 
 
-def _turns(function, low, high, sign):
-    """Where sign * function's derivative falls through zero inside each
-    [low, high], by vectorised bisection."""
+def _turns(function, low, high, rising, falling, sign):
+    """Largest sign * value near where sign * function's derivative falls
+    through zero inside each [low, high], from the derivatives rising > 0
+    at low and falling < 0 at high, both already times sign."""
+    low, high, rising, falling = (np.array(part, dtype=float) for part in (low, high, rising, falling))
+    best  = np.full(low.size, -np.inf)
+    close = TURN_SHARE * (high - low)
+    moved = np.zeros(low.size)
+    live  = np.arange(low.size)
     for _ in range(TURN_STEPS):
-        middle = 0.5 * (low + high)
-        rising = sign * function(middle)[1] > 0.0
-        low, high = np.where(rising, middle, low), np.where(rising, high, middle)
-    return 0.5 * (low + high)
+        if live.size == 0:
+            break
+        a, b, fa, fb = low[live], high[live], rising[live], falling[live]
+        guess = (a * fb - b * fa) / (fb - fa)
+        guess = np.where((guess > a) & (guess < b), guess, 0.5 * (a + b))
+        value, change = function(guess)
+        value, change = sign[live] * value, sign[live] * change
+        best[live] = np.maximum(best[live], value)
+
+        # An end replaced twice running halves the other end's derivative, so
+        # that both ends close instead of one end standing still.
+        up, down = change > 0.0, change < 0.0
+        last = moved[live]
+        low[live]     = np.where(down, a, guess)
+        high[live]    = np.where(up, b, guess)
+        rising[live]  = np.where(up, change, np.where(last < 0.0, 0.5 * fa, fa))
+        falling[live] = np.where(down, change, np.where(last > 0.0, 0.5 * fb, fb))
+        moved[live]   = np.where(up, 1.0, -1.0)
+        live = live[high[live] - low[live] > close[live]]
+    return best
 
 
 def extremes(function, breakpoints, spacing=None):
@@ -121,15 +145,20 @@ def extremes(function, breakpoints, spacing=None):
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(left)) and np.all(np.isfinite(right))):
         raise CoupledError("waveform holds a value that is not finite")
 
-    found = []
-    for sign in (1.0, -1.0):
-        best = float(np.max(sign * values))
-        turning = np.flatnonzero((sign * left > 0.0) & (sign * right < 0.0))
-        if turning.size:
-            peaks = _turns(function, points[turning], points[turning + 1], sign)
-            best  = max(best, float(np.max(sign * function(peaks)[0])))
-        found.append(sign * best)
-    return found[0], found[1]
+    # maxima and minima searched together
+    highest, lowest = float(np.max(values)), float(np.min(values))
+    peaks   = np.flatnonzero((left > 0.0) & (right < 0.0))
+    troughs = np.flatnonzero((left < 0.0) & (right > 0.0))
+    turning = np.concatenate((peaks, troughs))
+    if turning.size:
+        sign = np.concatenate((np.ones(peaks.size), -np.ones(troughs.size)))
+        best = _turns(function, points[turning], points[turning + 1], sign * left[turning],
+                      sign * right[turning], sign)
+        if peaks.size:
+            highest = max(highest, float(np.max(best[:peaks.size])))
+        if troughs.size:
+            lowest = min(lowest, -float(np.max(best[peaks.size:])))
+    return highest, lowest
 
 
 # ----------------------------------------------------------------------------

@@ -176,6 +176,22 @@ def test_turns_in_many_intervals_and_the_last_one():
     assert lowest == pytest.approx(-math.cos(7.0 * shift) + 0.01 * trough, abs=1e-12)
 
 
+@pytest.mark.parametrize("count", [5, 40])
+def test_victim_samples_follow_the_plain_evaluation(paper, count):
+    model = coupled.PairModel(paper)
+    points, value, rising, falling = model.victim_samples(count)
+    plain = coupled._subdivided(np.unique(model.breakpoints(count)), model.peak_spacing)
+    assert np.array_equal(points, plain) and points[-1] == model.stop
+
+    # every point against the plain sums, the derivatives just inside each interval
+    gaps  = np.diff(points)
+    scale = np.max(np.abs(rising))
+    assert value == pytest.approx(model.far(points, count)[1], abs=1e-12)
+    assert rising == pytest.approx(model.far(points[:-1] + 1e-6 * gaps, count, slope=True)[1][1], abs=1e-4 * scale)
+    assert falling == pytest.approx(model.far(points[1:] - 1e-6 * gaps, count, slope=True)[1][1], abs=1e-4 * scale)
+    assert np.max(np.abs(rising[1:] - falling[:-1])) > 1e-2 * scale
+
+
 def test_extremes_need_two_breakpoints():
     with pytest.raises(coupled.CoupledError, match="two or more"):
         coupled.extremes(lambda t: (np.sin(t), np.cos(t)), np.array([1.0]))

@@ -12,11 +12,11 @@ MODES = ("even", "odd")
 PEAK_SHARE = 0.05
 PEAK_FLOOR = 5e-3         # V
 
-# Peak search: regula falsi (Illinois) on the derivative inside each interval
-# where it turns, stopped once the bracket is below TURN_SHARE of the
-# interval. TURN_STEPS only limits the count of steps.
+# Peak search: regula falsi on the derivative inside each interval where it
+# turns. TURN_STEPS only limits the count of steps.
 TURN_STEPS = 80
 TURN_SHARE = 1e-9
+TURN_VOLTS = 1e-10        # V
 
 # one-sided samples sit this share of their interval inside its ends
 NUDGE = 1e-6
@@ -102,6 +102,7 @@ def _turns(function, low, high, rising, falling, sign):
     low, high, rising, falling = (np.array(part, dtype=float) for part in (low, high, rising, falling))
     best  = np.full(low.size, -np.inf)
     close = TURN_SHARE * (high - low)
+    slope_low, slope_high = rising.copy(), falling.copy()
     moved = np.zeros(low.size)
     live  = np.arange(low.size)
     for _ in range(TURN_STEPS):
@@ -114,16 +115,30 @@ def _turns(function, low, high, rising, falling, sign):
         value, change = sign[live] * value, sign[live] * change
         best[live] = np.maximum(best[live], value)
 
-        # An end replaced twice running halves the other end's derivative, so
-        # that both ends close instead of one end standing still.
+        # An end kept twice running has its derivative scaled down
+        # (Anderson-Bjorck), so that both ends close instead of one end
+        # standing still.
         up, down = change > 0.0, change < 0.0
+        with np.errstate(divide="ignore", invalid="ignore"):
+            keep_high = np.where(up, 1.0 - change / fa, 0.5)
+            keep_low  = np.where(down, 1.0 - change / fb, 0.5)
+        keep_high = np.where(keep_high > 0.0, keep_high, 0.5)
+        keep_low  = np.where(keep_low > 0.0, keep_low, 0.5)
         last = moved[live]
         low[live]     = np.where(down, a, guess)
         high[live]    = np.where(up, b, guess)
-        rising[live]  = np.where(up, change, np.where(last < 0.0, 0.5 * fa, fa))
-        falling[live] = np.where(down, change, np.where(last > 0.0, 0.5 * fb, fb))
-        moved[live]   = np.where(up, 1.0, -1.0)
-        live = live[high[live] - low[live] > close[live]]
+        rising[live]  = np.where(up, change, np.where(last < 0.0, keep_low * fa, fa))
+        falling[live] = np.where(down, change, np.where(last > 0.0, keep_high * fb, fb))
+        slope_low[live]  = np.where(down, slope_low[live], np.maximum(change, 0.0))
+        slope_high[live] = np.where(up, slope_high[live], np.minimum(change, 0.0))
+        moved[live] = np.where(up, 1.0, -1.0)
+
+        # Done where the bracket is a negligible share of its interval, or
+        # where the derivative at its ends cannot lift the peak above the
+        # best value by TURN_VOLTS across it.
+        width = high[live] - low[live]
+        rise  = width * np.maximum(slope_low[live], -slope_high[live])
+        live  = live[(width > close[live]) & (rise > TURN_VOLTS)]
     return best
 
 
@@ -142,6 +157,15 @@ def extremes(function, breakpoints, spacing=None):
     gaps  = np.diff(points)
     left  = function(points[:-1] + NUDGE * gaps)[1]
     right = function(points[1:] - NUDGE * gaps)[1]
+    return sampled_extremes(function, points, values, left, right)
+
+
+def sampled_extremes(function, points, values, left, right):
+    """Extremes as above, from the values at the sorted points and the
+    derivatives just right of each point but the last (left) and just left
+    of each point but the first (right)."""
+    if points.size < 2:
+        raise CoupledError("extremes need two or more breakpoints")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(left)) and np.all(np.isfinite(right))):
         raise CoupledError("waveform holds a value that is not finite")
 
@@ -159,6 +183,26 @@ def extremes(function, breakpoints, spacing=None):
         if troughs.size:
             lowest = min(lowest, -float(np.max(best[peaks.size:])))
     return highest, lowest
+
+
+def lattice_sums(step, edges, last, count, spacing):
+    """Response to the ramp's count steps at edge + t_k for each edge and
+    each k up to last, with its derivatives from the right and from the
+    left. t_k - t_j is (k - j) spacing, so each time sums the step response
+    over count points of the lattice edge + i spacing, and one cumulative
+    sum per edge gives every k at a cost of one lattice point each."""
+    width   = 2 * count - 1
+    used    = np.arange(width) <= (np.asarray(last) + count - 1)[:, None]
+    lattice = np.where(used, edges[:, None] + (np.arange(width) - (count - 1)) * spacing, 0.0)
+    value, rising = step.step(lattice)
+    falling = step.step(lattice, side="left")[1]
+
+    found = []
+    for part in (value, rising, falling):
+        total = np.zeros((edges.size, width + 1))
+        total[:, 1:] = np.cumsum(np.where(used, part, 0.0), axis=1)
+        found.append((total[:, count:] - total[:, :count]) / count)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -196,6 +240,36 @@ class PairModel:
         found = [twa.breakpoints(self.steps[which], times, self.stop) for which in MODES]
         return np.union1d(np.union1d(*found), [self.stop])
 
+    def victim_samples(self, count):
+        """Every breakpoint of both modes up to stop, stop itself and the
+        parts of longer intervals (peak_spacing), with the victim there and
+        its derivatives from the right and from the left."""
+        ramp     = self.pair.ramp_ps * 1e-12
+        times, _ = twa.ramp_steps(ramp, count)
+        edges = np.unique(np.concatenate([np.concatenate(([0.0], step.starts, step.ends))
+                                          for step in self.steps.values()]))
+        grid  = edges[:, None] + times
+        keep  = grid <= self.stop
+        rows  = np.flatnonzero(keep.any(axis=1))
+        edges, grid, keep = edges[rows], grid[rows], keep[rows]
+        last  = keep.sum(axis=1) - 1
+
+        even, odd = (lattice_sums(self.steps[which], edges, last, count, ramp / count) for which in MODES)
+        points, first = np.unique(grid[keep], return_index=True)
+        value, rising, falling = (0.5 * (high[keep] - low[keep])[first] for high, low in zip(even, odd))
+
+        # both modes are smooth at stop and at the parts, so one derivative serves both sides
+        cut   = _subdivided(np.union1d(points, [self.stop]), self.peak_spacing)
+        extra = np.setdiff1d(cut, points)
+        if extra.size:
+            extra_value, extra_change = self.far(extra, count, slope=True)[1]
+            order   = np.argsort(np.concatenate((points, extra)), kind="stable")
+            points  = np.concatenate((points, extra))[order]
+            value   = np.concatenate((value, extra_value))[order]
+            rising  = np.concatenate((rising, extra_change))[order]
+            falling = np.concatenate((falling, extra_change))[order]
+        return points, value, rising[:-1], falling[1:]
+
     @property
     def resolution(self):
         """The finer of the two modes' ringing resolutions, or None."""
@@ -217,7 +291,7 @@ class PairModel:
         if crossing is None:
             raise CoupledError(f"{self.pair.name}: the aggressor's far end does not cross 50% within "
                                f"{self.stop * 1e9:.3g} ns at N = {count}")
-        highest, lowest = extremes(lambda t: self.far(t, count, slope=True)[1], edges, self.peak_spacing)
+        highest, lowest = sampled_extremes(lambda t: self.far(t, count, slope=True)[1], *self.victim_samples(count))
         return Figures(crossing - 0.5 * self.pair.ramp_ps * 1e-12, max(highest, 0.0), min(lowest, 0.0))
 
 

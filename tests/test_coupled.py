@@ -177,19 +177,46 @@ def test_turns_in_many_intervals_and_the_last_one():
 
 
 @pytest.mark.parametrize("count", [5, 40])
-def test_victim_samples_follow_the_plain_evaluation(paper, count):
+def test_samples_follow_the_plain_evaluation(paper, count):
     model = coupled.PairModel(paper)
-    points, value, rising, falling = model.victim_samples(count)
+    points, *lines_found = model.samples(count)
     plain = coupled._subdivided(np.unique(model.breakpoints(count)), model.peak_spacing)
     assert np.array_equal(points, plain) and points[-1] == model.stop
 
-    # every point against the plain sums, the derivatives just inside each interval
+    # every point against the plain sums, the derivatives just inside each interval, the last one included
     gaps  = np.diff(points)
-    scale = np.max(np.abs(rising))
-    assert value == pytest.approx(model.far(points, count)[1], abs=1e-12)
-    assert rising == pytest.approx(model.far(points[:-1] + 1e-6 * gaps, count, slope=True)[1][1], abs=1e-4 * scale)
-    assert falling == pytest.approx(model.far(points[1:] - 1e-6 * gaps, count, slope=True)[1][1], abs=1e-4 * scale)
-    assert np.max(np.abs(rising[1:] - falling[:-1])) > 1e-2 * scale
+    right = model.far(points[:-1] + 1e-6 * gaps, count, slope=True)
+    left  = model.far(points[1:] - 1e-6 * gaps, count, slope=True)
+    for line, (value, rising, falling) in enumerate(lines_found):
+        scale = np.max(np.abs(rising))
+        assert value == pytest.approx(model.far(points, count)[line], abs=1e-12)
+        assert rising[:-1] == pytest.approx(right[line][1], abs=1e-4 * scale)
+        assert falling[1:] == pytest.approx(left[line][1], abs=1e-4 * scale)
+        assert np.max(np.abs(rising - falling)) > 1e-2 * scale
+
+
+def test_sampled_crossing_by_hand():
+    # no sample reaches 0.5, but the hump 0.2 + 2 (t - 3)(4 - t) between the
+    # samples at 3 and 4 crosses it at 3.5 - sqrt(0.1)
+    function = lambda t: 0.2 + 2.0 * (t - 3.0) * (4.0 - t)
+    slope    = lambda t: 2.0 * (7.0 - 2.0 * t)
+    times    = np.array([0.0, 3.0, 4.0, 5.0])
+    values   = np.array([0.2, 0.2, 0.2, 0.2])
+    rising   = np.array([0.0, 2.0, 0.0, 0.0])
+    falling  = np.array([0.0, 0.0, -2.0, 0.0])
+    found = twa.sampled_crossing(function, slope, times, values, rising, falling, tolerance=1e-12)
+    assert found == pytest.approx(3.5 - math.sqrt(0.1), abs=1e-9)
+    assert twa.sampled_crossing(function, slope, times, values, rising, falling, level=0.71) is None
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda parts: (parts[0][:-1],) + parts[1:], "one value and two derivatives"),
+    (lambda parts: (parts[0], np.append(parts[1][:-1], np.nan)) + parts[2:], "not finite"),
+])
+def test_sampled_crossing_refuses_garbled_samples(change, words):
+    parts = (np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.ones(2), np.ones(2))
+    with pytest.raises(ValueError, match=words):
+        twa.sampled_crossing(float, float, *change(parts))
 
 
 def test_extremes_need_two_breakpoints():

@@ -192,15 +192,20 @@ def lattice_sums(step, edges, last, count, spacing):
     over count points of the lattice edge + i spacing, and one cumulative
     sum per edge gives every k at a cost of one lattice point each."""
     width   = 2 * count - 1
-    used    = np.arange(width) <= (np.asarray(last) + count - 1)[:, None]
-    lattice = np.where(used, edges[:, None] + (np.arange(width) - (count - 1)) * spacing, 0.0)
-    value, rising = step.step(lattice)
-    falling = step.step(lattice, side="left")[1]
+    lattice = edges[:, None] + (np.arange(width) - (count - 1)) * spacing
+    used    = (np.arange(width) <= (np.asarray(last) + count - 1)[:, None]) & (lattice >= step.starts[0])
+
+    # only a point on one of the step response's own edges has a left derivative of its own
+    value, rising, falling = (np.zeros(lattice.shape) for _ in range(3))
+    value[used], rising[used] = step.step(lattice[used])
+    falling[used] = rising[used]
+    turned = used & np.isin(lattice, np.concatenate((step.starts, step.ends)))
+    falling[turned] = step.step(lattice[turned], side="left")[1]
 
     found = []
     for part in (value, rising, falling):
         total = np.zeros((edges.size, width + 1))
-        total[:, 1:] = np.cumsum(np.where(used, part, 0.0), axis=1)
+        total[:, 1:] = np.cumsum(part, axis=1)
         found.append((total[:, count:] - total[:, :count]) / count)
     return found
 
@@ -240,10 +245,11 @@ class PairModel:
         found = [twa.breakpoints(self.steps[which], times, self.stop) for which in MODES]
         return np.union1d(np.union1d(*found), [self.stop])
 
-    def victim_samples(self, count):
+    def samples(self, count):
         """Every breakpoint of both modes up to stop, stop itself and the
-        parts of longer intervals (peak_spacing), with the victim there and
-        its derivatives from the right and from the left."""
+        parts of longer intervals (peak_spacing), with the aggressor and the
+        victim there, each as (values, derivatives from the right,
+        derivatives from the left)."""
         ramp     = self.pair.ramp_ps * 1e-12
         times, _ = twa.ramp_steps(ramp, count)
         edges = np.unique(np.concatenate([np.concatenate(([0.0], step.starts, step.ends))
@@ -256,19 +262,21 @@ class PairModel:
 
         even, odd = (lattice_sums(self.steps[which], edges, last, count, ramp / count) for which in MODES)
         points, first = np.unique(grid[keep], return_index=True)
-        value, rising, falling = (0.5 * (high[keep] - low[keep])[first] for high, low in zip(even, odd))
+        found = [combine(high[keep][first], low[keep][first]) for high, low in zip(even, odd)]
+        aggressor, victim = [[part[line] for part in found] for line in (0, 1)]
 
         # both modes are smooth at stop and at the parts, so one derivative serves both sides
         cut   = _subdivided(np.union1d(points, [self.stop]), self.peak_spacing)
         extra = np.setdiff1d(cut, points)
         if extra.size:
-            extra_value, extra_change = self.far(extra, count, slope=True)[1]
-            order   = np.argsort(np.concatenate((points, extra)), kind="stable")
-            points  = np.concatenate((points, extra))[order]
-            value   = np.concatenate((value, extra_value))[order]
-            rising  = np.concatenate((rising, extra_change))[order]
-            falling = np.concatenate((falling, extra_change))[order]
-        return points, value, rising[:-1], falling[1:]
+            order = np.argsort(np.concatenate((points, extra)), kind="stable")
+            (aggressor_value, aggressor_change), (victim_value, victim_change) = self.far(extra, count, slope=True)
+            aggressor = [np.concatenate((part, more))[order] for part, more in
+                         zip(aggressor, (aggressor_value, aggressor_change, aggressor_change))]
+            victim = [np.concatenate((part, more))[order] for part, more in
+                      zip(victim, (victim_value, victim_change, victim_change))]
+            points = np.concatenate((points, extra))[order]
+        return points, aggressor, victim
 
     @property
     def resolution(self):
@@ -285,13 +293,21 @@ class PairModel:
         return min(trip, self.resolution or trip)
 
     def figures(self, count):
-        edges    = self.breakpoints(count)
-        crossing = twa.earliest_crossing(lambda t: self.far(t, count, slope=True)[0], edges,
-                                         tolerance=twa.CROSSING_TOLERANCE, slope=True, spacing=self.resolution)
+        points, aggressor, victim = self.samples(count)
+
+        def value(t):
+            return float(self.far(np.array([t]), count)[0][0])
+
+        def slope(t):
+            return float(self.far(np.array([t]), count, slope=True)[0][1][0])
+
+        crossing = twa.sampled_crossing(value, slope, points, *aggressor, tolerance=twa.CROSSING_TOLERANCE)
         if crossing is None:
             raise CoupledError(f"{self.pair.name}: the aggressor's far end does not cross 50% within "
                                f"{self.stop * 1e9:.3g} ns at N = {count}")
-        highest, lowest = sampled_extremes(lambda t: self.far(t, count, slope=True)[1], *self.victim_samples(count))
+        values, rising, falling = victim
+        highest, lowest = sampled_extremes(lambda t: self.far(t, count, slope=True)[1], points, values,
+                                           rising[:-1], falling[1:])
         return Figures(crossing - 0.5 * self.pair.ramp_ps * 1e-12, max(highest, 0.0), min(lowest, 0.0))
 
 

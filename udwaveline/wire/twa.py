@@ -780,6 +780,19 @@ def earliest_crossing(function, breakpoints, level=0.5, tolerance=0.01e-12, slop
     return None
 
 
+def sampled_crossing(value, slope, times, values, rising, falling, level=LEVEL, tolerance=CROSSING_TOLERANCE):
+    """Earliest upward crossing of level over samples in time order, each
+    with its value and derivatives from the right and from the left, or
+    None. value(t) and slope(t) give the function and its derivative at one
+    time inside an interval, for the root and peak searches."""
+    times, values, rising, falling = (np.asarray(part, dtype=float) for part in (times, values, rising, falling))
+    if not times.shape == values.shape == rising.shape == falling.shape or times.ndim != 1:
+        raise ValueError("samples need one value and two derivatives per time")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
+        raise ValueError("samples hold a value that is not finite")
+    return _Scan(value, slope, level, tolerance).block(times, values, rising, falling)
+
+
 def delay(line, count, dominant=None, edge="mix", plateau="relax", model=None):
     """50% delay from the ramp's 50% point to the far end's earliest 50%
     crossing, bracketed on every breakpoint of the ramp's steps (and on

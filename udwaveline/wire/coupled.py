@@ -196,11 +196,14 @@ def lattice_sums(step, edges, last, count, spacing):
     used    = (np.arange(width) <= (np.asarray(last) + count - 1)[:, None]) & (lattice >= step.starts[0])
 
     # only a point on one of the step response's own edges has a left derivative of its own
+    own    = np.sort(np.concatenate((step.starts, step.ends)))
+    points = lattice[used]
+    turned = own[np.minimum(np.searchsorted(own, points), own.size - 1)] == points
     value, rising, falling = (np.zeros(lattice.shape) for _ in range(3))
-    value[used], rising[used] = step.step(lattice[used])
-    falling[used] = rising[used]
-    turned = used & np.isin(lattice, np.concatenate((step.starts, step.ends)))
-    falling[turned] = step.step(lattice[turned], side="left")[1]
+    value[used], change = step.step(points)
+    change_left = change.copy()
+    change_left[turned] = step.step(points[turned], side="left")[1]
+    rising[used], falling[used] = change, change_left
 
     found = []
     for part in (value, rising, falling):

@@ -4,6 +4,7 @@
 import csv
 import importlib.util
 import json
+import math
 import shutil
 import subprocess
 from dataclasses import replace
@@ -153,6 +154,69 @@ def test_extreme_strictly_inside_an_interval_is_closed():
     highest, lowest = coupled.extremes(function, edges)
     assert highest == pytest.approx(0.1, abs=1e-12)
     assert lowest == pytest.approx(function(np.array([10.0]))[0][0], abs=1e-12)
+
+
+def test_turn_search_closes_a_lopsided_derivative():
+    # f' = 40 - 5 exp(5t) is steep at one end, where plain regula falsi stalls
+    function = lambda t: (40.0 * t - np.exp(5.0 * t), 40.0 - 5.0 * np.exp(5.0 * t))
+    turn = math.log(8.0) / 5.0
+    highest, _ = coupled.extremes(function, np.array([0.0, 1.0]))
+    assert highest == pytest.approx(40.0 * turn - 8.0, abs=1e-12)
+
+
+def test_turns_in_many_intervals_and_the_last_one():
+    # cos(7 (t - 9.9)) + 0.01 t peaks in the last part of the last interval
+    # and has its lowest trough in the first interval
+    function = lambda t: (np.cos(7.0 * (t - 9.9)) + 0.01 * t, -7.0 * np.sin(7.0 * (t - 9.9)) + 0.01)
+    shift = math.asin(0.01 / 7.0) / 7.0
+    edges = np.array([0.0, 2.5, 5.0, 7.5, 10.0])
+    highest, lowest = coupled.extremes(function, edges, spacing=0.3)
+    assert highest == pytest.approx(math.cos(7.0 * shift) + 0.01 * (9.9 + shift), abs=1e-12)
+    trough = 9.9 - 3.0 * math.pi - shift
+    assert lowest == pytest.approx(-math.cos(7.0 * shift) + 0.01 * trough, abs=1e-12)
+
+
+@pytest.mark.parametrize("count", [5, 40])
+def test_samples_follow_the_plain_evaluation(paper, count):
+    model = coupled.PairModel(paper)
+    points, *lines_found = model.samples(count)
+    plain = coupled._subdivided(np.unique(model.breakpoints(count)), model.peak_spacing)
+    assert np.array_equal(points, plain) and points[-1] == model.stop
+
+    # every point against the plain sums, the derivatives just inside each interval, the last one included
+    gaps  = np.diff(points)
+    right = model.far(points[:-1] + 1e-6 * gaps, count, slope=True)
+    left  = model.far(points[1:] - 1e-6 * gaps, count, slope=True)
+    for line, (value, rising, falling) in enumerate(lines_found):
+        scale = np.max(np.abs(rising))
+        assert value == pytest.approx(model.far(points, count)[line], abs=1e-12)
+        assert rising[:-1] == pytest.approx(right[line][1], abs=1e-4 * scale)
+        assert falling[1:] == pytest.approx(left[line][1], abs=1e-4 * scale)
+        assert np.max(np.abs(rising - falling)) > 1e-2 * scale
+
+
+def test_sampled_crossing_by_hand():
+    # no sample reaches 0.5, but the hump 0.2 + 2 (t - 3)(4 - t) between the
+    # samples at 3 and 4 crosses it at 3.5 - sqrt(0.1)
+    function = lambda t: 0.2 + 2.0 * (t - 3.0) * (4.0 - t)
+    slope    = lambda t: 2.0 * (7.0 - 2.0 * t)
+    times    = np.array([0.0, 3.0, 4.0, 5.0])
+    values   = np.array([0.2, 0.2, 0.2, 0.2])
+    rising   = np.array([0.0, 2.0, 0.0, 0.0])
+    falling  = np.array([0.0, 0.0, -2.0, 0.0])
+    found = twa.sampled_crossing(function, slope, times, values, rising, falling, tolerance=1e-12)
+    assert found == pytest.approx(3.5 - math.sqrt(0.1), abs=1e-9)
+    assert twa.sampled_crossing(function, slope, times, values, rising, falling, level=0.71) is None
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda parts: (parts[0][:-1],) + parts[1:], "one value and two derivatives"),
+    (lambda parts: (parts[0], np.append(parts[1][:-1], np.nan)) + parts[2:], "not finite"),
+])
+def test_sampled_crossing_refuses_garbled_samples(change, words):
+    parts = (np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.ones(2), np.ones(2))
+    with pytest.raises(ValueError, match=words):
+        twa.sampled_crossing(float, float, *change(parts))
 
 
 def test_extremes_need_two_breakpoints():

@@ -12,9 +12,11 @@ MODES = ("even", "odd")
 PEAK_SHARE = 0.05
 PEAK_FLOOR = 5e-3         # V
 
-# Peak search: bisection steps on the derivative inside each interval where
-# it turns. 80 halvings close any interval of the window far below 1e-18 s.
+# Peak search: regula falsi on the derivative inside each interval where it
+# turns. TURN_STEPS only limits the count of steps.
 TURN_STEPS = 80
+TURN_SHARE = 1e-9
+TURN_VOLTS = 1e-10        # V
 
 # one-sided samples sit this share of their interval inside its ends
 NUDGE = 1e-6
@@ -93,14 +95,51 @@ def _subdivided(points, spacing):
     return np.append(points[owner] + place / parts[owner] * gaps[owner], points[-1])
 
 
-def _turns(function, low, high, sign):
-    """Where sign * function's derivative falls through zero inside each
-    [low, high], by vectorised bisection."""
+def _turns(function, low, high, rising, falling, sign):
+    """Largest sign * value near where sign * function's derivative falls
+    through zero inside each [low, high], from the derivatives rising > 0
+    at low and falling < 0 at high, both already times sign."""
+    low, high, rising, falling = (np.array(part, dtype=float) for part in (low, high, rising, falling))
+    best  = np.full(low.size, -np.inf)
+    close = TURN_SHARE * (high - low)
+    slope_low, slope_high = rising.copy(), falling.copy()
+    moved = np.zeros(low.size)
+    live  = np.arange(low.size)
     for _ in range(TURN_STEPS):
-        middle = 0.5 * (low + high)
-        rising = sign * function(middle)[1] > 0.0
-        low, high = np.where(rising, middle, low), np.where(rising, high, middle)
-    return 0.5 * (low + high)
+        if live.size == 0:
+            break
+        a, b, fa, fb = low[live], high[live], rising[live], falling[live]
+        guess = (a * fb - b * fa) / (fb - fa)
+        guess = np.where((guess > a) & (guess < b), guess, 0.5 * (a + b))
+        value, change = function(guess)
+        value, change = sign[live] * value, sign[live] * change
+        best[live] = np.maximum(best[live], value)
+
+        # An end kept twice running has its derivative scaled down
+        # (Anderson-Bjorck), so that both ends close instead of one end
+        # standing still.
+        up, down = change > 0.0, change < 0.0
+        with np.errstate(divide="ignore", invalid="ignore"):
+            keep_high = np.where(up, 1.0 - change / fa, 0.5)
+            keep_low  = np.where(down, 1.0 - change / fb, 0.5)
+        keep_high = np.where(keep_high > 0.0, keep_high, 0.5)
+        keep_low  = np.where(keep_low > 0.0, keep_low, 0.5)
+        last = moved[live]
+        low[live]     = np.where(down, a, guess)
+        high[live]    = np.where(up, b, guess)
+        rising[live]  = np.where(up, change, np.where(last < 0.0, keep_low * fa, fa))
+        falling[live] = np.where(down, change, np.where(last > 0.0, keep_high * fb, fb))
+        slope_low[live]  = np.where(down, slope_low[live], np.maximum(change, 0.0))
+        slope_high[live] = np.where(up, slope_high[live], np.minimum(change, 0.0))
+        moved[live] = np.where(up, 1.0, -1.0)
+
+        # Done where the bracket is a negligible share of its interval, or
+        # where the derivative at its ends cannot lift the peak above the
+        # best value by TURN_VOLTS across it.
+        width = high[live] - low[live]
+        rise  = width * np.maximum(slope_low[live], -slope_high[live])
+        live  = live[(width > close[live]) & (rise > TURN_VOLTS)]
+    return best
 
 
 def extremes(function, breakpoints, spacing=None):
@@ -118,18 +157,60 @@ def extremes(function, breakpoints, spacing=None):
     gaps  = np.diff(points)
     left  = function(points[:-1] + NUDGE * gaps)[1]
     right = function(points[1:] - NUDGE * gaps)[1]
+    return sampled_extremes(function, points, values, left, right)
+
+
+def sampled_extremes(function, points, values, left, right):
+    """Extremes as above, from the values at the sorted points and the
+    derivatives just right of each point but the last (left) and just left
+    of each point but the first (right)."""
+    if points.size < 2:
+        raise CoupledError("extremes need two or more breakpoints")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(left)) and np.all(np.isfinite(right))):
         raise CoupledError("waveform holds a value that is not finite")
 
+    # maxima and minima searched together
+    highest, lowest = float(np.max(values)), float(np.min(values))
+    peaks   = np.flatnonzero((left > 0.0) & (right < 0.0))
+    troughs = np.flatnonzero((left < 0.0) & (right > 0.0))
+    turning = np.concatenate((peaks, troughs))
+    if turning.size:
+        sign = np.concatenate((np.ones(peaks.size), -np.ones(troughs.size)))
+        best = _turns(function, points[turning], points[turning + 1], sign * left[turning],
+                      sign * right[turning], sign)
+        if peaks.size:
+            highest = max(highest, float(np.max(best[:peaks.size])))
+        if troughs.size:
+            lowest = min(lowest, -float(np.max(best[peaks.size:])))
+    return highest, lowest
+
+
+def lattice_sums(step, edges, last, count, spacing):
+    """Response to the ramp's count steps at edge + t_k for each edge and
+    each k up to last, with its derivatives from the right and from the
+    left. t_k - t_j is (k - j) spacing, so each time sums the step response
+    over count points of the lattice edge + i spacing, and one cumulative
+    sum per edge gives every k at a cost of one lattice point each."""
+    width   = 2 * count - 1
+    lattice = edges[:, None] + (np.arange(width) - (count - 1)) * spacing
+    used    = (np.arange(width) <= (np.asarray(last) + count - 1)[:, None]) & (lattice >= step.starts[0])
+
+    # only a point on one of the step response's own edges has a left derivative of its own
+    own    = np.sort(np.concatenate((step.starts, step.ends)))
+    points = lattice[used]
+    turned = own[np.minimum(np.searchsorted(own, points), own.size - 1)] == points
+    value, rising, falling = (np.zeros(lattice.shape) for _ in range(3))
+    value[used], change = step.step(points)
+    change_left = change.copy()
+    change_left[turned] = step.step(points[turned], side="left")[1]
+    rising[used], falling[used] = change, change_left
+
     found = []
-    for sign in (1.0, -1.0):
-        best = float(np.max(sign * values))
-        turning = np.flatnonzero((sign * left > 0.0) & (sign * right < 0.0))
-        if turning.size:
-            peaks = _turns(function, points[turning], points[turning + 1], sign)
-            best  = max(best, float(np.max(sign * function(peaks)[0])))
-        found.append(sign * best)
-    return found[0], found[1]
+    for part in (value, rising, falling):
+        total = np.zeros((edges.size, width + 1))
+        total[:, 1:] = np.cumsum(part, axis=1)
+        found.append((total[:, count:] - total[:, :count]) / count)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -167,6 +248,39 @@ class PairModel:
         found = [twa.breakpoints(self.steps[which], times, self.stop) for which in MODES]
         return np.union1d(np.union1d(*found), [self.stop])
 
+    def samples(self, count):
+        """Every breakpoint of both modes up to stop, stop itself and the
+        parts of longer intervals (peak_spacing), with the aggressor and the
+        victim there, each as (values, derivatives from the right,
+        derivatives from the left)."""
+        ramp     = self.pair.ramp_ps * 1e-12
+        times, _ = twa.ramp_steps(ramp, count)
+        edges = np.unique(np.concatenate([np.concatenate(([0.0], step.starts, step.ends))
+                                          for step in self.steps.values()]))
+        grid  = edges[:, None] + times
+        keep  = grid <= self.stop
+        rows  = np.flatnonzero(keep.any(axis=1))
+        edges, grid, keep = edges[rows], grid[rows], keep[rows]
+        last  = keep.sum(axis=1) - 1
+
+        even, odd = (lattice_sums(self.steps[which], edges, last, count, ramp / count) for which in MODES)
+        points, first = np.unique(grid[keep], return_index=True)
+        found = [combine(high[keep][first], low[keep][first]) for high, low in zip(even, odd)]
+        aggressor, victim = [[part[line] for part in found] for line in (0, 1)]
+
+        # both modes are smooth at stop and at the parts, so one derivative serves both sides
+        cut   = _subdivided(np.union1d(points, [self.stop]), self.peak_spacing)
+        extra = np.setdiff1d(cut, points)
+        if extra.size:
+            order = np.argsort(np.concatenate((points, extra)), kind="stable")
+            (aggressor_value, aggressor_change), (victim_value, victim_change) = self.far(extra, count, slope=True)
+            aggressor = [np.concatenate((part, more))[order] for part, more in
+                         zip(aggressor, (aggressor_value, aggressor_change, aggressor_change))]
+            victim = [np.concatenate((part, more))[order] for part, more in
+                      zip(victim, (victim_value, victim_change, victim_change))]
+            points = np.concatenate((points, extra))[order]
+        return points, aggressor, victim
+
     @property
     def resolution(self):
         """The finer of the two modes' ringing resolutions, or None."""
@@ -182,13 +296,21 @@ class PairModel:
         return min(trip, self.resolution or trip)
 
     def figures(self, count):
-        edges    = self.breakpoints(count)
-        crossing = twa.earliest_crossing(lambda t: self.far(t, count, slope=True)[0], edges,
-                                         tolerance=twa.CROSSING_TOLERANCE, slope=True, spacing=self.resolution)
+        points, aggressor, victim = self.samples(count)
+
+        def value(t):
+            return float(self.far(np.array([t]), count)[0][0])
+
+        def slope(t):
+            return float(self.far(np.array([t]), count, slope=True)[0][1][0])
+
+        crossing = twa.sampled_crossing(value, slope, points, *aggressor, tolerance=twa.CROSSING_TOLERANCE)
         if crossing is None:
             raise CoupledError(f"{self.pair.name}: the aggressor's far end does not cross 50% within "
                                f"{self.stop * 1e9:.3g} ns at N = {count}")
-        highest, lowest = extremes(lambda t: self.far(t, count, slope=True)[1], edges, self.peak_spacing)
+        values, rising, falling = victim
+        highest, lowest = sampled_extremes(lambda t: self.far(t, count, slope=True)[1], points, values,
+                                           rising[:-1], falling[1:])
         return Figures(crossing - 0.5 * self.pair.ramp_ps * 1e-12, max(highest, 0.0), min(lowest, 0.0))
 
 

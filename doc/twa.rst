@@ -750,15 +750,20 @@ three are taken over the modal reference's window, the longer of the two
 modes' LTRA windows of section 6.
 
 Each mode's response is smooth between its breakpoints, which are the window
-edges of every shifted step, and both modes are summed over the ramp's steps
-in closed form with their time derivatives. The crossing is bracketed on the
-union of both modes' breakpoints by the single line's earliest-crossing search
-and closed to 0.001 ps. For the peaks, the breakpoint intervals are first cut
-into parts no longer than an eighth of the shorter V3 ringing period or of the
-shorter round trip 2 tf0, so that a part holds one turn at most. Each part
-whose derivative turns from rising to falling (or the reverse) is searched for
-the turn by 80 bisection steps, and the peak is the largest (or smallest) of
-those turns and the breakpoints. The model gives the far end only, so near-end
+edges of every shifted step. Every breakpoint of a mode is one of its window
+edges plus a step time, so the values and both one-sided derivatives of both
+modes at every breakpoint come from one moving sum of the step response over
+each edge's lattice of step times. The crossing is bracketed on these samples
+by the single line's earliest-crossing search and closed to 0.001 ps. For the
+peaks, the breakpoint intervals are first cut into parts no longer than an
+eighth of the shorter V3 ringing period or of the shorter round trip 2 tf0,
+so that a part holds one turn at most. Each part whose derivative turns from
+rising to falling (or the reverse) is searched for the turn by regula falsi
+on the derivative (Anderson-Bjorck steps, at most 80), and the peak is the
+largest (or smallest) of those turns and the breakpoints. The moving sums
+changed no delay by more than 0.00023 ps and no peak by more than 1e-10 mV
+on paper_coupled, the CI sample and the held-out pairs, against the
+step-by-step sums at 793b1da. The model gives the far end only, so near-end
 victim peaks come from the reference.
 
 The bounds are 5% or 2 ps for the delay and 5% of the reference peak or 5 mV

@@ -267,7 +267,8 @@ RAMP_LINES = [("paper", None),
               ("paper_short_slow", {"length_cm": 0.3, "ramp_ps": 400.0}),
               ("paper_no_load", {"load_pf": 0.0}),
               ("paper_matched", {"r_ohm_per_cm": 0.0, "source_ohm": 62.256, "load_pf": 1.0})]
-VARIANTS   = [("mix", "relax"), ("v3", "flat"), ("follow", "relax_v3"), ("lattice", "relax_v3")]
+VARIANTS   = [("mix", "relax"), ("v3", "flat"), ("follow", "relax_v3"), ("lattice", "relax_v3"), ("mix", "track"),
+              ("follow", "track"), ("mix", "graded")]
 
 
 @pytest.mark.parametrize("name, change", RAMP_LINES)

@@ -32,7 +32,18 @@ EPSILON            = np.finfo(float).eps
 LOAD_SCALE = 0.1
 
 EDGES    = ("mix", "blend", "v3", "lattice", "follow")
-PLATEAUS = ("relax", "relax_v3", "flat")
+PLATEAUS = ("relax", "relax_v3", "flat", "track", "graded")
+
+# Tracking plateau: the window end's offset from V3 decays over this share of
+# tf0, longer where V3 holds a fitted real pole, because that V3 is the poorer
+# shape just behind a wavefront.
+TRACK_SCALE        = 0.2
+TRACK_SCALE_FITTED = 0.4
+
+# Graded plateau: a line whose attenuation A lies below this tracks V3, and
+# one above it relaxes. The study set holds no mode between A = 0.900 and
+# 0.979, so it cannot place the threshold inside that gap.
+GRADED_ATTENUATION = 0.95
 
 
 class TwaError(RuntimeError):
@@ -63,6 +74,16 @@ class Waves:
         open far end, with the loss as a first-order attenuation."""
         gamma, attenuation = self.source_gamma, self.attenuation
         return (1.0 - gamma) * attenuation * (gamma * attenuation ** 2) ** (n - 1)
+
+
+def track_tau(wave, dominant):
+    fitted = dominant.rule in (poles.RULE_FITTED, poles.RULE_TWO_REAL_FITTED)
+    return (TRACK_SCALE_FITTED if fitted else TRACK_SCALE) * wave.flight_eff
+
+
+def graded(wave):
+    """The plateau that the graded variant takes on a line."""
+    return "track" if wave.attenuation < GRADED_ATTENUATION else "relax"
 
 
 def waves(line):
@@ -103,6 +124,12 @@ class StepResponse:
     wavefront (edge "lattice"), V3 at the window's end ("v3"), or a blend of
     the two by the load weight ("blend").
 
+    The tracking plateau ("track") is V3 plus the window end's offset from
+    it, decaying over 0.2 tf0 (0.4 tf0 where V3 holds a fitted real pole),
+    so a lossy line's climb behind each wavefront takes V3's shape. The
+    graded plateau ("graded") tracks on lines with A below 0.95 and relaxes
+    on the others.
+
     The following part is zero until the first arrival, the chord of V3
     over each window, and V3 itself between windows. The default ("mix")
     weighs the travelling part with lattice edges by exp(-Cl / (0.1 l C))
@@ -113,6 +140,7 @@ class StepResponse:
         if edge not in EDGES or plateau not in PLATEAUS:
             raise TwaError(f"{line.name}: unknown variant {edge}/{plateau}")
         self.wave     = wave = waves(line)
+        plateau       = graded(wave) if plateau == "graded" else plateau
         self.weight   = {"mix": wave.lattice_weight, "follow": 0.0}.get(edge, 1.0)
         edge          = "lattice" if edge in ("mix", "follow") else edge
         self.line     = line
@@ -139,6 +167,10 @@ class StepResponse:
         self.levels = np.zeros(count)
         self.tops   = np.zeros(count)
         self.finals = np.zeros(count)
+        tracking    = plateau == "track"
+        self.tau    = track_tau(wave, self.dominant) if tracking else wave.tau
+        if tracking:
+            following = three_pole(self.dominant, np.append(self.starts[1:], self.starts[-1] + 2.0 * wave.flight_eff))
         level = 0.0
         for index, n in enumerate(numbers.tolist()):
             lattice = level + wave.jump(n)
@@ -149,7 +181,11 @@ class StepResponse:
             else:
                 top = wave.lattice_weight * lattice + (1.0 - wave.lattice_weight) * at_ends[index]
 
-            if plateau == "flat" or wave.tau <= 0.0:
+            # the tracking plateau keeps the offset from V3 in finals
+            if tracking:
+                final = top - at_ends[index]
+                level_next = following[index] + final * math.exp(-2.0 * wave.flight / self.tau)
+            elif plateau == "flat" or wave.tau <= 0.0:
                 final = level_next = anchors[index]
             else:
                 decay = math.exp(-(middles[index] - self.ends[index]) / wave.tau)
@@ -172,14 +208,19 @@ class StepResponse:
 
         self._open   = weight * self.levels + (1.0 - weight) * before
         self._rise   = np.where(width > 0.0, rise, 0.0)
-        self._settle = weight * self.finals + (1.0 - weight) * self.dominant.dc
-        self._relax  = wave.tau > 0.0 and self.plateau != "flat"
-        self._decay  = -weight * (self.finals - self.tops)
+        if self.plateau == "track":
+            self._settle = np.full(self.count, self.dominant.dc)
+            self._relax  = True
+            self._decay  = weight * self.finals
+        else:
+            self._settle = weight * self.finals + (1.0 - weight) * self.dominant.dc
+            self._relax  = wave.tau > 0.0 and self.plateau != "flat"
+            self._decay  = -weight * (self.finals - self.tops)
         self.horizon = self.starts[-1] + 2.0 * wave.flight_eff
         self._edges  = np.append(np.column_stack((self.starts, self.ends)).ravel(), self.horizon)
 
         # V3's terms r / p exp(p t), a pair as twice the real part of its upper pole's
-        self._follow = 1.0 - weight
+        self._follow = 1.0 if self.plateau == "track" else 1.0 - weight
         terms = [(complex(pole), complex(residue / pole)) for pole, residue in
                  zip(self.dominant.poles, self.dominant.residues)]
         self._reals = [(pole.real, term.real) for pole, term in terms if pole.imag == 0.0]
@@ -204,7 +245,7 @@ class StepResponse:
         index = np.arange(u.size)
         slope = np.zeros(u.size)
         if self._relax:
-            slope -= self._decay[index] * np.exp(-(u - self.ends[index]) / self.wave.tau) / self.wave.tau
+            slope -= self._decay[index] * np.exp(-(u - self.ends[index]) / self.tau) / self.tau
         if self._follow > 0.0:
             after = u - self.dominant.delay
             for pole, term in self._reals:
@@ -273,7 +314,10 @@ class StepResponse:
         else:
             value[inside] = top[inside]
         outside = ~inside
-        if wave.tau > 0.0 and self.plateau != "flat":
+        if self.plateau == "track":
+            value[outside] = three_pole(self.dominant, time[outside]) \
+                + final[outside] * np.exp(-(time[outside] - end[outside]) / self.tau)
+        elif wave.tau > 0.0 and self.plateau != "flat":
             value[outside] = final[outside] - (final[outside] - top[outside]) \
                 * np.exp(-(time[outside] - end[outside]) / wave.tau)
         else:
@@ -345,7 +389,7 @@ class StepResponse:
         q^m - 1 of each pair's upper pole, all from expm1."""
         if self._gains_for != (spacing, count):
             runs  = np.arange(count + 1) * spacing
-            tau   = self.wave.tau if self._relax else 1.0
+            tau   = self.tau if self._relax else 1.0
             relax = np.expm1(-runs / tau) / math.expm1(-spacing / tau)
             reals = [np.expm1(pole * runs) / math.expm1(pole * spacing) for pole, _ in self._reals]
             pairs = [np.expm1(pole * runs) for pole, _ in self._pairs]
@@ -391,9 +435,9 @@ class StepResponse:
         terms = length * self._settle[index]
         slopes = np.zeros(at.size)
         if self._relax:
-            relax   = self._decay[index] * np.exp(-(since - self.ends[index]) / self.wave.tau) * relax_gain[length]
+            relax   = self._decay[index] * np.exp(-(since - self.ends[index]) / self.tau) * relax_gain[length]
             terms  += relax
-            slopes -= relax / self.wave.tau
+            slopes -= relax / self.tau
         if self._follow > 0.0:
             after = since - self.dominant.delay
             for (pole, term), gain in zip(self._reals, real_gains):
@@ -412,7 +456,7 @@ class StepResponse:
         """The sums of _run_sums for one time, in Python numbers."""
         first, last = self._reach(x, x, spacing, count)
         edges, rows = self._edge_list, self._rows
-        tau, follow, delay = self.wave.tau, self._follow, self.dominant.delay
+        tau, follow, delay = self.tau, self._follow, self.dominant.delay
         ratio = math.expm1(-spacing / tau) if self._relax else 1.0
         reals = [(pole, term / math.expm1(pole * spacing)) for pole, term in self._reals]
         pairs = [(pole, term / _expm1(pole * spacing)) for pole, term in self._pairs]
@@ -474,9 +518,9 @@ class StepResponse:
         index, since = region[plateau], u[plateau]
         level, slope = self._settle[index].copy(), np.zeros(index.size)
         if self._relax:
-            relax  = self._decay[index] * np.exp(-(since - self.ends[index]) / self.wave.tau)
+            relax  = self._decay[index] * np.exp(-(since - self.ends[index]) / self.tau)
             level += relax
-            slope -= relax / self.wave.tau
+            slope -= relax / self.tau
         if self._follow > 0.0:
             after = since - self.dominant.delay
             for pole, term in self._reals:

@@ -285,6 +285,87 @@ the scale that the blend/relax form already used, so it was kept. Weighing by
 the attenuation A as well gave 100 within, a median of 0.106 and a worst case
 of 1.86, and was not kept.
 
+4.6 Tracking and graded plateaus
+--------------------------------
+
+On a lossy line the far end keeps climbing behind each wavefront until the
+next one arrives, and the relaxation through a single anchor levels off too
+early. On study_coupled_049 (1.7 cm, 30 ohm/cm, 50 ohm, 100 fF) the even mode
+of 15.1 lies at 0.809 of the swing at 200 ps against 0.863 from LTRA, and its
+largest error, 0.116 of the swing at N = 160, sits just before the second
+window. V3 carries that climb (0.976 against 0.954 at 2 tf0), while the
+lattice carries the step at each window.
+
+The tracking plateau ("track") is therefore V3 plus the offset of the
+window's end level from V3, decaying from the window's end,
+
+    v(t) = V3(t) + (v_end - V3(t_end)) exp(-(t - t_end) / tau_t),   tau_t = 0.2 tf0,
+
+with tau_t = 0.4 tf0 where V3 holds a fitted real pole, because that V3 is
+the poorer shape just behind a wavefront. The window's end level is the
+lattice's as in 4.2, and the load weight scales the offset alone. On a line
+of low loss the staircase must persist between windows, which the tracking
+plateau does not give (study_single_043, 1.7 cm, paper R, 200 ohm, 10 fF,
+has a share of 9.90 with it). The graded plateau ("graded") therefore tracks
+on a line whose attenuation A lies below 0.95 and relaxes as in 4.2 on the
+others. Every study mode of paper R has A of 0.979 or more, and every mode of
+30 or 300 ohm/cm 0.900 or less, so the study set cannot place the threshold
+inside that gap.
+
+Both variants are given in the table below at N = 40 (runs R and S of
+section 10). The coupled figures are the pairs within all three bounds and
+the median and worst shares of delay, positive and negative peak.
+
+==========  ======  ======  =====  =======  ===================  =================
+Variant     Single  Median  Worst  Coupled  Median shares        Worst shares
+==========  ======  ======  =====  =======  ===================  =================
+mix/relax   100     0.130   1.20   66       0.154, 0.277, 0.330  1.30, 6.48, 7.17
+mix/graded  102     0.068   1.20   85       0.068, 0.104, 0.247  1.21, 6.48, 7.17
+mix/track   98      0.080   10.27  69       0.072, 0.193, 0.209  10.12, 6.12, 7.17
+==========  ======  ======  =====  =======  ===================  =================
+
+The graded variant keeps every single-line case that the form of 4.2 holds
+within the bound and adds study_single_054 and 101. On the coupled set it
+adds 19 pairs and loses none, and 103, 94 and 95 pairs lie within the delay,
+positive and negative peak bounds. Every pair of 300 ohm/cm is within, while
+ten pairs of 30 ohm/cm still miss (study_coupled_013, 015, 017, 024, 049,
+050, 059, 060, 092 and 095), five of them under 1 pF. At the smallest
+converged N of each case (a probe with the product's n_study), the graded
+variant puts 102 single lines (median share 0.079) and 81 pairs within,
+against 100 and 65 for the default.
+
+The time constants were chosen on the study set at N = 40 with the graded
+threshold, by a probe with the product's code against the study's LTRA
+references. The results are given in the table below.
+
+========  ===========  ======  ======  =====  =======
+tau_t     Fitted pole  Single  Median  Worst  Coupled
+========  ===========  ======  ======  =====  =======
+0.15 tf0  0.15 tf0     100     0.086   1.80   85
+0.25 tf0  0.25 tf0     100     0.092   1.20   84
+0.35 tf0  0.35 tf0     99      0.086   1.43   83
+0.15 tf0  0.4 tf0      102     0.072   1.20   85
+0.2 tf0   0.4 tf0      102     0.068   1.20   85
+0.2 tf0   0.6 tf0      103     0.076   1.20   84
+0.2 tf0   0.8 tf0      103     0.082   1.20   77
+========  ===========  ======  ======  =====  =======
+
+With one time constant for both (0.15 to 0.5 tf0 tried) every choice loses two
+or more single lines that the form of 4.2 holds. Up to 0.25 tf0 these are the
+fitted-pole lines study_single_090 and 091, and from 0.3 tf0 the exact-pole
+lines 093 and 094.
+
+The threshold is a step in the model. A probe line of the paper's L and C
+(1.7 cm, 200 ohm, 10 fF) with R set for A = 0.95 gave 344.36 ps in LTRA,
+345.27 ps with the relaxation and 192.05 ps with the tracking plateau (-44%).
+The tracking plateau follows V3's ringing, which lifts the first step of the
+staircase to 0.502 at 225 ps, where the relaxation holds it at 0.47.
+At A = 0.93 the tracking plateau gave 326.30 ps against 343.91 ps (-5.1%). No
+study line lies in that range, so the variant needs study lines between A =
+0.90 and 0.98 before it can be made the default. The heavy loads on lines of
+low loss (study_coupled_081 and 084, A of 0.98) are unchanged. Their modes
+lie up to 0.22 of the swing from LTRA on the first plateau in both forms.
+
 5. Ramp and waveform inputs
 ===========================
 
@@ -463,6 +544,10 @@ O      ``udwaveline line-bench`` on the probe file,    the probe cases with the 
 P      timing script of run I, 2a65e73                 the cost with the settled reference N (14.4)
 Q      ``udwaveline line-study --dense --jobs 3``,     the dense-grid check with the settled reference N
        2a65e73                                         (14.3)
+R      ``udwaveline line-study --jobs 2``, f1b9b60     the tracking and graded plateaus (4.6)
+S      ``udwaveline line-study --cases                 the same on the coupled study set (4.6)
+       tests/cases/lines_study_coupled.toml --jobs
+       3``, f1b9b60
 =====  ==============================================  ==============================================
 
 The range of section 9 was committed in ca32704 before run E. The anchor P(n)
@@ -1017,6 +1102,8 @@ v3/flat             4       0.866, 2.031, 3.109           8.26, 14.55, 26.82
 ==================  ======  ============================  ==================
 
 The shares are given in the order delay, positive peak, negative peak.
+
+The tracking and graded plateaus, which came later, are given in 4.6.
 
 CPL ran on 103 of the 108 pairs. On the other five (study_coupled_055, 056,
 062, 065 and 066) its aggressor did not cross 0.5 V within the window. Where

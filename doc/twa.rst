@@ -788,6 +788,44 @@ ratios are the figures to compare. The worst ratios at 2a65e73, 5.2 at N = 5
 and 2.0 for the default call, are on the 0.5 cm lines with light loads, whose
 LTRA runs take 28 to 50 ms.
 
+14.5 Speed bench
+----------------
+
+``udwaveline line-speed`` times the same three calls from one process pinned
+to one core (the ngspice runs inherit the pin), the median of 3 calls after
+one untimed call, over every sixth case of a study file. For a pair the
+reference is one modal LTRA reference (both modes' runs) and the TWA call is
+the coupled default call or one pair evaluation at N = 5 with both pole
+searches. make check prints its figures, and no test times anything. The
+table below gives two runs on the eight-core machine while other jobs held
+some of its cores (2026-12-20). The 13835dd column was run with the bench at
+c570182 on the code of 13835dd, and the cd47b8f column is make check's own
+run (``make check JOBS=4``).
+
+===========================================  =========  =========  ======
+Median figure                                13835dd    cd47b8f    Goal
+===========================================  =========  =========  ======
+single line, LTRA run                        321.5 ms   339.0 ms
+single line, default call                    461.8 ms   13.46 ms
+single line, N = 5 evaluation                66.16 ms   4.98 ms
+single line, LTRA over default call          0.70       20.2       20
+single line, LTRA over N = 5                 4.73       59.1       50
+pair, modal LTRA reference                   not run    637.5 ms
+pair, default call                           not run    84.60 ms
+pair, N = 5 evaluation                       not run    16.39 ms
+pair, LTRA over default call                 not run    8.11       10
+pair, LTRA over N = 5                        not run    34.5       25
+===========================================  =========  =========  ======
+
+The pair's default call misses its goal and stands in signoff/pending with
+its figure. It evaluates N = 160 and 320 to settle the reference before N = 5
+and up, and it must find both victim peaks over the whole window, where the
+single line stops at its crossing. The single line's default call meets its
+goal by a small margin, and its worst ratio (2.1) is on a 0.5 cm line whose
+LTRA run takes under 50 ms. On the coupled N = 5 evaluation the moving sums
+of 15.2 brought the median from 60 ms (at 793b1da, the step-by-step sums) to
+16.4 ms.
+
 15. Coupled lines
 =================
 

@@ -12,7 +12,7 @@ from udwaveline.wire import ltra
 
 NETWORK_TEMPLATE = "line_ltra_modal.sp"
 CPL_TEMPLATE     = "line_cpl.sp"
-WAVES            = "waves.txt"
+WAVES            = ltra.WAVES
 MODES            = ("even", "odd")
 FORMS            = ("direct", "network", "cpl")
 CPL_MODE         = "pair"
@@ -188,29 +188,10 @@ def network_deck(pair, pwl=None, stop=None):
         **fields)
 
 
-def _where_stopped(folder, stop):
-    try:
-        time, columns = measure.read_wrdata(folder / WAVES, 5)
-    except measure.MeasureError:
-        return "left no readable waveform"
-    return (f"stopped at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns, "
-            f"aggressor far end at {100.0 * columns[3][-1] / ltra.SWING:.3g}% of the swing")
-
-
 def _run_pair_deck(name, form, text, stop, error):
     folder = runner.worker_folder() / f"{form}_{name}"
-    try:
-        runner.run_deck(text, folder.name, folder)
-    except runner.SpiceError as failure:
-        raise error(f"{name}: {form} reference {_where_stopped(folder, stop)}; {failure}") from None
-    try:
-        time, columns = measure.read_wrdata(folder / WAVES, 5)
-    except measure.MeasureError as failure:
-        raise error(f"{name}: {form} reference {failure}") from None
-    # wrdata keeps nine digits, so the last point can sit just short of stop
-    if time[-1] < stop * (1.0 - 1e-6):
-        raise error(f"{name}: {form} reference {_where_stopped(folder, stop)}")
-    return time, columns
+    return ltra.run_waves(text, folder, stop, f"{name}: {form} reference", error, columns=5, far=3,
+                          what="aggressor far end")
 
 
 def _network(pair, pwl, stop):

@@ -162,13 +162,31 @@ def _check_line(line, kind):
         raise ReferenceError(f"{line.name}: an RC line needs R above 0")
 
 
-def _where_stopped(folder, stop):
+def _where_stopped(folder, stop, columns=3, far=2, what="far end"):
     try:
-        time, (_, _, v_far) = measure.read_wrdata(folder / WAVES, 3)
+        time, waves = measure.read_wrdata(folder / WAVES, columns)
     except measure.MeasureError:
         return "left no readable waveform"
     return (f"stopped at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns, "
-            f"far end at {100.0 * v_far[-1] / SWING:.0f}% of the swing")
+            f"{what} at {100.0 * waves[far][-1] / SWING:.0f}% of the swing")
+
+
+def run_waves(text, folder, stop, label, error, columns=3, far=2, what="far end"):
+    """Run a deck in folder and read its wrdata columns. A failed run, an
+    unreadable waveform or a run that ends short of stop raises error with
+    label and where the column far stood."""
+    try:
+        runner.run_deck(text, folder.name, folder)
+    except runner.SpiceError as failure:
+        raise error(f"{label} {_where_stopped(folder, stop, columns, far, what)}; {failure}") from None
+    try:
+        time, waves = measure.read_wrdata(folder / WAVES, columns)
+    except measure.MeasureError as failure:
+        raise error(f"{label} {failure}") from None
+    # wrdata keeps nine digits, so the last point can sit just short of stop
+    if time[-1] < stop * (1.0 - 1e-6):
+        raise error(f"{label} {_where_stopped(folder, stop, columns, far, what)}")
+    return time, waves
 
 
 def reference(line, mode=None, pwl=None, step=None, stop=None):
@@ -193,18 +211,7 @@ def reference(line, mode=None, pwl=None, step=None, stop=None):
 
     # one folder per case and mode under the worker's own folder
     folder = runner.worker_folder() / f"ltra_{line.name}_{kind}"
-    try:
-        runner.run_deck(text, folder.name, folder)
-    except runner.SpiceError as error:
-        raise ReferenceError(f"{line.name}: LTRA ({kind}) {_where_stopped(folder, stop)}; {error}") from None
-
-    try:
-        time, (v_in, v_near, v_far) = measure.read_wrdata(folder / WAVES, 3)
-    except measure.MeasureError as error:
-        raise ReferenceError(f"{line.name}: LTRA ({kind}) {error}") from None
-    # wrdata keeps nine digits, so the last point can sit just short of stop
-    if time[-1] < stop * (1.0 - 1e-6):
-        raise ReferenceError(f"{line.name}: LTRA ({kind}) {_where_stopped(folder, stop)}")
+    time, (v_in, v_near, v_far) = run_waves(text, folder, stop, f"{line.name}: LTRA ({kind})", ReferenceError)
     try:
         measured = delay(time, v_in, v_far)
     except measure.MeasureError as error:

@@ -1329,3 +1329,8 @@ The range of 15.6 was committed in 668b9d2, after run C2 and before run C6. A
 held-out run started at 0ca1129 was stopped before it printed any figure, when
 the faster sums arrived, and run C6 is the first that scored the held-out
 pairs.
+
+``make check JOBS=4`` at cd47b8f, after the moving sums of 15.2, ran
+paper_coupled, the CI sample and the held-out pairs again. It gave the
+figures of runs C4 to C6, the same 17 misses of the CI sample and 28 of the
+held-out pairs, and a held-out share of 0.75.

@@ -48,10 +48,10 @@ class LeftOut:
         return f"udwaveline:arc:{self.cell}/{self.corner}/{self.arc}"
 
 
-def _error_figures(entry, where):
-    """error_pct and error_ps of an entry, each a finite number of at least 0."""
+def _error_figures(entry, where, names=("error_pct", "error_ps")):
+    """The named error figures of an entry, each a finite number of at least 0."""
     errors = []
-    for name in ("error_pct", "error_ps"):
+    for name in names:
         value = entry[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise ValueError(f"{where}: {name} {value!r} is not a finite number of at least 0")
@@ -165,12 +165,7 @@ def _line_error(entry, where):
     if set(entry) != {"check", "case", "error_pct", "reason"} | set(units) or len(units) != 1:
         raise ValueError(f"{where}: expected fields check, case, error_pct, reason and one of error_ps "
                          "and error_mv")
-    errors = []
-    for name in ("error_pct", units[0]):
-        value = entry[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise ValueError(f"{where}: {name} {value!r} is not a finite number of at least 0")
-        errors.append(float(value))
+    errors = _error_figures(entry, where, ("error_pct", units[0]))
     if units[0] == "error_ps":
         return errors[0], errors[1], None
     return errors[0], None, errors[1]

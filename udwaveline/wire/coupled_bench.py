@@ -11,7 +11,7 @@ from pathlib import Path
 
 from udwaveline.spice import runner
 from udwaveline.wire import coupled, coupled_ref, lines, ltra, twa
-from udwaveline.wire.study import VARIANT_N, VARIANTS
+from udwaveline.wire.study import VARIANT_N, VARIANTS, n_step_misses
 
 SHARE_GATE    = 0.9
 SWING         = ltra.SWING
@@ -355,10 +355,6 @@ def run_study(pairs, jobs=0):
     return [{"pair": pair, "reference": reference, "figures": _reference_figures(reference), "cpl": check,
              "study": found, "variants": variants}
             for pair, reference, check, (found, variants) in zip(pairs, references, checks, studies)]
-
-
-def n_step_misses(rows):
-    return [row for row in rows if not row["study"].converged(twa.N_SMALLEST)]
 
 
 def write_study_table(rows, path):

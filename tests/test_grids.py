@@ -170,16 +170,17 @@ def _left_out_grid(folder, corner, cell, left_out=True):
 
 
 def test_committed_left_out_arcs_are_listed_from_the_worst_group(tmp_path):
-    from udwaveline.characterize import flow
+    from udwaveline import library
     _left_out_grid(tmp_path, "tt_n40C_1v80", "sky130_fd_sc_hd__inv_1")
     _left_out_grid(tmp_path, "tt_150C_1v80", "sky130_fd_sc_hd__nand2_1", left_out=False)
-    items = flow.committed_arc_items(tmp_path)
+    items = library.committed_arc_items(tmp_path)
     assert [(item["cell"], item["corner"], item["arc"], item["error_pct"], item["error_ps"]) for item in items] == \
         [("sky130_fd_sc_hd__inv_1", "tt_n40C_1v80", "A->Y", 5.0, 3.2)]
 
 
 def test_built_arc_is_not_listed_twice(tmp_path, monkeypatch):
     import json
+    from udwaveline import library
     from udwaveline.characterize import flow
     monkeypatch.setenv("UDWAVELINE_BUILD", str(tmp_path / "build"))
     grids = tmp_path / "grids"
@@ -188,7 +189,7 @@ def test_built_arc_is_not_listed_twice(tmp_path, monkeypatch):
     piece.parent.mkdir(parents=True)
     piece.write_text(json.dumps([flow.arc_item("sky130_fd_sc_hd__inv_1", "tt_n40C_1v80", "A->Y",
                                                1.7, -0.0033, 0.064, [0.5, 0.02], "default")]))
-    items = flow.gather_left_out(grids)
+    items = library.gather_left_out(grids)
     assert len(items) == 1 and items[0]["error_ps"] == 3.3
 
 
@@ -196,9 +197,10 @@ def test_built_arc_is_not_listed_twice(tmp_path, monkeypatch):
                                   '{"arcs": {"A->Y": {"left_out": true, "groups": []}}}',
                                   '{"cell": "inv_1"}', "{"])
 def test_garbled_left_out_record_fails(tmp_path, text):
-    from udwaveline.characterize import flow, grids as grid_files
+    from udwaveline import library
+    from udwaveline.characterize import grids as grid_files
     path = tmp_path / "tt_n40C_1v80" / "sky130_fd_sc_hd__inv_1.json"
     path.parent.mkdir(parents=True)
     path.write_text(text)
     with pytest.raises(grid_files.GridError, match="unreadable left-out record"):
-        flow.committed_arc_items(tmp_path)
+        library.committed_arc_items(tmp_path)

@@ -256,6 +256,7 @@ def test_yosys_reads_without_warning(written):
 # ----------------------------------------------------------------------------
 def test_liberty_leaves_out_the_cells_that_miss_their_kit_median(tmp_path, monkeypatch):
     import json
+    from udwaveline import library
     from udwaveline.characterize import cells, flow
     from udwaveline.characterize.model import save_cell
 
@@ -275,7 +276,7 @@ def test_liberty_leaves_out_the_cells_that_miss_their_kit_median(tmp_path, monke
     def written(folder, corner):
         return [model.name for model in read_library(build / folder / corner / f"udwaveline_{corner}.lib")[1]]
 
-    flow.write_liberty(names, "tt_027C_1v80", table=table)
+    library.write_liberty(names, "tt_027C_1v80", table=table)
     assert written("lib", "tt_027C_1v80") == ["sky130_fd_sc_hd__ebufn_2"]
     sample = read_library(build / "lib" / "sample" / "udwaveline_sample_tt_027C_1v80.lib")[1]
     assert [model.name for model in sample] == ["sky130_fd_sc_hd__ebufn_2"]
@@ -284,12 +285,12 @@ def test_liberty_leaves_out_the_cells_that_miss_their_kit_median(tmp_path, monke
         [("cell", "sky130_fd_sc_hd__inv_1", "tt_027C_1v80", 10.0004)]
 
     # every cell goes to lib_whole, and a corner without a kit table keeps both
-    flow.write_liberty(names, "tt_027C_1v80", whole=True, table=table)
+    library.write_liberty(names, "tt_027C_1v80", whole=True, table=table)
     assert written("lib_whole", "tt_027C_1v80") == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__ebufn_2"]
-    flow.write_liberty(names, "tt_150C_1v80", table=table)
+    library.write_liberty(names, "tt_150C_1v80", table=table)
     assert written("lib", "tt_150C_1v80") == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__ebufn_2"]
 
     # a corner that would keep no cell stops
     table.write_text("cell,corner,entries,median_pct\ninv_1,tt_027C_1v80,10,12\nebufn_2,tt_027C_1v80,10,11\n")
     with pytest.raises(RuntimeError, match="every cell"):
-        flow.write_liberty(names, "tt_027C_1v80", table=table)
+        library.write_liberty(names, "tt_027C_1v80", table=table)

@@ -92,11 +92,11 @@ def test_bias_points_are_slice_centres():
 
 
 def test_ebufn_2_is_off_with_te_b_high_at_both_levels_of_a():
-    plan = check.off_plan("ebufn_2")
+    plan = offcap.off_plan("ebufn_2")
     assert (plan.cell, plan.pin, plan.enable_pin, plan.off_level) == (CELL, "Z", "TE_B", 1)
     assert plan.data_levels == LEVELS
     with pytest.raises(ValueError):
-        check.off_plan("inv_1")
+        offcap.off_plan("inv_1")
 
 
 # ----------------------------------------------------------------------------

@@ -18,14 +18,14 @@ def _extract(args):
 
 
 def _characterize(args):
-    from udwaveline.characterize import flow
-    flow.characterize(_cells(args.cells), args.corner, parasitics=args.parasitics, jobs=args.jobs,
-                      grids=args.grids, write_grids=args.write_grids)
+    from udwaveline import library
+    library.characterize(_cells(args.cells), args.corner, parasitics=args.parasitics, jobs=args.jobs,
+                         grids=args.grids, write_grids=args.write_grids)
 
 
 def _liberty(args):
-    from udwaveline.characterize import flow
-    flow.write_liberty(_cells(args.cells), args.corner, parasitics=args.parasitics, whole=args.whole)
+    from udwaveline import library
+    library.write_liberty(_cells(args.cells), args.corner, parasitics=args.parasitics, whole=args.whole)
 
 
 def _playback(args):
@@ -43,7 +43,7 @@ def _list(args):
     if args.what == "corners":
         names = corner_list(args.name)
     elif args.corner:
-        from udwaveline.characterize.flow import kept_cells
+        from udwaveline.library import kept_cells
         names = kept_cells(_cells(args.name), args.corner)
     else:
         names = _cells(args.name)

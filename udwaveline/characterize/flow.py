@@ -1,20 +1,18 @@
 # ----------------------------------------------------------------------------
-# flow.py  cell characterisation and Liberty assembly
+# flow.py  cell characterisation into cell models
 # ----------------------------------------------------------------------------
 import json
 import math
 import time
-from pathlib import Path
 from dataclasses import dataclass, field
 
 from udwaveline.characterize import arcs as arcs_module
-from udwaveline.characterize import capacitance, grids as grid_files, kit_median, refine
-from udwaveline.characterize.cells import WHOLE_REFINEMENT, cell_area, cell_list, cell_spec
-from udwaveline.characterize.model import (
-    ECSM_FRACTIONS, Arc, CellModel, EcsmTable, Pin, Table, load_cell, save_cell)
+from udwaveline.characterize import capacitance, grids as grid_files, refine
+from udwaveline.characterize.cells import WHOLE_REFINEMENT, cell_area, cell_spec
+from udwaveline.characterize.model import ECSM_FRACTIONS, Arc, CellModel, EcsmTable, Pin, Table, save_cell
 from udwaveline.characterize.transient import ArcUnit, run_unit
 from udwaveline.kit import paths
-from udwaveline.kit.corners import corner as find_corner, corner_list
+from udwaveline.kit.corners import corner as find_corner
 from udwaveline.spice import runner
 
 POINTS_PER_UNIT = 20        # grid points per ngspice process, at most
@@ -386,9 +384,8 @@ def off_state_capacitance(cell, corner, netlist):
     """capacitance, rise_capacitance and fall_capacitance of a three-state
     output with the driver off, the larger over the data inputs' levels."""
     from udwaveline.characterize import offcap
-    from udwaveline.checks.offcap import off_plan
 
-    plan = off_plan(cell)
+    plan = offcap.off_plan(cell)
     results = offcap.off_capacitance(plan.cell, corner, netlist, plan.pin, plan.enable_pin, plan.off_level,
                                      plan.data_levels)
     total, rise, fall = offcap.written(results)
@@ -429,32 +426,6 @@ def arc_item(cell, corner_name, key, share, error_ns, value_ns, where, group, so
             "error_ps": round(abs(error_ns) * 1e3, 3),
             "reason": f"interpolation error {share:.2f} of the 5% or 2 ps bound in timing group "
                       f"{group} at {where} after {refine.ROUNDS} rounds{source}"}
-
-
-def committed_arc_items(folder=None):
-    """Left-out arcs that the committed grids record, at every corner and for
-    every cell, so that a build of a few cells lists the same arcs as make
-    library. Only the fields read here are checked, because a full check
-    reads the kit's Liberty for every cell."""
-    folder = Path(folder) if folder else paths.project_root() / GRIDS
-    items = []
-    for path in sorted(folder.glob("*/*.json")):
-        corner_name, cell = path.parent.name, path.stem
-        try:
-            arcs = json.loads(path.read_text())["arcs"]
-            for key, entry in arcs.items():
-                if not isinstance(entry["left_out"], bool):
-                    raise TypeError(f"left_out of {key} is {entry['left_out']!r}")
-                if not entry["left_out"]:
-                    continue
-                groups = entry["groups"]
-                index = max(range(len(groups)), key=lambda number: groups[number][0])
-                share, error_ps, value_ps, where = groups[index]
-                items.append(arc_item(cell, corner_name, key, float(share), error_ps / 1e3, value_ps / 1e3,
-                                      where, f"number {index + 1}", f" (committed grid {path})"))
-        except (ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
-            raise grid_files.GridError(f"{path}: unreadable left-out record ({error})") from None
-    return items
 
 
 def use_committed(job, entry):
@@ -575,82 +546,4 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_
         for cell in cells:
             mine = [item for item in left_out if item["cell"] == paths.full_name(cell)]
             (pieces / f"{paths.full_name(cell)}.json").write_text(json.dumps(mine, indent=1))
-        gather_left_out()
     print(f"characterise {corner.name}: {len(cells)} cells in {time.time() - started:.0f} s", flush=True)
-
-
-def gather_left_out(grids=None):
-    from udwaveline import pending
-    items = []
-    for piece in sorted((paths.build_dir() / "left_out").glob("*/*.json")):
-        items.extend(json.loads(piece.read_text()))
-    built = {(item["cell"], item["corner"], item["arc"]) for item in items if item["kind"] == "arc"}
-    items += [item for item in committed_arc_items(grids)
-              if (item["cell"], item["corner"], item["arc"]) not in built]
-    pending.write_left_out(items, paths.build_dir() / "left_out.json")
-    return items
-
-
-GRIDS = "lib/grids"
-
-
-def kept_cells(cells, corner_name, table=None):
-    """The cells whose kit median does not leave them out at the corner. A
-    corner that would keep none stops the build, because signoff's
-    reference check would then have nothing to judge."""
-    dropped = kit_median.misses(table or paths.project_root() / kit_median.TABLE, cells, corner_name)
-    kept = [cell for cell in cells if paths.short_name(cell) not in dropped]
-    if cells and not kept:
-        raise RuntimeError(f"every cell of {', '.join(cells)} is left out at {corner_name} by its kit median")
-    return kept
-
-
-def write_liberty(cells, corner_name, parasitics="rc", whole=False, table=None):
-    """Write the corner's Liberty. Cells whose median against the kit's
-    tables misses are left out and listed, unless whole is set, which writes
-    every characterised cell to lib_whole for the measurement of those
-    medians."""
-    from udwaveline.kit.header import read_header
-    from udwaveline.liberty.writer import write_library
-
-    corner = find_corner(corner_name)
-    header = read_header()
-    folder = char_dir(parasitics, corner.name)
-    table = table or paths.project_root() / kit_median.TABLE
-    written = cells if whole or parasitics != "rc" else kept_cells(cells, corner.name, table)
-    models = []
-    for cell in written:
-        path = folder / f"{paths.full_name(cell)}.json"
-        if not path.exists():
-            raise FileNotFoundError(f"{path} is missing: run udwaveline characterize first")
-        model = load_cell(path)
-        if model.arcs:
-            models.append(model)
-    library = "lib_whole" if whole else "lib" if parasitics == "rc" else "lib_c"
-    target = paths.build_dir() / library / corner.name / f"udwaveline_{corner.name}.lib"
-    command = f"udwaveline liberty --cells {','.join(cells)} --corner {corner.name} --parasitics {parasitics}" \
-              + " --whole" * whole
-    write_library(models, corner, header, target, generator=command)
-    print(f"liberty: {target} ({len(models)} cells)")
-    for cell in cells:
-        if cell not in written:
-            print(f"liberty: {paths.full_name(cell)} left out at {corner.name} by its kit median ({table})")
-    if parasitics != "rc" or whole:
-        return
-
-    pieces = paths.build_dir() / "left_out" / corner.name
-    pieces.mkdir(parents=True, exist_ok=True)
-    (pieces / "kit_median.json").write_text(json.dumps(kit_median.left_out_items(table, corner.name)
-                                                       if corner.kit_table else [], indent=1))
-    gather_left_out()
-
-    if corner.name in corner_list("sample"):
-        wanted = [paths.full_name(cell) for cell in kept_cells(cell_list("committed"), corner.name, table)]
-        sample = [model for model in models if model.name in wanted]
-        missing = sorted(set(wanted) - {model.name for model in sample})
-        if missing:
-            raise RuntimeError(f"{', '.join(missing)} not in the written library, so no sample can be written")
-        target = paths.build_dir() / "lib" / "sample" / f"udwaveline_sample_{corner.name}.lib"
-        write_library(sample, corner, header, target, generator=command + " (the committed sample cells)",
-                      library_name=f"udwaveline_sample_{corner.name}")
-        print(f"liberty: {target} (sample)")

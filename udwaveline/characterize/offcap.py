@@ -1,11 +1,14 @@
 # ----------------------------------------------------------------------------
 # offcap.py  three-state output capacitance with the driver off
 # ----------------------------------------------------------------------------
+import itertools
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from udwaveline.characterize.arcs import evaluate
 from udwaveline.characterize.capacitance import charge
-from udwaveline.characterize.cells import port_nodes as cell_port_nodes, subckt_ports
+from udwaveline.characterize.cells import cell_spec, port_nodes as cell_port_nodes, subckt_ports
 from udwaveline.kit import models, paths
 from udwaveline.spice import measure, runner
 
@@ -18,6 +21,37 @@ STEP_NS    = 1e-3
 # through a subthreshold channel after the ramp, so the charge counted there
 # grows slowly with the window. The window is kept to a transition's length.
 SETTLE_NS  = 0.5
+
+
+# ----------------------------------------------------------------------------
+# Off states of the cell
+# ----------------------------------------------------------------------------
+@dataclass
+class OffPlan:
+    cell:        str              # name in the netlist
+    pin:         str
+    enable_pin:  str
+    off_level:   int
+    data_levels: list             # data input -> 0 or 1, one mapping per level
+
+
+def off_plan(name):
+    spec = cell_spec(name)
+    if len(spec.three_state) != 1:
+        raise ValueError(f"{spec.name} has {len(spec.three_state)} three-state outputs, expected one")
+    (pin, expression), = spec.three_state.items()
+    names = sorted(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression))
+    if len(names) != 1:
+        raise ValueError(f"{spec.name} three_state {expression!r} must name exactly one enable pin")
+    enable = names[0]
+    off_levels = [level for level in (0, 1) if evaluate(expression, {enable: level})]
+    if len(off_levels) != 1:
+        raise ValueError(f"{spec.name} three_state {expression!r} does not select one off level")
+
+    others = [name for name in spec.inputs if name != enable]
+    levels = [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
+    return OffPlan(cell=spec.full_name, pin=pin, enable_pin=enable, off_level=off_levels[0],
+                   data_levels=levels)
 
 
 @dataclass

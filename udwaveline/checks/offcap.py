@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # offcap.py  off-state output capacitance, charge against AC sweep
 # ----------------------------------------------------------------------------
-import itertools
 import math
 import os
 import re
@@ -12,8 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from udwaveline.characterize import arcs, offcap
-from udwaveline.characterize.cells import cell_spec
+from udwaveline.characterize import offcap
 from udwaveline.kit import corners, paths
 from udwaveline.kit.models import reduce_header
 from udwaveline.spice import measure, runner
@@ -45,36 +43,8 @@ def agrees(charge, ac, limit=LIMIT_PCT):
 
 
 # ----------------------------------------------------------------------------
-# Off states of the cell
+# Level names
 # ----------------------------------------------------------------------------
-@dataclass
-class OffPlan:
-    cell:        str              # name in the netlist
-    pin:         str
-    enable_pin:  str
-    off_level:   int
-    data_levels: list             # data input -> 0 or 1, one mapping per level
-
-
-def off_plan(name):
-    spec = cell_spec(name)
-    if len(spec.three_state) != 1:
-        raise ValueError(f"{spec.name} has {len(spec.three_state)} three-state outputs, expected one")
-    (pin, expression), = spec.three_state.items()
-    names = sorted(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression))
-    if len(names) != 1:
-        raise ValueError(f"{spec.name} three_state {expression!r} must name exactly one enable pin")
-    enable = names[0]
-    off_levels = [level for level in (0, 1) if arcs.evaluate(expression, {enable: level})]
-    if len(off_levels) != 1:
-        raise ValueError(f"{spec.name} three_state {expression!r} does not select one off level")
-
-    others = [name for name in spec.inputs if name != enable]
-    levels = [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
-    return OffPlan(cell=spec.full_name, pin=pin, enable_pin=enable, off_level=off_levels[0],
-                   data_levels=levels)
-
-
 def level_tag(levels):
     return "_".join(f"{name.lower()}{level}" for name, level in sorted(levels.items())) or "none"
 
@@ -321,7 +291,7 @@ def add_arguments(parser):
 
 
 def main(args):
-    plan = off_plan(args.cell)
+    plan = offcap.off_plan(args.cell)
     setup = simulation_setup(args, plan.cell)
     if not args.frequency > 0:
         raise ValueError(f"AC frequency must be positive, not {args.frequency}")

@@ -146,6 +146,7 @@ The repository is laid out as below.
 | udwaveline/characterize/ | Arcs, stimuli, NLDM, ECSM, capacitance, refinement |
 | udwaveline/checks/ | The project's own checks: ECSM playback, off capacitance, disable arc and mapping, and later the wire benches |
 | udwaveline/liberty/ | Liberty writer and reader of its own files |
+| udwaveline/library.py | A corner's library from characterised cells: leave-outs by kit median, the Liberty and committed sample, the left-out list |
 | udwaveline/wire/ | Line parameters and case files, dominant poles, travelling-wave model and N-step input, the coupled model by modes, LTRA, modal LTRA and CPL references, line benches, study and speed bench |
 | udwaveline/sta/ | SPEF and SDF writers, OpenSTA and Yosys scripts |
 | udwaveline/report/ | Histograms, plots, datasheet |
@@ -161,6 +162,8 @@ The repository is laid out as below.
 | doc/ | Datasheet-style documents |
 | .ci/run | CI entry point |
 | Makefile | Set-up, build and check targets |
+
+The characterisation in udwaveline/characterize/ imports neither the Liberty writer, nor checks/, nor pending.py. library.py and the command line stand above all three, so the data flows one way from extraction to the written library. A unit test reads the imports of every module in characterize/ and fails on any import of those three, of library.py or of the command line.
 
 ## 7. Built files
 

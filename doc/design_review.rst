@@ -75,7 +75,7 @@ The findings and their cover are listed in the table below.
      - Both lines get the measured holding resistance, and the aggressor is a
        Thevenin source behind it fitted to the ECSM waveform. The exact
        two-by-two terminal solution stays as the named fallback.
-     - Not built yet (step 5). Stands as ``udwaveline:todo:ecsm_driven_source``.
+     - Not built yet (step 6). Stands as ``udwaveline:todo:ecsm_driven_source``.
    * - 3
      - paper_single at 50 ohm has no real root near the origin, so taking the
        three nearest roots splits a conjugate pair and V3(t) turns complex.
@@ -184,7 +184,7 @@ The findings and their cover are listed in the table below.
      - The fitted source is to be decomposed into signed steps over each
        monotonic stretch, overshoot included, and a transistor-level case with
        buf_8 driving and a weak cell holding the victim is to join the cases.
-     - Not built yet (step 5). Stands as
+     - Not built yet (step 6). Stands as
        ``udwaveline:todo:overshooting_source``.
    * - 13
      - The TWA would be gated on the same study-set points that choose its
@@ -211,7 +211,7 @@ The findings and their cover are listed in the table below.
      - Each path is to be timed twice, once with the Liberty and SPEF alone and
        once with the Liberty and SDF alone, and each timing is held to 10% of
        the transistor-level run (udwaveline architecture, section 7.2).
-     - Not built yet (step 6). Stands as ``udwaveline:todo:timed_paths``.
+     - Not built yet (step 7). Stands as ``udwaveline:todo:timed_paths``.
    * - 15
      - The reduced model file alone does not bring the second step's sample
        within the CI budget. Simulation took 12.6 of the first step's 16.6 CPU
@@ -275,7 +275,7 @@ The findings and their cover are listed in the table below.
        wire is a large part of the stage delay. One SPEF net's total R and C
        are held to a hand calculation, and the SDF delay of that net to
        OpenSTA's delay from the SPEF.
-     - Not built yet (step 6). Stands as ``udwaveline:todo:timed_paths``.
+     - Not built yet (step 7). Stands as ``udwaveline:todo:timed_paths``.
    * - 19
      - mux2i_1 S to Y at 27 C: the default group took the slowest side state
        point by point, and the two states, whose delays cross, are up to
@@ -478,7 +478,7 @@ The findings and their cover are listed in the table below.
        level for the share that the wavefront still carries, which gives the
        staircase its first moment (probe_slow_1: 12.77 ps, within the 2 ps
        floor). probe_slow_2 still misses (10.51 against 12.62 ps). The
-       ECSM-driven lines of step 5 have slews far above their flight times,
+       ECSM-driven lines of step 6 have slews far above their flight times,
        so that step must hold the first moment on its own cases. The held-out
        set's second scoring with this anchor put heldout_single_25 outside
        the bound (+11.11%).

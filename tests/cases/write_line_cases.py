@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
 # write_line_cases.py  writes the line study and held-out case files
 # ----------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
 import numpy
+
+from udwaveline.wire import lines as line_cases
 
 FOLDER = Path(__file__).resolve().parent
 
@@ -23,6 +26,15 @@ HELDOUT_LOADS_FF    = [3.0, 30.0, 300.0, 2000.0]
 HELDOUT_RAMPS_PS    = [30.0, 80.0, 150.0]
 HELDOUT_COUNT       = 36
 HELDOUT_SEEDS       = {"single": 20261220, "coupled": 20261221}
+
+# loss supplement, per-cm R set from a target attenuation on the study lengths
+LOSS_TARGETS   = [0.91, 0.93, 0.95, 0.97]
+LOSS_PER_BLOCK = 4
+
+# attenuation sweep, fixed probe lines
+SWEEP_TARGETS = [round(0.88 + 0.005 * step, 3) for step in range(23)]
+SWEEP_SINGLE  = [("p1", 1.7, 200.0, 10.0), ("p2", 0.5, 25.0, 100.0), ("p3", 5.0, 50.0, 1000.0)]
+SWEEP_COUPLED = [("p1", 1.7, 50.0, 100.0), ("p2", 0.5, 200.0, 10.0)]
 
 PAPER_SINGLE = """\
 # The paper's L and C, as L11 and C11 + C12, are used (Table II of the first
@@ -77,6 +89,94 @@ HELDOUT_HEADER = """\
 """
 
 
+LOSS_HEADER = """\
+# {kind} loss supplement to the study set, written by
+# tests/cases/write_line_cases.py
+#
+{paper}
+# The study set holds no {modes} whose attenuation A = exp(-l R / (2 Z0))
+# lies between 0.90 and 0.98, so a plateau graded by A cannot be chosen on
+# it.
+# These {what} fill that range. They take the study set's lengths, sources,
+# loads and ramp (0.5, 1.7 and 5 cm; 25, 50, 100 and 200 ohm; 10 fF, 100 fF
+# and 1 pF; 50 ps), and a per-cm R for each length and target A of 0.91,
+# 0.93, 0.95 and 0.97, so that no value is one of the held-out files'.
+#
+{rule}
+#
+# Resistance (ohm/cm) by length and target A:
+#
+#   length     0.91    0.93    0.95    0.97
+{table}
+#
+# Cases run by length, then target A. Block b (0 to 11) holds four cases,
+# one per source in rising order, and the case of source s (0 to 3) takes
+# load (b + s) mod 3 of 10 fF, 100 fF and 1 pF, so every block meets every
+# source and each source and load pair appears four times. The points were
+# chosen and committed before any TWA or LTRA figure on them existed.
+"""
+
+SINGLE_RULE = """\
+# R = 2 Z0 (-ln A) / l with Z0 = sqrt(L11 / (C11 + C12)) = 62.26 ohm, to
+# three significant figures, which moves A by less than 0.0002."""
+
+COUPLED_RULE = """\
+# r_ohm_per_cm is R11, and R12 is the paper's. R11 sets the mean of the
+# two modes' ln A to ln of the target, with the even mode (R11 + R12, Z0 =
+# 71.34 ohm) and the odd mode (R11 - R12, Z0 = 54.04 ohm) of the modal split,
+# to three significant figures. The modes' A then run from 0.899 (odd, 0.5
+# and 1.7 cm at 0.91) to 0.974 (even, 0.5 cm at 0.97), the even mode above
+# the target and the odd mode below it."""
+
+SWEEP_HEADER = """\
+# {kind} attenuation sweep, written by tests/cases/write_line_cases.py
+#
+{paper}
+# Fixed probe lines with R set for A from 0.88 to 0.99 in steps of 0.005, to
+# show whether a figure jumps as A moves. Nothing in the model is chosen on
+# these cases. R follows the rule of the loss supplement of the same kind,
+# to four significant figures. The lines are
+#
+{lines}
+"""
+
+
+def _loss_resistance(kind, length, target, table, digits=3):
+    z0 = math.sqrt(table["l11"] / (table["c11"] + table["c12"]) * 1e3)
+    if kind == "single":
+        value = 2.0 * z0 * -math.log(target) / length
+    else:
+        even = math.sqrt((table["l11"] + table["l12"]) / table["c11"] * 1e3)
+        odd  = math.sqrt((table["l11"] - table["l12"]) / (table["c11"] + 2.0 * table["c12"]) * 1e3)
+        value = (4.0 * -math.log(target) / length - table["r12"] * (1.0 / even - 1.0 / odd)) / (1.0 / even + 1.0 / odd)
+    return float(f"{value:.{digits}g}")
+
+
+def loss_cases(prefix, kind, table):
+    cases = []
+    for block, (length, target) in enumerate((length, target) for length in STUDY_LENGTHS_CM
+                                             for target in LOSS_TARGETS):
+        for source in range(LOSS_PER_BLOCK):
+            load = STUDY_LOADS_FF[(block + source) % len(STUDY_LOADS_FF)]
+            cases.append((f"{prefix}_{len(cases) + 1:03d}", length, _loss_resistance(kind, length, target, table),
+                          STUDY_SOURCES[source], load, STUDY_RAMP_PS))
+    return cases
+
+
+def loss_table(kind, table):
+    rows = []
+    for length in STUDY_LENGTHS_CM:
+        values = "".join(f"{_loss_resistance(kind, length, target, table):8g}" for target in LOSS_TARGETS)
+        rows.append(f"#   {f'{length:g} cm':<8}{values}")
+    return "\n".join(rows)
+
+
+def sweep_cases(prefix, kind, table, probes):
+    return [(f"{prefix}_{probe}_a{round(target * 1000):04d}", length,
+             _loss_resistance(kind, length, target, table, digits=4), source, load, STUDY_RAMP_PS)
+            for probe, length, source, load in probes for target in SWEEP_TARGETS]
+
+
 def _number(value):
     return f'"{value}"' if isinstance(value, str) else f"{value:g}"
 
@@ -127,6 +227,26 @@ def main():
                HELDOUT_HEADER.format(kind=kind.capitalize(), paper=paper[kind], count=HELDOUT_COUNT,
                                      seed=HELDOUT_SEEDS[kind]),
                kind, heldout_cases(f"heldout_{kind}", HELDOUT_SEEDS[kind]))
+
+    table  = line_cases.table_ii()
+    rules  = {"single": SINGLE_RULE, "coupled": COUPLED_RULE}
+    words  = {"single": ("line", "lines"), "coupled": ("mode of a pair", "pairs")}
+    probes = {"single": SWEEP_SINGLE, "coupled": SWEEP_COUPLED}
+    for kind in ("single", "coupled"):
+        _write(FOLDER / f"lines_study_{kind}_loss.toml",
+               LOSS_HEADER.format(kind=kind.capitalize(), paper=paper[kind], modes=words[kind][0],
+                                  what=words[kind][1], rule=rules[kind], table=loss_table(kind, table)),
+               kind, loss_cases(f"loss_{kind}", kind, table))
+    sweep_lines = "\n".join(f"#   {probe}  {length:g} cm, {source:g} ohm, {load:g} fF"
+                             for probe, length, source, load in SWEEP_SINGLE)
+    _write(FOLDER / "lines_attenuation_sweep.toml",
+           SWEEP_HEADER.format(kind="Single", paper=paper["single"], lines=sweep_lines), "single",
+           sweep_cases("sweep_single", "single", table, SWEEP_SINGLE))
+    sweep_lines = "\n".join(f"#   {probe}  {length:g} cm, {source:g} ohm, {load:g} fF"
+                             for probe, length, source, load in SWEEP_COUPLED)
+    _write(FOLDER / "lines_attenuation_sweep_coupled.toml",
+           SWEEP_HEADER.format(kind="Coupled", paper=paper["coupled"], lines=sweep_lines), "coupled",
+           sweep_cases("sweep_coupled", "coupled", table, SWEEP_COUPLED))
     return 0
 
 

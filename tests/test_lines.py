@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from udwaveline.wire import lines
+from udwaveline.wire import coupled, lines, twa
 
 CASES = Path(__file__).parent / "cases"
 
@@ -71,8 +71,9 @@ def test_study_files_hold_108_cases_each():
 
 def test_heldout_files_share_no_value_with_the_study_set():
     for kind in ("single", "coupled"):
-        assert lines.shared_values(CASES / f"lines_study_{kind}.toml",
-                                   CASES / f"lines_heldout_{kind}.toml") == []
+        for study in (f"lines_study_{kind}.toml", f"lines_study_{kind}_loss.toml"):
+            for heldout in ("lines_heldout_single.toml", "lines_heldout_coupled.toml"):
+                assert lines.shared_values(CASES / study, CASES / heldout) == []
     assert len(lines.load_single(CASES / "lines_heldout_single.toml")) >= 30
     assert len(lines.load_coupled(CASES / "lines_heldout_coupled.toml")) >= 30
 
@@ -80,3 +81,19 @@ def test_heldout_files_share_no_value_with_the_study_set():
 def test_one_shared_value_is_found():
     shared = lines.shared_values(CASES / "lines_study_single.toml", CASES / "lines_heldout_shared.toml")
     assert shared == [("length_cm", 1.7)]
+    shared = lines.shared_values(CASES / "lines_study_single_loss.toml", CASES / "lines_heldout_shared.toml")
+    assert shared == [("length_cm", 1.7)]
+
+
+def test_loss_supplement_fills_the_attenuation_gap():
+    single = lines.load_single(CASES / "lines_study_single_loss.toml")
+    pairs  = lines.load_coupled(CASES / "lines_study_coupled_loss.toml")
+    assert len(single) == len(pairs) == 48
+    for target in (0.91, 0.93, 0.95, 0.97):
+        assert sum(abs(twa.waves(line).attenuation - target) < 0.0005 for line in single) == 12
+    modes = [twa.waves(mode).attenuation for pair in pairs for mode in coupled.modes(pair).values()]
+    assert 0.898 < min(modes) < 0.90 and 0.97 < max(modes) < 0.975
+    for line in single + pairs:
+        assert (line.length_cm, line.source_ohm, round(line.load_pf * 1e3, 9), line.ramp_ps) in {
+            (length, source, load, 50.0) for length in (0.5, 1.7, 5.0) for source in (25.0, 50.0, 100.0, 200.0)
+            for load in (10.0, 100.0, 1000.0)}

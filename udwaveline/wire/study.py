@@ -13,8 +13,9 @@ import numpy as np
 from udwaveline.spice import runner
 from udwaveline.wire import lines, ltra, poles, twa
 
-VARIANTS     = (("mix", "relax"), ("mix", "graded"), ("mix", "track"), ("mix", "relax_v3"), ("blend", "relax_v3"),
-                ("v3", "relax_v3"), ("lattice", "relax_v3"), ("follow", "relax_v3"), ("blend", "flat"), ("v3", "flat"))
+VARIANTS     = (("mix", "relax"), ("mix", "graded"), ("mix", "track"), ("mix", "ramped"), ("mix", "relax_v3"),
+                ("blend", "relax_v3"), ("v3", "relax_v3"), ("lattice", "relax_v3"), ("follow", "relax_v3"),
+                ("blend", "flat"), ("v3", "flat"))
 VARIANT_N    = 40
 DENSE_POINTS = 200
 DENSE_BLOCK  = 50000

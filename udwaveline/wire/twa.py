@@ -32,7 +32,7 @@ EPSILON            = np.finfo(float).eps
 LOAD_SCALE = 0.1
 
 EDGES    = ("mix", "blend", "v3", "lattice", "follow")
-PLATEAUS = ("relax", "relax_v3", "flat", "track", "graded")
+PLATEAUS = ("relax", "relax_v3", "flat", "track", "graded", "ramped")
 
 # Tracking plateau: the window end's offset from V3 decays over this share of
 # tf0, longer where V3 holds a fitted real pole, because that V3 is the poorer
@@ -44,6 +44,12 @@ TRACK_SCALE_FITTED = 0.4
 # one above it relaxes. The study set holds no mode between A = 0.900 and
 # 0.979, so it cannot place the threshold inside that gap.
 GRADED_ATTENUATION = 0.95
+
+# Ramped plateau: the tracking plateau's share falls linearly in A from 1 at
+# RAMP_TRACKING to 0 at RAMP_RELAXING, and the relaxation takes the rest.
+# Both ends were chosen on the study set and its loss supplement together.
+RAMP_TRACKING = 0.80
+RAMP_RELAXING = 0.93
 
 
 class TwaError(RuntimeError):
@@ -84,6 +90,15 @@ def track_tau(wave, dominant):
 def graded(wave):
     """The plateau that the graded variant takes on a line."""
     return "track" if wave.attenuation < GRADED_ATTENUATION else "relax"
+
+
+def ramped(wave):
+    """Share of the tracking plateau in the ramped plateau on a line."""
+    if not RAMP_TRACKING < RAMP_RELAXING:
+        raise TwaError(f"the ramp of the plateau runs from A = {RAMP_TRACKING!r} to {RAMP_RELAXING!r}, "
+                       "and needs the first below the second")
+    share = (RAMP_RELAXING - wave.attenuation) / (RAMP_RELAXING - RAMP_TRACKING)
+    return min(max(share, 0.0), 1.0)
 
 
 def waves(line):
@@ -128,13 +143,20 @@ class StepResponse:
     it, decaying over 0.2 tf0 (0.4 tf0 where V3 holds a fitted real pole),
     so a lossy line's climb behind each wavefront takes V3's shape. The
     graded plateau ("graded") tracks on lines with A below 0.95 and relaxes
-    on the others.
+    on the others. The ramped plateau ("ramped") weighs the two whole
+    responses by a share of tracking that falls linearly from 1 at A = 0.80
+    to 0 at A = 0.93 (RampedResponse).
 
     The following part is zero until the first arrival, the chord of V3
     over each window, and V3 itself between windows. The default ("mix")
     weighs the travelling part with lattice edges by exp(-Cl / (0.1 l C))
     and the following part by the rest, so a light load gives the
     travelling waves and a heavy one the three-pole response."""
+
+    def __new__(cls, line, stop, dominant=None, edge="mix", plateau="relax"):
+        if plateau == "ramped":
+            return RampedResponse(line, stop, dominant, edge)
+        return super().__new__(cls)
 
     def __init__(self, line, stop, dominant=None, edge="mix", plateau="relax"):
         if edge not in EDGES or plateau not in PLATEAUS:
@@ -583,6 +605,54 @@ class StepResponse:
         times   = offsets[wanted] + first + steps * spacing
         order   = np.argsort(times, kind="stable")
         return times[order], values[order], rising[order], falling[order]
+
+
+class RampedResponse:
+    """The ramped plateau: the tracking and relaxing step responses weighed
+    by ramped(A) and its rest. Both have the same windows, so each sum,
+    breakpoint and derivative is the same weighted sum of the two, and a
+    line outside the ramp builds one of them alone."""
+
+    def __init__(self, line, stop, dominant=None, edge="mix"):
+        if edge not in EDGES:
+            raise TwaError(f"{line.name}: unknown variant {edge}/ramped")
+        dominant   = dominant or poles.dominant(line)
+        self.share = share = ramped(waves(line))
+        self.parts = [(weight, StepResponse(line, stop, dominant, edge, plateau))
+                      for weight, plateau in ((share, "track"), (1.0 - share, "relax")) if weight > 0.0]
+
+        first = self.parts[0][1]
+        self.line, self.wave, self.dominant, self.plateau = line, first.wave, first.dominant, "ramped"
+        self.count, self.starts, self.ends, self.horizon = first.count, first.starts, first.ends, first.horizon
+
+    def _sum(self, found):
+        """Weighted sum of the parts' results, each an array or a tuple of them."""
+        single = not isinstance(found[0], tuple)
+        rows   = [(part,) if single else part for part in found]
+        total  = tuple(sum(weight * row[index] for (weight, _), row in zip(self.parts, rows))
+                       for index in range(len(rows[0])))
+        return total[0] if single else total
+
+    @property
+    def resolution(self):
+        found = [model.resolution for _, model in self.parts if model.resolution is not None]
+        return min(found) if found else None
+
+    def __call__(self, t):
+        return self._sum([model(t) for _, model in self.parts])
+
+    def step(self, u, side="right"):
+        return self._sum([model.step(u, side) for _, model in self.parts])
+
+    def ramp(self, t, ramp, count, slope=False):
+        return self._sum([model.ramp(t, ramp, count, slope) for _, model in self.parts])
+
+    def ramp_breakpoints(self, ramp, count, low, high):
+        found = [model.ramp_breakpoints(ramp, count, low, high) for _, model in self.parts]
+        if any(not np.array_equal(part[0], found[0][0]) for part in found):
+            raise TwaError(f"{self.line.name}: the two plateaus of the ramp give different breakpoints")
+        values, rising, falling = self._sum([part[1:] for part in found])
+        return found[0][0], values, rising, falling
 
 
 def _expm1(z):

@@ -366,6 +366,128 @@ study line lies in that range, so the variant needs study lines between A =
 low loss (study_coupled_081 and 084, A of 0.98) are unchanged. Their modes
 lie up to 0.22 of the swing from LTRA on the first plateau in both forms.
 
+4.7 Ramped plateau
+------------------
+
+The ramped plateau ("ramped") has no step. Both the tracking response of 4.6
+and the relaxing response of 4.2 are built, and the step response is
+
+    v(t) = s v_track(t) + (1 - s) v_relax(t),   s = (0.93 - A) / (0.93 - 0.80), held between 0 and 1,
+
+so a line with A of 0.80 or less tracks, a line with A of 0.93 or more
+relaxes, and the share s moves linearly with A between them. Each mode of a
+pair takes its own s. Both responses have the same windows, so the ramp's
+closed-form sums, its breakpoints and both derivatives are the same weighted
+sums of the two. A line outside the ramp builds one response alone and costs
+what that form costs. Inside the ramp the default call took 20.9 ms per line
+against 13.6 ms for the relaxation, and 62.5 ms per pair against 44.5 ms
+(lines of the loss supplement below, a timing script outside the project).
+
+The study set holds no mode with A between 0.90 and 0.98. Its loss
+supplement (tests/cases/lines_study_single_loss.toml and
+lines_study_coupled_loss.toml, committed in 6206a73 and cba1153 before any
+figure on them existed) holds 48 lines and 48 pairs with the study set's
+lengths, sources, loads and ramp, and R set for A of 0.91, 0.93, 0.95 and 0.97
+on each length. The modes of its pairs lie between A = 0.899 and 0.974. On it
+the graded plateau loses 3 lines and 8 pairs that the relaxation holds at N =
+40, with a delay share of up to 9.52 (loss_single_044, 5 cm at A = 0.95,
+200 ohm, 100 fF), so tracking must end well below A = 0.95.
+
+The ends were chosen on the study set and the supplement together, by a probe
+with the product's step response and settle code against the references of
+the study tables. Every pair of ends in the table below keeps the 100 single
+study lines and the 45 supplement lines that the relaxation holds, and gives
+102 and 45 at N = 40 and at the default call. The other columns give the
+pairs within all three bounds at the default call, with the pairs lost against
+the relaxation in parentheses.
+
+==========  =========  =============  =================
+Ends (A)    Coupled    Supplement     Supplement, N = 40
+==========  =========  =============  =================
+0.50, 0.90  82         27             27
+0.70, 0.93  82         28             29
+0.80, 0.90  84         27             27
+0.80, 0.92  84         29             28
+0.80, 0.93  84         29             30
+0.80, 0.94  84         29             29 (1)
+0.82, 0.93  84         29             30
+0.85, 0.93  83         28 (1)         30 (1)
+0.88, 0.92  82         29             30
+0.90, 0.94  81         25 (3)         27 (2)
+==========  =========  =============  =================
+
+The relaxation holds 65 coupled pairs and 27 supplement pairs at the default
+call. The ends 0.80 and 0.93 lie inside the region that loses nothing. The
+lower end is set by the pairs of 0.5 cm and 30 ohm/cm alone (modes at A =
+0.871 and 0.900), because no study or supplement mode lies between A = 0.70
+and 0.87.
+
+The four plateaus are compared in the table below. Within gives the cases
+within the bound at N = 40 and at the default call (the smallest converged
+N), and the median and worst shares are those of the default call. A pair is
+within when all three figures are, and its shares are those of the delay and
+the positive and negative peaks. Every figure at N = 40 and the relaxation's
+at the default call come from line-study runs at d084e04. The ramped
+plateau's at the default call come from the same runs with it made the
+default in an uncommitted copy of d084e04, and those of the graded and
+tracking plateaus from the probe.
+
+==========  ================  ========  ======  =====  ===================  =================
+Variant     Set               Within    Median  Worst  Median shares        Worst shares
+==========  ================  ========  ======  =====  ===================  =================
+mix/relax   study lines       100, 100  0.152   1.20
+mix/relax   supplement lines  45, 45    0.157   1.22
+mix/relax   study pairs       66, 65                   0.137, 0.278, 0.292  1.32, 6.47, 7.23
+mix/relax   supplement pairs  27, 27                   0.148, 0.570, 0.541  1.22, 6.40, 7.23
+mix/graded  study lines       102, 102  0.079   1.20
+mix/graded  supplement lines  42, 42    0.214   9.52
+mix/graded  study pairs       85, 81                   0.070, 0.105, 0.202  1.21, 6.47, 7.23
+mix/graded  supplement pairs  20, 18                   0.194, 0.925, 0.562  8.97, 11.52, 7.23
+mix/track   study lines       98, 98    0.085   10.27
+mix/track   supplement lines  41, 41    0.214   9.52
+mix/track   study pairs       69, 66                   0.070, 0.201, 0.184  10.12, 6.11, 7.23
+mix/track   supplement pairs  14, 13                   0.192, 1.200, 0.502  9.35, 6.10, 7.23
+mix/ramped  study lines       102, 102  0.079   1.20
+mix/ramped  supplement lines  45, 45    0.144   1.22
+mix/ramped  study pairs       86, 84                   0.070, 0.103, 0.194  1.21, 6.47, 7.23
+mix/ramped  supplement pairs  30, 29                   0.142, 0.557, 0.494  1.23, 6.40, 7.23
+==========  ================  ========  ======  =====  ===================  =================
+
+At the default call the ramped plateau loses no case of either file against
+the relaxation. It adds study_single_054 and 101, 19 study pairs (among them
+every 300 ohm/cm pair that missed) and loss_coupled_001 and 034.
+
+The attenuation sweep (tests/cases/lines_attenuation_sweep.toml and
+lines_attenuation_sweep_coupled.toml) takes A from 0.88 to 0.99 in steps of
+0.005 on the lines p1 (1.7 cm, 200 ohm, 10 fF), p2 (0.5 cm, 25 ohm, 100 fF)
+and p3 (5 cm, 50 ohm, 1 pF) and the pairs p1 (1.7 cm, 50 ohm, 100 fF) and p2
+(0.5 cm, 200 ohm, 10 fF). No figure of the ramped plateau jumps. The largest
+change between neighbouring points is given in the table below, at N = 40 and
+at the default call.
+
+==========================  ============  ============  ============
+Figure                      relax         graded        ramped
+==========================  ============  ============  ============
+p1 delay (ps)               0.73, 2.43    153.1, 152.9  0.83, 0.04
+p2 delay (ps)               0.12, 0.34    0.12, 0.34    0.12, 0.34
+p3 delay (ps)               0.28, 0.27    0.28, 0.27    0.28, 0.27
+pair p1 delay (ps)          0.15, 0.16    0.15, 0.16    0.15, 0.15
+pair p1 positive peak (mV)  0.23, 0.23    28.33, 28.34  0.93, 0.93
+pair p1 negative peak (mV)  0.29, 0.29    0.29, 0.30    0.29, 0.29
+pair p2 delay (ps)          0.24, 0.24    1.57, 1.57    0.21, 0.21
+pair p2 positive peak (mV)  0.07, 0.07    4.09, 4.09    0.13, 0.13
+pair p2 negative peak (mV)  0.04, 0.04    0.21, 0.21    0.05, 0.05
+==========================  ============  ============  ============
+
+The relaxation's 2.43 ps and 0.34 ps at the default call are changes of the
+chosen N (10 to 5 between A = 0.890 and 0.895 on p1, 5 to 10 between 0.955
+and 0.960 on p2), not of the plateau. Across the sweep the ramped plateau
+keeps p1 within a share of 0.09 of LTRA, while p2 misses at every A in every
+form (+5.6% to +7.4%, shares 1.03 to 1.30, a 25 ohm source below Z0), and
+the pair p1 misses its positive peak at A = 0.88 to 0.98 in every form
+(shares 1.08 to 2.13 with the ramped plateau against 1.08 to 2.23 with the
+relaxation).
+
 5. Ramp and waveform inputs
 ===========================
 

@@ -14,7 +14,8 @@ from udwaveline.spice import runner
 from udwaveline.wire import lines, ltra, poles, twa
 
 VARIANTS     = (("mix", "relax"), ("mix", "graded"), ("mix", "track"), ("mix", "relax_v3"), ("blend", "relax_v3"),
-                ("v3", "relax_v3"), ("lattice", "relax_v3"), ("follow", "relax_v3"), ("blend", "flat"), ("v3", "flat"))
+                ("v3", "relax_v3"), ("lattice", "relax_v3"), ("follow", "relax_v3"), ("blend", "flat"), ("v3", "flat"),
+                ("exp", "relax"), ("exp", "graded"), ("charge", "graded"), ("wide", "graded"))
 VARIANT_N    = 40
 DENSE_POINTS = 200
 DENSE_BLOCK  = 50000

@@ -31,7 +31,18 @@ EPSILON            = np.finfo(float).eps
 # weight of the travelling waves against V3, exp(-Cl / (LOAD_SCALE l C))
 LOAD_SCALE = 0.1
 
-EDGES    = ("mix", "blend", "v3", "lattice", "follow")
+EDGES    = ("mix", "blend", "v3", "lattice", "follow", "exp", "charge", "wide")
+
+# Charging edges: a wavefront that reaches a far-end load Cl through the
+# line's Z0 charges it with time constant Z0 Cl. Edge "exp" bends the window
+# of 4.1 to that exponential, "charge" also widens the window to CHARGE_SPAN
+# time constants from its start, at most tf0, and "wide" takes that width with
+# a linear edge. All three take the load weight of "mix".
+CHARGE_SCALE  = 1.0
+CHARGE_SPAN   = 3.0
+CHARGE_SHAPED = ("exp", "charge")
+CHARGE_WIDE   = ("charge", "wide")
+
 PLATEAUS = ("relax", "relax_v3", "flat", "track", "graded")
 
 # Tracking plateau: the window end's offset from V3 decays over this share of
@@ -86,6 +97,19 @@ def graded(wave):
     return "track" if wave.attenuation < GRADED_ATTENUATION else "relax"
 
 
+def charge_tau(line):
+    """Time constant of a far-end load charged through the line, Z0 Cl
+    times CHARGE_SCALE."""
+    return CHARGE_SCALE * line.z0 * line.load
+
+
+def charge_width(line, wave):
+    """Width of a charging window: CHARGE_SPAN Z0 Cl, at most tf0 and never
+    below the 2 delta of 4.1. Below tf0 + delta its end stays ahead of the
+    plateau's midpoint."""
+    return max(2.0 * wave.window, min(CHARGE_SPAN * charge_tau(line), wave.flight_eff))
+
+
 def waves(line):
     if line.g_s_per_cm != 0.0:
         raise TwaError(f"{line.name}: the model holds G at 0, not {line.g_s_per_cm!r} S/cm, because the "
@@ -134,15 +158,25 @@ class StepResponse:
     over each window, and V3 itself between windows. The default ("mix")
     weighs the travelling part with lattice edges by exp(-Cl / (0.1 l C))
     and the following part by the rest, so a light load gives the
-    travelling waves and a heavy one the three-pole response."""
+    travelling waves and a heavy one the three-pole response.
+
+    The charging edge ("exp") bends both parts' lines in each window to the
+    charge of the load through Z0, exp(-u / (Z0 Cl)) from the window's
+    start, and keeps the window and its levels. "charge" bends them over a
+    window that ends 3 Z0 Cl after its start (at most tf0 after), at the
+    level that the plateau of the narrow window reaches there, and "wide"
+    takes that window with straight lines."""
 
     def __init__(self, line, stop, dominant=None, edge="mix", plateau="relax"):
         if edge not in EDGES or plateau not in PLATEAUS:
             raise TwaError(f"{line.name}: unknown variant {edge}/{plateau}")
         self.wave     = wave = waves(line)
         plateau       = graded(wave) if plateau == "graded" else plateau
-        self.weight   = {"mix": wave.lattice_weight, "follow": 0.0}.get(edge, 1.0)
-        edge          = "lattice" if edge in ("mix", "follow") else edge
+        self.weight   = {"follow": 0.0, **dict.fromkeys(("mix",) + CHARGE_SHAPED + CHARGE_WIDE,
+                                                       wave.lattice_weight)}.get(edge, 1.0)
+        self.shape    = charge_tau(line) if edge in CHARGE_SHAPED else 0.0
+        wide          = edge in CHARGE_WIDE
+        edge          = "lattice" if edge in ("mix", "follow") + CHARGE_SHAPED + CHARGE_WIDE else edge
         self.line     = line
         self.plateau  = plateau
         self.dominant = dominant or poles.dominant(line)
@@ -194,6 +228,23 @@ class StepResponse:
             self.levels[index], self.tops[index], self.finals[index] = level, top, final
             level = level_next
 
+        # A charging window keeps the start of 4.1 and ends CHARGE_SPAN Z0 Cl
+        # later, where the plateau of the window of 4.1 has got to. Levels and
+        # plateaus stay those of 4.1, because a plateau anchored at 2n tf0 and
+        # run from a later end to the next start would grow from window to
+        # window on a line whose tau passes its round trip.
+        if wide:
+            shift     = charge_width(line, wave) - 2.0 * wave.window
+            self.ends = self.starts + charge_width(line, wave)
+            at_ends   = three_pole(self.dominant, self.ends)
+            if tracking:
+                self.finals = self.finals * math.exp(-shift / self.tau)
+                self.tops   = at_ends + self.finals
+            elif plateau == "flat" or wave.tau <= 0.0:
+                self.tops = self.finals.copy()
+            else:
+                self.tops = self.finals - (self.finals - self.tops) * math.exp(-shift / wave.tau)
+
         self._coefficients(at_ends, before)
 
     def _coefficients(self, at_ends, before):
@@ -206,8 +257,14 @@ class StepResponse:
         with np.errstate(all="ignore"):
             rise = (weight * (self.tops - self.levels) + (1.0 - weight) * (at_ends - before)) / width
 
+        # A charging edge is open + rise shape (1 - exp(-u / shape)), with rise
+        # its slope at the start, which tends to the line as shape grows.
         self._open   = weight * self.levels + (1.0 - weight) * before
         self._rise   = np.where(width > 0.0, rise, 0.0)
+        self._fall   = np.ones(self.count)
+        if self.shape > 0.0:
+            self._rise *= width / (-self.shape * np.expm1(-width / self.shape))
+            self._fall  = np.exp(-width / self.shape)
         if self.plateau == "track":
             self._settle = np.full(self.count, self.dominant.dc)
             self._relax  = True
@@ -238,7 +295,8 @@ class StepResponse:
         opening = np.concatenate(([0.0], opening))
         rise    = np.where(width > 0.0, self._rise, closing)
         self._offsets = np.concatenate(([0.0], self.starts, self.ends))
-        self._turns   = np.concatenate(([0.0], rise - opening, closing - np.where(width > 0.0, self._rise, opening)))
+        self._turns   = np.concatenate(([0.0], rise - opening,
+                                        closing - np.where(width > 0.0, self._rise * self._fall, opening)))
 
     def _plateau_slopes(self, u):
         """Derivative of the step response at u[j], a time on plateau j."""
@@ -279,6 +337,12 @@ class StepResponse:
             raise TwaError(f"{self.line.name}: time {t.max():.4g} s is past the {self.count} windows built")
         return index
 
+    def _share(self, inside, width):
+        """Share of a window's step reached inside it."""
+        if self.shape > 0.0:
+            return np.expm1(-inside / self.shape) / np.expm1(-width / self.shape)
+        return inside / width
+
     def _following(self, t):
         index  = self._index(t)
         live   = index >= 0
@@ -291,8 +355,8 @@ class StepResponse:
         if self.wave.window > 0.0 and np.any(inside):
             before = np.where(index[inside] == 0, 0.0, three_pole(self.dominant, np.maximum(start[inside], 0.0)))
             after  = three_pole(self.dominant, end[inside])
-            value[inside] = before + (after - before) * (time[inside] - start[inside]) \
-                / (end[inside] - start[inside])
+            value[inside] = before + (after - before) * self._share(time[inside] - start[inside],
+                                                                    end[inside] - start[inside])
         result[live] = value
         return result
 
@@ -309,8 +373,8 @@ class StepResponse:
         inside = time < end
         value  = np.empty_like(time)
         if wave.window > 0.0:
-            value[inside] = level[inside] + (top[inside] - level[inside]) * (time[inside] - start[inside]) \
-                / (end[inside] - start[inside])
+            value[inside] = level[inside] + (top[inside] - level[inside]) * self._share(time[inside] - start[inside],
+                                                                                        end[inside] - start[inside])
         else:
             value[inside] = top[inside]
         outside = ~inside
@@ -386,14 +450,17 @@ class StepResponse:
     def _gains(self, spacing, count):
         """Per run length m = 0 to count: the geometric sums' factors
         (q^m - 1) / (q - 1) of the relaxation and of each real pole, and
-        q^m - 1 of each pair's upper pole, all from expm1."""
+        q^m - 1 of each pair's upper pole, and the factor of a charging
+        edge, all from expm1."""
         if self._gains_for != (spacing, count):
             runs  = np.arange(count + 1) * spacing
             tau   = self.tau if self._relax else 1.0
             relax = np.expm1(-runs / tau) / math.expm1(-spacing / tau)
             reals = [np.expm1(pole * runs) / math.expm1(pole * spacing) for pole, _ in self._reals]
             pairs = [np.expm1(pole * runs) for pole, _ in self._pairs]
-            self._gains_for, self._gains_held = (spacing, count), (relax, reals, pairs)
+            shape = self.shape or 1.0
+            edge  = np.expm1(-runs / shape) / math.expm1(-spacing / shape)
+            self._gains_for, self._gains_held = (spacing, count), (relax, reals, pairs, edge)
         return self._gains_held
 
     def _run_sums(self, x, spacing, count):
@@ -422,16 +489,23 @@ class StepResponse:
         index   = region[window]
         length  = runs[window]
         rise    = self._rise[index]
-        terms   = length * self._open[index] + rise * (length * (since[window] - self.starts[index])
-                                                       + 0.5 * spacing * length * (length - 1.0))
+        if self.shape > 0.0:
+            charge = rise * np.exp(-(since[window] - self.starts[index]) / self.shape) \
+                * self._gains(spacing, count)[3][length.astype(int)]
+            terms  = length * (self._open[index] + rise * self.shape) - self.shape * charge
+            slopes = charge
+        else:
+            terms  = length * self._open[index] + rise * (length * (since[window] - self.starts[index])
+                                                          + 0.5 * spacing * length * (length - 1.0))
+            slopes = length * rise
         value  += np.bincount(times[window], terms, x.size)
-        change += np.bincount(times[window], length * rise, x.size)
+        change += np.bincount(times[window], slopes, x.size)
 
         # plateaus, geometric sums from the latest step, whose term is largest
         at, index = times[plateau], region[plateau]
         length    = runs[plateau].astype(int)
         since     = since[plateau]
-        relax_gain, real_gains, pair_gains = self._gains(spacing, count)
+        relax_gain, real_gains, pair_gains, _ = self._gains(spacing, count)
         terms = length * self._settle[index]
         slopes = np.zeros(at.size)
         if self._relax:
@@ -456,8 +530,9 @@ class StepResponse:
         """The sums of _run_sums for one time, in Python numbers."""
         first, last = self._reach(x, x, spacing, count)
         edges, rows = self._edge_list, self._rows
-        tau, follow, delay = self.tau, self._follow, self.dominant.delay
+        tau, follow, delay, shape = self.tau, self._follow, self.dominant.delay, self.shape
         ratio = math.expm1(-spacing / tau) if self._relax else 1.0
+        bend  = math.expm1(-spacing / shape) if shape > 0.0 else 1.0
         reals = [(pole, term / math.expm1(pole * spacing)) for pole, term in self._reals]
         pairs = [(pole, term / _expm1(pole * spacing)) for pole, term in self._pairs]
 
@@ -472,8 +547,13 @@ class StepResponse:
             runs = top - bottom
             if runs > 0:
                 inside  = x - top * spacing - start
-                value  += runs * opening + rise * (runs * inside + 0.5 * spacing * runs * (runs - 1))
-                change += runs * rise
+                if shape > 0.0:
+                    charge  = rise * math.exp(-inside / shape) * math.expm1(-runs * spacing / shape) / bend
+                    value  += runs * (opening + rise * shape) - shape * charge
+                    change += charge
+                else:
+                    value  += runs * opening + rise * (runs * inside + 0.5 * spacing * runs * (runs - 1))
+                    change += runs * rise
 
             top, bottom = bottom, reached(edges[2 * index + 2])
             runs = top - bottom
@@ -511,8 +591,14 @@ class StepResponse:
 
         window = live & ((place & 1) == 0)
         index  = region[window]
-        value[window]  = self._open[index] + self._rise[index] * (u[window] - self.starts[index])
-        change[window] = self._rise[index]
+        inside = u[window] - self.starts[index]
+        if self.shape > 0.0:
+            bent = np.exp(-inside / self.shape)
+            value[window]  = self._open[index] - self._rise[index] * self.shape * np.expm1(-inside / self.shape)
+            change[window] = self._rise[index] * bent
+        else:
+            value[window]  = self._open[index] + self._rise[index] * inside
+            change[window] = self._rise[index]
 
         plateau = live & ((place & 1) == 1)
         index, since = region[plateau], u[plateau]

@@ -462,7 +462,7 @@ def test_breakpoint_sums_match_the_closed_form_from_either_side(paper, name, cha
     if name == "paper_matched":
         line = replace(line, source_ohm=line.z0)
     stop  = twa.window(line)
-    model = twa.StepResponse(line, stop)
+    model = twa.StepResponse(line, stop, edge="mix", plateau="relax")
 
     # each edge's turn of the derivative, against the step response either side of it
     turns = model.step(model._offsets, "right")[1] - model.step(model._offsets, "left")[1]

@@ -50,7 +50,7 @@ def test_before_table_covers_the_sample_and_every_heldout_and_probe_case(cases):
 @pytest.mark.parametrize("case", sorted({row["case"] for row in _rows()}))
 def test_delay_equals_the_committed_figure(cases, case):
     line  = cases[case]
-    model = twa.StepResponse(line, twa.window(line))
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="relax")
     for row in (row for row in _rows() if row["case"] == case):
         count, before = int(row["n"]), float(row["delay_ps"])
         now = twa.delay(line, count, model=model) * 1e12

@@ -83,7 +83,7 @@ def test_charge_width_just_either_side_of_two_delta(paper, factor):
 def test_charging_window_by_hand(paper, edge):
     line  = loaded(paper, 1.0)
     wave  = twa.waves(line)
-    model = twa.StepResponse(line, twa.window(line), edge=edge)
+    model = twa.StepResponse(line, twa.window(line), edge=edge, plateau="relax")
     width = model.ends[0] - model.starts[0]
     if edge == "exp":
         assert width == pytest.approx(2.0 * wave.window, rel=1e-12)
@@ -94,7 +94,7 @@ def test_charging_window_by_hand(paper, edge):
 
     # The first window runs from 0 to the blend of V3 at its end and the
     # lattice's J(1), carried on along the plateau of 4.2 to a wider end.
-    plain  = twa.StepResponse(line, twa.window(line))
+    plain  = twa.StepResponse(line, twa.window(line), edge="mix", plateau="relax")
     travel = wave.jump(1)
     if edge != "exp":
         travel = plain.finals[0] - (plain.finals[0] - wave.jump(1)) \
@@ -111,10 +111,10 @@ def test_charging_window_by_hand(paper, edge):
 def test_no_load_keeps_the_closed_window(paper):
     line = loaded(paper, 0.0)
     for edge in CHARGING:
-        model = twa.StepResponse(line, twa.window(line), edge=edge)
+        model = twa.StepResponse(line, twa.window(line), edge=edge, plateau="relax")
         assert model.shape == 0.0
         assert np.all(model.ends == model.starts)
-        assert twa.delay(line, 5, edge=edge) == twa.delay(line, 5)
+        assert twa.delay(line, 5, edge=edge, plateau="relax") == twa.delay(line, 5, edge="mix", plateau="relax")
 
 
 # ----------------------------------------------------------------------------
@@ -156,7 +156,7 @@ def test_charging_sums_match_the_step_by_step_sum(paper, name, change, edge, pla
 def test_charging_breakpoint_sums_from_either_side(paper, name, change, edge):
     line  = replace(paper, name=name, **change)
     stop  = twa.window(line)
-    model = twa.StepResponse(line, stop, edge=edge)
+    model = twa.StepResponse(line, stop, edge=edge, plateau="relax")
     turns = model.step(model._offsets, "right")[1] - model.step(model._offsets, "left")[1]
     assert model._turns == pytest.approx(turns, rel=1e-9, abs=1e-9 * np.max(np.abs(turns)))
     for count in (1, 5, 160):
@@ -172,7 +172,7 @@ def test_charging_breakpoint_sums_from_either_side(paper, name, change, edge):
 @pytest.mark.parametrize("edge", CHARGING)
 def test_charging_slope_matches_a_finite_difference(paper, edge):
     line  = loaded(paper, 1.0)
-    model = twa.StepResponse(line, twa.window(line), edge=edge)
+    model = twa.StepResponse(line, twa.window(line), edge=edge, plateau="relax")
     times, _ = twa.ramp_steps(line.ramp, 5)
     points  = twa.breakpoints(model, times, twa.window(line))
     middles = 0.5 * (points[:-1] + points[1:])
@@ -185,16 +185,16 @@ def test_charging_slope_matches_a_finite_difference(paper, edge):
 # ----------------------------------------------------------------------------
 # Default form and names
 # ----------------------------------------------------------------------------
-def test_default_form_is_unchanged(paper):
+def test_mix_edge_keeps_its_closed_window(paper):
     line = loaded(paper, 1.0, source_ohm=25.0)
-    assert twa.delay(line, 40) == twa.delay(line, 40, edge="mix", plateau="relax")
-    assert twa.StepResponse(line, twa.window(line)).shape == 0.0
+    assert twa.StepResponse(line, twa.window(line), edge="mix", plateau="relax").shape == 0.0
+    assert twa.StepResponse(line, twa.window(line), edge="exp", plateau="relax").shape != 0.0
 
 
 @pytest.mark.parametrize("edge", ["charged", "", None])
 def test_unknown_edge_fails_with_its_name(paper, edge):
     with pytest.raises(twa.TwaError, match=f"^paper_single: unknown variant {edge}/relax"):
-        twa.StepResponse(paper, twa.window(paper), edge=edge)
+        twa.StepResponse(paper, twa.window(paper), edge=edge, plateau="relax")
 
 
 def test_charging_pair_model_runs(paper):
@@ -227,5 +227,5 @@ def test_exp_edge_victim_peak_against_ltra():
 def test_exp_edge_delay_by_hand_on_a_heavy_load(paper):
     # 1.7 cm, paper R, 25 ohm, 1 pF (study_single_048, 149.98 ps in LTRA)
     line = replace(paper, name="heavy", source_ohm=25.0, load_pf=1.0)
-    assert twa.delay(line, 40) * 1e12 == pytest.approx(159.00, abs=0.01)
-    assert twa.delay(line, 40, edge="exp") * 1e12 == pytest.approx(154.52, abs=0.01)
+    assert twa.delay(line, 40, edge="mix", plateau="relax") * 1e12 == pytest.approx(159.00, abs=0.01)
+    assert twa.delay(line, 40, edge="exp", plateau="relax") * 1e12 == pytest.approx(154.52, abs=0.01)

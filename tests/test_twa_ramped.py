@@ -127,7 +127,7 @@ def test_ramp_is_the_weighted_sum_of_its_forms(paper):
 
 def test_ramp_slope_and_breakpoints(paper):
     line  = at_attenuation(replace(paper, source_ohm=25.0, load_pf=0.1), 0.865)
-    model = twa.StepResponse(line, twa.window(line), plateau="ramped")
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="ramped")
     assert model.dominant.rule == poles.RULE_FITTED
     times, _ = twa.ramp_steps(line.ramp, 5)
     points  = twa.breakpoints(model, times, twa.window(line))
@@ -152,11 +152,12 @@ def test_ramp_slope_and_breakpoints(paper):
 # ----------------------------------------------------------------------------
 # Names and the default
 # ----------------------------------------------------------------------------
-def test_default_form_is_unchanged(paper):
+def test_default_form_is_the_charging_edge_with_the_ramped_plateau(paper):
     line = at_attenuation(paper, 0.865)
-    assert twa.StepResponse(line, twa.window(line)).plateau == "relax"
-    assert twa.delay(line, 40) == twa.delay(line, 40, plateau="relax")
-    assert twa.delay(line, 40) != twa.delay(line, 40, plateau="ramped")
+    assert (twa.DEFAULT_EDGE, twa.DEFAULT_PLATEAU) == ("exp", "ramped")
+    assert twa.delay(line, 40) == twa.delay(line, 40, edge="exp", plateau="ramped")
+    for edge, plateau in (("exp", "relax"), ("exp", "track"), ("mix", "relax")):
+        assert twa.delay(line, 40) != twa.delay(line, 40, edge=edge, plateau=plateau)
 
 
 @pytest.mark.parametrize("edge", ["mixed", ""])

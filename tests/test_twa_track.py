@@ -97,17 +97,10 @@ def test_graded_delay_is_its_pure_form(paper, r_ohm_per_cm, pure):
     assert twa.delay(line, 40, plateau="graded") == twa.delay(line, 40, plateau=pure)
 
 
-def test_default_form_is_unchanged(paper):
-    assert twa.StepResponse(paper, twa.window(paper)).plateau == "relax"
-    line = lossy(paper, poles.RULE_FITTED)
-    assert twa.delay(line, 40) == twa.delay(line, 40, plateau="relax")
-    assert twa.delay(line, 40) != twa.delay(line, 40, plateau="graded")
-
-
 @pytest.mark.parametrize("plateau", ["grade", "", "Track"])
 def test_unknown_plateau_fails_with_its_name(paper, plateau):
     with pytest.raises(twa.TwaError, match=f"^paper_single: unknown variant mix/{plateau}$"):
-        twa.StepResponse(paper, twa.window(paper), plateau=plateau)
+        twa.StepResponse(paper, twa.window(paper), edge="mix", plateau=plateau)
 
 
 # ----------------------------------------------------------------------------

@@ -219,7 +219,7 @@ def lattice_sums(step, edges, last, count, spacing):
 class PairModel:
     """Both modes' single-line step responses over the reference's window."""
 
-    def __init__(self, pair, stop=None, edge="mix", plateau="relax", dominant=None):
+    def __init__(self, pair, stop=None, edge=twa.DEFAULT_EDGE, plateau=twa.DEFAULT_PLATEAU, dominant=None):
         pair.check_symmetric()
         self.pair  = pair
         self.modes = modes(pair)

@@ -45,6 +45,10 @@ CHARGE_WIDE   = ("charge", "wide")
 
 PLATEAUS = ("relax", "relax_v3", "flat", "track", "graded", "ramped")
 
+# form of the default call
+DEFAULT_EDGE    = "exp"
+DEFAULT_PLATEAU = "ramped"
+
 # Tracking plateau: the window end's offset from V3 decays over this share of
 # tf0, longer where V3 holds a fitted real pole, because that V3 is the poorer
 # shape just behind a wavefront.
@@ -184,12 +188,12 @@ class StepResponse:
     level that the plateau of the narrow window reaches there, and "wide"
     takes that window with straight lines."""
 
-    def __new__(cls, line, stop, dominant=None, edge="mix", plateau="relax"):
+    def __new__(cls, line, stop, dominant=None, edge=DEFAULT_EDGE, plateau=DEFAULT_PLATEAU):
         if plateau == "ramped":
             return RampedResponse(line, stop, dominant, edge)
         return super().__new__(cls)
 
-    def __init__(self, line, stop, dominant=None, edge="mix", plateau="relax"):
+    def __init__(self, line, stop, dominant=None, edge=DEFAULT_EDGE, plateau=DEFAULT_PLATEAU):
         if edge not in EDGES or plateau not in PLATEAUS:
             raise TwaError(f"{line.name}: unknown variant {edge}/{plateau}")
         self.wave     = wave = waves(line)
@@ -699,7 +703,7 @@ class RampedResponse:
     breakpoint and derivative is the same weighted sum of the two, and a
     line outside the ramp builds one of them alone."""
 
-    def __init__(self, line, stop, dominant=None, edge="mix"):
+    def __init__(self, line, stop, dominant=None, edge=DEFAULT_EDGE):
         if edge not in EDGES:
             raise TwaError(f"{line.name}: unknown variant {edge}/ramped")
         dominant   = dominant or poles.dominant(line)
@@ -747,7 +751,7 @@ def _expm1(z):
                    math.exp(z.real) * math.sin(z.imag))
 
 
-def step_response(line, t, dominant=None, edge="mix", plateau="relax"):
+def step_response(line, t, dominant=None, edge=DEFAULT_EDGE, plateau=DEFAULT_PLATEAU):
     t = np.asarray(t, dtype=float)
     return StepResponse(line, float(t.max()) if t.size else 0.0, dominant, edge, plateau)(t)
 
@@ -783,7 +787,7 @@ def waveform_steps(time, volts, count):
     return np.interp(levels, volts, time), np.full(count, (high - low) / count)
 
 
-def response(line, t, count, dominant=None, edge="mix", plateau="relax", steps=None, model=None):
+def response(line, t, count, dominant=None, edge=DEFAULT_EDGE, plateau=DEFAULT_PLATEAU, steps=None, model=None):
     """Far-end response at t. A ramp (steps None) is summed in closed form
     by StepResponse.ramp. A list of (times, heights), signed or unequally
     spaced, is summed step by step."""
@@ -993,7 +997,7 @@ def sampled_crossing(value, slope, times, values, rising, falling, level=LEVEL, 
     return _Scan(value, slope, level, tolerance).block(times, values, rising, falling)
 
 
-def delay(line, count, dominant=None, edge="mix", plateau="relax", model=None):
+def delay(line, count, dominant=None, edge=DEFAULT_EDGE, plateau=DEFAULT_PLATEAU, model=None):
     """50% delay from the ramp's 50% point to the far end's earliest 50%
     crossing, bracketed on every breakpoint of the ramp's steps (and on
     parts of the longer gaps between them where V3 rings)."""
@@ -1125,7 +1129,7 @@ def settle(line, model=None):
     return settle_reference(lambda count: delay(line, count, model=model), converged)
 
 
-def n_study(line, counts=N_STUDY, dominant=None, edge="mix", plateau="relax"):
+def n_study(line, counts=N_STUDY, dominant=None, edge=DEFAULT_EDGE, plateau=DEFAULT_PLATEAU):
     model  = StepResponse(line, window(line), dominant, edge, plateau)
     found  = settle(line, model)
     delays = dict(found.figures)

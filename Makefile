@@ -23,7 +23,7 @@ LINE_MISSES = build/line_misses
 step   = @echo "[$$(date +%H:%M:%S)] $(1)"
 COMMA := ,
 
-.PHONY: venv sample library study lines check
+.PHONY: venv sample library study plain lines check
 .NOTPARALLEL:
 
 # ----------------------------------------------------------------------------
@@ -97,7 +97,7 @@ library: venv
 	  status=0; signoff run signoff/kit_median.toml --only reference 2>&1 | tee build/signoff-kit_median.log || status=$$?; \
 	  if [ $$status -ge 2 ]; then echo "signoff kit_median could not run" >&2; exit 1; fi; \
 	  $(UDWAVELINE) kit-median --report build/signoff/kit_median/models/reference.$$corner.csv --corner $$corner \
-	    --output $(MEDIANS) --source "signoff's reference check on build/lib_whole, make library of $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- udwaveline templates signoff Makefile || echo ' with uncommitted changes')"; \
+	    --output $(MEDIANS) --kinds build/kit_median_kinds.csv --source "signoff's reference check on build/lib_whole, make library of $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- udwaveline templates signoff Makefile || echo ' with uncommitted changes')"; \
 	done
 	@for corner in $$($(UDWAVELINE) list corners library); do \
 	  echo "[$$(date +%H:%M:%S)] library: write Liberty at $$corner"; \
@@ -143,6 +143,30 @@ study: venv
 	@status=0; signoff run signoff/study_c.toml 2>&1 | tee build/signoff-study_c.log || status=$$?; \
 	if [ $$status -ge 2 ]; then echo "signoff study_c could not run" >&2; exit 1; fi; \
 	echo "study_c (not a gate): $$(grep -v '^[[:space:]]*$$' build/signoff-study_c.log | tail -n 1)"
+
+# ----------------------------------------------------------------------------
+# Plain-netlist measurement
+# ----------------------------------------------------------------------------
+# Every cell is characterised on the kit's own SPICE netlist, with no
+# parasitics, on the committed grids of the extracted build, and signoff's
+# reference check measures it against the kit's tables as library does for
+# build/lib_whole. The medians go to build and nothing is signed off. CI does
+# not run it.
+plain: venv
+	$(call step,plain: stage the kit's netlist of every cell)
+	rm -rf build/extract_none build/char/none build/lib_none build/kit_median_plain.csv build/kit_median_plain_kinds.csv
+	$(UDWAVELINE) extract --cells all --parasitics none
+	@for corner in $$($(UDWAVELINE) list corners reference); do \
+	  echo "[$$(date +%H:%M:%S)] plain: characterize every cell at $$corner on the grids in $(GRIDS) with $(JOBS) jobs"; \
+	  $(UDWAVELINE) characterize --cells all --corner $$corner --parasitics none --grids $(GRIDS) --jobs $(JOBS); \
+	  $(UDWAVELINE) liberty --cells all --corner $$corner --parasitics none; \
+	  echo "[$$(date +%H:%M:%S)] plain: kit medians at $$corner"; \
+	  status=0; signoff run signoff/kit_median_plain.toml --only reference 2>&1 | tee build/signoff-kit_median_plain.log || status=$$?; \
+	  if [ $$status -ge 2 ]; then echo "signoff kit_median_plain could not run" >&2; exit 1; fi; \
+	  $(UDWAVELINE) kit-median --report build/signoff/kit_median_plain/models/reference.$$corner.csv --corner $$corner \
+	    --output build/kit_median_plain.csv --kinds build/kit_median_plain_kinds.csv --no-verdict \
+	    --source "signoff's reference check on build/lib_none, make plain of $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- udwaveline templates signoff Makefile || echo ' with uncommitted changes')"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Line study sets

@@ -13,6 +13,7 @@ from udwaveline.characterize.cells import WHOLE_REFINEMENT, cell_area, cell_list
 from udwaveline.characterize.model import (
     ECSM_FRACTIONS, Arc, CellModel, EcsmTable, Pin, Table, load_cell, save_cell)
 from udwaveline.characterize.transient import ArcUnit, run_unit
+from udwaveline.extract import check_parasitics, netlist_folder
 from udwaveline.kit import paths
 from udwaveline.kit.corners import corner as find_corner, corner_list
 from udwaveline.spice import runner
@@ -37,14 +38,14 @@ def thresholds_from_header(header):
 
 
 def netlist_path(cell, parasitics):
-    folder = "extract" if parasitics == "rc" else "extract_c"
-    path = paths.build_dir() / folder / f"{paths.full_name(cell)}.spice"
+    path = netlist_folder(parasitics) / f"{paths.full_name(cell)}.spice"
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing: run udwaveline extract --parasitics {parasitics} first")
     return path
 
 
 def char_dir(parasitics, corner_name):
+    check_parasitics(parasitics)
     return paths.build_dir() / "char" / parasitics / corner_name
 
 
@@ -495,9 +496,15 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_
     from udwaveline.kit.header import read_grid, read_header
 
     started = time.time()
+    check_parasitics(parasitics)
     corner = find_corner(corner_name)
     header = read_header()
     thresholds = thresholds_from_header(header)
+
+    # A plain build replays the extraction's grids, every arc, so that its
+    # tables hold the same points as the extracted build's.
+    grid_parasitics = "rc" if parasitics == "none" else parasitics
+    refined_whole = set() if parasitics == "none" else WHOLE_REFINEMENT
 
     arc_jobs, cell_arcs = [], {}
     for cell in cells:
@@ -506,13 +513,13 @@ def characterize(cells, corner_name, parasitics="rc", jobs=0, grids=None, write_
         slews, loads = read_grid(paths.full_name(cell))
         specs = arcs_module.all_arcs(spec.inputs, spec.outputs, spec.three_state)
         cell_arcs[cell] = specs
-        committed = grid_files.read_grids(grids, corner.name, cell, parasitics, [arc.key for arc in specs],
+        committed = grid_files.read_grids(grids, corner.name, cell, grid_parasitics, [arc.key for arc in specs],
                                           slews, loads) if grids else {}
         for arc_spec in specs:
             job = ArcJob(cell=paths.full_name(cell), spec=arc_spec, netlist=netlist,
                          slews=list(slews), loads=list(loads),
                          kit_slews=list(slews), kit_loads=list(loads))
-            if committed and (paths.short_name(cell), arc_spec.key, corner.name) not in WHOLE_REFINEMENT:
+            if committed and (paths.short_name(cell), arc_spec.key, corner.name) not in refined_whole:
                 check_groups(grid_files.grid_path(grids, corner.name, cell), arc_spec, committed[arc_spec.key])
                 use_committed(job, committed[arc_spec.key])
             arc_jobs.append(job)
@@ -626,7 +633,7 @@ def write_liberty(cells, corner_name, parasitics="rc", whole=False, table=None):
         model = load_cell(path)
         if model.arcs:
             models.append(model)
-    library = "lib_whole" if whole else "lib" if parasitics == "rc" else "lib_c"
+    library = "lib_whole" if whole else {"rc": "lib", "c": "lib_c", "none": "lib_none"}[parasitics]
     target = paths.build_dir() / library / corner.name / f"udwaveline_{corner.name}.lib"
     command = f"udwaveline liberty --cells {','.join(cells)} --corner {corner.name} --parasitics {parasitics}" \
               + " --whole" * whole

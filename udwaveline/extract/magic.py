@@ -10,11 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from udwaveline.extract import netgen, netlist, resistance
+from udwaveline.extract import netgen, netlist, netlist_folder, resistance
 from udwaveline.extract.netlist import NetlistError, total_capacitance_ff
 from udwaveline.kit import paths
 
-MODES   = {"rc": "extract", "c": "extract_c"}
+MODES   = ("rc", "c")
 TITLES  = {"rc": "Magic RC extraction (extresist, coupling capacitance)",
            "c":  "Magic C extraction (coupling capacitance, no resistance)"}
 UNITS   = "w, l, ad, as, pd and ps in um, scaled by the kit models' scale=1u option"
@@ -42,7 +42,7 @@ class Result:
 
 
 def output_path(cell, parasitics="rc"):
-    return paths.build_dir() / MODES[parasitics] / f"{paths.full_name(cell)}.spice"
+    return netlist_folder(parasitics) / f"{paths.full_name(cell)}.spice"
 
 
 def run_dir(cell, parasitics="rc"):
@@ -119,7 +119,7 @@ def _netlist(folder, name, parasitics, log):
 
 def extract_cell(cell, parasitics="rc"):
     if parasitics not in MODES:
-        raise ExtractError(f"unknown parasitics {parasitics!r}, expected rc or c")
+        raise ExtractError(f"unknown parasitics {parasitics!r} for Magic, expected rc or c")
     require("magic")
     start = time.monotonic()
     name = paths.full_name(cell)
@@ -158,7 +158,7 @@ def extract_cell(cell, parasitics="rc"):
 # ----------------------------------------------------------------------------
 def extract_cells(cells, parasitics="rc", jobs=0):
     if parasitics not in MODES:
-        raise ExtractError(f"unknown parasitics {parasitics!r}, expected rc or c")
+        raise ExtractError(f"unknown parasitics {parasitics!r} for Magic, expected rc or c")
     for tool in ("magic", "netgen"):
         require(tool)
     for kit_file in (paths.cell_gds(), paths.cell_spice(), paths.magicrc(), paths.netgen_setup()):

@@ -120,6 +120,15 @@ def test_kind_medians_against_hand_calculation():
     assert kinds["sky130_fd_sc_hd__buf_8"]["fall_transition"] == (1, pytest.approx(10.0))
 
 
+def test_kind_medians_of_all_cells_pool_their_entries():
+    pooled = kit_median.kind_medians(REFERENCE)[kit_median.ALL]
+    # cell_rise +30 and +4, cell_fall -5 and -20, fall_transition buf_8's +10 alone
+    assert pooled["cell_rise"] == (2, pytest.approx(17.0))
+    assert pooled["cell_fall"] == (2, pytest.approx(-12.5))
+    assert pooled["fall_transition"] == (1, pytest.approx(10.0))
+    assert list(kit_median.kind_medians(REFERENCE))[-1] == kit_median.ALL
+
+
 def test_kind_median_keeps_the_sign_of_each_half(tmp_path):
     # slower rising and faster falling entries must not cancel or swap
     rows = ["sky130_fd_sc_hd__inv_1,A-Y,combinational,cell_rise,0 0,120,100",

@@ -16,6 +16,7 @@ COLUMNS   = ("cell", "corner", "entries", "median_pct")
 REFERENCE = ("cell", "table", "own_ps", "kit_ps")
 KINDS     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KIND_COLUMNS = ("cell", "corner", "table", "entries", "signed_median_pct")
+ALL       = "all"
 
 
 class MedianError(ValueError):
@@ -68,14 +69,17 @@ def cell_medians(report):
 
 def kind_medians(report):
     """{full cell name: {table kind: (entries, signed median %)}}, positive
-    where the cell is slower than the kit. A kind with no entries is absent."""
-    errors = {}
+    where the cell is slower than the kit, and last under ALL the medians of
+    every cell's entries together. A kind with no entries is absent."""
+    errors, pooled = {}, {}
     for cell, kind, error in reference_entries(report):
         if kind not in KINDS:
             raise MedianError(f"{report}: {cell} has a table {kind!r}, not one of {', '.join(KINDS)}")
         errors.setdefault(cell, {}).setdefault(kind, []).append(error * 100)
+        pooled.setdefault(kind, []).append(error * 100)
+    groups = dict(sorted(errors.items())) | {ALL: pooled}
     return {cell: {kind: (len(kinds[kind]), statistics.median(kinds[kind])) for kind in KINDS if kind in kinds}
-            for cell, kinds in sorted(errors.items())}
+            for cell, kinds in groups.items()}
 
 
 def write_kinds(medians, corner_name, path, source):

@@ -20,16 +20,17 @@ The targets below are used on their own while working.
 | `make venv` | Creates build/venv with `python3 -m venv` and installs the package with `pip install -e .[test]`. |
 | `make sample` | Extracts, characterises and writes Liberty for the sample cells at the sample corners, on the committed final grids without the probe rounds, leaving out the cells that lib/kit_median.csv leaves out at a corner. buf_8's A to X arc is refined whole at tt_027C_1v80, so the refinement itself stays in CI. |
 | `make study` | Characterises the study cells from a C-only extraction and runs `signoff run signoff/study_c.toml`, whose kit median is compared with the RC one. Its verdict is printed and gates nothing. `make library` calls it after the sign-off. |
+| `make plain` | Characterises all eight cells at tt_027C_1v80 on the kit's own SPICE netlist (no parasitics), on the committed grids, writes their Liberty to build/lib_none/, runs `signoff run signoff/kit_median_plain.toml --only reference` on it and reads each cell's median and its signed median per table kind into build/kit_median_plain.csv and build/kit_median_plain_kinds.csv. It measures the model's share of the gap to the kit's tables, writes no signed-off Liberty and gates nothing. CI does not run it. |
 | `make lines` | Runs every case of the single-line and coupled study sets against LTRA or the modal LTRA runs with the N-step study and the anchor variants, writing build/lines/study_single.csv and build/lines/study_coupled.csv for doc/twa.rst. It prints the misses and gates nothing. `make library` calls it last. |
 
 The `udwaveline` command has the subcommands below, which the targets call.
 
 | Subcommand | Purpose |
 |---|---|
-| `extract` | Magic extraction (`--parasitics rc` or `c`) and netgen match of kit cells |
+| `extract` | Magic extraction (`--parasitics rc` or `c`) and netgen match of kit cells; `--parasitics none` stages the kit's own SPICE netlist of each cell in build/extract_none/ |
 | `characterize` | ngspice characterisation of one corner into build/char/, with grid refinement, or on committed grids with `--grids`; `--write-grids` writes the final grids |
 | `liberty` | Liberty of one corner from build/char/ without the cells that lib/kit_median.csv leaves out there, and at each sample corner the sample Liberty of the committed cells (buf_8 and ebufn_2, where kept) that lib/sample/ holds; `--whole` writes every cell to build/lib_whole/ |
-| `kit-median` | Per-cell median against the kit's tables, read from signoff's reference table of one corner, into lib/kit_median.csv |
+| `kit-median` | Per-cell median against the kit's tables, read from signoff's reference table of one corner, into lib/kit_median.csv; `--kinds` also writes the signed median of each table kind |
 | `playback` | ECSM playback against the extracted cell, printing `name = number` figures |
 | `pending` | Prints signoff/pending and applies the rules of section 4 |
 | `timing` | Model load and the cost of one grid point at the grid's fastest and slowest corners, or with `--arc` the cost of one arc unit over the kit grid |
@@ -81,7 +82,7 @@ Two signoff configurations are kept in signoff/, both of kind models for the sky
 | signoff/sample.toml | buf_8, nor3_1, mux2i_1, ebufn_2, inv_1, nand2_1 | tt_027C_1v80, tt_150C_1v80 | `make check` |
 | signoff/library.toml | all eight | tt_n40C_1v80, tt_027C_1v80, tt_125C_1v80, tt_150C_1v80 | `make library` |
 
-Two more configurations are run only by `make library`. signoff/kit_median.toml holds every cell at tt_027C_1v80 in build/lib_whole/ and is run with `--only reference` to measure the per-cell medians. signoff/study_c.toml holds the C-only study of buf_8 and nor3_1 and is run by `make study`. Neither verdict is a sign-off.
+Three more configurations are run only by `make library` and `make plain`. signoff/kit_median.toml holds every cell at tt_027C_1v80 in build/lib_whole/ and is run with `--only reference` to measure the per-cell medians. signoff/kit_median_plain.toml holds the same cells characterised on the kit's own netlist in build/lib_none/ and is run the same way by `make plain`. signoff/study_c.toml holds the C-only study of buf_8 and nor3_1 and is run by `make study`. None of their verdicts is a sign-off.
 
 Both sign-off configurations also run paper_single and the held-out single lines through `udwaveline line-bench`, holding paper_single's delay to 5% or 2 ps of LTRA and the share of held-out cases within that bound to at least 0.9, with the worst held-out case printed as a stretch row. They also run paper_coupled, holding its aggressor delay to 5% or 2 ps and each far-end victim peak, positive and negative, to 5% of the reference peak or 5 mV, against two LTRA lines, one per mode, combined directly. Two [[fault]] entries plant tests/faults/odd_mode_sign.patch, which flips the odd mode's sign in the victim, and each must fail one of the two victim-peak rows. These rows use `no_corners`, because the lines take the paper's measured values and an ideal source.
 

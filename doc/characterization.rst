@@ -257,24 +257,58 @@ tt_027C_1v80 to build/lib_whole, runs signoff's reference check on that file
 alone (``signoff run signoff/kit_median.toml --only reference``, whose verdict
 is a measurement and not a sign-off), and ``udwaveline kit-median`` reads
 signoff's reference table into the median of each cell, the median of
-|own / kit - 1| over its entries. The result is committed as
+|own / kit - 1| over its entries, and into the signed median of own / kit - 1
+over each table kind (build/kit_median_kinds.csv). The first is committed as
 lib/kit_median.csv with six decimals, and ``udwaveline liberty`` leaves out
 every cell above 10% at a corner that has a kit table. A cell with no row
 there stops the build, and so does a corner that would keep no cell. The CI
 sample reads the committed table and characterises at tt_027C_1v80 only the
 cells that it keeps.
 
-The table below gives each cell's median from the library build of section 11
-(per table kind, signed, where positive means slower than the kit). The
-median of the eight cells together was 11.23% over 25,100 entries, and that of
-the two kept cells 6.50% over 1,680.
+The model's share of the gap is measured on the kit's own SPICE netlist of
+each cell, which holds the transistors alone, with no junction areas, wiring
+or resistance. ``udwaveline extract --parasitics none`` copies each cell's
+subcircuit out of the kit's sky130_fd_sc_hd.spice into build/extract_none in
+the kit's port order, and the eight cells are characterised at tt_027C_1v80
+through the same decks. Every arc replays the committed grid of the extracted
+build, buf_8's A to X included, so both builds hold the same 25,100 entries
+against the kit. The plain tables are therefore not refined on their own
+netlist, which does not touch the medians, because signoff compares each
+table at its own points. ``make plain`` runs the whole measurement. It writes the
+Liberty of all eight cells to build/lib_none, runs ``signoff run
+signoff/kit_median_plain.toml --only reference`` on that file and reads
+signoff's reference table with ``udwaveline kit-median --kinds``. The plain
+build writes no Liberty that is signed off, and CI does not run it. signoff
+takes the kit's netlist as its plain case, whose bar is 25%.
+
+The plain figures come from ``make plain JOBS=3`` at commit 3758025 on
+2026-12-20, with three jobs on an eight-core machine shared with other runs and
+an empty result cache. It took 8 minutes 14 seconds (1,298 s of user CPU
+time, 483 s of it in the characterisation) and exited 0. The reference check
+gave 7.35% over 25,100 entries, buf_8 furthest at 14.6%. The medians of all
+eight cells per table kind were read again from the same reference table by
+the reader of commit 9330153, which added them. The extracted figures come
+from the library build of section 11. They were measured again on the code of
+commit 3758025 on the same day (``udwaveline extract --cells all --parasitics
+rc --jobs 3``, then ``udwaveline characterize --cells all --corner
+tt_027C_1v80 --grids lib/grids --jobs 3`` in 17 minutes 32 seconds, ``udwaveline
+liberty --whole``, the reference check of signoff/kit_median.toml and the
+reader of commit 9330153). That run repeated every cell's median of
+lib/kit_median.csv to the sixth decimal and the library build's signed medians
+per kind to the one decimal given below, so the two builds compare directly.
+
+The table below gives each cell's median against the kit and the signed
+median of each table kind, positive where slower than the kit, as extracted /
+plain. The last row pools the entries of all eight cells. The median of the
+two kept cells together was 6.50% over 1,680 entries extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Entries
-     - Median
+     - Median, extracted
+     - Median, plain
      - cell_rise
      - cell_fall
      - rise_transition
@@ -283,81 +317,128 @@ the two kept cells 6.50% over 1,680.
    * - buf_8
      - 1,428
      - 6.23%
-     - +5.6%
-     - +5.8%
-     - +3.8%
-     - +9.2%
+     - 14.59%
+     - +5.6% / -14.2%
+     - +5.8% / -10.3%
+     - +3.8% / -15.2%
+     - +9.2% / -17.0%
      - kept
    * - clkbuf_4
      - 252
      - 9.29%
-     - +3.2%
-     - +10.8%
-     - +11.1%
-     - +9.5%
+     - 12.99%
+     - +3.2% / -19.1%
+     - +10.8% / -6.4%
+     - +11.1% / -14.0%
+     - +9.5% / -12.3%
      - kept
    * - a21oi_2
      - 7,832
      - 10.24%
-     - +6.3%
-     - +12.1%
-     - +8.8%
-     - +8.0%
+     - 6.25%
+     - +6.3% / -8.8%
+     - +12.1% / +1.1%
+     - +8.8% / -9.6%
+     - +8.0% / -2.5%
      - left out
    * - mux2i_1
      - 8,508
      - 11.42%
-     - +8.7%
-     - +9.2%
-     - +15.5%
-     - +13.4%
+     - 6.90%
+     - +8.7% / -3.4%
+     - +9.2% / -9.7%
+     - +15.5% / -0.3%
+     - +13.4% / -8.8%
      - left out
    * - inv_1
      - 1,428
      - 11.52%
-     - +31.2%
-     - +2.6%
-     - +36.1%
-     - +4.4%
+     - 9.86%
+     - +31.2% / +21.1%
+     - +2.6% / -5.3%
+     - +36.1% / +17.9%
+     - +4.4% / -5.5%
      - left out
    * - nor3_1
      - 2,580
      - 13.48%
-     - +19.0%
-     - +8.4%
-     - +22.2%
-     - +7.2%
+     - 8.01%
+     - +19.0% / +5.2%
+     - +8.4% / -7.1%
+     - +22.2% / +4.6%
+     - +7.2% / -7.5%
      - left out
    * - nand2_1
      - 2,400
      - 13.92%
-     - +21.4%
-     - +9.7%
-     - +26.4%
-     - +12.4%
+     - 5.90%
+     - +21.4% / +11.8%
+     - +9.7% / +0.8%
+     - +26.4% / +9.5%
+     - +12.4% / +1.9%
      - left out
    * - ebufn_2
      - 672
      - 22.08%
-     - +13.7%
-     - +19.5%
-     - +35.0%
-     - +32.5%
+     - 6.63%
+     - +13.7% / -6.6%
+     - +19.5% / -7.3%
+     - +35.0% / +5.6%
+     - +32.5% / +0.1%
      - left out
+   * - all eight
+     - 25,100
+     - 11.23%
+     - 7.35%
+     - +9.5% / -4.0%
+     - +9.7% / -6.3%
+     - +12.8% / -3.5%
+     - +9.7% / -6.3%
+     -
 
-Every cell is slower than the kit's tables, and the small cells' rising edges
-most of all. The miss was traced for inv_1 at 0.1225 ns and 9.5 fF, where the
-kit gives a rising delay of 121.1 ps. The same deck gives 136.6 ps on the kit's
-own netlist of inv_1 and 149.4 ps on the extracted one, so about 13% comes
-from the combined device models against the kit's tables and about 10% from
-the extraction. The extraction adds the drain junctions that the kit's netlist
-leaves out (ebufn_2's Z carries 5.26 fF extracted against the kit's 2.75 fF)
-and the resistance of the local interconnect between the rails and the
-devices (about 265 ohm in inv_1's supply path and 235 ohm in its output path,
-against a pfet of a few kohm). Both are the netlist that signoff simulates,
-and the arcs check agrees with it within its bound, so the gap lies between
-that netlist and the kit's tables and nothing was tuned towards them. The
-falling delay of inv_1 at the same point is within 1% of the kit.
+Every extracted cell is slower than the kit's tables, and the small cells'
+rising edges most of all. The miss was traced for inv_1 at 0.1225 ns and 9.5
+fF, where the kit gives a rising delay of 121.1 ps. The same deck gives 136.6
+ps on the kit's own netlist of inv_1 and 149.4 ps on the extracted one, so
+about 13% comes from the combined device models against the kit's tables and
+about 10% from the extraction. The extraction adds the drain junctions that
+the kit's netlist leaves out (ebufn_2's Z carries 5.26 fF extracted against
+the kit's 2.75 fF) and the resistance of the local interconnect between the
+rails and the devices (about 265 ohm in inv_1's supply path and 235 ohm in its
+output path, against a pfet of a few kohm). Both are the netlist that signoff
+simulates, and the arcs check agrees with it within its bound, so the gap lies
+between that netlist and the kit's tables and nothing was tuned towards them.
+The falling delay of inv_1 at the same point is within 1% of the kit.
+
+At the point traced above, the plain build gives inv_1 a rising delay of
+136.6 ps and a falling delay of 80.5 ps, both within 0.01% of a hand-written
+ngspice deck on the kit's netlist, and a unit test holds them to 0.5%.
+
+On the kit's netlist the combined models are faster than the kit's tables in
+most cells and kinds (-4.0% on rising and -6.3% on falling delays over all
+eight cells), and the extraction then adds 13 to 16 points to every kind. The
+model's share of a cell's gap is its plain figure, and the extraction's share
+is the difference between the two figures (a difference of medians, not a
+median of differences). On the plain netlist only inv_1, nand2_1 and nor3_1
+have rising delays slower than the kit, by 21.1%, 11.8% and 5.2%, while their
+falling delays lie between -7.1% and +0.8%. This agrees
+with the review's probe of inv_1, and over all eight cells the rising kinds
+lie 2.3 and 2.8 points above the falling ones. The model therefore carries two
+thirds of inv_1's rising-delay gap (21.1 of 31.2 points) and about half of
+nand2_1's (11.8 of 21.4), but only a quarter of nor3_1's (5.2 of 19.0). In
+a21oi_2, mux2i_1 and ebufn_2 the plain figures are faster than the kit or
+within 6%, and the extraction carries the whole gap (ebufn_2's transitions
+move by 29 and 32 points). The two buffers are 6 to 19% faster than the kit in
+every kind on the plain netlist, and the extraction's 16 to 26 points bring
+them close to it.
+
+The cell medians split the same way. On the kit's netlist the six cells left
+out at tt_027C_1v80 would lie between 5.90% and 9.86%, within the 10% bar for
+extracted netlists, and buf_8 and clkbuf_4, which are kept, would miss it at
+14.59% and 12.99%. The extraction, which adds the drain junctions and the local
+interconnect resistance, therefore decides every miss at 27 C, and the
+combined models' slow rising output comes closest to deciding one in inv_1
+(9.86% on the plain netlist). Nothing of this is used to tune the build.
 
 Six of the eight cells are therefore left out at tt_027C_1v80, and only buf_8
 and clkbuf_4 are written there. That corner's Liberty holds no inverter and

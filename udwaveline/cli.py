@@ -4,6 +4,7 @@
 import argparse
 import sys
 
+from udwaveline.extract import PARASITICS
 from udwaveline.kit.paths import KitError
 
 
@@ -73,7 +74,7 @@ def main(argv=None):
     # extract
     command = commands.add_parser("extract", help="Magic extraction and netgen match of kit cells")
     command.add_argument("--cells", default="all")
-    command.add_argument("--parasitics", choices=["rc", "c", "none"], default="rc")
+    command.add_argument("--parasitics", choices=list(PARASITICS), default="rc")
     command.add_argument("--jobs", type=int, default=0)
     command.set_defaults(run=_extract)
 
@@ -81,7 +82,7 @@ def main(argv=None):
     command = commands.add_parser("characterize", help="ngspice characterisation of extracted cells")
     command.add_argument("--cells", default="sample")
     command.add_argument("--corner", default="tt_027C_1v80")
-    command.add_argument("--parasitics", choices=["rc", "c", "none"], default="rc")
+    command.add_argument("--parasitics", choices=list(PARASITICS), default="rc")
     command.add_argument("--jobs", type=int, default=0)
     command.add_argument("--grids", default=None,
                          help="folder of committed final grids: rebuild on them without probe rounds")
@@ -92,7 +93,7 @@ def main(argv=None):
     command = commands.add_parser("liberty", help="write the corner's Liberty file")
     command.add_argument("--cells", default="sample")
     command.add_argument("--corner", default="tt_027C_1v80")
-    command.add_argument("--parasitics", choices=["rc", "c", "none"], default="rc")
+    command.add_argument("--parasitics", choices=list(PARASITICS), default="rc")
     command.add_argument("--whole", action="store_true",
                          help="write every cell to build/lib_whole, for measuring the kit medians")
     command.set_defaults(run=_liberty)

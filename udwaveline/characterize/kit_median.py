@@ -10,13 +10,13 @@ from pathlib import Path
 from udwaveline.kit import paths
 from udwaveline.kit.corners import corner as find_corner
 
-LIMIT_PCT = 10.0
-TABLE     = Path("lib") / "kit_median.csv"
-COLUMNS   = ("cell", "corner", "entries", "median_pct")
-REFERENCE = ("cell", "table", "own_ps", "kit_ps")
-KINDS     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+LIMIT_PCT    = 10.0
+TABLE        = Path("lib") / "kit_median.csv"
+COLUMNS      = ("cell", "corner", "entries", "median_pct")
+REFERENCE    = ("cell", "table", "own_ps", "kit_ps")
+KINDS        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KIND_COLUMNS = ("cell", "corner", "table", "entries", "signed_median_pct")
-ALL       = "all"
+ALL          = "all"
 
 
 class MedianError(ValueError):

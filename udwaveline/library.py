@@ -101,7 +101,7 @@ def write_liberty(cells, corner_name, parasitics="rc", whole=False, table=None):
         model = load_cell(path)
         if model.arcs:
             models.append(model)
-    library = "lib_whole" if whole else "lib" if parasitics == "rc" else "lib_c"
+    library = "lib_whole" if whole else {"rc": "lib", "c": "lib_c", "none": "lib_none"}[parasitics]
     target = paths.build_dir() / library / corner.name / f"udwaveline_{corner.name}.lib"
     command = f"udwaveline liberty --cells {','.join(cells)} --corner {corner.name} --parasitics {parasitics}" \
               + " --whole" * whole

@@ -488,6 +488,124 @@ the pair p1 misses its positive peak at A = 0.88 to 0.98 in every form
 (shares 1.08 to 2.13 with the ramped plateau against 1.08 to 2.23 with the
 relaxation).
 
+4.8 All-pass edge
+-----------------
+
+A wavefront that reaches a far-end capacitor is passed with the transfer
+1 / (1 + s tau) and reflected with the all-pass (1 - s tau) / (1 + s tau),
+tau = Z0 Cl. The all-pass edge ("allpass") keeps the lattice of 4.1 and gives
+its n-th arrival, at the physical time (2n - 1) tf0, the step response E_n of
+(1 - s tau)^(n - 1) / (1 + s tau)^n,
+
+    lattice(t) = sum J(n) E_n(t - (2n - 1) tf0),   E_n = 1 - exp(-t / tau) Q_n(t / tau),
+
+with Q_n a polynomial of degree n - 1. E_n is evaluated from the Laguerre
+functions exp(-theta) L_k(2 theta), which are its derivatives, by two
+recurrences that carry rounding without growth, and it is taken as 1 from
+35 + 2.5 n time constants after its arrival, where it lies within 1e-12 of 1.
+The lattice has no dispersion and settles at (1 - Gs) A / (1 - Gs A^2), not 1,
+so it serves lines of low loss alone. The step response is
+
+    v(t) = a lattice(t) + (1 - a) v_exp(t),   a = (A - 0.92) / (0.97 - 0.92), held between 0 and 1,
+
+with v_exp the "exp" edge on the same plateau. A line with A of 0.92 or less
+takes the exp edge exactly, and one with A of 0.97 or more the lattice alone.
+Both modes of a pair take the share of the lossier mode, because unequal
+shares put the difference of two edge shapes on the victim (the sweep pair
+p2 of 4.7 at A = 0.91 gave a negative peak of -23.6 mV against -4.9 mV from
+LTRA with a share per mode and ends of 0.90 and 0.98). The lattice's ramp is summed step by step, and its arrivals are added
+to the breakpoints of 4.1.
+
+The figures of the exp edge and the all-pass edge, both on the ramped plateau,
+are given in the table below. Within gives the cases within the bound at N = 40
+and at the default call, and the shares are those of the default call (a
+probe with the product's step response and settle code against the
+references of the study tables).
+
+==============  ================  ========  ======  =====  ===================  =================
+Variant         Set               Within    Median  Worst  Median shares        Worst shares
+==============  ================  ========  ======  =====  ===================  =================
+exp/ramped      study lines       108, 108  0.088   0.945
+exp/ramped      supplement lines  48, 48    0.152   0.966
+exp/ramped      study pairs       92, 92                   0.056, 0.146, 0.158  0.966, 6.271, 5.986
+exp/ramped      supplement pairs  32, 34                   0.121, 0.518, 0.229  0.995, 6.198, 6.022
+allpass/ramped  study lines       108, 108  0.056   0.787
+allpass/ramped  supplement lines  48, 48    0.129   0.833
+allpass/ramped  study pairs       103, 102                 0.032, 0.098, 0.126  0.966, 2.832, 2.217
+allpass/ramped  supplement pairs  36, 37                   0.081, 0.556, 0.165  0.979, 5.600, 2.840
+==============  ================  ========  ======  =====  ===================  =================
+
+At the default call the all-pass edge adds the ten study pairs of paper R
+that the exp edge misses (study_coupled_039, 042, 047, 048, 075, 078, 080,
+081, 083 and 084) and loses none. On the supplement it adds loss_coupled_029,
+041, 045 and 048 and loses loss_coupled_025 (positive and negative peak
+shares 0.77 and 1.05 against 0.61 and 0.84). The six study pairs that still
+miss are of 30 ohm/cm and take the exp edge unchanged.
+
+The ends were chosen on the study set and the supplement at the default
+call. The table below gives the pairs within at N = 40 and at the default
+call. Every row keeps the 108 study lines and the 48 supplement lines. The
+ends 0.88 with 0.97 or 0.975, not in the table, lose one or two supplement
+lines.
+
+==========  =============  ==================
+Ends (A)    Study pairs    Supplement pairs
+==========  =============  ==================
+0.88, 0.98  103, 102       34, 34
+0.90, 0.97  103, 102       35, 35
+0.90, 0.98  103, 102       35, 36
+0.92, 0.97  103, 102       36, 37
+0.92, 0.98  103, 102       35, 36
+0.94, 0.97  103, 102       35, 37
+0.95, 0.97  103, 102       35, 37
+0.94, 0.99  99, 99         32, 34
+==========  =============  ==================
+
+0.92 and 0.97 give the most supplement pairs with the wider of the ramps
+that do. No study or supplement mode lies between A = 0.974 and 0.979, so the
+upper end is not placed by them.
+
+On the attenuation sweep of 4.7 no figure of the all-pass edge jumps. The
+largest change between neighbouring points is given in the table below, at
+N = 40 and at the default call.
+
+==========================  ============  ============
+Figure                      exp/ramped    allpass
+==========================  ============  ============
+p1 delay (ps)               0.87, 0.03    1.33, 0.58
+p2 delay (ps)               0.11, 0.49    0.32, 0.78
+p3 delay (ps)               0.29, 0.30    0.29, 0.30
+pair p1 delay (ps)          0.15, 0.17    0.15, 0.23
+pair p1 positive peak (mV)  0.93, 0.93    1.21, 1.22
+pair p1 negative peak (mV)  0.29, 0.28    0.63, 1.10
+pair p2 delay (ps)          0.25, 0.25    0.76, 0.76
+pair p2 positive peak (mV)  0.13, 0.13    0.78, 0.78
+pair p2 negative peak (mV)  0.04, 0.04    0.04, 0.04
+==========================  ============  ============
+
+Behind the 200 ohm source of p1 the lattice runs late as A falls, because
+its level lies below 1 (349.02 ps at A = 0.97 and N = 40 against 344.82 ps
+from LTRA and 344.85 ps with the exp edge). At the default call p1 stays
+within a share of 0.11 across the sweep.
+
+The lattice costs one Laguerre recurrence of n steps per time and arrival
+that has not settled, so heavy loads on short lines cost most. The default
+call took, per line and pair in one process, the times below (a timing
+script outside the project).
+
+====================  ==============  ==============
+Set                   exp/ramped      allpass
+====================  ==============  ==============
+study lines           16.8 ms         17.1 ms
+supplement lines      19.1 ms         25.5 ms
+study pairs           85.1 ms         130.6 ms
+supplement pairs      93.4 ms         218.0 ms
+====================  ==============  ==============
+
+The pairs inside the ramp build both forms and cost most (loss_coupled_012,
+0.5 cm, 200 ohm, 1 pF, about 0.75 s against 0.08 s with the exp edge). The
+supplement pairs exceed the budget of 1.5 times the exp edge's time.
+
 5. Ramp and waveform inputs
 ===========================
 

@@ -225,7 +225,13 @@ class PairModel:
         self.modes = modes(pair)
         self.stop  = stop or stop_time(pair)
         dominant   = dominant or {}
-        self.steps = {which: twa.StepResponse(line, self.stop, dominant.get(which), edge, plateau)
+
+        # Both modes take the lossier mode's all-pass share, because unequal
+        # shares put the difference of two edge shapes on the victim.
+        share = None
+        if edge == "allpass":
+            share = min(twa.allpass(twa.waves(line)) for line in self.modes.values())
+        self.steps = {which: twa.StepResponse(line, self.stop, dominant.get(which), edge, plateau, share)
                       for which, line in self.modes.items()}
 
     @property

@@ -31,7 +31,7 @@ EPSILON            = np.finfo(float).eps
 # weight of the travelling waves against V3, exp(-Cl / (LOAD_SCALE l C))
 LOAD_SCALE = 0.1
 
-EDGES    = ("mix", "blend", "v3", "lattice", "follow", "exp", "charge", "wide")
+EDGES    = ("mix", "blend", "v3", "lattice", "follow", "exp", "charge", "wide", "allpass")
 
 # Charging edges: a wavefront that reaches a far-end load Cl through the
 # line's Z0 charges it with time constant Z0 Cl. Edge "exp" bends the window
@@ -61,6 +61,14 @@ GRADED_ATTENUATION = 0.95
 # Both ends were chosen on the study set and its loss supplement together.
 RAMP_TRACKING = 0.80
 RAMP_RELAXING = 0.93
+
+# All-pass edge: the lattice of 4.1 with each wavefront shaped by the far-end
+# capacitor, weighed against the "exp" edge by a share that rises linearly in
+# A from 0 at ALLPASS_LOSSY to 1 at ALLPASS_LOSSLESS. The n-th arrival's shape
+# is 1 within 1e-12 from 35 + 2.5 n time constants Z0 Cl after it.
+ALLPASS_LOSSY    = 0.92
+ALLPASS_LOSSLESS = 0.97
+ALLPASS_SETTLED  = (35.0, 2.5)
 
 
 class TwaError(RuntimeError):
@@ -110,6 +118,35 @@ def ramped(wave):
                        "and needs the first below the second")
     share = (RAMP_RELAXING - wave.attenuation) / (RAMP_RELAXING - RAMP_TRACKING)
     return min(max(share, 0.0), 1.0)
+
+
+def allpass(wave):
+    """Share of the all-pass lattice in the "allpass" edge on a line."""
+    if not ALLPASS_LOSSY < ALLPASS_LOSSLESS:
+        raise TwaError(f"the all-pass share runs from A = {ALLPASS_LOSSY!r} to {ALLPASS_LOSSLESS!r}, "
+                       "and needs the first below the second")
+    share = (wave.attenuation - ALLPASS_LOSSY) / (ALLPASS_LOSSLESS - ALLPASS_LOSSY)
+    return min(max(share, 0.0), 1.0)
+
+
+def allpass_shape(n, theta):
+    """Step response E_n of (1 - s tau)^(n - 1) / (1 + s tau)^n at theta =
+    t / tau > 0, and tau times its derivative.
+
+    With F_k = exp(-theta) L_k(2 theta) (Laguerre) the derivative is
+    (-1)^(n - 1) F_(n - 1), and G_k, the integral of F_k from 0, follows
+    G_k = F_(k - 1) - F_k - G_(k - 1) from G_0 = 1 - exp(-theta), so
+    E_n = (-1)^(n - 1) G_(n - 1). Both recurrences carry rounding without
+    growth."""
+    theta = np.asarray(theta, dtype=float)
+    x = 2.0 * theta
+    before, laguerre = np.zeros_like(theta), np.exp(-theta)
+    integral = -np.expm1(-theta)
+    for k in range(1, n):
+        before, laguerre = laguerre, ((2 * k - 1 - x) * laguerre - (k - 1) * before) / k
+        integral = before - laguerre - integral
+    sign = -1.0 if n % 2 == 0 else 1.0
+    return sign * integral, sign * laguerre
 
 
 def charge_tau(line):
@@ -182,16 +219,22 @@ class StepResponse:
     start, and keeps the window and its levels. "charge" bends them over a
     window that ends 3 Z0 Cl after its start (at most tf0 after), at the
     level that the plateau of the narrow window reaches there, and "wide"
-    takes that window with straight lines."""
+    takes that window with straight lines. The all-pass edge ("allpass")
+    blends a lattice of capacitor-shaped wavefronts with "exp" by A
+    (AllpassResponse)."""
 
-    def __new__(cls, line, stop, dominant=None, edge="mix", plateau="relax"):
+    def __new__(cls, line, stop, dominant=None, edge="mix", plateau="relax", share=None):
+        if edge == "allpass":
+            return AllpassResponse(line, stop, dominant, plateau, share)
         if plateau == "ramped":
             return RampedResponse(line, stop, dominant, edge)
         return super().__new__(cls)
 
-    def __init__(self, line, stop, dominant=None, edge="mix", plateau="relax"):
+    def __init__(self, line, stop, dominant=None, edge="mix", plateau="relax", share=None):
         if edge not in EDGES or plateau not in PLATEAUS:
             raise TwaError(f"{line.name}: unknown variant {edge}/{plateau}")
+        if share is not None:
+            raise TwaError(f"{line.name}: a share of the all-pass lattice needs edge allpass, not {edge}")
         self.wave     = wave = waves(line)
         plateau       = graded(wave) if plateau == "graded" else plateau
         self.weight   = {"follow": 0.0, **dict.fromkeys(("mix",) + CHARGE_SHAPED + CHARGE_WIDE,
@@ -739,6 +782,113 @@ class RampedResponse:
             raise TwaError(f"{self.line.name}: the two plateaus of the ramp give different breakpoints")
         values, rising, falling = self._sum([part[1:] for part in found])
         return found[0][0], values, rising, falling
+
+
+class AllpassResponse:
+    """The all-pass edge: the lattice of 4.1 whose n-th wavefront arrives at
+    (2n - 1) tf0 with the shape E_n of the far-end capacitor's transmission
+    and n - 1 all-pass reflections, weighed by allpass(A) against the "exp"
+    edge on the same plateau, which takes the rest.
+
+    The lattice has no windows and no plateaus, so its ramp is summed step
+    by step, and its arrivals join the other part's edges in ends, which
+    twa.breakpoints and the pair model read as edges only. Where the share
+    is 1, starts and ends both hold the arrivals alone."""
+
+    def __init__(self, line, stop, dominant=None, plateau="relax", share=None):
+        if plateau not in PLATEAUS:
+            raise TwaError(f"{line.name}: unknown variant allpass/{plateau}")
+        if share is not None and not 0.0 <= share <= 1.0:
+            raise TwaError(f"{line.name}: share {share!r} of the all-pass lattice lies outside 0 to 1")
+        self.other  = other = StepResponse(line, stop, dominant, "exp", plateau)
+        self.line, self.wave, self.dominant, self.plateau = line, other.wave, other.dominant, plateau
+        self.count, self.starts, self.horizon = other.count, other.starts, other.horizon
+        self.share  = allpass(self.wave) if share is None else float(share)
+        self.tau    = line.z0 * line.load
+
+        arrivals = (2 * np.arange(1, int(self.horizon / (2.0 * self.wave.flight)) + 2) - 1) * self.wave.flight
+        self.arrivals = arrivals[arrivals < self.horizon] if self.share > 0.0 else np.zeros(0)
+        self.jumps    = np.array([self.wave.jump(n) for n in range(1, self.arrivals.size + 1)])
+        self.levels   = np.concatenate(([0.0], np.cumsum(self.jumps)))
+        self.settled  = self.arrivals + self.tau * (ALLPASS_SETTLED[0] + ALLPASS_SETTLED[1]
+                                                    * np.arange(1, self.arrivals.size + 1))
+        self.ends     = np.union1d(other.ends, self.arrivals[1:]) if self.share > 0.0 else other.ends
+
+        # the lattice alone bends at its arrivals only
+        if self.share == 1.0:
+            self.starts = self.ends = self.arrivals
+
+        # every edge with the turn of the step response's derivative there, for ramp_breakpoints
+        self._offsets = np.union1d([0.0], np.concatenate((self.starts, self.ends)))
+        self._turns   = self.step(self._offsets)[1] - self.step(self._offsets, "left")[1]
+        self._turns[0] = 0.0
+
+    @property
+    def resolution(self):
+        return self.other.resolution
+
+    def lattice(self, u, side="right"):
+        """The lattice alone at times u, with its derivative from the side given."""
+        u = np.asarray(u, dtype=float)
+        flat = u.reshape(-1)
+        if flat.size and float(flat.max()) >= self.horizon:
+            raise TwaError(f"{self.line.name}: time {float(flat.max()):.4g} s is past the {self.count} windows built")
+        value, change = np.zeros(flat.size), np.zeros(flat.size)
+        if self.arrivals.size == 0:
+            return value.reshape(u.shape), change.reshape(u.shape)
+
+        # Arrivals up to the time count, and long after its arrival a wavefront's
+        # shape is 1 within rounding, so the older ones add their jumps alone.
+        reached = np.searchsorted(self.arrivals, flat, side="right" if side == "right" else "left")
+        settled = np.searchsorted(self.settled, flat, side="left") if self.tau > 0.0 else reached
+        settled = np.minimum(settled, reached)
+        value   = self.levels[settled]
+
+        # the rest, one arrival at a time
+        if np.any(reached > settled):
+            for n in range(int(settled.min()), int(reached.max())):
+                live = np.flatnonzero((settled <= n) & (reached > n))
+                if live.size == 0:
+                    continue
+                shape, rate = allpass_shape(n + 1, (flat[live] - self.arrivals[n]) / self.tau)
+                value[live]  += self.jumps[n] * shape
+                change[live] += self.jumps[n] * rate / self.tau
+        return value.reshape(u.shape), change.reshape(u.shape)
+
+    def __call__(self, t):
+        if self.share == 0.0:
+            return self.other(t)
+        if self.share == 1.0:
+            return self.lattice(t)[0]
+        return self.share * self.lattice(t)[0] + (1.0 - self.share) * self.other(t)
+
+    def step(self, u, side="right"):
+        if self.share == 0.0:
+            return self.other.step(u, side)
+        own = self.lattice(u, side)
+        if self.share == 1.0:
+            return own
+        found = self.other.step(u, side)
+        return tuple(self.share * mine + (1.0 - self.share) * theirs for mine, theirs in zip(own, found))
+
+    def ramp(self, t, ramp, count, slope=False):
+        found = self.other.ramp(t, ramp, count, slope=True) if self.share < 1.0 else (0.0, 0.0)
+        if self.share > 0.0:
+            t = np.asarray(t, dtype=float)
+            if count < 1:
+                raise TwaError(f"step count {count} is below 1")
+            spacing = ramp / count
+            times   = t.reshape(-1, 1) - (np.arange(count) + 0.5) * spacing
+            value, change = (part.reshape(times.shape).sum(axis=1).reshape(t.shape) / count
+                             for part in self.lattice(times.ravel()))
+            found = tuple(self.share * mine + (1.0 - self.share) * theirs
+                          for mine, theirs in zip((value, change), found))
+        return found if slope else found[0]
+
+    def ramp_breakpoints(self, ramp, count, low, high):
+        if self.share == 0.0:
+            return self.other.ramp_breakpoints(ramp, count, low, high)
+        return StepResponse.ramp_breakpoints(self, ramp, count, low, high)
 
 
 def _expm1(z):

@@ -837,8 +837,8 @@ class AllpassResponse:
         if self.arrivals.size == 0:
             return value.reshape(u.shape), change.reshape(u.shape)
 
-        # Arrivals up to the time count, and long after its arrival a wavefront's
-        # shape is 1 within rounding, so the older ones add their jumps alone.
+        # A wavefront long past its arrival has the shape 1 within rounding, so
+        # the settled ones add their jumps alone.
         reached = np.searchsorted(self.arrivals, flat, side="right" if side == "right" else "left")
         settled = np.searchsorted(self.settled, flat, side="left") if self.tau > 0.0 else reached
         settled = np.minimum(settled, reached)

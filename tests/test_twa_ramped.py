@@ -152,10 +152,10 @@ def test_ramp_slope_and_breakpoints(paper):
 # ----------------------------------------------------------------------------
 # Names and the default
 # ----------------------------------------------------------------------------
-def test_default_form_is_the_charging_edge_with_the_ramped_plateau(paper):
+def test_default_form_is_the_allpass_edge_with_the_ramped_plateau(paper):
     line = at_attenuation(paper, 0.865)
-    assert (twa.DEFAULT_EDGE, twa.DEFAULT_PLATEAU) == ("exp", "ramped")
-    assert twa.delay(line, 40) == twa.delay(line, 40, edge="exp", plateau="ramped")
+    assert (twa.DEFAULT_EDGE, twa.DEFAULT_PLATEAU) == ("allpass", "ramped")
+    assert twa.delay(line, 40) == twa.delay(line, 40, edge="allpass", plateau="ramped")
     for edge, plateau in (("exp", "relax"), ("exp", "track"), ("mix", "relax")):
         assert twa.delay(line, 40) != twa.delay(line, 40, edge=edge, plateau=plateau)
 

@@ -78,7 +78,7 @@ def test_garbled_dense_input_fails(points, function, words):
 
 def test_dense_grid_sees_the_old_grid_crossing_of_probe_slow_2():
     line  = next(line for line in lines.load_single(CASES / "lines_probe_single.toml") if line.name == "probe_slow_2")
-    model = twa.StepResponse(line, twa.window(line))
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="relax")
     found = study.dense_check(line, 160, model)
     assert found.passed and found.crossing == pytest.approx(160.506 * PS, abs=0.01 * PS)
 

@@ -181,7 +181,7 @@ def test_reference_n_doubles_for_a_slow_ramp_on_a_short_line(paper):
     model = twa.StepResponse(paper, twa.window(paper))
     assert twa.n_study(paper).reference == 160
     short = replace(paper, name="short", length_cm=0.1, ramp_ps=3000.0)
-    study = twa.n_study(short)
+    study = twa.n_study(short, edge="mix", plateau="relax")
 
     # 3 ns over 160 steps leaves a step pattern on a 7.13 ps flight, and N = 320 still moves by 0.9 ps
     assert (study.reference, study.settled) == (640, True)
@@ -329,7 +329,7 @@ def test_ramp_past_the_windows_built_fails_with_its_name(paper):
 # Breakpoints
 # ----------------------------------------------------------------------------
 def test_breakpoints_by_hand(paper):
-    model = twa.StepResponse(paper, 1e-9)
+    model = twa.StepResponse(paper, 1e-9, edge="mix", plateau="relax")
     flight, window = model.wave.flight_eff, model.wave.window
     times = np.array([10e-12, 30e-12])
     stop  = 10e-12 + 3.0 * flight
@@ -442,7 +442,7 @@ def test_tolerance_and_spacing_must_be_positive():
 
 def test_probe_slow_2_at_n_160_gives_the_earliest_crossing():
     line  = probe("probe_slow_2")
-    model = twa.StepResponse(line, twa.window(line))
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="relax")
     delay = twa.delay(line, 160, model=model)
     assert delay == pytest.approx(10.506e-12, abs=0.01e-12)
 

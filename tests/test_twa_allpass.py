@@ -122,7 +122,7 @@ def test_share_outside_0_to_1_fails(paper, share):
 
 def test_share_with_another_edge_fails(paper):
     with pytest.raises(twa.TwaError, match="^paper_single: a share of the all-pass lattice needs edge allpass, not exp"):
-        twa.StepResponse(paper, twa.window(paper), edge="exp", share=0.5)
+        twa.StepResponse(paper, twa.window(paper), edge="exp", plateau="relax", share=0.5)
 
 
 def test_pair_modes_take_the_lossier_share():

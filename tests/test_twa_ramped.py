@@ -41,7 +41,7 @@ def test_ramp_ends_out_of_order_fail(paper, monkeypatch, low, high):
     monkeypatch.setattr(twa, "RAMP_RELAXING", high)
     with pytest.raises(twa.TwaError, match=f"^the ramp of the plateau runs from A = {low} to {high}, "
                                            "and needs the first below the second$"):
-        twa.StepResponse(paper, twa.window(paper), plateau="ramped")
+        twa.StepResponse(paper, twa.window(paper), edge="mix", plateau="ramped")
 
 
 # ----------------------------------------------------------------------------
@@ -51,15 +51,15 @@ def test_ramp_ends_out_of_order_fail(paper, monkeypatch, low, high):
                                                   (twa.RAMP_RELAXING + 1e-4, "relax")])
 def test_past_each_end_is_the_pure_form(paper, attenuation, plateau):
     line  = at_attenuation(paper, attenuation)
-    model = twa.StepResponse(line, twa.window(line), plateau="ramped")
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="ramped")
     assert [(weight, part.plateau) for weight, part in model.parts] == [(1.0, plateau)]
-    assert twa.delay(line, 40, plateau="ramped") == twa.delay(line, 40, plateau=plateau)
+    assert twa.delay(line, 40, edge="mix", plateau="ramped") == twa.delay(line, 40, edge="mix", plateau=plateau)
 
 
 @pytest.mark.parametrize("attenuation", [twa.RAMP_TRACKING + 1e-4, twa.RAMP_RELAXING - 1e-4])
 def test_just_inside_each_end_holds_both(paper, attenuation):
     line  = at_attenuation(paper, attenuation)
-    model = twa.StepResponse(line, twa.window(line), plateau="ramped")
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="ramped")
     assert [part.plateau for _, part in model.parts] == ["track", "relax"]
     assert sum(weight for weight, _ in model.parts) == pytest.approx(1.0, abs=1e-15)
     assert min(weight for weight, _ in model.parts) == pytest.approx(1e-4 / 0.13, rel=1e-6)
@@ -71,7 +71,7 @@ def test_delay_is_continuous_across_each_end(paper, end, source_ohm, load_pf):
     # 1e-7 in A either side of the end moves the delay by far less than the
     # graded plateau's step (153 ps at A = 0.95 on the 200 ohm line)
     line  = replace(paper, source_ohm=source_ohm, load_pf=load_pf)
-    found = [twa.delay(at_attenuation(line, getattr(twa, end) + side), 40, plateau="ramped") for side in (-1e-7, 1e-7)]
+    found = [twa.delay(at_attenuation(line, getattr(twa, end) + side), 40, edge="mix", plateau="ramped") for side in (-1e-7, 1e-7)]
     assert abs(found[1] - found[0]) <= 1e-15
 
 
@@ -80,7 +80,7 @@ def test_delay_has_no_step_where_the_graded_plateau_has_one(paper):
     # climbs by about 20 ps
     line   = replace(paper, source_ohm=200.0, load_pf=0.01)
     points = np.linspace(0.78, 0.96, 37)
-    found  = {plateau: np.array([twa.delay(at_attenuation(line, value), 40, plateau=plateau) for value in points])
+    found  = {plateau: np.array([twa.delay(at_attenuation(line, value), 40, edge="mix", plateau=plateau) for value in points])
               for plateau in ("ramped", "graded")}
     assert np.max(np.abs(np.diff(found["ramped"]))) <= 2e-12
     assert np.max(np.abs(np.diff(found["graded"]))) >= 100e-12
@@ -99,7 +99,7 @@ RAMP_LINES = [("paper_a0865_200_ohm", 0.865, {"source_ohm": 200.0, "load_pf": 0.
 def test_ramp_sums_match_the_step_by_step_sum(paper, name, attenuation, change):
     line  = at_attenuation(replace(paper, **change), attenuation, name)
     stop  = twa.window(line)
-    model = twa.StepResponse(line, stop, plateau="ramped")
+    model = twa.StepResponse(line, stop, edge="mix", plateau="ramped")
     assert len(model.parts) == 2
     generator = np.random.default_rng(20261220)
     for count in (1, 5, 40, 333):
@@ -118,10 +118,10 @@ def test_ramp_sums_match_the_step_by_step_sum(paper, name, attenuation, change):
 def test_ramp_is_the_weighted_sum_of_its_forms(paper):
     line  = at_attenuation(replace(paper, source_ohm=200.0, load_pf=0.01), 0.865)
     stop  = twa.window(line)
-    model = twa.StepResponse(line, stop, plateau="ramped")
+    model = twa.StepResponse(line, stop, edge="mix", plateau="ramped")
     t     = np.linspace(0.0, stop, 400)
-    track = twa.StepResponse(line, stop, plateau="track").ramp(t, line.ramp, 40)
-    relax = twa.StepResponse(line, stop, plateau="relax").ramp(t, line.ramp, 40)
+    track = twa.StepResponse(line, stop, edge="mix", plateau="track").ramp(t, line.ramp, 40)
+    relax = twa.StepResponse(line, stop, edge="mix", plateau="relax").ramp(t, line.ramp, 40)
     assert model.ramp(t, line.ramp, 40) == pytest.approx(0.5 * track + 0.5 * relax, abs=1e-12)
 
 

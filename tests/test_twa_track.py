@@ -37,7 +37,7 @@ def lossy(paper, rule):
 @pytest.mark.parametrize("rule, scale", [(poles.RULE_THREE_REAL, 0.2), (poles.RULE_FITTED, 0.4)])
 def test_track_plateau_by_hand(paper, rule, scale):
     line  = lossy(paper, rule)
-    model = twa.StepResponse(line, twa.window(line), plateau="track")
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="track")
     dominant = model.dominant
 
     # 1.7 cm into 0.1 pF behind 50 ohm, Z0 = sqrt(L / C)
@@ -68,7 +68,7 @@ def test_track_plateau_by_hand(paper, rule, scale):
 
 def test_track_ramp_slope_matches_a_finite_difference(paper):
     line  = lossy(paper, poles.RULE_FITTED)
-    model = twa.StepResponse(line, twa.window(line), plateau="track")
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="track")
     times, _ = twa.ramp_steps(line.ramp, 5)
     points  = twa.breakpoints(model, times, twa.window(line))
     middles = 0.5 * (points[:-1] + points[1:])[::3]
@@ -86,7 +86,7 @@ def test_graded_threshold_from_either_side(paper, factor, plateau):
     # A = exp(-l R / (2 Z0)) = 0.95 at this R
     r_at_threshold = -2.0 * paper.z0 * math.log(0.95) / paper.length_cm
     line  = replace(paper, r_ohm_per_cm=factor * r_at_threshold)
-    model = twa.StepResponse(line, twa.window(line), plateau="graded")
+    model = twa.StepResponse(line, twa.window(line), edge="mix", plateau="graded")
     assert model.plateau == plateau
     assert (model.wave.attenuation < 0.95) == (plateau == "track")
 
@@ -94,7 +94,7 @@ def test_graded_threshold_from_either_side(paper, factor, plateau):
 @pytest.mark.parametrize("r_ohm_per_cm, pure", [(None, "relax"), (30.0, "track"), (300.0, "track")])
 def test_graded_delay_is_its_pure_form(paper, r_ohm_per_cm, pure):
     line = paper if r_ohm_per_cm is None else replace(paper, r_ohm_per_cm=r_ohm_per_cm)
-    assert twa.delay(line, 40, plateau="graded") == twa.delay(line, 40, plateau=pure)
+    assert twa.delay(line, 40, edge="mix", plateau="graded") == twa.delay(line, 40, edge="mix", plateau=pure)
 
 
 @pytest.mark.parametrize("plateau", ["grade", "", "Track"])

@@ -71,7 +71,7 @@ def test_study_files_hold_108_cases_each():
 
 def test_heldout_files_share_no_value_with_the_study_set():
     for kind in ("single", "coupled"):
-        for study in (f"lines_study_{kind}.toml", f"lines_study_{kind}_loss.toml"):
+        for study in (f"lines_study_{kind}.toml", f"lines_study_{kind}_loss.toml", f"lines_study_{kind}_weak.toml"):
             for heldout in ("lines_heldout_single.toml", "lines_heldout_coupled.toml"):
                 assert lines.shared_values(CASES / study, CASES / heldout) == []
     assert len(lines.load_single(CASES / "lines_heldout_single.toml")) >= 30
@@ -83,6 +83,17 @@ def test_one_shared_value_is_found():
     assert shared == [("length_cm", 1.7)]
     shared = lines.shared_values(CASES / "lines_study_single_loss.toml", CASES / "lines_heldout_shared.toml")
     assert shared == [("length_cm", 1.7)]
+    shared = lines.shared_values(CASES / "lines_study_single_weak.toml", CASES / "lines_heldout_shared.toml")
+    assert shared == [("length_cm", 1.7)]
+
+
+def test_weak_supplement_reaches_past_the_study_sources():
+    for kind, load in (("single", lines.load_single), ("coupled", lines.load_coupled)):
+        cases = load(CASES / f"lines_study_{kind}_weak.toml")
+        assert len(cases) == 48
+        assert sorted({case.source_ohm for case in cases}) == [470.0, 1500.0, 4700.0, 12000.0]
+        assert {case.length_cm for case in cases} == {0.5, 1.7, 5.0}
+        assert {round(case.load_pf * 1e3, 9) for case in cases} == {10.0, 100.0, 1000.0}
 
 
 def test_loss_supplement_fills_the_attenuation_gap():

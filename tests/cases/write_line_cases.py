@@ -32,6 +32,9 @@ LOSS_TARGETS   = [0.91, 0.93, 0.95, 0.97]
 LOSS_PER_BLOCK = 4
 
 # attenuation sweep, fixed probe lines
+WEAK_SOURCES     = [470.0, 1500.0, 4700.0, 12000.0]
+WEAK_TARGETS     = [0.93, 0.97]
+
 SWEEP_TARGETS = [round(0.88 + 0.005 * step, 3) for step in range(23)]
 SWEEP_SINGLE  = [("p1", 1.7, 200.0, 10.0), ("p2", 0.5, 25.0, 100.0), ("p3", 5.0, 50.0, 1000.0)]
 SWEEP_COUPLED = [("p1", 1.7, 50.0, 100.0), ("p2", 0.5, 200.0, 10.0)]
@@ -116,6 +119,29 @@ LOSS_HEADER = """\
 # chosen and committed before any TWA or LTRA figure on them existed.
 """
 
+WEAK_HEADER = """\
+# {kind} weak-source supplement to the study set, written by
+# tests/cases/write_line_cases.py
+#
+{paper}
+# The study set's sources stop at 200 ohm, while a quiet victim held by a
+# weak cell sees several kohm, and the far end of a line of low loss behind
+# such a source climbs over many round trips.
+# These {what} take the study set's lengths, loads and ramp (0.5, 1.7 and 5
+# cm; 10 fF, 100 fF and 1 pF; 50 ps), the paper's R11, 30 ohm/cm and the
+# loss supplement's R for A of 0.93 and 0.97, and sources of 470, 1500, 4700
+# and 12000 ohm, so that no value is one of the held-out files'.
+#
+# Resistance (ohm/cm) by length: the paper's, then A of 0.93 and 0.97, then 30.
+#
+{table}
+#
+# Cases run by length, then resistance. Block b (0 to 11) holds four cases,
+# one per source in rising order, and the case of source s (0 to 3) takes
+# load (b + s) mod 3 of 10 fF, 100 fF and 1 pF. The points were chosen and
+# committed before any TWA or LTRA figure on them existed.
+"""
+
 SINGLE_RULE = """\
 # R = 2 Z0 (-ln A) / l with Z0 = sqrt(L11 / (C11 + C12)) = 62.26 ohm, to
 # three significant figures, which moves A by less than 0.0002."""
@@ -167,6 +193,29 @@ def loss_table(kind, table):
     rows = []
     for length in STUDY_LENGTHS_CM:
         values = "".join(f"{_loss_resistance(kind, length, target, table):8g}" for target in LOSS_TARGETS)
+        rows.append(f"#   {f'{length:g} cm':<8}{values}")
+    return "\n".join(rows)
+
+
+def _weak_resistances(kind, length, table):
+    return ["paper"] + [_loss_resistance(kind, length, target, table) for target in WEAK_TARGETS] + [30.0]
+
+
+def weak_cases(prefix, kind, table):
+    cases = []
+    for block, (length, resistance) in enumerate((length, resistance) for length in STUDY_LENGTHS_CM
+                                                 for resistance in _weak_resistances(kind, length, table)):
+        for source in range(len(WEAK_SOURCES)):
+            load = STUDY_LOADS_FF[(block + source) % len(STUDY_LOADS_FF)]
+            cases.append((f"{prefix}_{len(cases) + 1:03d}", length, resistance, WEAK_SOURCES[source], load,
+                          STUDY_RAMP_PS))
+    return cases
+
+
+def weak_table(kind, table):
+    rows = []
+    for length in STUDY_LENGTHS_CM:
+        values = "".join(f"{_number(value).strip(chr(34)):>9}" for value in _weak_resistances(kind, length, table))
         rows.append(f"#   {f'{length:g} cm':<8}{values}")
     return "\n".join(rows)
 
@@ -237,6 +286,11 @@ def main():
                LOSS_HEADER.format(kind=kind.capitalize(), paper=paper[kind], modes=words[kind][0],
                                   what=words[kind][1], rule=rules[kind], table=loss_table(kind, table)),
                kind, loss_cases(f"loss_{kind}", kind, table))
+    for kind in ("single", "coupled"):
+        _write(FOLDER / f"lines_study_{kind}_weak.toml",
+               WEAK_HEADER.format(kind=kind.capitalize(), paper=paper[kind], what=words[kind][1],
+                                  table=weak_table(kind, table)),
+               kind, weak_cases(f"weak_{kind}", kind, table))
     sweep_lines = "\n".join(f"#   {probe}  {length:g} cm, {source:g} ohm, {load:g} fF"
                              for probe, length, source, load in SWEEP_SINGLE)
     _write(FOLDER / "lines_attenuation_sweep.toml",

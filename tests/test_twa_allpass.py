@@ -244,3 +244,62 @@ def test_allpass_victim_peak_against_ltra():
     assert found["allpass"].peak_positive == pytest.approx(170.60e-3, abs=0.05e-3)
     assert abs(coupled.peak_share(found["allpass"].peak_positive, reference.far_peak_positive)) <= 1.0
     assert abs(coupled.peak_share(found["exp"].peak_positive, reference.far_peak_positive)) > 1.0
+
+
+# ----------------------------------------------------------------------------
+# Share in the lattice's level
+# ----------------------------------------------------------------------------
+def at_level(paper, level, attenuation=0.99, **change):
+    """The paper line at attenuation with the source set so that the lattice
+    settles at level, from G = (A - level) / (A - level A^2)."""
+    line  = at_attenuation(paper, attenuation, **change)
+    gamma = (attenuation - level) / (attenuation - level * attenuation ** 2)
+    return replace(line, source_ohm=line.z0 * (1.0 + gamma) / (1.0 - gamma))
+
+
+def test_lattice_level_of_a_weak_source_by_hand(paper):
+    # 12 kohm behind 62.256 ohm at A = 0.99: G = 0.98968, so the level is 0.3404
+    wave = twa.waves(at_attenuation(paper, 0.99, source_ohm=12000.0))
+    assert wave.source_gamma == pytest.approx(0.98968, abs=1e-5)
+    assert wave.lattice_level == pytest.approx(0.3404, abs=1e-4)
+    assert twa.allpass(wave) == 0.0
+
+
+@pytest.mark.parametrize("level, low, high", [
+    (twa.ALLPASS_LEVEL_LOW * (1.0 - 1e-9), 0.0, 0.0),
+    (twa.ALLPASS_LEVEL_LOW * (1.0 + 1e-6), 1e-6, 1e-4),
+    (twa.ALLPASS_LEVEL_HIGH * (1.0 - 1e-6), 1.0 - 1e-4, 1.0 - 1e-6),
+    (twa.ALLPASS_LEVEL_HIGH * (1.0 + 1e-9), 1.0, 1.0),
+])
+def test_level_share_just_past_each_end(paper, level, low, high):
+    line = at_level(paper, level)
+    wave = twa.waves(line)
+    assert wave.lattice_level == pytest.approx(level, rel=1e-9)
+    assert low <= twa.allpass(wave) <= high
+
+
+def test_level_share_by_hand_midway(paper):
+    middle = 0.5 * (twa.ALLPASS_LEVEL_LOW + twa.ALLPASS_LEVEL_HIGH)
+    line   = at_level(paper, middle, attenuation=0.95)
+    share  = (0.95 - twa.ALLPASS_LOSSY) / (twa.ALLPASS_LOSSLESS - twa.ALLPASS_LOSSY)
+    assert twa.allpass(twa.waves(line)) == pytest.approx(0.5 * share, abs=1e-9)
+
+
+@pytest.mark.parametrize("end", ["ALLPASS_LEVEL_LOW", "ALLPASS_LEVEL_HIGH"])
+def test_delay_is_continuous_at_each_level_end(paper, end):
+    level = getattr(twa, end)
+    below, above = (twa.delay(at_level(paper, level * (1.0 + side), load_pf=0.1), 40, edge="allpass",
+                              plateau="ramped") for side in (-1e-9, 1e-9))
+    assert abs(above - below) <= 1e-15
+
+
+def test_a_level_ramp_the_wrong_way_round_fails(paper, monkeypatch):
+    monkeypatch.setattr(twa, "ALLPASS_LEVEL_LOW", 0.95)
+    monkeypatch.setattr(twa, "ALLPASS_LEVEL_HIGH", 0.85)
+    with pytest.raises(twa.TwaError, match="lattice level of 0.95 to 0.85, and needs the first below the second"):
+        twa.StepResponse(paper, twa.window(paper), edge="allpass")
+
+
+def test_weak_source_takes_the_exp_edge(paper):
+    line = at_attenuation(paper, 0.99, source_ohm=4700.0, load_pf=1.0)
+    assert twa.delay(line, 20, edge="allpass", plateau="ramped") == twa.delay(line, 20, edge="exp", plateau="ramped")

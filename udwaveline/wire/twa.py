@@ -74,6 +74,14 @@ ALLPASS_LOSSY    = 0.92
 ALLPASS_LOSSLESS = 0.97
 ALLPASS_SETTLED  = (35.0, 2.5)
 
+# The lattice settles at (1 - Gs) A / (1 - Gs A^2), not at 1, so its share
+# also falls from 1 at ALLPASS_LEVEL_HIGH of that level to 0 at
+# ALLPASS_LEVEL_LOW. Behind a weak source (Gs near 1) even a small loss
+# leaves the lattice far below 1, and it would cost one arrival per round
+# trip over the whole slow climb.
+ALLPASS_LEVEL_LOW  = 0.85
+ALLPASS_LEVEL_HIGH = 0.95
+
 
 class TwaError(RuntimeError):
     pass
@@ -97,6 +105,12 @@ class Waves:
 
     def midpoint(self, n):
         return 2 * n * self.flight_eff
+
+    @property
+    def lattice_level(self):
+        """Level that the lattice's wavefronts add up to, (1 - Gs) A / (1 - Gs A^2)."""
+        gamma, attenuation = self.source_gamma, self.attenuation
+        return (1.0 - gamma) * attenuation / (1.0 - gamma * attenuation ** 2)
 
     def jump(self, n):
         """Far-end step of the n-th arrival on the reflection lattice of an
@@ -129,8 +143,12 @@ def allpass(wave):
     if not ALLPASS_LOSSY < ALLPASS_LOSSLESS:
         raise TwaError(f"the all-pass share runs from A = {ALLPASS_LOSSY!r} to {ALLPASS_LOSSLESS!r}, "
                        "and needs the first below the second")
+    if not ALLPASS_LEVEL_LOW < ALLPASS_LEVEL_HIGH:
+        raise TwaError(f"the all-pass share runs from a lattice level of {ALLPASS_LEVEL_LOW!r} to "
+                       f"{ALLPASS_LEVEL_HIGH!r}, and needs the first below the second")
     share = (wave.attenuation - ALLPASS_LOSSY) / (ALLPASS_LOSSLESS - ALLPASS_LOSSY)
-    return min(max(share, 0.0), 1.0)
+    level = (wave.lattice_level - ALLPASS_LEVEL_LOW) / (ALLPASS_LEVEL_HIGH - ALLPASS_LEVEL_LOW)
+    return min(max(share, 0.0), 1.0) * min(max(level, 0.0), 1.0)
 
 
 def allpass_shape(n, theta):

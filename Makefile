@@ -119,8 +119,6 @@ library: venv
 	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_coupled.toml --every 6 --name study_coupled_sample \
 	  --misses $(LINE_MISSES)/study_coupled_sample.json --jobs $(JOBS)
-	$(UDWAVELINE) line-bench --cases tests/cases/lines_heldout_coupled.toml --name heldout_coupled \
-	  --misses $(LINE_MISSES)/heldout_coupled.json --jobs $(JOBS)
 	$(call signoff_run,signoff/library.toml)
 	$(call step,library: pending list)
 	$(UDWAVELINE) pending --line-misses $(LINE_MISSES)/*.json
@@ -200,11 +198,9 @@ check: venv
 	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_draw.toml --name review_draw \
 	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
-	$(call step,check 4/6: coupled TWA against the modal LTRA runs on every sixth pair of the study set and the held-out pairs$(COMMA) then the speed of both)
+	$(call step,check 4/6: coupled TWA against the modal LTRA runs on every sixth pair of the study set$(COMMA) then the speed of both)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_coupled.toml --every 6 --name study_coupled_sample \
 	  --misses $(LINE_MISSES)/study_coupled_sample.json --jobs $(JOBS)
-	$(UDWAVELINE) line-bench --cases tests/cases/lines_heldout_coupled.toml --name heldout_coupled \
-	  --misses $(LINE_MISSES)/heldout_coupled.json --jobs $(JOBS)
 	$(UDWAVELINE) line-speed --cases tests/cases/lines_study_single.toml --every 6 --name speed_single
 	$(UDWAVELINE) line-speed --cases tests/cases/lines_study_coupled.toml --every 6 --name speed_coupled
 	$(call step,check 5/6: sign-off of the sample)

@@ -703,7 +703,9 @@ Ends (L)    Study pairs  Loss pairs
 ==========  ===========  ==========
 
 The ends 0.80 and 0.90 were tried first. Their probe was stopped on the weak
-pairs, where weak_coupled_003 had taken 67.6 s at N = 20, because its modes
+pairs, where weak_coupled_003 took 67.6 s for one evaluation at N = 20 (a
+one-off timing with the product's pair model at those ends, before 159764e),
+because its modes
 settle at L = 0.878 and 0.848 and so keep part of the lattice. Every other
 pair of ends hands that pair to the exp edge, and 0.85 and 0.95 give the
 widest ramp of those that keep 102 study pairs. On the weak-source supplement
@@ -1029,8 +1031,9 @@ were committed in 159764e after run T2 and before run T3, and the benches T3
 to T7 started together at 22:15:58, before the line-study runs. Every run
 from T3 on used the default form with no option that changes it, and the
 script of runs T8 to T12 found no change to udwaveline/ against 159764e.
-Runs T1 and C7 at 344fbb4 gave no figure. No log of either was found beside
-the later runs' logs, and their one result is the message given in 4.9.
+Runs T1 and C7 at 344fbb4 gave no figure. Their logs were written over by
+runs T3 and C8, which used the same file names, and their one result is the
+message given in 4.9.
 
 11. paper_single
 ================

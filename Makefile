@@ -178,6 +178,11 @@ lines: venv
 	$(UDWAVELINE) line-study --cases tests/cases/lines_study_single.toml --table build/lines/study_single.csv --jobs $(JOBS)
 	$(call step,lines: coupled study set with N-step study and CPL beside the modal reference on $(JOBS) jobs)
 	$(UDWAVELINE) line-study --cases tests/cases/lines_study_coupled.toml --table build/lines/study_coupled.csv --jobs $(JOBS)
+	$(call step,lines: loss and weak-source supplements and the attenuation sweeps on $(JOBS) jobs)
+	@for name in study_single_loss study_coupled_loss study_single_weak study_coupled_weak \
+	             attenuation_sweep attenuation_sweep_coupled; do \
+	  $(UDWAVELINE) line-study --cases tests/cases/lines_$$name.toml --table build/lines/$$name.csv --jobs $(JOBS); \
+	done
 
 # ----------------------------------------------------------------------------
 # CI check

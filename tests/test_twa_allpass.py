@@ -303,3 +303,44 @@ def test_a_level_ramp_the_wrong_way_round_fails(paper, monkeypatch):
 def test_weak_source_takes_the_exp_edge(paper):
     line = at_attenuation(paper, 0.99, source_ohm=4700.0, load_pf=1.0)
     assert twa.delay(line, 20, edge="allpass", plateau="ramped") == twa.delay(line, 20, edge="exp", plateau="ramped")
+
+
+# ----------------------------------------------------------------------------
+# Share in the round trips of the window
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("trips, low, high", [
+    (twa.ALLPASS_TRIPS_FEW * (1.0 - 1e-9), 1.0, 1.0),
+    (twa.ALLPASS_TRIPS_FEW * (1.0 + 1e-5), 1.0 - 1e-4, 1.0 - 1e-6),
+    (twa.ALLPASS_TRIPS_MANY * (1.0 - 1e-5), 1e-6, 1e-4),
+    (twa.ALLPASS_TRIPS_MANY * (1.0 + 1e-9), 0.0, 0.0),
+])
+def test_trip_share_just_past_each_end(paper, trips, low, high):
+    line = at_attenuation(paper, 0.99)
+    wave = twa.waves(line)
+    assert twa.allpass(wave) == 1.0
+    assert low <= twa.allpass(wave, trips * 2.0 * wave.flight) <= high
+
+
+def test_trip_share_by_hand_midway(paper):
+    wave = twa.waves(at_attenuation(paper, 0.99))
+    middle = 0.5 * (twa.ALLPASS_TRIPS_FEW + twa.ALLPASS_TRIPS_MANY)
+    assert twa.allpass(wave, middle * 2.0 * wave.flight) == pytest.approx(0.5, abs=1e-12)
+
+
+def test_a_trip_ramp_the_wrong_way_round_fails(paper, monkeypatch):
+    monkeypatch.setattr(twa, "ALLPASS_TRIPS_FEW", 80.0)
+    monkeypatch.setattr(twa, "ALLPASS_TRIPS_MANY", 40.0)
+    with pytest.raises(twa.TwaError, match="from 80.0 to 40.0 round trips, and needs the first below the second"):
+        twa.StepResponse(paper, twa.window(paper), edge="allpass")
+
+
+def test_long_window_of_a_weak_source_takes_the_exp_edge(paper):
+    # 0.2 cm behind 12 kohm into 1 pF: the lattice settles at 0.861, but the
+    # window holds about 2070 round trips, which left the call running for minutes
+    line = replace(paper, name="weak_short", length_cm=0.2, source_ohm=12000.0, load_pf=1.0)
+    wave = twa.waves(line)
+    assert twa.allpass(wave) == pytest.approx(0.109, abs=1e-3)
+    assert twa.window(line) / (2.0 * wave.flight) == pytest.approx(2072.5, abs=0.1)
+    model = twa.StepResponse(line, twa.window(line), edge="allpass", plateau="ramped")
+    assert model.share == 0.0
+    assert twa.delay(line, 5, model=model) == twa.delay(line, 5, edge="exp", plateau="ramped")

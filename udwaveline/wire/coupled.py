@@ -230,7 +230,7 @@ class PairModel:
         # shares put the difference of two edge shapes on the victim.
         share = None
         if edge == "allpass":
-            share = min(twa.allpass(twa.waves(line)) for line in self.modes.values())
+            share = min(twa.allpass(twa.waves(line), self.stop) for line in self.modes.values())
         self.steps = {which: twa.StepResponse(line, self.stop, dominant.get(which), edge, plateau, share)
                       for which, line in self.modes.items()}
 

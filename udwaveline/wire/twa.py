@@ -82,6 +82,12 @@ ALLPASS_SETTLED  = (35.0, 2.5)
 ALLPASS_LEVEL_LOW  = 0.85
 ALLPASS_LEVEL_HIGH = 0.95
 
+# Each live arrival costs a recurrence as long as its index, so the lattice's
+# cost grows with the square of the round trips in the window. Its share
+# falls from 1 at ALLPASS_TRIPS_FEW round trips to 0 at ALLPASS_TRIPS_MANY.
+ALLPASS_TRIPS_FEW  = 40.0
+ALLPASS_TRIPS_MANY = 80.0
+
 
 class TwaError(RuntimeError):
     pass
@@ -138,8 +144,9 @@ def ramped(wave):
     return min(max(share, 0.0), 1.0)
 
 
-def allpass(wave):
-    """Share of the all-pass lattice in the "allpass" edge on a line."""
+def allpass(wave, stop=None):
+    """Share of the all-pass lattice in the "allpass" edge on a line, and
+    over a window of stop where one is given."""
     if not ALLPASS_LOSSY < ALLPASS_LOSSLESS:
         raise TwaError(f"the all-pass share runs from A = {ALLPASS_LOSSY!r} to {ALLPASS_LOSSLESS!r}, "
                        "and needs the first below the second")
@@ -148,7 +155,14 @@ def allpass(wave):
                        f"{ALLPASS_LEVEL_HIGH!r}, and needs the first below the second")
     share = (wave.attenuation - ALLPASS_LOSSY) / (ALLPASS_LOSSLESS - ALLPASS_LOSSY)
     level = (wave.lattice_level - ALLPASS_LEVEL_LOW) / (ALLPASS_LEVEL_HIGH - ALLPASS_LEVEL_LOW)
-    return min(max(share, 0.0), 1.0) * min(max(level, 0.0), 1.0)
+    share = min(max(share, 0.0), 1.0) * min(max(level, 0.0), 1.0)
+    if stop is None:
+        return share
+    if not ALLPASS_TRIPS_FEW < ALLPASS_TRIPS_MANY:
+        raise TwaError(f"the all-pass share runs from {ALLPASS_TRIPS_FEW!r} to {ALLPASS_TRIPS_MANY!r} round "
+                       "trips, and needs the first below the second")
+    trips = (ALLPASS_TRIPS_MANY - stop / (2.0 * wave.flight)) / (ALLPASS_TRIPS_MANY - ALLPASS_TRIPS_FEW)
+    return share * min(max(trips, 0.0), 1.0)
 
 
 def allpass_shape(n, theta):
@@ -825,7 +839,7 @@ class AllpassResponse:
         self.other  = other = StepResponse(line, stop, dominant, "exp", plateau)
         self.line, self.wave, self.dominant, self.plateau = line, other.wave, other.dominant, plateau
         self.count, self.starts, self.horizon = other.count, other.starts, other.horizon
-        self.share  = allpass(self.wave) if share is None else float(share)
+        self.share  = allpass(self.wave, stop) if share is None else float(share)
         self.tau    = line.z0 * line.load
 
         arrivals = (2 * np.arange(1, int(self.horizon / (2.0 * self.wave.flight)) + 2) - 1) * self.wave.flight

@@ -18,7 +18,8 @@
 # A 10 ohm source into 10 pF with A of 0.90 to 0.95 comes early.
 #
 # Weak sources on lines of very low loss take one all-pass arrival per round
-# trip over the whole climb, and the default call ran for 38 s to 149 s.
+# trip over the whole climb, and the default call ran for 38 s to 149 s, and on
+# 0.2 cm behind 12 kohm into 1 pF it had not returned after 200 s.
 
 kind       = "single"
 parameters = "paper"
@@ -139,6 +140,14 @@ ramp_ps = 50
 name = "review_form_slow_lossless"
 length_cm = 1.7
 r_ohm_per_cm = 0
+source_ohm = 12000
+load_ff = 1000
+ramp_ps = 50
+
+[[case]]
+name = "review_form_slow_0p2_12k"
+length_cm = 0.2
+r_ohm_per_cm = "paper"
 source_ohm = 12000
 load_ff = 1000
 ramp_ps = 50

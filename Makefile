@@ -117,6 +117,10 @@ library: venv
 	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_draw.toml --name review_draw \
 	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_form.toml --name review_form \
+	  --misses $(LINE_MISSES)/review_form.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_form_coupled.toml --name review_form_coupled \
+	  --misses $(LINE_MISSES)/review_form_coupled.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_coupled.toml --every 6 --name study_coupled_sample \
 	  --misses $(LINE_MISSES)/study_coupled_sample.json --jobs $(JOBS)
 	$(call signoff_run,signoff/library.toml)
@@ -203,6 +207,10 @@ check: venv
 	  --misses $(LINE_MISSES)/probe_single.json --jobs $(JOBS)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_draw.toml --name review_draw \
 	  --misses $(LINE_MISSES)/review_draw.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_form.toml --name review_form \
+	  --misses $(LINE_MISSES)/review_form.json --jobs $(JOBS)
+	$(UDWAVELINE) line-bench --cases tests/cases/lines_review_form_coupled.toml --name review_form_coupled \
+	  --misses $(LINE_MISSES)/review_form_coupled.json --jobs $(JOBS)
 	$(call step,check 4/6: coupled TWA against the modal LTRA runs on every sixth pair of the study set$(COMMA) then the speed of both)
 	$(UDWAVELINE) line-bench --cases tests/cases/lines_study_coupled.toml --every 6 --name study_coupled_sample \
 	  --misses $(LINE_MISSES)/study_coupled_sample.json --jobs $(JOBS)

@@ -30,8 +30,11 @@ set was scored, added findings 36 to 45. A review of the method changes made
 after steps 2 and 3 (the measured gap between the kit's tables and the
 combined models, the cost of an evaluation, the library build above
 characterize/ and the split of the old fifth step), by one reviewer who had no
-part in them and who ran probes of their own, added findings 46 to 50. The
-table gives each finding's
+part in them and who ran probes of their own, added findings 46 to 50. A
+review of the TWA's new default form (the all-pass edge with the ramped
+plateau, at 159764e), by one reviewer who had no part in it and who ran probes
+of the default call against LTRA on lines of its own, added findings 51 to
+57. The table gives each finding's
 severity, the fix now in the design (or the reason for none) and the test or
 run that covers it. Findings whose part is built by a later step of the order
 of work stand on signoff/pending as ``udwaveline:todo`` rows until that step
@@ -603,7 +606,67 @@ The findings and their cover are listed in the table below.
        steps at each crossing of a slice midpoint.
      - Built by the sixth step (the ECSM-driven source), and stands as
        ``udwaveline:todo:overshooting_source``.
-
+   * - 51
+     - A weak source on a line of very low loss (0.2 cm, paper R, 12 kohm,
+       1 pF) left the default call running for over 200 s, because the
+       all-pass lattice built one arrival per round trip over a window of
+       about 2,070 round trips, each costing a recurrence as long as its index.
+       Three more such lines took 38 s to 149 s.
+     - high
+     - The all-pass share falls from 1 at 40 round trips in the window to 0 at
+       80, so such a line takes the charging edge (0801990). The study set and
+       both supplements keep every figure's within count.
+     - tests/test_twa_allpass.py (the share just past each end, the line
+       above taking the charging edge) and review_form_slow_* in make check,
+       all within their bound.
+   * - 52
+     - Sources of 185 to 187 ohm on the paper's 1.7 cm line put the first
+       wavefront just under 50% of the swing. LTRA crosses on the slow climb
+       behind it, while the all-pass lattice carries no climb and waits for
+       the second arrival: 185.98 ps against 351.70 ps at 185.5 ohm (share
+       17.82), and 192.67 ps against 340.36 ps on the paper pair at 186 ohm.
+     - high
+     - None yet. The lattice needs the loss's climb behind each wavefront,
+       which is not built. The charging edge alone gives a share of -1.0 there.
+     - review_form_knife_* and review_form_pair_knife_* in make check, each a
+       listed miss on signoff/pending.
+   * - 53
+     - Pairs whose modes differ in A (R12 raised to 2.5 ohm/cm against R11 of
+       3 ohm/cm, 25 ohm, 100 fF) miss the victim's positive peak by up to 5.73
+       shares of its bound. The form of 4.2 misses there as well.
+     - high for such pairs, medium for the paper's ratio of R12 to R11
+     - None. A case file takes R12 from the paper, so these pairs cannot be
+       written as cases, and no study pair has modes of different A.
+     - Listed in the header of tests/cases/lines_review_form_coupled.toml.
+   * - 54
+     - Sources of 650 to 1,300 ohm into 1 pF put the lattice level between
+       0.85 and 0.95, where the level share blends a late lattice with the
+       charging edge (1930.77 ps against 2088.41 ps at a level of 0.90).
+     - medium
+     - None yet. Raising the ends of the level share was not tried on the
+       study set.
+     - review_form_level_* and review_form_pair_level_650, listed misses.
+   * - 55
+     - A 10 ohm source into 10 pF with A of 0.90 to 0.95 comes early by up to
+       1.92 shares, and the pair at 3 ohm/cm overshoots its victim peak by 2.84
+       shares.
+     - medium
+     - None yet. The charging edge is early on these loads.
+     - review_form_heavy_* and review_form_pair_heavy_r3, listed misses.
+   * - 56
+     - The far end never reaches 1 where the all-pass share is above 0,
+       because the lattice settles at (1 - Gs) A / (1 - Gs A^2): 0.9538
+       against 0.9919 from LTRA at a level of 0.96.
+     - medium
+     - None yet. Delays and peaks are within their bounds on those lines, but
+       a slew or waveform passed on is short by up to about 5.6%.
+     - The review's probes, not a case file.
+   * - 57
+     - A 0.1 cm line under a 500 ps ramp converges only at the reference N of
+       320, which the default call then returns (2.3 s).
+     - low
+     - None. The delay is within its bound.
+     - The review's probes, not a case file.
 
 3. Checked and not faults
 =========================

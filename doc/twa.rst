@@ -753,6 +753,20 @@ the 46 sweep pairs 31 lie within all three bounds (run C14). The pair p1
 misses its positive peak from A = 0.88 to 0.95 (shares 1.08 to 1.90, the
 worst at A = 0.935) and is within from 0.955, and p2 is within at every A.
 
+The lattice's cost grows with the square of the round trips in the window,
+because each live arrival costs a recurrence as long as its index. On a
+weak source with a line of very low loss the window holds thousands of round
+trips (0.2 cm, paper R, 12 kohm, 1 pF holds about 2,070, with the lattice
+settling at 0.861), and one default call ran for minutes (design review,
+finding 51). The all-pass share is therefore also multiplied by a factor that
+falls linearly from 1 at 40 round trips in the window to 0 at 80, with the
+window of the line or pair and its physical time of flight (0801990). No line
+or pair of the study set, the loss supplement or the weak-source supplement
+changed its within count with ends of (25, 50), (40, 80) or (60, 120) round
+trips (a probe with the product's code against the study tables, run T14),
+and the middle pair was kept. The line above then takes the charging edge and
+its default call takes 0.2 s.
+
 5. Ramp and waveform inputs
 ===========================
 
@@ -1017,6 +1031,13 @@ T11    the same on lines_attenuation_sweep.toml,       the attenuation sweep (4.
 T12    ``udwaveline line-speed --cases                 the speed bench with the default form (14.5)
        tests/cases/lines_study_single.toml --every 6
        --name speed_single``, 159764e
+T13    the benches of T3 to T7 and of C8 to C10 again,  the figures after the round-trip share (4.9,
+       with ``udwaveline line-bench`` on the review's  12, 13, 15.10), and the review of the default
+       files lines_review_form.toml and                form (design review, findings 51 to 57)
+       lines_review_form_coupled.toml, 0801990 with
+       the review's case files merged
+T14    probe script with the product's code, as T2,     the ends of the round-trip share (4.9)
+       before 0801990
 =====  ==============================================  ==============================================
 
 The range of section 9 was committed in ca32704 before run E. The anchor P(n)
@@ -1174,13 +1195,14 @@ N = 5 is not converged on any of them, as the table below gives.
 ============  =====  =========  =========  =====  ==========
 Case          Ref N  TWA (ps)   LTRA (ps)  Share  N = 5 (ps)
 ============  =====  =========  =========  =====  ==========
-probe_slow_1  1280   16.02      14.64      0.69   -492.96
+probe_slow_1  1280   16.03      14.64      0.70   -492.93
 probe_slow_2  320    12.75      12.62      0.06   -24.20
-probe_slow_3  1280   13.40      12.45      0.47   7.79
+probe_slow_3  320    12.14      12.45      -0.16  7.63
 ============  =====  =========  =========  =====  ==========
 
-probe_slow_3 settles at N = 1280 with the default form against 320 with
-mix/relax (run O).
+These are the figures of run T13, after the round-trip share of 4.9. Before
+it (run T5) probe_slow_1 gave 16.02 ps and probe_slow_3 settled at N = 1280
+with 13.40 ps (share 0.47). No other bench figure moved between the two runs.
 
 The review's cases (tests/cases/lines_review_draw.toml) are the four of its
 48 lines that missed its own LTRA reference. With the default form all four

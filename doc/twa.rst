@@ -1210,6 +1210,36 @@ lie within the bound (run T6): review_draw_00 at +2.55% (share 0.51),
 review_draw_05 at +3.01% (0.60), review_draw_30 at -0.11% and review_draw_43
 at -0.06%. No figure of mix/relax on them is recorded here.
 
+The review of the default form (design review, findings 51 to 57) wrote the
+lines that it found failing into tests/cases/lines_review_form.toml (16
+lines) and lines_review_form_coupled.toml (4 pairs), which make check runs.
+Nothing in the model is chosen on them. After the round-trip share the four
+slow lines lie within the bound, and the others miss as the table below gives
+(run T13, the paper's 1.7 cm line unless the case name says otherwise). Each
+is a listed miss.
+
+========================  ==========  ==========  ======  =================================
+Case                      LTRA (ps)   TWA (ps)    Share   Cause
+========================  ==========  ==========  ======  =================================
+review_form_knife_185     173.05      205.28      3.73    first wavefront just under 50%
+review_form_knife_185p5   185.98      351.70      17.82   first wavefront just under 50%
+review_form_knife_186     227.15      351.99      10.99   first wavefront just under 50%
+review_form_knife_186p5   273.00      352.28      5.81    first wavefront just under 50%
+review_form_knife_187     318.90      352.57      2.11    first wavefront just under 50%
+review_form_level_087     2594.85     2730.88     1.05    lattice level of 0.87, 1 pF
+review_form_level_090     1930.77     2088.41     1.63    lattice level of 0.90, 1 pF
+review_form_level_093     1366.13     1449.54     1.22    lattice level of 0.93, 1 pF
+review_form_heavy_a090    375.38      343.80      -1.68   10 ohm into 10 pF, A of 0.90
+review_form_heavy_a092    367.59      332.37      -1.92   10 ohm into 10 pF, A of 0.92
+review_form_heavy_a0935   361.74      331.97      -1.65   10 ohm into 10 pF, A of 0.935
+review_form_heavy_a095    355.82      334.31      -1.21   10 ohm into 10 pF, A of 0.95
+========================  ==========  ==========  ======  =================================
+
+All four pairs miss: review_form_pair_knife_186 and 187 on the delay (shares
+15.33 and 4.41), review_form_pair_level_650 on the delay (1.05) and
+review_form_pair_heavy_r3 on its positive victim peak (106.13 mV against
+91.92 mV, share 2.84).
+
 14. Evaluation and crossing
 ===========================
 

@@ -135,5 +135,11 @@ def test_library_call_refuses_an_unknown_parasitics(build, call):
         call()
 
 
+@pytest.mark.parametrize("parasitics", ["c", "none"])
+def test_whole_library_of_another_build_is_refused(build, parasitics):
+    with pytest.raises(ValueError, match=f"a '{parasitics}' build writes every cell to its own folder"):
+        library.write_liberty(["inv_1"], "tt_027C_1v80", parasitics=parasitics, whole=True)
+
+
 def test_every_known_parasitics_passes():
     assert [check_parasitics(value) for value in ("rc", "c", "none")] == ["rc", "c", "none"]

@@ -91,6 +91,9 @@ def write_liberty(cells, corner_name, parasitics="rc", whole=False, table=None):
     corner = find_corner(corner_name)
     header = read_header()
     folder = flow.char_dir(parasitics, corner.name)
+    if whole and parasitics != "rc":
+        raise ValueError(f"--whole writes build/lib_whole for the extracted build's kit medians, and a "
+                         f"{parasitics!r} build writes every cell to its own folder already")
     table = table or paths.project_root() / kit_median.TABLE
     written = cells if whole or parasitics != "rc" else kept_cells(cells, corner.name, table)
     models = []

@@ -822,7 +822,7 @@ class RampedResponse:
 
 class AllpassResponse:
     """The all-pass edge: the lattice of 4.1 whose n-th wavefront arrives at
-    (2n - 1) tf0 with the shape E_n of the far-end capacitor's transmission
+    (2n - 1) l sqrt(LC) with the shape E_n of the far-end capacitor's transmission
     and n - 1 all-pass reflections, weighed by allpass(A) against the "exp"
     edge on the same plateau, which takes the rest.
 

@@ -1436,9 +1436,32 @@ are on study_single_001 (1.5 for the default call, 3.3 at N = 5) and
 study_coupled_001 (0.29 for the default call, so the TWA takes longer than
 the LTRA runs, and 1.6 at N = 5). The default call takes over 190 ms on
 seven of the 18 pairs (study_coupled_001, 007, 037, 043, 073, 097 and 103)
-and 770 ms on study_coupled_043. The cause of the slowdown was not
-investigated. The pending list at a05e8a8 holds the pair's default call with
-its figure of cd47b8f and no row for the other three ratios.
+and 770 ms on study_coupled_043.
+
+A profile of the default call (cProfile, one process, every sixth study line
+and every twelfth study pair, 2026-12-20) put about half of a line's time in
+settling the reference at N = 160 and 320 and about 40% of its N = 5 call in
+the pole search. It put 53% of a pair's time in the victim peak search, which
+sums the all-pass lattice step by step at every guess, and 33% in the sums
+over the lattice of step times. A speed-up that left every delay unchanged
+and moved no peak by more than 3.3e-13 mV (a shared recurrence over the live
+arrivals, one lattice held at N = 320 for the smaller N) gained only 4 to 6%
+per call and was not taken.
+
+The bench also runs in make check. In the CI runs of 4d37641 and 62e2afd
+(two cores each, the two runs partly at the same time on other cores), the
+ratios were as given in the table below. The single line meets both of its
+goals in one run and misses both in the other, and the pair misses both
+goals in both. All four ratios stand on the pending list.
+
+=============================  =======  =======  ====
+Median ratio                   4d37641  62e2afd  Goal
+=============================  =======  =======  ====
+single line, default call      18.7     24.8     20
+single line, N = 5             40.6     54.5     50
+pair, default call             4.51     5.43     10
+pair, N = 5                    18.9     21.1     25
+=============================  =======  =======  ====
 
 15. Coupled lines
 =================

@@ -101,17 +101,22 @@ move by at most 0.13% (a probe of the second-step review). Its rise tables come 
 and its fall tables from A low, in one group.
 The three_state_disable arc starts with Z driven, with a 10 kohm resistor to
 the other rail, and TE_B rises. Its delay runs from TE_B's 50% point to a
-change of a tenth of the swing from the driven level, and only ``cell_rise``
-(Z leaving a low level) and ``cell_fall`` are written, because the edge that
-follows is the resistor's. The driven level sits well off the rail where the
-driver is weak against 10 kohm (ebufn_2 held high measures 5.8 kohm at
-27 C), so the change can come before TE_B's 50% point and the delay can be
-negative, as in the kit's own tables. signoff does not simulate disable arcs,
-so the middle entry of each disable table is compared at every corner with a
-second simulation (a separate deck with a fixed 1 ps step, the kit's whole
-model section and ngspice's own measurements), held by a [[spec]] row. Both
-the characterisation and the second simulation agree within 1% with a hand
-calculation on an ideal three-state cell (tests/test_disable.py).
+change of a tenth of the swing from the driven level. ``cell_rise`` (Z leaving
+a low level) and ``cell_fall`` are the arc's delays. The group also holds
+``rise_transition`` and ``fall_transition``, which give Z's edge as the deck's
+10 kohm resistor pulls it from the driven level towards the far rail, timed
+between the header's slew thresholds of that move. They are a property of that
+resistor and the load, not of the cell, and a timer reads them as the slew
+that Z hands on after a disable. Only the ECSM groups are left out of this
+arc. The driven level sits well off the rail where the driver is weak against
+10 kohm (ebufn_2 held high measures 5.8 kohm at 27 C), so the change can come
+before TE_B's 50% point and the delay can be negative, as in the kit's own
+tables. signoff does not simulate disable arcs, so the middle entry of each
+disable table is compared at every corner with a second simulation (a separate
+deck with a fixed 1 ps step, the kit's whole model section and ngspice's own
+measurements), held by a [[spec]] row. Both the characterisation and the
+second simulation agree within 1% with a hand calculation on an ideal
+three-state cell (tests/test_disable.py).
 
 3. Simulation
 =============
@@ -219,6 +224,28 @@ edge of a level can sit further from the AC figure, because an inner node
 keeps charging through a subthreshold channel after the ramp (at 27 C the A
 high fall edge is 7.3% below the AC figure), so the comparison is made on the
 figure that is written.
+
+ebufn_2's A to Z and TE_B to Z tables are indexed by the load outside the
+cell: the deck's grounded capacitor on Z, while the transistor run already
+holds the extracted cell's own drain. OpenSTA adds a three-state driver pin's
+own capacitance to the net that the pin drives (``report_net`` lists Z among
+the net's driver pins with its 5.39 to 5.79 fF), so Z's capacitance is loaded
+twice. The written Liberty therefore already misses the specification's 10%
+bound over whole timed paths in OpenSTA on a path that ends in a lightly
+loaded ebufn_2 net. At tt_150C_1v80, on a path from an input port through
+ebufn_2 (TE_B held low by ``set_case_analysis``) to an output port, at the
+grid point of 53.13 ps and 3.254 fF, OpenSTA gives 182.69 ps rising and
+181.17 ps falling from A to Z against the table's entries of 132.58 ps and 153.63 ps, the
+characterisation's transistor-level runs at that point: +37.8% and +17.9%. At
+the grid's 52.70 fF the excess is 8.6% rising and 5.7% falling. On a copy of
+the Liberty with Z's three capacitance attributes set to 0, OpenSTA gives the
+table's entries at both loads. These figures come from OpenSTA 3.1.0 on
+lib/sample's tt_150C_1v80 Liberty at commit bed5d5a (a one-off run of
+2026-12-21 with ``set_input_transition`` and ``set_load`` at the grid
+point). No check of the project catches this: signoff's direct runs take the
+index as the load outside the cell, and no OpenSTA path through ebufn_2 is
+timed. The timed paths are not built yet, and the pending list names this
+miss in their row.
 
 6. Holding resistance
 =====================
@@ -583,6 +610,11 @@ tt_027C_1v80.
    * - nand2_1 A, B
      - 2.592, 2.541
      - 2.592, 2.522
+
+ebufn_2's A to Z and TE_B to Z tables are indexed by the load outside the
+cell, and OpenSTA adds Z's own capacitance above to the net that Z drives, so
+the written Liberty misses the 10% whole-path bound in OpenSTA on a path that
+ends in a lightly loaded ebufn_2 net (section 5).
 
 9. C-only extraction study
 ==========================
@@ -979,6 +1011,12 @@ The written figure is the larger charge figure over the two levels of A.
      - 5.791
      - 5.772
      - 5.791
+
+OpenSTA adds the written figure to the net that Z drives, while the A to Z
+and TE_B to Z tables are indexed by the load outside the cell, so the written
+Liberty misses the 10% whole-path bound in OpenSTA on a path that ends in a
+lightly loaded ebufn_2 net (section 5, where it is measured at tt_150C_1v80;
+the other corners were not timed).
 
 Yosys and ABC mapped the small design onto the Liberty files of tt_n40C_1v80,
 tt_125C_1v80 and tt_150C_1v80 with 30 library cells and no other cell each.

@@ -804,6 +804,14 @@ The findings and their cover are listed in the table below.
        7 GHz.
      - lib/sky130_lines.csv's header, compared with the generator's output by
        tests/test_sky130_lines.py.
+   * - 69
+     - The documents said the disable group holds delays only, omitted
+       OpenSTA's second count of Z's capacitance, and read the pair shares as
+       every pair's.
+     - medium
+     - The documents state all three; the miss stays in the timed-paths
+       row.
+     - No test.
 
 3. Checked and not faults
 =========================

@@ -1634,6 +1634,19 @@ The figures above belong to mix/relax. With the default form (run C11 at
 that miss are all of 30 ohm/cm, four of 1.7 cm and two of 5 cm, behind 25,
 50 and 200 ohm, so the range is still not narrowed.
 
+That a pair lies inside the range means only that the model is meant for it,
+not that it lies within the bound. Every share in this document is that of
+the set that it names, such as the study set, its CI sample, the held-out
+pairs or a sky130 study file. Every missing pair of the sets that make check
+and the sign-off run (paper_coupled, the held-out pairs, the study set's CI
+sample, the review's pairs and the sky130 CI samples) stands on the pending
+list; the further misses of the whole study set and of the whole sky130
+files, which make lines runs, are not listed there. Pairs outside these sets
+can miss the bound too, the longer lossy pairs most often, as the sets' own
+misses suggest: the six study pairs that miss under the default form are all
+of 30 ohm/cm and 1.7 or 5 cm long, and both held-out pairs that miss are 3.6
+cm long (15.10). The sky130 pairs miss mostly behind 25 ohm sources (16.5).
+
 15.7 paper_coupled
 ------------------
 
@@ -2026,9 +2039,10 @@ chosen on the study set and the supplements alone and no held-out figure was
 seen before run C8. The first scoring stands as recorded above.
 
 In run C8 all 36 pairs lie inside the range and 34 lie within all three
-bounds, a share of 0.944 against the sign-off row's 0.9. The figures of both
-scorings are given in the table below (within, median share and worst share,
-the medians of run C8 from the bench's two-digit shares).
+bounds, a share of 0.944 against the sign-off row's 0.9. The share is that
+of these 36 pairs, not of every pair inside the range (15.6). The figures of
+both scorings are given in the table below (within, median share and worst
+share, the medians of run C8 from the bench's two-digit shares).
 
 =================================  ===========================  ===========================
 Figure                             mix/relax (run C6)           Default form (run C8)

@@ -2,7 +2,7 @@
 
 udwaveline is a Python kit that models long, coupled top-metal routes driven by sky130_fd_sc_hd cells. The driver half re-extracts kit cells from layout with Magic, characterises the extracted netlists in ngspice, and writes Liberty with NLDM delay and slew tables and ECSM voltage waveforms. The wire half evaluates the travelling-wave waveform approximation for one line and for two coupled lines, driven by a source fitted to those ECSM waveforms. The design is described in udwaveline architecture, and the order in which it is built in its section 11.
 
-The driver half is built: all eight cells at the four corners, the three-state arcs and the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table. `make library` builds it and runs its sign-off, and CI runs the sign-off of a sample of six cells at tt_027C_1v80 and tt_150C_1v80. At tt_027C_1v80, the one corner with a kit table, six cells are left out because their median against the kit's tables misses the 10% bar, so that corner's Liberty holds buf_8 and clkbuf_4 and cannot be mapped. Both sign-offs therefore end SIGNOFF OPEN, not PASS: every other check passes, and the left-out cells stand on the pending list. The wire half holds the single-line travelling-wave model against ngspice's LTRA element, with paper_single, the single-line study set, the N-step study and the held-out single lines, and the coupled lines by their even and odd modes against two modal LTRA runs with ngspice's CPL element beside them, with paper_coupled, the coupled study set, its N-step study, the held-out pairs and the planted odd-mode fault (doc/twa.rst). The default form of the model is the all-pass edge on the ramped plateau (doc/twa.rst, section 1). With it the held-out single lines all lie within the bound, and the held-out pairs' share within the bound is 0.944 against the 0.9 of their sign-off row (0.75 with the earlier form). Every pair that misses stands on the pending list. The sky130 met4 and met5 lines are built: their table from the kit's own files, with the loop through the kit's power grid (doc/twa.rst, section 16), a Magic check of its capacitance, the sky130 study set at the four corners and the inductance rule of thumb against LTRA (doc/inductance.rst). The sky130 single lines are held by a share row at each corner. The sky130 pairs miss their gate of 0.9 at three of the four corners (0.825 to 0.925 of each corner's CI sample within the bound, every miss on a far-end victim peak), so their rows are not added and each missing pair stands on the pending list. The ECSM-driven source is not built yet. Every part that is not built, left out or unmet stands on the pending list (section 4) with its reason or its measured error.
+The driver half is built: all eight cells at the four corners, the three-state arcs and the off-state capacitance of ebufn_2, Yosys mapping and the holding-resistance table. `make library` builds it and runs its sign-off, and CI runs the sign-off of a sample of six cells at tt_027C_1v80 and tt_150C_1v80. At tt_027C_1v80, the one corner with a kit table, six cells are left out because their median against the kit's tables misses the 10% bar, so that corner's Liberty holds buf_8 and clkbuf_4 and cannot be mapped. Both sign-offs therefore end SIGNOFF OPEN, not PASS: every other check of the sign-off passes, and the left-out cells stand on the pending list. ebufn_2's A to Z and TE_B to Z tables are indexed by the load outside the cell, and OpenSTA adds Z's own capacitance to the net that ebufn_2 drives, so the written Liberty already misses the specification's 10% bound over whole timed paths in OpenSTA on a path that ends in a lightly loaded ebufn_2 net (+37.8% rising at 3.25 fF at tt_150C_1v80; udwaveline driver characterisation, section 5). The timed paths are not built yet, and their row on the pending list names this miss. The wire half holds the single-line travelling-wave model against ngspice's LTRA element, with paper_single, the single-line study set, the N-step study and the held-out single lines, and the coupled lines by their even and odd modes against two modal LTRA runs with ngspice's CPL element beside them, with paper_coupled, the coupled study set, its N-step study, the held-out pairs and the planted odd-mode fault (doc/twa.rst). The default form of the model is the all-pass edge on the ramped plateau (doc/twa.rst, section 1). With it the held-out single lines all lie within the bound, and 34 of the 36 held-out pairs lie within it, a share of 0.944 against the 0.9 of their sign-off row (0.75 with the earlier form). Each share is that of its named set, and every missing pair of the sets that CI and the sign-off run (paper_coupled, the held-out pairs, the study set's CI sample and the review's pairs) stands on the pending list. Pairs outside these sets can miss the bound too, the longer lossy pairs most often (udwaveline travelling-wave line model, section 15.6). The sky130 met4 and met5 lines are built: their table from the kit's own files, with the loop through the kit's power grid (doc/twa.rst, section 16), a Magic check of its capacitance, the sky130 study set at the four corners and the inductance rule of thumb against LTRA (doc/inductance.rst). The sky130 single lines are held by a share row at each corner. The sky130 pairs miss their gate of 0.9 at three of the four corners (0.825 to 0.925 of each corner's CI sample within the bound, every miss on a far-end victim peak), so their rows are not added and each missing pair of those samples stands on the pending list; the whole files, which `make lines` runs, miss on further pairs that are not listed (udwaveline travelling-wave line model, section 16.4). The ECSM-driven source is not built yet. Every part that is not built, left out or unmet stands on the pending list (section 4) with its reason or its measured error.
 
 ## 1. Set-up
 
